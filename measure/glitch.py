@@ -1,0 +1,136 @@
+# ============================================================================
+# glitch.py   glitch energy at the major carry
+# ============================================================================
+"""Glitch area of the differential output at the 511 to 512 carry.
+
+    python3 -m measure.glitch RECORD EVENTS [--column vd] [--lsb-volts 4e-4]
+
+The area is the integral of vd less the ideal carry step, which switches at
+carry_edge plus the latency of the full-scale step in the same record, so
+that the step itself is not counted.
+"""
+import argparse
+import sys
+
+import numpy as np
+
+from measure.record import (NANOSECOND, MeasureError, crossing, level_before,
+                            number, read_events, read_record, run, segment,
+                            trapezoid)
+
+EVENTS     = ("step_edge", "step_end", "carry_edge", "carry_end", "period")
+PICOSECOND = 1e-12
+STEP_LIMIT = (0.5, 1.5)
+
+
+# ----------------------------------------------------------------------------
+# Latency
+# ----------------------------------------------------------------------------
+
+def latency(time, value, edge, end):
+    """Time from edge to the 50% crossing of the step, in its own direction."""
+    start  = level_before(time, value, edge, "level before the step")
+    final  = level_before(time, value, end, "level after the step")
+    middle = (start + final) / 2
+    direction = np.sign(final - start)
+    if direction == 0:
+        raise MeasureError("the full-scale step does not move the output")
+    ts, vs = segment(time, value, edge, end - NANOSECOND, "step window")
+    past = direction * (vs - middle) >= 0
+    if past[0]:
+        raise MeasureError("the output is past 50% of the step at its edge")
+    if not past.any():
+        raise MeasureError("the output never crosses 50% of the step "
+                           "before the level window of step_end")
+    k = int(np.argmax(past))
+    return crossing(ts[k - 1], vs[k - 1], ts[k], vs[k], middle) - edge
+
+
+# ----------------------------------------------------------------------------
+# Carry error
+# ----------------------------------------------------------------------------
+
+def carry_error(time, value, edge, end, switch):
+    """Samples of vd - ideal on [edge, end], ideal stepping at switch."""
+    before = level_before(time, value, edge, "level before the carry")
+    after  = level_before(time, value, end, "level after the carry")
+    if not edge < switch < end - NANOSECOND:
+        raise MeasureError("the ideal carry step falls outside the carry "
+                           "window or inside its final level window")
+    ts, vs = segment(time, value, edge, end, "carry window")
+    at = np.interp(switch, ts, vs)
+    early, late = ts < switch, ts > switch
+    # The ideal step is a jump, so switch appears twice, once on each level.
+    t = np.concatenate((ts[early], [switch, switch], ts[late]))
+    e = np.concatenate((vs[early] - before, [at - before, at - after],
+                        vs[late] - after))
+    return t, e, after - before
+
+
+def positive_area(t, e):
+    """Integral of max(e, 0), segments split where e crosses zero."""
+    dt, e0, e1 = np.diff(t), e[:-1], e[1:]
+    straddle = e0 * e1 < 0
+    span  = np.where(straddle, np.abs(e0) + np.abs(e1), 1.0)
+    whole = dt * (np.maximum(e0, 0) + np.maximum(e1, 0)) / 2
+    split = dt * np.maximum(np.maximum(e0, e1), 0) ** 2 / (2 * span)
+    return float(np.sum(np.where(straddle, split, whole)))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def check_windows(step_edge, step_end, carry_edge, carry_end, period):
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    for name, start, stop in (("step", step_edge, step_end),
+                              ("carry", carry_edge, carry_end)):
+        if stop - start < period * (1 - 1e-6):
+            raise MeasureError(f"the {name} window is shorter than one period")
+
+
+def glitch(record_path, events_path, column, lsb_volts):
+    if lsb_volts <= 0:
+        raise MeasureError("--lsb-volts must be positive")
+    record = read_record(record_path)
+    time, vd = record.time, record.column(column)
+    events = read_events(events_path, EVENTS)
+    step_edge, step_end, carry_edge, carry_end, period = (
+        number(events, name) for name in EVENTS)
+    check_windows(step_edge, step_end, carry_edge, carry_end, period)
+
+    delay = latency(time, vd, step_edge, step_end)
+    t, error, step = carry_error(time, vd, carry_edge, carry_end,
+                                 carry_edge + delay)
+    net      = trapezoid(t, error)
+    positive = positive_area(t, error)
+    negative = positive_area(t, -error)
+    step_lsb = abs(step) / lsb_volts
+    if not STEP_LIMIT[0] <= step_lsb <= STEP_LIMIT[1]:
+        raise MeasureError(f"carry step of {step_lsb:.3g} LSB, the window "
+                           "missed the carry or --lsb-volts is wrong")
+    return {
+        "latency_ns":        delay / NANOSECOND,
+        "glitch_pvs":        abs(net) / PICOSECOND,
+        "glitch_signed_pvs": net / PICOSECOND,
+        "lobe_positive_pvs": positive / PICOSECOND,
+        "lobe_negative_pvs": negative / PICOSECOND,
+        "carry_step_lsb":    step_lsb,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.glitch", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("record")
+    parser.add_argument("events")
+    parser.add_argument("--column", default="vd")
+    parser.add_argument("--lsb-volts", type=float, default=4e-4)
+    args = parser.parse_args(argv)
+    return run("glitch", lambda: glitch(args.record, args.events,
+                                        args.column, args.lsb_volts))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

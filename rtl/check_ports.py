@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Check a standard-cell SPICE netlist against the kit and the gate netlist.
+
+    check_ports.py --kit KIT.spice --verilog GATES.v NETLIST.spice
+
+For every X instance of the netlist's subcircuit it checks that
+  * the cell is a .subckt of the kit file (otherwise: unknown cell),
+  * the instance has as many nets as the kit's .subckt line has pins,
+  * the pins, taken in the order of the kit's .subckt line, carry the nets
+    that the gate netlist connects to those pin names: VDD on vddd, VSS on
+    vss, 1'b1 / 1'b0 on vddd / vss, an unconnected pin on a net used nowhere
+    else (the instance's order is checked, not only its net set),
+and that every gate-netlist instance appears exactly once, that the
+subcircuit's ports are the Verilog module's ports (buses bit 0 first, name[i]
+written namei) followed by vddd vss, and that the kit is not included.
+Net names follow rtl/v2spice.py: ``name[i]`` -> ``namei``, an escaped name
+loses its backslash; Verilog assigns make nets equal.
+
+Exit 0 when all holds; 1 with one line per problem on any mismatch, unknown
+cell or missing file; 2 on a usage error.  Standard library only.
+"""
+import argparse
+import os
+import re
+import sys
+
+POWER = {"vdd": "vddd", "vss": "vss"}
+CONST = {"1'b0": "vss", "1'h0": "vss", "1'd0": "vss",
+         "1'b1": "vddd", "1'h1": "vddd", "1'd1": "vddd"}
+
+
+class CheckError(Exception):
+    pass
+
+
+def read(path, what):
+    if not os.path.isfile(path):
+        raise CheckError(f"missing file: {what} {path}")
+    with open(path, encoding="utf-8", errors="replace") as f:
+        return f.read()
+
+
+def spice_lines(text):
+    """Logical SPICE lines (continuations joined, comments dropped) with line numbers."""
+    out = []
+    for no, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";", 1)[0].rstrip()
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if out:
+                out[-1][1].extend(s[1:].split())
+            continue
+        out.append((no, s.split()))
+    return out
+
+
+def kit_cells(text):
+    cells = {}
+    for _, w in spice_lines(text):
+        if w[0].lower() == ".subckt" and len(w) >= 2:
+            cells[w[1].lower()] = [p for p in w[2:] if "=" not in p]
+    if not cells:
+        raise CheckError("the kit file holds no .subckt line")
+    return cells
+
+
+def norm(v):
+    v = v.strip()
+    if v in CONST:
+        return CONST[v]
+    if v.startswith("\\"):
+        v = v[1:].strip()
+    m = re.fullmatch(r"([A-Za-z_][\w$]*)\s*\[\s*(\d+)\s*\]", v)
+    if m:
+        return m.group(1) + m.group(2)
+    if re.fullmatch(r"[A-Za-z_][\w$.]*", v):
+        return v
+    raise CheckError(f"gate netlist: unsupported net expression {v!r}")
+
+
+def verilog(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    mods = re.findall(r"\bmodule\s+(\S+?)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, flags=re.S)
+    if len(mods) != 1:
+        raise CheckError(f"gate netlist: expected one module, found {len(mods)}")
+    name, portlist, body = mods[0]
+    decl = {}
+    for _, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);", body):
+        for n in names.split(","):
+            decl[n.strip()] = rng
+    ports = []
+    for p in (x.strip() for x in portlist.split(",")):
+        if not p:
+            continue
+        if p not in decl:
+            raise CheckError(f"gate netlist: port {p} has no direction")
+        if decl[p]:
+            a, b = (int(x) for x in re.findall(r"\d+", decl[p]))
+            ports += [f"{p}{i}" for i in range(min(a, b), max(a, b) + 1)]
+        else:
+            ports.append(p)
+    parent = {}
+
+    def find(n):
+        while parent.get(n, n) != n:
+            n = parent[n]
+        return n
+
+    for lhs, rhs in re.findall(r"\bassign\s+([^=;]+?)\s*=\s*([^;]+?)\s*;", body):
+        a, b = find(norm(lhs)), find(norm(rhs))
+        if a != b:
+            parent[a] = b
+    insts = {}
+    for cell, inst, conns in re.findall(
+            r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\)\s*;", body, flags=re.S | re.M):
+        if cell in ("input", "output", "inout", "wire", "reg", "assign"):
+            continue
+        pins = {p: n.strip() for p, n in re.findall(r"\.(\w+)\s*\(([^()]*)\)", conns)}
+        insts[inst.lstrip("\\")] = (cell, pins)
+    return name, ports, insts, find
+
+
+def check(kit_path, v_path, net_path):
+    kit = kit_cells(read(kit_path, "kit SPICE"))
+    vtext = read(v_path, "gate netlist")
+    ntext = read(net_path, "SPICE netlist")
+    top, vports, vinsts, find = verilog(vtext)
+    errs = []
+    lines = spice_lines(ntext)
+    usage = {}
+    for _, w in lines:
+        if w[0][:1].lower() == "x":
+            for n in w[1:-1]:
+                usage[n] = usage.get(n, 0) + 1
+    subckts = [(no, w) for no, w in lines if w[0].lower() == ".subckt"]
+    if len(subckts) != 1 or subckts[0][1][1] != top:
+        errs.append(f"netlist: expected exactly one .subckt {top}, found "
+                    + (", ".join(w[1] for _, w in subckts) or "none"))
+    else:
+        want = vports + ["vddd", "vss"]
+        got = subckts[0][1][2:]
+        if got != want:
+            errs.append(f"netlist: .subckt {top} ports are\n    {' '.join(got)}\n  expected\n    {' '.join(want)}")
+    seen = set()
+    inside = False
+    for no, w in lines:
+        key = w[0].lower()
+        if key in (".include", ".inc", ".lib"):
+            errs.append(f"line {no}: the netlist must not include the kit or models ({' '.join(w)})")
+        elif key == ".subckt":
+            inside = True
+        elif key == ".ends":
+            inside = False
+        elif key[0] == "x":
+            if not inside:
+                errs.append(f"line {no}: instance {w[0]} outside the subcircuit")
+            cell = w[-1].lower()
+            nets = w[1:-1]
+            inst = w[0][1:]
+            if inst in seen:
+                errs.append(f"line {no}: instance {w[0]} appears twice")
+                continue
+            if inst in vinsts:
+                seen.add(inst)
+            if cell not in kit:
+                errs.append(f"line {no}: instance {w[0]}: unknown cell {w[-1]} (not a .subckt of the kit)")
+                continue
+            pins = kit[cell]
+            if len(nets) != len(pins):
+                errs.append(f"line {no}: instance {w[0]} ({cell}): {len(nets)} nets for the kit's "
+                            f"{len(pins)} pins ({' '.join(pins)})")
+                continue
+            if inst not in vinsts:
+                errs.append(f"line {no}: instance {w[0]} ({cell}) is not in the gate netlist")
+                continue
+            vcell, vpins = vinsts[inst]
+            if vcell.lower() != cell:
+                errs.append(f"line {no}: instance {w[0]} is {cell} here but {vcell} in the gate netlist")
+                continue
+            unknown = set(vpins) - set(pins)
+            if unknown:
+                errs.append(f"line {no}: instance {w[0]} ({cell}): gate-netlist pins {sorted(unknown)} "
+                            f"not on the kit cell ({' '.join(pins)})")
+            for i, (pin, net) in enumerate(zip(pins, nets), 1):
+                if pin.lower() in POWER:
+                    want = POWER[pin.lower()]
+                    ok = net == want
+                elif pin not in vpins or vpins[pin] == "":
+                    want = "(a net of its own: pin unconnected)"
+                    ok = usage.get(net, 0) == 1 and net not in vports + ["vddd", "vss"]
+                else:
+                    want = norm(vpins[pin])
+                    ok = net == want or (want not in ("vddd", "vss") and find(net) == find(want))
+                if not ok:
+                    errs.append(f"line {no}: instance {w[0]} ({cell}): pin {i} ({pin}) is on {net}, "
+                                f"the gate netlist has {want}; kit order: {' '.join(pins)}")
+        elif key.startswith("."):
+            if key not in (".end", ".global", ".param"):
+                errs.append(f"line {no}: unexpected control line {w[0]}")
+        else:
+            errs.append(f"line {no}: unexpected element {w[0]} (only cell instances are expected)")
+    for inst in sorted(set(vinsts) - seen):
+        errs.append(f"gate-netlist instance {inst} ({vinsts[inst][0]}) is missing from the SPICE netlist")
+    return errs, len(seen)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--kit", required=True, help="the kit's sg13g2_stdcell.spice")
+    ap.add_argument("--verilog", required=True, help="Yosys gate netlist")
+    ap.add_argument("netlist", help="SPICE netlist to check")
+    a = ap.parse_args(argv)
+    try:
+        errs, n = check(a.kit, a.verilog, a.netlist)
+    except CheckError as e:
+        print(f"check_ports: FAIL: {e}", file=sys.stderr)
+        return 1
+    if errs:
+        for e in errs:
+            print(f"check_ports: FAIL: {a.netlist}: {e}", file=sys.stderr)
+        print(f"check_ports: {len(errs)} problem(s) in {a.netlist}", file=sys.stderr)
+        return 1
+    print(f"check_ports: OK: {a.netlist}: {n} instances match the kit's pin order")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Convert the Yosys gate netlist of ratiosteer_ctrl to a SPICE subcircuit.
+
+Each cell instance becomes an X line of the kit's standard-cell subcircuit,
+its pins in the order of the kit's own .subckt line, the power pins VDD and
+VSS on the nets vddd and vss.  Constants go to vddd / vss, unconnected pins to
+a net of their own (nc_<instance>_<pin>).  Net names: ``name[i]`` becomes
+``namei``; a Verilog escaped name loses its backslash.  Module ports keep the
+Verilog order, buses expanded with bit 0 first, then vddd vss.
+
+The kit file is only read for the pin order; the output does not include it.
+
+Usage: v2spice.py GATES.v KIT.spice OUT.spice
+Standard library only.
+"""
+import re
+import sys
+
+POWER = {"VDD": "vddd", "VSS": "vss"}
+CONST = {"1'b0": "vss", "1'h0": "vss", "1'd0": "vss", "1'b1": "vddd", "1'h1": "vddd", "1'd1": "vddd"}
+
+
+class ConvertError(Exception):
+    pass
+
+
+def read_text(path, what):
+    try:
+        with open(path, encoding="utf-8", errors="replace") as f:
+            return f.read()
+    except OSError as e:
+        raise ConvertError(f"cannot read {what} {path}: {e.strerror}")
+
+
+def kit_subckts(text):
+    """Return {cell: [pins]} from the .subckt lines (with + continuations)."""
+    cells = {}
+    lines = text.splitlines()
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        if line.lower().startswith(".subckt"):
+            words = line.split()
+            while i + 1 < len(lines) and lines[i + 1].startswith("+"):
+                i += 1
+                words += lines[i][1:].split()
+            words = [w for w in words if "=" not in w]  # drop parameters
+            cells[words[1]] = words[2:]
+        i += 1
+    return cells
+
+
+def net_name(v):
+    v = v.strip()
+    if v in CONST:
+        return CONST[v]
+    if v.startswith("\\"):
+        v = v[1:].strip()
+    m = re.fullmatch(r"([A-Za-z_][\w$]*)\s*\[\s*(\d+)\s*\]", v)
+    if m:
+        return f"{m.group(1)}{m.group(2)}"
+    if re.fullmatch(r"[A-Za-z_][\w$.]*", v):
+        return v
+    raise ConvertError(f"unsupported net expression {v!r} (buses and concatenations are not handled)")
+
+
+def parse_verilog(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    mods = re.findall(r"\bmodule\s+(\S+?)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, flags=re.S)
+    if len(mods) != 1:
+        raise ConvertError(f"expected one module in the gate netlist, found {len(mods)}")
+    name, portlist, body = mods[0]
+    ports = [p.strip() for p in portlist.split(",") if p.strip()]
+    widths = {}
+    for kind, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);", body):
+        for n in names.split(","):
+            widths[n.strip()] = rng
+    flat = []
+    for p in ports:
+        rng = widths.get(p)
+        if rng is None:
+            raise ConvertError(f"port {p} has no direction declaration")
+        if rng:
+            hi, lo = (int(x) for x in re.findall(r"\d+", rng))
+            for b in range(min(hi, lo), max(hi, lo) + 1):
+                flat.append(f"{p}{b}")
+        else:
+            flat.append(p)
+    assigns = re.findall(r"\bassign\s+([^=;]+?)\s*=\s*([^;]+?)\s*;", body)
+    insts = []
+    for cell, inst, conns in re.findall(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\)\s*;", body, flags=re.S | re.M):
+        if cell in ("input", "output", "inout", "wire", "reg", "assign"):
+            continue
+        pins = {}
+        for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", conns):
+            pins[pin] = net.strip()
+        insts.append((cell, inst.lstrip("\\"), pins))
+    return name, flat, assigns, insts
+
+
+def convert(vtext, kittext):
+    name, ports, assigns, insts = parse_verilog(vtext)
+    kit = kit_subckts(kittext)
+    portset = set(ports)
+    alias = {}
+    for lhs, rhs in assigns:
+        a, b = net_name(lhs), net_name(rhs)
+        if a in portset and (b in portset or b in ("vddd", "vss")):
+            raise ConvertError(f"assign {lhs} = {rhs} joins two ports or a port to a constant: not convertible, add a buffer or tie cell")
+        if a in portset:
+            alias[b] = a
+        else:
+            alias[a] = b
+
+    def resolve(n):
+        seen = set()
+        while n in alias and n not in seen:
+            seen.add(n)
+            n = alias[n]
+        return n
+
+    out = [f"* {name}: gate netlist converted to SG13G2 standard-cell instances by rtl/v2spice.py",
+           "* cells come from the kit's sg13g2_stdcell.spice (not included here)",
+           f".subckt {name} " + " ".join(ports + ["vddd", "vss"])]
+    for cell, inst, pins in insts:
+        if cell not in kit:
+            raise ConvertError(f"instance {inst}: cell {cell} is not in the kit's SPICE")
+        order = kit[cell]
+        extra = set(pins) - set(order)
+        if extra:
+            raise ConvertError(f"instance {inst}: pins {sorted(extra)} not on kit cell {cell} ({' '.join(order)})")
+        nets = []
+        for p in order:
+            if p in POWER:
+                nets.append(POWER[p])
+            elif p not in pins or pins[p] == "":
+                nets.append(f"nc_{inst}_{p}")
+            else:
+                nets.append(resolve(net_name(pins[p])))
+        out.append(f"X{inst} " + " ".join(nets) + f" {cell}")
+    out.append(f".ends {name}")
+    return "\n".join(out) + "\n", len(insts)
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: v2spice.py GATES.v KIT.spice OUT.spice", file=sys.stderr)
+        return 2
+    try:
+        text, n = convert(read_text(argv[1], "gate netlist"), read_text(argv[2], "kit SPICE"))
+    except ConvertError as e:
+        print(f"v2spice: ERROR: {e}", file=sys.stderr)
+        return 1
+    with open(argv[3], "w", encoding="utf-8") as f:
+        f.write(text)
+    print(f"v2spice: wrote {argv[3]} with {n} cell instances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

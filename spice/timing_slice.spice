@@ -1,0 +1,103 @@
+* ============================================================================
+* timing_slice.spice   re-timing, delay buffers, drivers and switches, bits 0-5
+* ============================================================================
+* Leaf cells (retime_ff, vdb_unit, vdb, driver, switch_pair) are appended by
+* make from their xschem netlists.
+
+.subckt timing_slice d0 d1 d2 d3 d4 d5 clk clkb en enb vctrl
++ s0 s1 s2 s3 s4 s5 outp outn vbp viso vdda vss
+
+* ----------------------------------------------------------------------------
+* Re-timing
+* ----------------------------------------------------------------------------
+xff0 d0 clk clkb q0 qb0 vdda vss retime_ff
+xff1 d1 clk clkb q1 qb1 vdda vss retime_ff
+xff2 d2 clk clkb q2 qb2 vdda vss retime_ff
+xff3 d3 clk clkb q3 qb3 vdda vss retime_ff
+xff4 d4 clk clkb q4 qb4 vdda vss retime_ff
+xff5 d5 clk clkb q5 qb5 vdda vss retime_ff
+
+* ----------------------------------------------------------------------------
+* Delay resistors, 4R 2R R R/2 R/4 R/8 of unit gates
+* ----------------------------------------------------------------------------
+xr0a q0   r0a  vctrl vdda vss vdb_unit
+xr0b r0a  r0b  vctrl vdda vss vdb_unit
+xr0c r0b  r0c  vctrl vdda vss vdb_unit
+xr0d r0c  mid0 vctrl vdda vss vdb_unit
+xr1a q1   r1a  vctrl vdda vss vdb_unit
+xr1b r1a  mid1 vctrl vdda vss vdb_unit
+xr2a q2   mid2 vctrl vdda vss vdb_unit
+xr3a q3   mid3 vctrl vdda vss vdb_unit
+xr3b q3   mid3 vctrl vdda vss vdb_unit
+xr4a q4   mid4 vctrl vdda vss vdb_unit
+xr4b q4   mid4 vctrl vdda vss vdb_unit
+xr4c q4   mid4 vctrl vdda vss vdb_unit
+xr4d q4   mid4 vctrl vdda vss vdb_unit
+xr5a q5   mid5 vctrl vdda vss vdb_unit
+xr5b q5   mid5 vctrl vdda vss vdb_unit
+xr5c q5   mid5 vctrl vdda vss vdb_unit
+xr5d q5   mid5 vctrl vdda vss vdb_unit
+xr5e q5   mid5 vctrl vdda vss vdb_unit
+xr5f q5   mid5 vctrl vdda vss vdb_unit
+xr5g q5   mid5 vctrl vdda vss vdb_unit
+xr5h q5   mid5 vctrl vdda vss vdb_unit
+
+* ----------------------------------------------------------------------------
+* Bypass and fixed buffers
+* ----------------------------------------------------------------------------
+xvdb0 q0 mid0 line0 en enb vdda vss vdb
+xvdb1 q1 mid1 line1 en enb vdda vss vdb
+xvdb2 q2 mid2 line2 en enb vdda vss vdb
+xvdb3 q3 mid3 line3 en enb vdda vss vdb
+xvdb4 q4 mid4 line4 en enb vdda vss vdb
+xvdb5 q5 mid5 line5 en enb vdda vss vdb
+
+* ----------------------------------------------------------------------------
+* Drivers, sized for a lead of D/2^k on bit 6
+* ----------------------------------------------------------------------------
+xdrv0 line0 gp0 gn0 vdda vss driver wp={wp_b0} wn={wn_b0}
+xdrv1 line1 gp1 gn1 vdda vss driver wp={wp_b1} wn={wn_b1}
+xdrv2 line2 gp2 gn2 vdda vss driver wp={wp_b2} wn={wn_b2}
+xdrv3 line3 gp3 gn3 vdda vss driver wp={wp_b3} wn={wn_b3}
+xdrv4 line4 gp4 gn4 vdda vss driver wp={wp_b4} wn={wn_b4}
+xdrv5 line5 gp5 gn5 vdda vss driver wp={wp_b5} wn={wn_b5}
+
+* ----------------------------------------------------------------------------
+* Switches
+* ----------------------------------------------------------------------------
+xsw0 gp0 gn0 s0 outp outn vbp viso vdda switch_pair units=1
+xsw1 gp1 gn1 s1 outp outn vbp viso vdda switch_pair units=2
+xsw2 gp2 gn2 s2 outp outn vbp viso vdda switch_pair units=4
+xsw3 gp3 gn3 s3 outp outn vbp viso vdda switch_pair units=8
+xsw4 gp4 gn4 s4 outp outn vbp viso vdda switch_pair units=16
+xsw5 gp5 gn5 s5 outp outn vbp viso vdda switch_pair units=32
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* clock and bypass lines run the slice length, 60 um of Metal2 at 0.1 fF/um
+cw_clk  clk  vss 6f
+cw_clkb clkb vss 6f
+cw_en   en   vss 6f
+cw_enb  enb  vss 6f
+* data line from buffer to driver, 10 um
+cw_l0 line0 vss 1f
+cw_l1 line1 vss 1f
+cw_l2 line2 vss 1f
+cw_l3 line3 vss 1f
+cw_l4 line4 vss 1f
+cw_l5 line5 vss 1f
+* switch gate nets, 5 um plus 1 um a unit
+cw_gp0 gp0 vss 0.6f
+cw_gn0 gn0 vss 0.6f
+cw_gp1 gp1 vss 0.7f
+cw_gn1 gn1 vss 0.7f
+cw_gp2 gp2 vss 0.9f
+cw_gn2 gn2 vss 0.9f
+cw_gp3 gp3 vss 1.3f
+cw_gn3 gn3 vss 1.3f
+cw_gp4 gp4 vss 2.1f
+cw_gn4 gn4 vss 2.1f
+cw_gp5 gp5 vss 3.7f
+cw_gn5 gn5 vss 3.7f
+.ends timing_slice
