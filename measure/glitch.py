@@ -3,7 +3,7 @@
 # ============================================================================
 """Glitch area of the differential output at the 511 to 512 carry.
 
-    python3 -m measure.glitch RECORD EVENTS [--column vd] [--lsb-volts 4e-4]
+    python3 -m measure.glitch RECORD EVENTS [--column vd] [--lsb-volts 4e-4 | --lsb-from-step]
 
 The area is the integral of vd less the ideal carry step, which switches at
 carry_edge plus the latency of the full-scale step in the same record, so
@@ -20,6 +20,7 @@ from measure.record import (NANOSECOND, MeasureError, crossing, level_before,
 
 EVENTS     = ("step_edge", "step_end", "carry_edge", "carry_end", "period")
 PICOSECOND = 1e-12
+FULL_SCALE = 1023
 STEP_LIMIT = (0.5, 1.5)
 
 
@@ -44,6 +45,13 @@ def latency(time, value, edge, end):
                            "before the level window of step_end")
     k = int(np.argmax(past))
     return crossing(ts[k - 1], vs[k - 1], ts[k], vs[k], middle) - edge
+
+
+def full_scale_lsb(time, value, edge, end):
+    """LSB = |level after the full-scale step - level before| / 1023."""
+    start = level_before(time, value, edge, "level before the step")
+    final = level_before(time, value, end, "level after the step")
+    return abs(final - start) / FULL_SCALE
 
 
 # ----------------------------------------------------------------------------
@@ -91,7 +99,7 @@ def check_windows(step_edge, step_end, carry_edge, carry_end, period):
 
 
 def glitch(record_path, events_path, column, lsb_volts):
-    if lsb_volts <= 0:
+    if lsb_volts is not None and lsb_volts <= 0:
         raise MeasureError("--lsb-volts must be positive")
     record = read_record(record_path)
     time, vd = record.time, record.column(column)
@@ -103,6 +111,8 @@ def glitch(record_path, events_path, column, lsb_volts):
     delay = latency(time, vd, step_edge, step_end)
     t, error, step = carry_error(time, vd, carry_edge, carry_end,
                                  carry_edge + delay)
+    if lsb_volts is None:
+        lsb_volts = full_scale_lsb(time, vd, step_edge, step_end)
     net      = trapezoid(t, error)
     positive = positive_area(t, error)
     negative = positive_area(t, -error)
@@ -127,9 +137,12 @@ def main(argv=None):
     parser.add_argument("events")
     parser.add_argument("--column", default="vd")
     parser.add_argument("--lsb-volts", type=float, default=4e-4)
+    parser.add_argument("--lsb-from-step", action="store_true",
+                        help="take the LSB from the full-scale step instead")
     args = parser.parse_args(argv)
+    lsb_volts = None if args.lsb_from_step else args.lsb_volts
     return run("glitch", lambda: glitch(args.record, args.events,
-                                        args.column, args.lsb_volts))
+                                        args.column, lsb_volts))
 
 
 if __name__ == "__main__":

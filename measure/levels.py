@@ -7,7 +7,7 @@
 
 EVENTS gives ``codes`` (the sequence), ``first_edge`` (launch edge of the
 first code), ``period`` and, optionally, ``latency``. Each level is the mean
-of vd over the 1 ns before the next code's output would move.
+of vd over 1 ns that ends 1 ns before the next code's output crosses 50%.
 """
 import argparse
 import sys
@@ -19,6 +19,7 @@ from measure.record import (NANOSECOND, MeasureError, number, read_events,
                             read_record, run, window_mean)
 
 EVENTS     = ("codes", "first_edge", "period")
+GUARD      = NANOSECOND
 FULL_SCALE = 1023
 
 
@@ -51,8 +52,8 @@ def full_scale_step(codes):
 # ----------------------------------------------------------------------------
 
 def settled_levels(time, value, count, first_edge, period, delay):
-    """Mean over the 1 ns before first_edge + (i + 1) * period + latency."""
-    ends = first_edge + (np.arange(count) + 1) * period + delay
+    """Mean over the 1 ns before first_edge + (i + 1) * period + latency - GUARD."""
+    ends = first_edge + (np.arange(count) + 1) * period + delay - GUARD
     return np.array([window_mean(time, value, end - NANOSECOND, end,
                                  f"level window of code {i}")
                      for i, end in enumerate(ends)])
@@ -79,13 +80,11 @@ def levels(record_path, events_path, column):
     events = read_events(events_path, EVENTS)
     codes  = code_list(events)
     first_edge, period = number(events, "first_edge"), number(events, "period")
-    if period <= NANOSECOND:
-        raise MeasureError("period must be longer than the 1 ns level window")
+    if period <= NANOSECOND + GUARD:
+        raise MeasureError("period must be longer than the level window and its guard")
     if "latency" in events:
         delay = number(events, "latency")
     else:
-        # The measured latency is the 50% point, so slow edges reach into
-        # the level windows. Give latency in EVENTS for such records.
         edge  = first_edge + full_scale_step(codes) * period
         delay = latency(time, vd, edge, edge + period)
     if delay < 0:

@@ -59,86 +59,86 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb en enb vctrl
 * its driver outputs, so that every data line falls at the major carry.
 xff6    d6 clkhv clkhvb q6 qb6 vdda vss retime_ff
 xbuf6   q6 q6 line6 vss vdda vdda vss vdb
-xdrv6_0 line6 gp6_0 gn6_0 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv6_0 line6 gp6_0 gn6_0 vdda vss driver wp=1u wn=2u
 xsw6_0  gp6_0 gn6_0 s6 outp outn vbp viso vdda switch_pair units=64
 cw_gp6_0 gp6_0 vss 3.7f
 cw_gn6_0 gn6_0 vss 3.7f
-xdrv6_1 line6 spp6_1 spn6_1 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv6_2 line6 spp6_2 spn6_2 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv6_3 line6 spp6_3 spn6_3 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv6_4 line6 spp6_4 spn6_4 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv6_5 line6 spp6_5 spn6_5 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv6_6 line6 spp6_6 spn6_6 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv6_7 line6 spp6_7 spn6_7 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv6_1 line6 spp6_1 spn6_1 vdda vss driver wp=1u wn=2u
+xdrv6_2 line6 spp6_2 spn6_2 vdda vss driver wp=1u wn=2u
+xdrv6_3 line6 spp6_3 spn6_3 vdda vss driver wp=1u wn=2u
+xdrv6_4 line6 spp6_4 spn6_4 vdda vss driver wp=1u wn=2u
+xdrv6_5 line6 spp6_5 spn6_5 vdda vss driver wp=1u wn=2u
+xdrv6_6 line6 spp6_6 spn6_6 vdda vss driver wp=1u wn=2u
+xdrv6_7 line6 spp6_7 spn6_7 vdda vss driver wp=1u wn=2u
 xff7    d7 clkhv clkhvb q7 qb7 vdda vss retime_ff
 xbuf7   q7 q7 line7 vss vdda vdda vss vdb
-xdrv7_0 line7 gp7_0 gn7_0 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv7_0 line7 gp7_0 gn7_0 vdda vss driver wp=1u wn=2u
 xsw7_0  gp7_0 gn7_0 s7 outp outn vbp viso vdda switch_pair units=64
 cw_gp7_0 gp7_0 vss 3.7f
 cw_gn7_0 gn7_0 vss 3.7f
-xdrv7_1 line7 gp7_1 gn7_1 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv7_1 line7 gp7_1 gn7_1 vdda vss driver wp=1u wn=2u
 xsw7_1  gp7_1 gn7_1 s7 outp outn vbp viso vdda switch_pair units=64
 cw_gp7_1 gp7_1 vss 3.7f
 cw_gn7_1 gn7_1 vss 3.7f
-xdrv7_2 line7 spp7_2 spn7_2 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv7_3 line7 spp7_3 spn7_3 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv7_4 line7 spp7_4 spn7_4 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv7_5 line7 spp7_5 spn7_5 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv7_6 line7 spp7_6 spn7_6 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv7_7 line7 spp7_7 spn7_7 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv7_2 line7 spp7_2 spn7_2 vdda vss driver wp=1u wn=2u
+xdrv7_3 line7 spp7_3 spn7_3 vdda vss driver wp=1u wn=2u
+xdrv7_4 line7 spp7_4 spn7_4 vdda vss driver wp=1u wn=2u
+xdrv7_5 line7 spp7_5 spn7_5 vdda vss driver wp=1u wn=2u
+xdrv7_6 line7 spp7_6 spn7_6 vdda vss driver wp=1u wn=2u
+xdrv7_7 line7 spp7_7 spn7_7 vdda vss driver wp=1u wn=2u
 xff8    d8 clkhv clkhvb q8 qb8 vdda vss retime_ff
 xbuf8   q8 q8 line8 vss vdda vdda vss vdb
-xdrv8_0 line8 gp8_0 gn8_0 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv8_0 line8 gp8_0 gn8_0 vdda vss driver wp=1u wn=2u
 xsw8_0  gp8_0 gn8_0 s8 outp outn vbp viso vdda switch_pair units=64
 cw_gp8_0 gp8_0 vss 3.7f
 cw_gn8_0 gn8_0 vss 3.7f
-xdrv8_1 line8 gp8_1 gn8_1 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv8_1 line8 gp8_1 gn8_1 vdda vss driver wp=1u wn=2u
 xsw8_1  gp8_1 gn8_1 s8 outp outn vbp viso vdda switch_pair units=64
 cw_gp8_1 gp8_1 vss 3.7f
 cw_gn8_1 gn8_1 vss 3.7f
-xdrv8_2 line8 gp8_2 gn8_2 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv8_2 line8 gp8_2 gn8_2 vdda vss driver wp=1u wn=2u
 xsw8_2  gp8_2 gn8_2 s8 outp outn vbp viso vdda switch_pair units=64
 cw_gp8_2 gp8_2 vss 3.7f
 cw_gn8_2 gn8_2 vss 3.7f
-xdrv8_3 line8 gp8_3 gn8_3 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv8_3 line8 gp8_3 gn8_3 vdda vss driver wp=1u wn=2u
 xsw8_3  gp8_3 gn8_3 s8 outp outn vbp viso vdda switch_pair units=64
 cw_gp8_3 gp8_3 vss 3.7f
 cw_gn8_3 gn8_3 vss 3.7f
-xdrv8_4 line8 spp8_4 spn8_4 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv8_5 line8 spp8_5 spn8_5 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv8_6 line8 spp8_6 spn8_6 vdda vss driver wp={wp_b6} wn={wn_b6}
-xdrv8_7 line8 spp8_7 spn8_7 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv8_4 line8 spp8_4 spn8_4 vdda vss driver wp=1u wn=2u
+xdrv8_5 line8 spp8_5 spn8_5 vdda vss driver wp=1u wn=2u
+xdrv8_6 line8 spp8_6 spn8_6 vdda vss driver wp=1u wn=2u
+xdrv8_7 line8 spp8_7 spn8_7 vdda vss driver wp=1u wn=2u
 xff9    d9 clkhv clkhvb q9 qb9 vdda vss retime_ff
 xbuf9   qb9 qb9 line9 vss vdda vdda vss vdb
-xdrv9_0 line9 gp9_0 gn9_0 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv9_0 line9 gp9_0 gn9_0 vdda vss driver wp=1u wn=2u
 xsw9_0  gn9_0 gp9_0 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_0 gp9_0 vss 3.7f
 cw_gn9_0 gn9_0 vss 3.7f
-xdrv9_1 line9 gp9_1 gn9_1 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv9_1 line9 gp9_1 gn9_1 vdda vss driver wp=1u wn=2u
 xsw9_1  gn9_1 gp9_1 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_1 gp9_1 vss 3.7f
 cw_gn9_1 gn9_1 vss 3.7f
-xdrv9_2 line9 gp9_2 gn9_2 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv9_2 line9 gp9_2 gn9_2 vdda vss driver wp=1u wn=2u
 xsw9_2  gn9_2 gp9_2 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_2 gp9_2 vss 3.7f
 cw_gn9_2 gn9_2 vss 3.7f
-xdrv9_3 line9 gp9_3 gn9_3 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv9_3 line9 gp9_3 gn9_3 vdda vss driver wp=1u wn=2u
 xsw9_3  gn9_3 gp9_3 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_3 gp9_3 vss 3.7f
 cw_gn9_3 gn9_3 vss 3.7f
-xdrv9_4 line9 gp9_4 gn9_4 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv9_4 line9 gp9_4 gn9_4 vdda vss driver wp=1u wn=2u
 xsw9_4  gn9_4 gp9_4 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_4 gp9_4 vss 3.7f
 cw_gn9_4 gn9_4 vss 3.7f
-xdrv9_5 line9 gp9_5 gn9_5 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv9_5 line9 gp9_5 gn9_5 vdda vss driver wp=1u wn=2u
 xsw9_5  gn9_5 gp9_5 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_5 gp9_5 vss 3.7f
 cw_gn9_5 gn9_5 vss 3.7f
-xdrv9_6 line9 gp9_6 gn9_6 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv9_6 line9 gp9_6 gn9_6 vdda vss driver wp=1u wn=2u
 xsw9_6  gn9_6 gp9_6 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_6 gp9_6 vss 3.7f
 cw_gn9_6 gn9_6 vss 3.7f
-xdrv9_7 line9 gp9_7 gn9_7 vdda vss driver wp={wp_b6} wn={wn_b6}
+xdrv9_7 line9 gp9_7 gn9_7 vdda vss driver wp=1u wn=2u
 xsw9_7  gn9_7 gp9_7 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_7 gp9_7 vss 3.7f
 cw_gn9_7 gn9_7 vss 3.7f

@@ -55,12 +55,12 @@ xvdb5 q5 mid5 line5 en enb vdda vss vdb
 * ----------------------------------------------------------------------------
 * Drivers, sized for a lead of D/2^k on bit 6
 * ----------------------------------------------------------------------------
-xdrv0 line0 gp0 gn0 vdda vss driver wp={wp_b0} wn={wn_b0}
-xdrv1 line1 gp1 gn1 vdda vss driver wp={wp_b1} wn={wn_b1}
-xdrv2 line2 gp2 gn2 vdda vss driver wp={wp_b2} wn={wn_b2}
-xdrv3 line3 gp3 gn3 vdda vss driver wp={wp_b3} wn={wn_b3}
-xdrv4 line4 gp4 gn4 vdda vss driver wp={wp_b4} wn={wn_b4}
-xdrv5 line5 gp5 gn5 vdda vss driver wp={wp_b5} wn={wn_b5}
+xdrv0 line0 gp0 gn0 vdda vss driver wp=0.3u wn=0.6u
+xdrv1 line1 gp1 gn1 vdda vss driver wp=0.3u wn=0.6u
+xdrv2 line2 gp2 gn2 vdda vss driver wp=0.3u wn=0.6u
+xdrv3 line3 gp3 gn3 vdda vss driver wp=0.3u wn=0.6u
+xdrv4 line4 gp4 gn4 vdda vss driver wp=0.4u wn=0.8u
+xdrv5 line5 gp5 gn5 vdda vss driver wp=0.6u wn=1.2u
 
 * ----------------------------------------------------------------------------
 * Switches

@@ -270,6 +270,16 @@ def test_short_record_fails(tmp_path):
     fails(run(tmp_path, np.array([0.0]), np.array([0.0])), "too short")
 
 
+@pytest.mark.parametrize("lsb", [LSB / 4, -LSB / 4])
+def test_low_range_lsb_from_the_full_scale_step(tmp_path, lsb):
+    found = figures(run(tmp_path, *piecewise(staircase(lsb=lsb)), EVENTS, "--lsb-from-step"))
+    assert found["carry_step_lsb"] == pytest.approx(1, abs=1e-6)
+
+
+def test_low_range_against_the_high_range_lsb_fails(tmp_path):
+    fails(run(tmp_path, *piecewise(staircase(lsb=LSB / 4))), "missed the carry")
+
+
 def test_window_that_misses_the_carry_fails(tmp_path):
     fails(run(tmp_path, *piecewise(staircase()), EVENTS, "--lsb-volts", "1e-3"), "missed the carry")
 

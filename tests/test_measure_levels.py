@@ -111,8 +111,6 @@ def test_repeated_code_error_is_against_the_mean_end_point(tmp_path):
     assert found["max_error_lsb"] == pytest.approx(0.3, abs=2e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="the measured latency is the 50% point of the step, "
-                   "so the 1 ns level windows reach into each following move")
 def test_staircase_without_latency_gives_zero(tmp_path):
     found = figures(run(tmp_path, *staircase(), events(latency=None)))
     assert found["max_error_lsb"] == pytest.approx(0, abs=1e-2)

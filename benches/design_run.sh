@@ -1,0 +1,85 @@
+#!/bin/bash
+# ============================================================================
+# design_run.sh   one design run of a bench through signoff sim
+# ============================================================================
+# usage: design_run.sh glitch|linearity|typical CORNER TEMP RANGE DELAY SEEDS
+set -u -o pipefail
+
+kind=$1 corner=$2 temp=$3 range=$4 delay=$5 seeds=$6
+config=signoff/ratiosteer.toml
+results=build/results
+
+fail() { echo "error: $*" >&2; exit 2; }
+
+# ----------------------------------------------------------------------------
+# Arguments
+# ----------------------------------------------------------------------------
+case $corner in
+  typical) name=tt ;;
+  slow)    name=ss_hot ;;
+  fast)    name=ff_cold ;;
+  *)       fail "CORNER=$corner is not allowed; use typical, slow or fast" ;;
+esac
+at=()
+if [ -n "$temp" ]; then
+  [[ $temp =~ ^-?[0-9]+$ ]] && [ "$temp" -ge -40 ] && [ "$temp" -le 105 ] \
+    || fail "TEMP=$temp is not allowed; use a whole number from -40 to 105"
+  [ "$corner" = slow ] && [ "$temp" -lt 27 ] && name=ss_cold
+  at+=("temp=$temp")
+fi
+case $range in
+  hi) at+=(range_hi=1) ;;
+  lo) at+=(range_hi=0) ;;
+  "") ;;
+  *)  fail "RANGE=$range is not allowed; use hi or lo" ;;
+esac
+case $delay in
+  on)  at+=(delay_on=1) ;;
+  off) at+=(delay_on=0) ;;
+  "")  ;;
+  *)   fail "DELAY=$delay is not allowed; use on or off" ;;
+esac
+[[ $seeds =~ ^[0-9]+$ ]] || fail "SEEDS=$seeds is not allowed; use a whole number"
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+# A failed run leaves its log in build/results/failed and no figure file.
+run() {
+  local bench=$1 tag=$2; shift 2
+  local log=$results/$bench.$tag.txt
+  mkdir -p $results/failed
+  rm -f "$log"
+  echo "signoff sim $config $bench $*"
+  if signoff sim $config "$bench" "$@" > "$log.tmp" 2>&1 \
+     && ! grep -q -E "not measured|gave no value|ERROR" "$log.tmp"; then
+    mv "$log.tmp" "$log"
+    cat "$log"
+  else
+    mv "$log.tmp" "$results/failed/$bench.$tag.txt"
+    echo "error: $bench failed, see $results/failed/$bench.$tag.txt" >&2
+    return 1
+  fi
+}
+
+join() { local IFS=,; echo "$*"; }
+
+case $kind in
+  glitch)
+    tag=$corner${temp:+_$temp}_$range\_$delay
+    run glitch "$tag" --corner $name --at "$(join "${at[@]}")" ;;
+  linearity)
+    run linearity "$range"_$seeds --corner tt --samples "$seeds" --at "$(join "${at[@]}")" ;;
+  typical)
+    status=0
+    for r in 1 0; do
+      for segment in 0 1 2 3 4 5 6 7; do
+        run typical_ramp$segment "range_hi_$r" --corner tt --at range_hi=$r &
+      done
+      wait || status=1
+      run glitch "typical_range_hi_$r" --corner tt --at range_hi=$r,delay_on=1 || status=1
+    done
+    exit $status ;;
+  *)
+    fail "unknown run $kind" ;;
+esac

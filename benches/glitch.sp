@@ -1,0 +1,75 @@
+* glitch.sp   major-carry glitch of the whole DAC
+* ============================================================================
+* glitch.sp   major-carry glitch of the whole DAC
+* ============================================================================
+.include $ROOT/benches/operating_point.inc
+.include $ROOT/benches/whole_dac.inc
+.include $ROOT/benches/stimulus/glitch.inc
+
+Vdly   dly_source   vss {vddd*delay_on}
+Rdly   dly_source   dly_on {source_ohm}
+Vrange range_source vss {vddd*range_hi}
+Rrange range_source range  {source_ohm}
+
+* ----------------------------------------------------------------------------
+* Switch timing at the carry
+* ----------------------------------------------------------------------------
+* The outp-side gate of each bit crosses half supply. Bits 0 to 8 turn off
+* there and bit 9 turns on, so bit 9's outp gate is its driver's gn line.
+
+.csparam half_vdd = {vdd/2}
+.csparam supply_vdda = {vdd}
+.csparam supply_vddd = {vddd}
+
+.control
+save outp outn xdac.vbp xdac.xslice.gp0 xdac.xslice.gp1 xdac.xslice.gp2
++ xdac.xslice.gp3 xdac.xslice.gp4 xdac.xslice.gp5 xdac.gp6_0 xdac.gp7_0
++ xdac.gp8_0 xdac.gn9_0
+tran 20p $&stop_time
+meas tran gate_bit0 when v(xdac.xslice.gp0)=$&half_vdd td=$&carry_edge
+meas tran gate_bit1 when v(xdac.xslice.gp1)=$&half_vdd td=$&carry_edge
+meas tran gate_bit2 when v(xdac.xslice.gp2)=$&half_vdd td=$&carry_edge
+meas tran gate_bit3 when v(xdac.xslice.gp3)=$&half_vdd td=$&carry_edge
+meas tran gate_bit4 when v(xdac.xslice.gp4)=$&half_vdd td=$&carry_edge
+meas tran gate_bit5 when v(xdac.xslice.gp5)=$&half_vdd td=$&carry_edge
+meas tran gate_bit6 when v(xdac.gp6_0)=$&half_vdd td=$&carry_edge
+meas tran gate_bit7 when v(xdac.gp7_0)=$&half_vdd td=$&carry_edge
+meas tran gate_bit8 when v(xdac.gp8_0)=$&half_vdd td=$&carry_edge
+meas tran gate_bit9 when v(xdac.gn9_0)=$&half_vdd td=$&carry_edge
+meas tran vbp_start find v(xdac.vbp) at=$&window_start
+meas tran vbp_stop find v(xdac.vbp) at=$&drift_stop
+
+* bias drift
+let drift_uv = abs(vbp_stop - vbp_start) * 1e6
+if drift_uv > 20
+  echo "error: source gate line drifted $&drift_uv uV over the measured window"
+  quit 1
+end
+echo "bias_drift_uv = $&drift_uv"
+
+* skew against bit 9
+let skew0 = (gate_bit0 - gate_bit9) * 1e12
+echo "skew_bit0_ps = $&skew0"
+let skew1 = (gate_bit1 - gate_bit9) * 1e12
+echo "skew_bit1_ps = $&skew1"
+let skew2 = (gate_bit2 - gate_bit9) * 1e12
+echo "skew_bit2_ps = $&skew2"
+let skew3 = (gate_bit3 - gate_bit9) * 1e12
+echo "skew_bit3_ps = $&skew3"
+let skew4 = (gate_bit4 - gate_bit9) * 1e12
+echo "skew_bit4_ps = $&skew4"
+let skew5 = (gate_bit5 - gate_bit9) * 1e12
+echo "skew_bit5_ps = $&skew5"
+let skew6 = (gate_bit6 - gate_bit9) * 1e12
+echo "skew_bit6_ps = $&skew6"
+let skew7 = (gate_bit7 - gate_bit9) * 1e12
+echo "skew_bit7_ps = $&skew7"
+let skew8 = (gate_bit8 - gate_bit9) * 1e12
+echo "skew_bit8_ps = $&skew8"
+
+let vd = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata glitch.txt vd
+.endc
+.end

@@ -1,0 +1,123 @@
+* glitch_delay.sp   major-carry glitch, delay on then off
+* ============================================================================
+* glitch_delay.sp   major-carry glitch, delay on then off
+* ============================================================================
+.include $ROOT/benches/operating_point.inc
+.include $ROOT/benches/whole_dac.inc
+.include $ROOT/benches/stimulus/glitch.inc
+
+Vdly   dly_source   vss {vddd}
+Rdly   dly_source   dly_on {source_ohm}
+Vrange range_source vss {vddd*range_hi}
+Rrange range_source range  {source_ohm}
+
+* ----------------------------------------------------------------------------
+* Switch timing at the carry
+* ----------------------------------------------------------------------------
+* The outp-side gate of each bit crosses half supply. Bits 0 to 8 turn off
+* there and bit 9 turns on, so bit 9's outp gate is its driver's gn line.
+
+.csparam half_vdd = {vdd/2}
+
+.control
+save outp outn xdac.vbp xdac.xslice.gp0 xdac.xslice.gp1 xdac.xslice.gp2
++ xdac.xslice.gp3 xdac.xslice.gp4 xdac.xslice.gp5 xdac.gp6_0 xdac.gp7_0
++ xdac.gp8_0 xdac.gn9_0
+* delay on
+tran 20p $&stop_time
+meas tran gate_on_bit0 when v(xdac.xslice.gp0)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit1 when v(xdac.xslice.gp1)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit2 when v(xdac.xslice.gp2)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit3 when v(xdac.xslice.gp3)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit4 when v(xdac.xslice.gp4)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit5 when v(xdac.xslice.gp5)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit6 when v(xdac.gp6_0)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit7 when v(xdac.gp7_0)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit8 when v(xdac.gp8_0)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit9 when v(xdac.gn9_0)=$&half_vdd td=$&carry_edge
+meas tran vbp_start_on find v(xdac.vbp) at=$&window_start
+meas tran vbp_stop_on find v(xdac.vbp) at=$&drift_stop
+
+* bias drift
+let drift_on_uv = abs(vbp_stop_on - vbp_start_on) * 1e6
+if drift_on_uv > 20
+  echo "error: source gate line drifted $&drift_on_uv uV over the measured window"
+  quit 1
+end
+echo "bias_drift_on_uv = $&drift_on_uv"
+
+* skew against bit 9
+let skew_on_0 = (gate_on_bit0 - gate_on_bit9) * 1e12
+echo "skew_on_bit0_ps = $&skew_on_0"
+let skew_on_1 = (gate_on_bit1 - gate_on_bit9) * 1e12
+echo "skew_on_bit1_ps = $&skew_on_1"
+let skew_on_2 = (gate_on_bit2 - gate_on_bit9) * 1e12
+echo "skew_on_bit2_ps = $&skew_on_2"
+let skew_on_3 = (gate_on_bit3 - gate_on_bit9) * 1e12
+echo "skew_on_bit3_ps = $&skew_on_3"
+let skew_on_4 = (gate_on_bit4 - gate_on_bit9) * 1e12
+echo "skew_on_bit4_ps = $&skew_on_4"
+let skew_on_5 = (gate_on_bit5 - gate_on_bit9) * 1e12
+echo "skew_on_bit5_ps = $&skew_on_5"
+let skew_on_6 = (gate_on_bit6 - gate_on_bit9) * 1e12
+echo "skew_on_bit6_ps = $&skew_on_6"
+let skew_on_7 = (gate_on_bit7 - gate_on_bit9) * 1e12
+echo "skew_on_bit7_ps = $&skew_on_7"
+let skew_on_8 = (gate_on_bit8 - gate_on_bit9) * 1e12
+echo "skew_on_bit8_ps = $&skew_on_8"
+
+let vd = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata glitch_on.txt vd
+
+* delay off
+alter vdly = 0
+tran 20p $&stop_time
+meas tran gate_off_bit0 when v(xdac.xslice.gp0)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit1 when v(xdac.xslice.gp1)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit2 when v(xdac.xslice.gp2)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit3 when v(xdac.xslice.gp3)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit4 when v(xdac.xslice.gp4)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit5 when v(xdac.xslice.gp5)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit6 when v(xdac.gp6_0)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit7 when v(xdac.gp7_0)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit8 when v(xdac.gp8_0)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit9 when v(xdac.gn9_0)=$&half_vdd td=$&carry_edge
+meas tran vbp_start_off find v(xdac.vbp) at=$&window_start
+meas tran vbp_stop_off find v(xdac.vbp) at=$&drift_stop
+
+* bias drift
+let drift_off_uv = abs(vbp_stop_off - vbp_start_off) * 1e6
+if drift_off_uv > 20
+  echo "error: source gate line drifted $&drift_off_uv uV over the measured window"
+  quit 1
+end
+echo "bias_drift_off_uv = $&drift_off_uv"
+
+* skew against bit 9
+let skew_off_0 = (gate_off_bit0 - gate_off_bit9) * 1e12
+echo "skew_off_bit0_ps = $&skew_off_0"
+let skew_off_1 = (gate_off_bit1 - gate_off_bit9) * 1e12
+echo "skew_off_bit1_ps = $&skew_off_1"
+let skew_off_2 = (gate_off_bit2 - gate_off_bit9) * 1e12
+echo "skew_off_bit2_ps = $&skew_off_2"
+let skew_off_3 = (gate_off_bit3 - gate_off_bit9) * 1e12
+echo "skew_off_bit3_ps = $&skew_off_3"
+let skew_off_4 = (gate_off_bit4 - gate_off_bit9) * 1e12
+echo "skew_off_bit4_ps = $&skew_off_4"
+let skew_off_5 = (gate_off_bit5 - gate_off_bit9) * 1e12
+echo "skew_off_bit5_ps = $&skew_off_5"
+let skew_off_6 = (gate_off_bit6 - gate_off_bit9) * 1e12
+echo "skew_off_bit6_ps = $&skew_off_6"
+let skew_off_7 = (gate_off_bit7 - gate_off_bit9) * 1e12
+echo "skew_off_bit7_ps = $&skew_off_7"
+let skew_off_8 = (gate_off_bit8 - gate_off_bit9) * 1e12
+echo "skew_off_bit8_ps = $&skew_off_8"
+
+let vd = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata glitch_off.txt vd
+.endc
+.end

@@ -1,0 +1,37 @@
+* power.sp   supply power with every bit toggling
+* ============================================================================
+* power.sp   supply power with every bit toggling
+* ============================================================================
+.include $ROOT/benches/operating_point.inc
+.include $ROOT/benches/whole_dac.inc
+.include $ROOT/benches/stimulus/power.inc
+
+Vdly   dly_source   vss {vddd}
+Rdly   dly_source   dly_on {source_ohm}
+Vrange range_source vss {vddd*range_hi}
+Rrange range_source range  {source_ohm}
+
+
+.csparam half_vdd = {vdd/2}
+.csparam supply_vdda = {vdd}
+.csparam supply_vddd = {vddd}
+
+.control
+save outp outn xdac.vbp vvdda#branch vvddd#branch
+tran 20p $&stop_time
+meas tran vbp_start find v(xdac.vbp) at=$&window_start
+meas tran vbp_stop find v(xdac.vbp) at=$&drift_stop
+meas tran vdda_amps avg i(Vvdda) from=$&window_start to=$&window_stop
+meas tran vddd_amps avg i(Vvddd) from=$&window_start to=$&window_stop
+let power_mw = -(vdda_amps * $&supply_vdda + vddd_amps * $&supply_vddd) * 1e3
+echo "power_mw = $&power_mw"
+
+* bias drift
+let drift_uv = abs(vbp_stop - vbp_start) * 1e6
+if drift_uv > 20
+  echo "error: source gate line drifted $&drift_uv uV over the measured window"
+  quit 1
+end
+echo "bias_drift_uv = $&drift_uv"
+.endc
+.end

@@ -1,0 +1,34 @@
+* ramp.sp   coarse ramp over full scale
+* ============================================================================
+* ramp.sp   coarse ramp over full scale
+* ============================================================================
+.include $ROOT/benches/operating_point.inc
+.include $ROOT/benches/whole_dac.inc
+.include $ROOT/benches/stimulus/ramp.inc
+
+Vdly   dly_source   vss {vddd}
+Rdly   dly_source   dly_on {source_ohm}
+Vrange range_source vss {vddd*range_hi}
+Rrange range_source range  {source_ohm}
+
+
+.control
+save outp outn xdac.vbp
+tran 20p $&stop_time
+meas tran vbp_start find v(xdac.vbp) at=$&window_start
+meas tran vbp_stop find v(xdac.vbp) at=$&drift_stop
+
+* bias drift
+let drift_uv = abs(vbp_stop - vbp_start) * 1e6
+if drift_uv > 20
+  echo "error: source gate line drifted $&drift_uv uV over the measured window"
+  quit 1
+end
+echo "bias_drift_uv = $&drift_uv"
+
+let vd = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt vd
+.endc
+.end

@@ -1,0 +1,111 @@
+* ============================================================================
+* netlist_reference.spice   expected leaf cells, device for device
+* ============================================================================
+* The simulated SPICE prototypes of the eight small leaf cells. The xschem
+* netlists must hold the same devices, nets, sizes and port order. cs_array
+* is checked from its rule in the test instead of 257 listed lines.
+
+.subckt level_shifter in out outb vddd vdda vss
+XMli1 inb in vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMli2 inb in vddd vddd sg13_lv_pmos w=1u l=0.13u
+XMn1 x in vss vss sg13_hv_nmos w=2u l=0.45u
+XMn2 xb inb vss vss sg13_hv_nmos w=2u l=0.45u
+XMp1 x xb vdda vdda sg13_hv_pmos w=0.3u l=0.8u
+XMp2 xb x vdda vdda sg13_hv_pmos w=0.3u l=0.8u
+XMo1 out x vss vss sg13_hv_nmos w=1u l=0.45u
+XMo2 out x vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMo3 outb xb vss vss sg13_hv_nmos w=1u l=0.45u
+XMo4 outb xb vdda vdda sg13_hv_pmos w=2u l=0.4u
+.ends
+
+.subckt clock_buffer in out vdda vss
+XM1 mid in vss vss sg13_hv_nmos w=1u l=0.45u
+XM2 mid in vdda vdda sg13_hv_pmos w=2u l=0.4u
+XM3 out mid vss vss sg13_hv_nmos w=3u l=0.45u
+XM4 out mid vdda vdda sg13_hv_pmos w=6u l=0.4u
+.ends
+
+.subckt retime_ff d clk clkb q qb vdda vss
+XMt1 d clk m vss sg13_hv_nmos w=0.5u l=0.45u
+XMt2 d clkb m vdda sg13_hv_pmos w=0.5u l=0.4u
+XMi1 mb m vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMi2 mb m vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMf1 fp mb vdda vdda sg13_hv_pmos w=0.3u l=0.4u
+XMf2 m clk fp vdda sg13_hv_pmos w=0.3u l=0.4u
+XMf3 m clkb fn vss sg13_hv_nmos w=0.3u l=0.45u
+XMf4 fn mb vss vss sg13_hv_nmos w=0.3u l=0.45u
+XMs1 sn m vdda vdda sg13_hv_pmos w=0.5u l=0.4u
+XMs2 sn clkb vdda vdda sg13_hv_pmos w=0.5u l=0.4u
+XMs3 sn m s1 vss sg13_hv_nmos w=1u l=0.45u
+XMs4 s1 clkb vss vss sg13_hv_nmos w=1u l=0.45u
+XMr1 rn mb vdda vdda sg13_hv_pmos w=0.5u l=0.4u
+XMr2 rn clkb vdda vdda sg13_hv_pmos w=0.5u l=0.4u
+XMr3 rn mb r1 vss sg13_hv_nmos w=1u l=0.45u
+XMr4 r1 clkb vss vss sg13_hv_nmos w=1u l=0.45u
+XMa1 qi sn vdda vdda sg13_hv_pmos w=0.5u l=0.4u
+XMa2 qi qbi vdda vdda sg13_hv_pmos w=0.5u l=0.4u
+XMa3 qi sn a1 vss sg13_hv_nmos w=1u l=0.45u
+XMa4 a1 qbi vss vss sg13_hv_nmos w=1u l=0.45u
+XMb1 qbi rn vdda vdda sg13_hv_pmos w=0.5u l=0.4u
+XMb2 qbi qi vdda vdda sg13_hv_pmos w=0.5u l=0.4u
+XMb3 qbi rn b1 vss sg13_hv_nmos w=1u l=0.45u
+XMb4 b1 qi vss vss sg13_hv_nmos w=1u l=0.45u
+XMq1 q qbi vss vss sg13_hv_nmos w=1u l=0.45u
+XMq2 q qbi vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMq3 qb qi vss vss sg13_hv_nmos w=1u l=0.45u
+XMq4 qb qi vdda vdda sg13_hv_pmos w=2u l=0.4u
+.ends
+
+.subckt vdb_unit a b vctrl vdda vss
+XMn a vctrl b vss sg13_hv_nmos w=0.6u l=0.45u
+XMp a vss b vdda sg13_hv_pmos w=0.3u l=4u
+.ends
+
+.subckt vdb in mid out en enb vdda vss
+XMb1 in enb mid vss sg13_hv_nmos w=2u l=0.45u
+XMb2 in en mid vdda sg13_hv_pmos w=2u l=0.4u
+XMi1 mb mid vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMi2 mb mid vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMo1 out mb vss vss sg13_hv_nmos w=1u l=0.45u
+XMo2 out mb vdda vdda sg13_hv_pmos w=2u l=0.4u
+.ends
+
+.subckt driver in gp gn vdda vss wp=0.5u wn=1u
+XM1 gp in vss vss sg13_hv_nmos w={wn} l=0.45u
+XM2 gp in vdda vdda sg13_hv_pmos w={wp} l=0.4u
+XM3 gn gp vss vss sg13_hv_nmos w={wn} l=0.45u
+XM4 gn gp vdda vdda sg13_hv_pmos w={wp} l=0.4u
+.ends
+
+.subckt switch_pair gp gn src outp outn vbp viso vdda units=1
+XMsp xp gp src vdda sg13_hv_pmos w=0.6u l=0.4u m={units}
+XMsn xn gn src vdda sg13_hv_pmos w=0.6u l=0.4u m={units}
+XMip outp viso xp vdda sg13_hv_pmos w=1u l=0.4u m={units}
+XMin outn viso xn vdda sg13_hv_pmos w=1u l=0.4u m={units}
+XMbp xp vbp vdda vdda sg13_hv_pmos w=0.5u l=8u m={units}
+XMbn xn vbp vdda vdda sg13_hv_pmos w=0.5u l=8u m={units}
+.ends
+
+.subckt bias_gen iref range rangeb vbp vcas viso vdda vss
+XMm0 am vbp vdda vdda sg13_hv_pmos w=2u l=4u m=4
+XMm1 am vbp vdda vdda sg13_hv_pmos w=2u l=4u m=4
+XMc0 vbp vcas am vdda sg13_hv_pmos w=1u l=0.5u m=8
+XMl0 al vbp vdda vdda sg13_hv_pmos w=2u l=4u m=4
+XMl1 al vbp vdda vdda sg13_hv_pmos w=2u l=4u m=4
+XMl2 al vbp vdda vdda sg13_hv_pmos w=2u l=4u m=4
+XMl3 al vbp vdda vdda sg13_hv_pmos w=2u l=4u m=4
+XMl4 al vbp vdda vdda sg13_hv_pmos w=2u l=4u m=4
+XMl5 al vbp vdda vdda sg13_hv_pmos w=2u l=4u m=4
+XMcl vbp casb al vdda sg13_hv_pmos w=1u l=0.5u m=24
+XMg1 vcas rangeb casb vss sg13_hv_nmos w=1u l=0.45u
+XMg2 vcas range casb vdda sg13_hv_pmos w=1u l=0.4u
+XMg3 casb rangeb vdda vdda sg13_hv_pmos w=1u l=0.4u
+XRin iref vbp vss rppd w=1e-6 l=2e-6 b=0 m=1
+XMvi viso vbp vdda vdda sg13_hv_pmos w=2u l=4u m=1
+XMvd viso viso vss vss sg13_hv_nmos w=10u l=0.5u
+XMvs vcas viso vss vss sg13_hv_nmos w=10u l=0.5u
+XMvp vcas vcas vdda vdda sg13_hv_pmos w=1.2u l=10u
+XCbp vbp vdda cap_cmim w=20u l=20u
+XCcs vcas vdda cap_cmim w=10u l=10u
+XCis viso vss cap_cmim w=10u l=10u
+.ends
