@@ -14,27 +14,27 @@ Rrange range_source range  {source_ohm}
 * ----------------------------------------------------------------------------
 * Switch timing at the carry
 * ----------------------------------------------------------------------------
-* The outp-side gate of each bit crosses half supply. Bits 0 to 8 turn off
-* there and bit 9 turns on, so bit 9's outp gate is its driver's gn line.
+* A bit switches where its two gate lines cross and its current splits
+* evenly, whichever way it moves.
 
-.csparam half_vdd = {vdd/2}
 
 .control
-save outp outn xdac.vbp xdac.xslice.gp0 xdac.xslice.gp1 xdac.xslice.gp2
-+ xdac.xslice.gp3 xdac.xslice.gp4 xdac.xslice.gp5 xdac.gp6_0 xdac.gp7_0
-+ xdac.gp8_0 xdac.gn9_0
+save outp outn xdac.vbp
++ xdac.xslice.gp0 xdac.xslice.gp1 xdac.xslice.gp2 xdac.xslice.gp3 xdac.xslice.gp4 xdac.xslice.gp5
++ xdac.xslice.gn0 xdac.xslice.gn1 xdac.xslice.gn2 xdac.xslice.gn3 xdac.xslice.gn4 xdac.xslice.gn5
++ xdac.gp6_0 xdac.gp7_0 xdac.gp8_0 xdac.gp9_0 xdac.gn6_0 xdac.gn7_0 xdac.gn8_0 xdac.gn9_0
 * delay on
 tran 20p $&stop_time
-meas tran gate_on_bit0 when v(xdac.xslice.gp0)=$&half_vdd td=$&carry_edge
-meas tran gate_on_bit1 when v(xdac.xslice.gp1)=$&half_vdd td=$&carry_edge
-meas tran gate_on_bit2 when v(xdac.xslice.gp2)=$&half_vdd td=$&carry_edge
-meas tran gate_on_bit3 when v(xdac.xslice.gp3)=$&half_vdd td=$&carry_edge
-meas tran gate_on_bit4 when v(xdac.xslice.gp4)=$&half_vdd td=$&carry_edge
-meas tran gate_on_bit5 when v(xdac.xslice.gp5)=$&half_vdd td=$&carry_edge
-meas tran gate_on_bit6 when v(xdac.gp6_0)=$&half_vdd td=$&carry_edge
-meas tran gate_on_bit7 when v(xdac.gp7_0)=$&half_vdd td=$&carry_edge
-meas tran gate_on_bit8 when v(xdac.gp8_0)=$&half_vdd td=$&carry_edge
-meas tran gate_on_bit9 when v(xdac.gn9_0)=$&half_vdd td=$&carry_edge
+meas tran gate_on_bit0 when v(xdac.xslice.gp0)=v(xdac.xslice.gn0) td=$&carry_edge
+meas tran gate_on_bit1 when v(xdac.xslice.gp1)=v(xdac.xslice.gn1) td=$&carry_edge
+meas tran gate_on_bit2 when v(xdac.xslice.gp2)=v(xdac.xslice.gn2) td=$&carry_edge
+meas tran gate_on_bit3 when v(xdac.xslice.gp3)=v(xdac.xslice.gn3) td=$&carry_edge
+meas tran gate_on_bit4 when v(xdac.xslice.gp4)=v(xdac.xslice.gn4) td=$&carry_edge
+meas tran gate_on_bit5 when v(xdac.xslice.gp5)=v(xdac.xslice.gn5) td=$&carry_edge
+meas tran gate_on_bit6 when v(xdac.gp6_0)=v(xdac.gn6_0) td=$&carry_edge
+meas tran gate_on_bit7 when v(xdac.gp7_0)=v(xdac.gn7_0) td=$&carry_edge
+meas tran gate_on_bit8 when v(xdac.gp8_0)=v(xdac.gn8_0) td=$&carry_edge
+meas tran gate_on_bit9 when v(xdac.gp9_0)=v(xdac.gn9_0) td=$&carry_edge
 meas tran vbp_start_on find v(xdac.vbp) at=$&window_start
 meas tran vbp_stop_on find v(xdac.vbp) at=$&drift_stop
 
@@ -74,16 +74,16 @@ wrdata glitch_on.txt vd
 * delay off
 alter vdly = 0
 tran 20p $&stop_time
-meas tran gate_off_bit0 when v(xdac.xslice.gp0)=$&half_vdd td=$&carry_edge
-meas tran gate_off_bit1 when v(xdac.xslice.gp1)=$&half_vdd td=$&carry_edge
-meas tran gate_off_bit2 when v(xdac.xslice.gp2)=$&half_vdd td=$&carry_edge
-meas tran gate_off_bit3 when v(xdac.xslice.gp3)=$&half_vdd td=$&carry_edge
-meas tran gate_off_bit4 when v(xdac.xslice.gp4)=$&half_vdd td=$&carry_edge
-meas tran gate_off_bit5 when v(xdac.xslice.gp5)=$&half_vdd td=$&carry_edge
-meas tran gate_off_bit6 when v(xdac.gp6_0)=$&half_vdd td=$&carry_edge
-meas tran gate_off_bit7 when v(xdac.gp7_0)=$&half_vdd td=$&carry_edge
-meas tran gate_off_bit8 when v(xdac.gp8_0)=$&half_vdd td=$&carry_edge
-meas tran gate_off_bit9 when v(xdac.gn9_0)=$&half_vdd td=$&carry_edge
+meas tran gate_off_bit0 when v(xdac.xslice.gp0)=v(xdac.xslice.gn0) td=$&carry_edge
+meas tran gate_off_bit1 when v(xdac.xslice.gp1)=v(xdac.xslice.gn1) td=$&carry_edge
+meas tran gate_off_bit2 when v(xdac.xslice.gp2)=v(xdac.xslice.gn2) td=$&carry_edge
+meas tran gate_off_bit3 when v(xdac.xslice.gp3)=v(xdac.xslice.gn3) td=$&carry_edge
+meas tran gate_off_bit4 when v(xdac.xslice.gp4)=v(xdac.xslice.gn4) td=$&carry_edge
+meas tran gate_off_bit5 when v(xdac.xslice.gp5)=v(xdac.xslice.gn5) td=$&carry_edge
+meas tran gate_off_bit6 when v(xdac.gp6_0)=v(xdac.gn6_0) td=$&carry_edge
+meas tran gate_off_bit7 when v(xdac.gp7_0)=v(xdac.gn7_0) td=$&carry_edge
+meas tran gate_off_bit8 when v(xdac.gp8_0)=v(xdac.gn8_0) td=$&carry_edge
+meas tran gate_off_bit9 when v(xdac.gp9_0)=v(xdac.gn9_0) td=$&carry_edge
 meas tran vbp_start_off find v(xdac.vbp) at=$&window_start
 meas tran vbp_stop_off find v(xdac.vbp) at=$&drift_stop
 

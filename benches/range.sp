@@ -12,7 +12,8 @@
 
 .control
 op
-let off_hi = i(vampp)
+let amps = i(vampp)
+set off_hi = $&amps
 alter vgp0 = 0
 alter vgn0 = $&supply_vdda
 alter vgp1 = 0
@@ -34,12 +35,14 @@ alter vgn8 = $&supply_vdda
 alter vgp9 = 0
 alter vgn9 = $&supply_vdda
 op
-let on_hi = i(vampp)
+let amps = i(vampp)
+set on_hi = $&amps
 
 * low range
 alter vrange = 0
 op
-let on_lo = i(vampp)
+let amps = i(vampp)
+set on_lo = $&amps
 alter vgp0 = $&supply_vdda
 alter vgn0 = 0
 alter vgp1 = $&supply_vdda
@@ -61,10 +64,11 @@ alter vgn8 = 0
 alter vgp9 = $&supply_vdda
 alter vgn9 = 0
 op
-let off_lo = i(vampp)
+let amps = i(vampp)
+set off_lo = $&amps
 
-let fs_hi_ma = (on_hi - off_hi) * 1e3
-let fs_lo_ma = (on_lo - off_lo) * 1e3
+let fs_hi_ma = ($on_hi - $off_hi) * 1e3
+let fs_lo_ma = ($on_lo - $off_lo) * 1e3
 let fs_ratio = fs_lo_ma / fs_hi_ma
 echo "fs_hi_ma = $&fs_hi_ma"
 echo "fs_lo_ma = $&fs_lo_ma"

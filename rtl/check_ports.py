@@ -1,23 +1,14 @@
-#!/usr/bin/env python3
+# ============================================================================
+# check_ports.py   cell pin order against the kit and gate netlist
+# ============================================================================
 """Check a standard-cell SPICE netlist against the kit and the gate netlist.
 
-    check_ports.py --kit KIT.spice --verilog GATES.v NETLIST.spice
+    python3 rtl/check_ports.py --kit KIT.spice --verilog GATES.v NETLIST.spice
 
-For every X instance of the netlist's subcircuit it checks that
-  * the cell is a .subckt of the kit file (otherwise: unknown cell),
-  * the instance has as many nets as the kit's .subckt line has pins,
-  * the pins, taken in the order of the kit's .subckt line, carry the nets
-    that the gate netlist connects to those pin names: VDD on vddd, VSS on
-    vss, 1'b1 / 1'b0 on vddd / vss, an unconnected pin on a net used nowhere
-    else (the instance's order is checked, not only its net set),
-and that every gate-netlist instance appears exactly once, that the
-subcircuit's ports are the Verilog module's ports (buses bit 0 first, name[i]
-written namei) followed by vddd vss, and that the kit is not included.
-Net names follow rtl/v2spice.py: ``name[i]`` -> ``namei``, an escaped name
-loses its backslash; Verilog assigns make nets equal.
-
-Exit 0 when all holds; 1 with one line per problem on any mismatch, unknown
-cell or missing file; 2 on a usage error.  Standard library only.
+Each instance must name a kit cell and carry, pin by pin in the kit's order,
+the nets that the gate netlist gives those pins. Net names follow
+rtl/v2spice.py. The exit status is 0 when all holds, 1 with one line per
+problem, and 2 on a usage error.
 """
 import argparse
 import os
@@ -25,13 +16,17 @@ import re
 import sys
 
 POWER = {"vdd": "vddd", "vss": "vss"}
-CONST = {"1'b0": "vss", "1'h0": "vss", "1'd0": "vss",
+CONST = {"1'b0": "vss",  "1'h0": "vss",  "1'd0": "vss",
          "1'b1": "vddd", "1'h1": "vddd", "1'd1": "vddd"}
 
 
 class CheckError(Exception):
-    pass
+    """An input that cannot be checked at all."""
 
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
 
 def read(path, what):
     if not os.path.isfile(path):
@@ -41,7 +36,7 @@ def read(path, what):
 
 
 def spice_lines(text):
-    """Logical SPICE lines (continuations joined, comments dropped) with line numbers."""
+    """Numbered SPICE lines, continuations joined and comments dropped."""
     out = []
     for no, raw in enumerate(text.splitlines(), 1):
         line = raw.split(";", 1)[0].rstrip()
@@ -66,7 +61,12 @@ def kit_cells(text):
     return cells
 
 
+# ----------------------------------------------------------------------------
+# Gate netlist
+# ----------------------------------------------------------------------------
+
 def norm(v):
+    """SPICE name of a net, as rtl/v2spice.py writes it."""
     v = v.strip()
     if v in CONST:
         return CONST[v]
@@ -81,6 +81,7 @@ def norm(v):
 
 
 def verilog(text):
+    # comments and attributes
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", " ", text)
@@ -92,6 +93,7 @@ def verilog(text):
     for _, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);", body):
         for n in names.split(","):
             decl[n.strip()] = rng
+    # ports, buses bit 0 first
     ports = []
     for p in (x.strip() for x in portlist.split(",")):
         if not p:
@@ -110,10 +112,12 @@ def verilog(text):
             n = parent[n]
         return n
 
+    # assigns join nets
     for lhs, rhs in re.findall(r"\bassign\s+([^=;]+?)\s*=\s*([^;]+?)\s*;", body):
         a, b = find(norm(lhs)), find(norm(rhs))
         if a != b:
             parent[a] = b
+    # cell instances
     insts = {}
     for cell, inst, conns in re.findall(
             r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\)\s*;", body, flags=re.S | re.M):
@@ -124,6 +128,10 @@ def verilog(text):
     return name, ports, insts, find
 
 
+# ----------------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------------
+
 def check(kit_path, v_path, net_path):
     kit = kit_cells(read(kit_path, "kit SPICE"))
     vtext = read(v_path, "gate netlist")
@@ -131,11 +139,13 @@ def check(kit_path, v_path, net_path):
     top, vports, vinsts, find = verilog(vtext)
     errs = []
     lines = spice_lines(ntext)
+    # uses of each net
     usage = {}
     for _, w in lines:
         if w[0][:1].lower() == "x":
             for n in w[1:-1]:
                 usage[n] = usage.get(n, 0) + 1
+    # subcircuit and its ports
     subckts = [(no, w) for no, w in lines if w[0].lower() == ".subckt"]
     if len(subckts) != 1 or subckts[0][1][1] != top:
         errs.append(f"netlist: expected exactly one .subckt {top}, found "
@@ -145,6 +155,7 @@ def check(kit_path, v_path, net_path):
         got = subckts[0][1][2:]
         if got != want:
             errs.append(f"netlist: .subckt {top} ports are\n    {' '.join(got)}\n  expected\n    {' '.join(want)}")
+    # instances and control lines
     seen = set()
     inside = False
     for no, w in lines:
@@ -185,6 +196,8 @@ def check(kit_path, v_path, net_path):
             if unknown:
                 errs.append(f"line {no}: instance {w[0]} ({cell}): gate-netlist pins {sorted(unknown)} "
                             f"not on the kit cell ({' '.join(pins)})")
+            # Compare pin by pin in the kit's order, since a swapped pair
+            # still carries the right set of nets.
             for i, (pin, net) in enumerate(zip(pins, nets), 1):
                 if pin.lower() in POWER:
                     want = POWER[pin.lower()]
@@ -203,10 +216,15 @@ def check(kit_path, v_path, net_path):
                 errs.append(f"line {no}: unexpected control line {w[0]}")
         else:
             errs.append(f"line {no}: unexpected element {w[0]} (only cell instances are expected)")
+    # instances never written
     for inst in sorted(set(vinsts) - seen):
         errs.append(f"gate-netlist instance {inst} ({vinsts[inst][0]}) is missing from the SPICE netlist")
     return errs, len(seen)
 
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])

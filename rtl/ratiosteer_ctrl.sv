@@ -1,17 +1,13 @@
-// ratiosteer_ctrl: delay-control logic of the ratiosteer DAC.
-//
-// On each rising clk edge the input word is registered (code <= din), and
-// dly_en is raised for one cycle when dly_on is high, the word held so far
-// (the old code) has bits 5:0 all set and the incoming word has them all
-// clear, as at the major carry 0111111111 -> 1000000000.
-// rst_n is an asynchronous active-low reset that clears code and dly_en.
+// ===========================================================================
+// ratiosteer_ctrl.sv   delay-control logic of the ratiosteer DAC
+// ===========================================================================
 module ratiosteer_ctrl (
     input  logic       clk,
-    input  logic       rst_n,
-    input  logic       dly_on,
-    input  logic [9:0] din,
-    output logic [9:0] code,
-    output logic       dly_en
+    input  logic       rst_n,   // asynchronous, active low
+    input  logic       dly_on,  // carry pulse enable
+    input  logic [9:0] din,     // next word
+    output logic [9:0] code,    // registered word
+    output logic       dly_en   // one-cycle carry pulse
 );
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -20,6 +16,8 @@ module ratiosteer_ctrl (
       dly_en <= 1'b0;
     end else begin
       code   <= din;
+      // Compare the held word with the incoming one, so that dly_en marks a
+      // step of bits 5:0 from all set to all clear, as at the 511 to 512 carry.
       dly_en <= dly_on & (&code[5:0]) & ~(|din[5:0]);
     end
   end

@@ -1,28 +1,28 @@
-#!/usr/bin/env python3
+# ============================================================================
+# v2spice.py   Yosys gate netlist to a SPICE subcircuit
+# ============================================================================
 """Convert the Yosys gate netlist of ratiosteer_ctrl to a SPICE subcircuit.
 
-Each cell instance becomes an X line of the kit's standard-cell subcircuit,
-its pins in the order of the kit's own .subckt line, the power pins VDD and
-VSS on the nets vddd and vss.  Constants go to vddd / vss, unconnected pins to
-a net of their own (nc_<instance>_<pin>).  Net names: ``name[i]`` becomes
-``namei``; a Verilog escaped name loses its backslash.  Module ports keep the
-Verilog order, buses expanded with bit 0 first, then vddd vss.
+    python3 rtl/v2spice.py GATES.v KIT.spice OUT.spice
 
-The kit file is only read for the pin order; the output does not include it.
-
-Usage: v2spice.py GATES.v KIT.spice OUT.spice
-Standard library only.
+Each cell instance becomes an X line with its pins in the order of the kit's
+.subckt line. The kit is read for that order only and is not included.
 """
 import re
 import sys
 
 POWER = {"VDD": "vddd", "VSS": "vss"}
-CONST = {"1'b0": "vss", "1'h0": "vss", "1'd0": "vss", "1'b1": "vddd", "1'h1": "vddd", "1'd1": "vddd"}
+CONST = {"1'b0": "vss",  "1'h0": "vss",  "1'd0": "vss",
+         "1'b1": "vddd", "1'h1": "vddd", "1'd1": "vddd"}
 
 
 class ConvertError(Exception):
-    pass
+    """A gate netlist that cannot be converted."""
 
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
 
 def read_text(path, what):
     try:
@@ -33,7 +33,7 @@ def read_text(path, what):
 
 
 def kit_subckts(text):
-    """Return {cell: [pins]} from the .subckt lines (with + continuations)."""
+    """Pins of each kit cell in .subckt order."""
     cells = {}
     lines = text.splitlines()
     i = 0
@@ -50,7 +50,12 @@ def kit_subckts(text):
     return cells
 
 
+# ----------------------------------------------------------------------------
+# Gate netlist
+# ----------------------------------------------------------------------------
+
 def net_name(v):
+    """SPICE name of a net, name[i] written namei."""
     v = v.strip()
     if v in CONST:
         return CONST[v]
@@ -65,6 +70,7 @@ def net_name(v):
 
 
 def parse_verilog(text):
+    # comments and attributes
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", " ", text)
@@ -73,6 +79,7 @@ def parse_verilog(text):
         raise ConvertError(f"expected one module in the gate netlist, found {len(mods)}")
     name, portlist, body = mods[0]
     ports = [p.strip() for p in portlist.split(",") if p.strip()]
+    # ports, buses bit 0 first
     widths = {}
     for kind, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);", body):
         for n in names.split(","):
@@ -100,10 +107,16 @@ def parse_verilog(text):
     return name, flat, assigns, insts
 
 
+# ----------------------------------------------------------------------------
+# Conversion
+# ----------------------------------------------------------------------------
+
 def convert(vtext, kittext):
     name, ports, assigns, insts = parse_verilog(vtext)
     kit = kit_subckts(kittext)
     portset = set(ports)
+    # Rename a net behind an assign to the port it drives, so that the port
+    # keeps its own name in the subcircuit.
     alias = {}
     for lhs, rhs in assigns:
         a, b = net_name(lhs), net_name(rhs)
@@ -121,8 +134,11 @@ def convert(vtext, kittext):
             n = alias[n]
         return n
 
-    out = [f"* {name}: gate netlist converted to SG13G2 standard-cell instances by rtl/v2spice.py",
-           "* cells come from the kit's sg13g2_stdcell.spice (not included here)",
+    out = ["* " + "=" * 76,
+           f"* {name}   SG13G2 standard-cell subcircuit from rtl/v2spice.py",
+           "* " + "=" * 76,
+           "* Include the kit's sg13g2_stdcell.spice as well, since this file",
+           "* defines no cells.",
            f".subckt {name} " + " ".join(ports + ["vddd", "vss"])]
     for cell, inst, pins in insts:
         if cell not in kit:
@@ -131,6 +147,7 @@ def convert(vtext, kittext):
         extra = set(pins) - set(order)
         if extra:
             raise ConvertError(f"instance {inst}: pins {sorted(extra)} not on kit cell {cell} ({' '.join(order)})")
+        # power, open pin, signal
         nets = []
         for p in order:
             if p in POWER:
@@ -143,6 +160,10 @@ def convert(vtext, kittext):
     out.append(f".ends {name}")
     return "\n".join(out) + "\n", len(insts)
 
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
 
 def main(argv):
     if len(argv) != 4:

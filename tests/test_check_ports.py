@@ -1,4 +1,6 @@
-"""Tests of rtl/check_ports.py (and rtl/v2spice.py) on the small cases in tests/cases/."""
+# ============================================================================
+# test_check_ports.py   port checker and converter on small cases
+# ============================================================================
 import os
 import pathlib
 import subprocess
@@ -6,11 +8,11 @@ import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-CHECK = ROOT / "rtl" / "check_ports.py"
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+CASES   = ROOT / "tests" / "cases"
+CHECK   = ROOT / "rtl" / "check_ports.py"
 CONVERT = ROOT / "rtl" / "v2spice.py"
-KIT = CASES / "ports_kit.spice"
+KIT     = CASES / "ports_kit.spice"
 
 
 def run(*args):
@@ -20,6 +22,10 @@ def run(*args):
 def check(netlist, verilog=CASES / "ports_good.v", kit=KIT):
     return run(CHECK, "--kit", kit, "--verilog", verilog, netlist)
 
+
+# ----------------------------------------------------------------------------
+# Checker
+# ----------------------------------------------------------------------------
 
 def test_known_good_passes():
     r = check(CASES / "ports_good.spice")
@@ -45,18 +51,26 @@ def test_missing_file_fails(tmp_path):
     assert "missing file" in r.stderr
 
 
+# ----------------------------------------------------------------------------
+# Converter
+# ----------------------------------------------------------------------------
+
 def test_converter_output_passes(tmp_path):
     out = tmp_path / "ports_small.spice"
     r = run(CONVERT, CASES / "ports_good.v", KIT, out)
     assert r.returncode == 0, r.stderr
     assert check(out).returncode == 0
-    assert "ports_kit" not in out.read_text()  # the kit is not included
+    assert "ports_kit" not in out.read_text()  # kit not included
 
 
 def test_converter_rejects_unknown_cell(tmp_path):
     r = run(CONVERT, CASES / "ports_unknown.v", KIT, tmp_path / "x.spice")
     assert r.returncode == 1 and "sg13g2_nor2_7" in r.stderr
 
+
+# ----------------------------------------------------------------------------
+# Case kit
+# ----------------------------------------------------------------------------
 
 def test_case_kit_matches_real_kit():
     root = os.environ.get("PDK_ROOT")

@@ -1,4 +1,6 @@
-// ports_good.v: small gate netlist in the form Yosys writes, for check_ports tests.
+// ===========================================================================
+// ports_good.v   small gate netlist in Yosys form
+// ===========================================================================
 module ports_small(clk, rst_n, a, q, y);
   input clk;
   wire clk;

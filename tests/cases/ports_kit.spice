@@ -1,5 +1,6 @@
-* ports_kit.spice: .subckt lines copied from the kit's sg13g2_stdcell.spice
-* (bodies left out), enough for the check_ports tests.
+* ============================================================================
+* ports_kit.spice   kit .subckt lines without bodies
+* ============================================================================
 .subckt sg13g2_nand2b_1 Y A_N B VDD VSS
 .ends
 .subckt sg13g2_nor2_1 Y A B VDD VSS

@@ -1,4 +1,6 @@
-* ports_swapped.spice: ports_good.spice with A_N and B of X_2_ exchanged (must fail).
+* ============================================================================
+* ports_swapped.spice   ports_good.spice with A_N and B of X_2_ swapped
+* ============================================================================
 .subckt ports_small clk rst_n a0 a1 q0 q1 y vddd vss
 X_2_ _0_ a1 a0 vddd vss sg13g2_nand2b_1
 X_3_ y _0_ vss vddd vss sg13g2_nor2_1

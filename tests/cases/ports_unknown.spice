@@ -1,4 +1,6 @@
-* ports_unknown.spice: ports_good.spice with a cell the kit does not have (must fail).
+* ============================================================================
+* ports_unknown.spice   ports_good.spice with a cell the kit lacks
+* ============================================================================
 .subckt ports_small clk rst_n a0 a1 q0 q1 y vddd vss
 X_2_ _0_ a0 a1 vddd vss sg13g2_nand2b_1
 X_3_ y _0_ vss vddd vss sg13g2_nor2_7

@@ -1,4 +1,6 @@
-// ports_unknown.v: ports_good.v with a cell the kit does not have.
+// ===========================================================================
+// ports_unknown.v   ports_good.v with a cell the kit lacks
+// ===========================================================================
 module ports_small(clk, rst_n, a, q, y);
   input clk;
   wire clk;

@@ -1,0 +1,144 @@
+.. ============================================================================
+.. design_review.rst   review findings of the ratiosteer plan
+.. ============================================================================
+
+=========================
+ratiosteer design review
+=========================
+
+1. Scope
+========
+
+The plan was read by reviewers who had no part in it, with only the
+specification and the plan in hand. They worked concrete cases by hand and
+reported faults that they could show. The plan was then fixed. A second
+reading of the plan added cases 11 and 12. Nothing below eases a limit of the
+specification.
+
+2. Findings
+===========
+
+The table below gives each finding with its failing case, its severity, the
+fix and the test or run that covers it. "Not run yet" marks a check that
+belongs to a later stage of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The kit draws W and L once per instance and shares them over m. A bit
+       source built as one device with m = 2^k carries 2^k times that error,
+       so the DNL at code 512 has a sigma near 1 LSB.
+     - high
+     - Sources are repeated kit instances of at most 4 units, 257 in all.
+       Cascodes, switches and isolation devices keep m = 2^k.
+     - ``dnl`` row over 16 seeds. ``tests/test_netlist.py`` checks the 257
+       instances and their 1023 units.
+   * - 2
+     - When a switch turns off, its isolation cascode drains the floating
+       node in weak inversion and leaves a microampere tail for tens of
+       nanoseconds. In the low range nodes X and Y recharge slowly.
+     - high
+     - A bleed source on each switch node, gated by the source line so that
+       it scales with the range, keeps every isolation cascode on.
+     - ``settling`` row in both ranges and both directions. Corners other
+       than tt not run yet.
+   * - 3
+     - The whole DAC is over a thousand PSP instances. A long ramp at the
+       plan's estimate of seconds per cycle would pass the run limit and CI
+       would take over an hour.
+     - high
+     - One cycle is timed and every bench length follows from it. Short
+       benches stay within 12 cycles and the CI ramp within 40.
+     - Seconds per cycle and CI wall time in the README.
+   * - 4
+     - A delay buffer on each switch phase leaves the rising phase set by the
+       always-on PMOS, so only one phase is tuned and the delay-on ratio can
+       sit near 1.
+     - high
+     - One delay buffer per bit on the data line, ahead of the phase split.
+       Delayed transitions are always falling edges, which the NMOS sets.
+     - ``glitch_delay`` row. The glitch benches print the switching time of
+       every bit.
+   * - 5
+     - The 4R to R/8 weighting cannot match the lead of equal drivers, so one
+       vctrl cancels only the net area and leaves lobes near 2 pV·s.
+     - high
+     - Drivers of bits 0 to 5 sized for a lead of D·2^-k.
+     - ``glitch`` and ``glitch_delay`` rows, which print both lobes and the
+       skew of every bit.
+   * - 6
+     - A signed net area cannot pass both glitch rows, and a latency read from
+       the 0.4 mV carry step is unreadable.
+     - high
+     - The glitch figure is the magnitude of the net area, the delay ratio is
+       one of magnitudes, and the latency comes from a full-scale step in the
+       same record.
+     - ``tests/test_measure_glitch.py`` and
+       ``tests/test_measure_glitch_delay.py``: doublets, steps and pulses of
+       each sign and order, garbled and missing inputs.
+   * - 7
+     - Model agreement taken on the delay-on glitch compares a cancelled
+       residual, where 25% is a few picoseconds of timing.
+     - high
+     - Agreement is judged on the delay-off glitch at the major carry.
+     - ``model_agreement`` row. Not run yet, the model comes later.
+   * - 8
+     - The source gate line takes microseconds to settle. A bench that starts
+       from a poor operating point reports a glitch on a moving bias.
+     - medium
+     - Every whole-DAC bench starts from a DC point and stops with an error
+       when the source gate line drifts more than 20 µV over its window.
+     - Drift check in every whole-DAC bench. The range-switch transient of
+       the datasheet is not run yet.
+   * - 9
+     - No corner reaches the level shifter's worst case, slow NMOS with fast
+       PMOS at vddd 1.08 V and vdda 3.6 V.
+     - medium
+     - The level shifter has weak long-channel pull-ups. The crossings run
+       outside CI.
+     - ``make crossings``. Not built yet.
+   * - 10
+     - Bits 6 to 8 against bit 9 give 0.18 pV·s per ps, and gate wiring across
+       the array does not scale with weight.
+     - medium
+     - Drivers and gate nets of bits 7 to 9 are 2, 4 and 8 copies of bit 6's.
+       Every data line of bits 6 to 9 carries eight driver inputs.
+     - The glitch bench prints the skew of bits 6 to 8 against bit 9.
+   * - 11
+     - At the major carry bit 9 rises while bits 0 to 8 fall. The two edges
+       use different devices in the latch, buffer and driver, so a 25 ps
+       difference between them uses the whole glitch limit, and sizing can
+       null it at one corner only.
+     - high
+     - Bit 9 takes its data line from the complement output of its
+       flip-flop and steers with its driver outputs swapped, so every data
+       line falls at the major carry. Carries such as 255 to 256 still mix
+       edges, at a fraction of the weight.
+     - ``glitch`` row, whose bench prints the skew of bits 0 to 8 against bit
+       9. Corners other than tt not run yet.
+   * - 12
+     - The crossings were to run only the level shifter, driver and function
+       benches. The function bench reads settled levels, so a skew that
+       opens at slow NMOS with fast PMOS and fixed vctrl would pass it while
+       the glitch misses its limit.
+     - high
+     - ``make crossings`` runs the glitch bench and every block's shortest
+       bench at ss and sf with vddd 1.08 V and vdda 3.6 V at -40 and 105 °C,
+       at ff with 1.08 V and 3.0 V at 105 °C, and with slow passives against
+       fast transistors and the reverse.
+     - Not built yet, and listed as pending.
+
+3. Checked and sound
+====================
+
+The reviewers found these parts sound: the look-ahead and its dly_en window,
+the master's setup and hold at 45% and 55% duty, the headroom at 3.0 V, HV
+ratings at 3.6 V, the power estimate, the range-ratio spread, the unit
+output impedance and the array area.
