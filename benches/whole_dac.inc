@@ -15,3 +15,20 @@ Rloadp outp vss {load_ohm}
 Cloadp outp vss {load_farad}
 Rloadn outn vss {load_ohm}
 Cloadn outn vss {load_farad}
+
+* ----------------------------------------------------------------------------
+* Convergence aid
+* ----------------------------------------------------------------------------
+* The ten master latches hold while the clock is low at time zero. A nodeset
+* picks their state, so the DC point converges without a transient op.
+.nodeset
++ v(xdac.xslice.xff0.m)=0 v(xdac.xslice.xff0.mb)={vdd}
++ v(xdac.xslice.xff1.m)=0 v(xdac.xslice.xff1.mb)={vdd}
++ v(xdac.xslice.xff2.m)=0 v(xdac.xslice.xff2.mb)={vdd}
++ v(xdac.xslice.xff3.m)=0 v(xdac.xslice.xff3.mb)={vdd}
++ v(xdac.xslice.xff4.m)=0 v(xdac.xslice.xff4.mb)={vdd}
++ v(xdac.xslice.xff5.m)=0 v(xdac.xslice.xff5.mb)={vdd}
++ v(xdac.xff6.m)=0        v(xdac.xff6.mb)={vdd}
++ v(xdac.xff7.m)=0        v(xdac.xff7.mb)={vdd}
++ v(xdac.xff8.m)=0        v(xdac.xff8.mb)={vdd}
++ v(xdac.xff9.m)=0        v(xdac.xff9.mb)={vdd}

@@ -7,7 +7,7 @@
 
 EVENTS gives ``codes`` (the sequence), ``first_edge`` (launch edge of the
 first code), ``period`` and, optionally, ``latency``. Each level is the mean
-of vd over 1 ns that ends 1 ns before the next code's output crosses 50%.
+of vd over 1 ns that ends 2 ns before the next code's output crosses 50%.
 """
 import argparse
 import sys
@@ -19,7 +19,7 @@ from measure.record import (NANOSECOND, MeasureError, number, read_events,
                             read_record, run, window_mean)
 
 EVENTS     = ("codes", "first_edge", "period")
-GUARD      = NANOSECOND
+GUARD      = 2 * NANOSECOND
 FULL_SCALE = 1023
 
 

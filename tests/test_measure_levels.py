@@ -37,6 +37,16 @@ def staircase(codes=CODES, lsb=LSB, offsets=None):
     return t, vd
 
 
+def with_kicks(t, vd, codes=CODES, lead=1.5e-9, size=300 * LSB):
+    """A kick against each move, starting lead before its 50% point, as switch feedthrough makes."""
+    moves = FIRST_EDGE + np.arange(len(codes)) * PERIOD + LATENCY
+    for move, before, after in zip(moves[1:], codes, codes[1:]):
+        sign = -np.sign(after - before)
+        x = t - (move - lead)
+        vd = vd + sign * size * np.where((x > 0) & (x < lead), np.sin(np.pi * x / lead), 0.0)
+    return t, vd
+
+
 def events(codes=CODES, latency=LATENCY):
     lines = [f"codes = {','.join(map(str, codes))}", f"first_edge = {FIRST_EDGE:.9g}", f"period = {PERIOD:.9g}"]
     if latency is not None:
@@ -85,6 +95,12 @@ def test_ideal_staircase_gives_zero(tmp_path):
     assert found["max_error_lsb"] == pytest.approx(0, abs=1e-3)
     assert found["lsb_volts"] == pytest.approx(LSB, rel=1e-5)
     assert found["levels_checked"] == 5
+
+
+def test_kick_before_each_move_stays_out_of_the_levels(tmp_path):
+    # The latency is measured here, so the 50% point sits after the kick.
+    found = figures(run(tmp_path, *with_kicks(*staircase()), events(latency=None)))
+    assert found["max_error_lsb"] == pytest.approx(0, abs=1e-2)
 
 
 @pytest.mark.parametrize("offset", [0.7, -0.7])

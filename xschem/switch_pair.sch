@@ -14,10 +14,10 @@ E {}
 T {switch_pair   differential switch with isolation cascodes} -260 -200 0 0 0.6 0.6 {}
 T {parameters units=1} -260 -160 0 0 0.4 0.4 {}
 T {bleed 1/8 unit keeps cascode on} 0 72 0 0 0.3 0.3 {layer=4}
-T {switch P, short L for speed} 0 312 0 0 0.3 0.3 {layer=4}
+T {small switch, low gate feedthrough} 0 312 0 0 0.3 0.3 {layer=4}
 T {isolation cascode shields output} 0 552 0 0 0.3 0.3 {layer=4}
 T {bleed 1/8 unit keeps cascode on} 420 72 0 0 0.3 0.3 {layer=4}
-T {switch P, short L for speed} 420 312 0 0 0.3 0.3 {layer=4}
+T {small switch, low gate feedthrough} 420 312 0 0 0.3 0.3 {layer=4}
 T {isolation cascode shields output} 420 552 0 0 0.3 0.3 {layer=4}
 N 40 0 0 0 {lab=vbp}
 N 80 -30 80 -60 {lab=vdda}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 0 0 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 80 -60 0 1 {name=l2 lab=vdda}
 C {lab_pin.sym} 80 60 0 1 {name=l3 lab=xp}
 C {lab_pin.sym} 170 0 0 1 {name=l4 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 240 0 0 {name=Msp l=0.4u w=0.6u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 240 0 0 {name=Msp l=0.4u w=0.3u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 240 0 0 {name=l5 lab=gp}
 C {lab_pin.sym} 80 180 0 1 {name=l6 lab=src}
 C {lab_pin.sym} 80 300 0 1 {name=l7 lab=xp}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 420 0 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} 500 -60 0 1 {name=l14 lab=vdda}
 C {lab_pin.sym} 500 60 0 1 {name=l15 lab=xn}
 C {lab_pin.sym} 590 0 0 1 {name=l16 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 240 0 0 {name=Msn l=0.4u w=0.6u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 240 0 0 {name=Msn l=0.4u w=0.3u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 240 0 0 {name=l17 lab=gn}
 C {lab_pin.sym} 500 180 0 1 {name=l18 lab=src}
 C {lab_pin.sym} 500 300 0 1 {name=l19 lab=xn}

@@ -12,10 +12,10 @@ V {}
 S {}
 E {}
 T {vdb   delay buffer with bypass and restoring output} -260 -200 0 0 0.6 0.6 {}
-T {wide bypass P, full swing} 0 72 0 0 0.3 0.3 {layer=4}
-T {wide bypass N, on when disabled} 0 312 0 0 0.3 0.3 {layer=4}
-T {restoring inverter P twice N} 420 72 0 0 0.3 0.3 {layer=4}
-T {restoring inverter, light load on mid} 420 312 0 0 0.3 0.3 {layer=4}
+T {bypass P, small mid load} 0 72 0 0 0.3 0.3 {layer=4}
+T {bypass N, on when disabled} 0 312 0 0 0.3 0.3 {layer=4}
+T {input gate is the delay C} 420 72 0 0 0.3 0.3 {layer=4}
+T {large N, C dwarfs unit caps} 420 312 0 0 0.3 0.3 {layer=4}
 T {output P twice N, equal edges} 840 72 0 0 0.3 0.3 {layer=4}
 T {output inverter drives data line} 840 312 0 0 0.3 0.3 {layer=4}
 N 40 0 0 0 {lab=en}
@@ -49,22 +49,22 @@ C {ipin.sym} -180 120 0 0 {name=p4 lab=en sim_pinnumber=4}
 C {ipin.sym} -180 160 0 0 {name=p5 lab=enb sim_pinnumber=5}
 C {iopin.sym} -220 200 0 0 {name=p6 lab=vdda sim_pinnumber=6}
 C {iopin.sym} -220 240 0 0 {name=p7 lab=vss sim_pinnumber=7}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 0 0 0 {name=Mb2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 0 0 0 {name=Mb2 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 0 0 0 {name=l1 lab=en}
 C {lab_pin.sym} 80 -60 0 1 {name=l2 lab=mid}
 C {lab_pin.sym} 80 60 0 1 {name=l3 lab=in}
 C {lab_pin.sym} 170 0 0 1 {name=l4 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 240 0 0 {name=Mb1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 240 0 0 {name=Mb1 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 240 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} 80 180 0 1 {name=l6 lab=in}
 C {lab_pin.sym} 80 300 0 1 {name=l7 lab=mid}
 C {lab_pin.sym} 170 240 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=Mi2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=Mi2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 0 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 500 -60 0 1 {name=l10 lab=vdda}
 C {lab_pin.sym} 500 60 0 1 {name=l11 lab=mb}
 C {lab_pin.sym} 590 0 0 1 {name=l12 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 240 0 0 {name=Mi1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 240 0 0 {name=Mi1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 240 0 0 {name=l13 lab=mid}
 C {lab_pin.sym} 500 180 0 1 {name=l14 lab=mb}
 C {lab_pin.sym} 500 300 0 1 {name=l15 lab=vss}

@@ -57,29 +57,29 @@ XMq4 qb qi vdda vdda sg13_hv_pmos w=2u l=0.4u
 .ends
 
 .subckt vdb_unit a b vctrl vdda vss
-XMn a vctrl b vss sg13_hv_nmos w=0.6u l=0.45u
-XMp a vss b vdda sg13_hv_pmos w=0.3u l=4u
+XMn a vctrl b vss sg13_hv_nmos w=1u l=0.45u
+XMp a vss b vdda sg13_hv_pmos w=0.15u l=1u
 .ends
 
 .subckt vdb in mid out en enb vdda vss
-XMb1 in enb mid vss sg13_hv_nmos w=2u l=0.45u
-XMb2 in en mid vdda sg13_hv_pmos w=2u l=0.4u
-XMi1 mb mid vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMi2 mb mid vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMb1 in enb mid vss sg13_hv_nmos w=0.6u l=0.45u
+XMb2 in en mid vdda sg13_hv_pmos w=0.6u l=0.4u
+XMi1 mb mid vss vss sg13_hv_nmos w=2u l=0.45u
+XMi2 mb mid vdda vdda sg13_hv_pmos w=4u l=0.4u
 XMo1 out mb vss vss sg13_hv_nmos w=1u l=0.45u
 XMo2 out mb vdda vdda sg13_hv_pmos w=2u l=0.4u
 .ends
 
-.subckt driver in gp gn vdda vss wp=0.5u wn=1u
-XM1 gp in vss vss sg13_hv_nmos w={wn} l=0.45u
-XM2 gp in vdda vdda sg13_hv_pmos w={wp} l=0.4u
-XM3 gn gp vss vss sg13_hv_nmos w={wn} l=0.45u
-XM4 gn gp vdda vdda sg13_hv_pmos w={wp} l=0.4u
+.subckt driver in gp gn vdda vss wp=0.5u wn=1u lp=0.4u ln=0.45u
+XM1 gp in vss vss sg13_hv_nmos w={wn} l={ln}
+XM2 gp in vdda vdda sg13_hv_pmos w={wp} l={lp}
+XM3 gn gp vss vss sg13_hv_nmos w={wn} l={ln}
+XM4 gn gp vdda vdda sg13_hv_pmos w={wp} l={lp}
 .ends
 
 .subckt switch_pair gp gn src outp outn vbp viso vdda units=1
-XMsp xp gp src vdda sg13_hv_pmos w=0.6u l=0.4u m={units}
-XMsn xn gn src vdda sg13_hv_pmos w=0.6u l=0.4u m={units}
+XMsp xp gp src vdda sg13_hv_pmos w=0.3u l=0.4u m={units}
+XMsn xn gn src vdda sg13_hv_pmos w=0.3u l=0.4u m={units}
 XMip outp viso xp vdda sg13_hv_pmos w=1u l=0.4u m={units}
 XMin outn viso xn vdda sg13_hv_pmos w=1u l=0.4u m={units}
 XMbp xp vbp vdda vdda sg13_hv_pmos w=0.5u l=8u m={units}
