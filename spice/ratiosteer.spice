@@ -54,8 +54,9 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb en enb vctrl
 * Bits 6 to 9
 * ----------------------------------------------------------------------------
 * Drivers and switches of bits 7 to 9 are 2, 4 and 8 copies of bit 6's. Each
-* data line carries eight driver inputs, the spare ones idle, so that every
-* line sees one load. Bit 9 takes the complement of its flip-flop and swaps
+* data line carries eight drivers, and a spare driver loads its outputs with a
+* switch pair whose every other pin sits on vdda, so that every line and every
+* driver sees one load. Bit 9 takes the complement of its flip-flop and swaps
 * its driver outputs, so that every data line falls at the major carry.
 xff6    d6 clkhv clkhvb q6 qb6 vdda vss retime_ff
 xbuf6   q6 q6 line6 vss vdda vdda vss vdb
@@ -64,12 +65,33 @@ xsw6_0  gp6_0 gn6_0 s6 outp outn vbp viso vdda switch_pair units=64
 cw_gp6_0 gp6_0 vss 3.7f
 cw_gn6_0 gn6_0 vss 3.7f
 xdrv6_1 line6 spp6_1 spn6_1 vdda vss driver wp=1u wn=2u
+xsd6_1  spp6_1 spn6_1 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp6_1 spp6_1 vss 3.7f
+cw_spn6_1 spn6_1 vss 3.7f
 xdrv6_2 line6 spp6_2 spn6_2 vdda vss driver wp=1u wn=2u
+xsd6_2  spp6_2 spn6_2 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp6_2 spp6_2 vss 3.7f
+cw_spn6_2 spn6_2 vss 3.7f
 xdrv6_3 line6 spp6_3 spn6_3 vdda vss driver wp=1u wn=2u
+xsd6_3  spp6_3 spn6_3 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp6_3 spp6_3 vss 3.7f
+cw_spn6_3 spn6_3 vss 3.7f
 xdrv6_4 line6 spp6_4 spn6_4 vdda vss driver wp=1u wn=2u
+xsd6_4  spp6_4 spn6_4 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp6_4 spp6_4 vss 3.7f
+cw_spn6_4 spn6_4 vss 3.7f
 xdrv6_5 line6 spp6_5 spn6_5 vdda vss driver wp=1u wn=2u
+xsd6_5  spp6_5 spn6_5 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp6_5 spp6_5 vss 3.7f
+cw_spn6_5 spn6_5 vss 3.7f
 xdrv6_6 line6 spp6_6 spn6_6 vdda vss driver wp=1u wn=2u
+xsd6_6  spp6_6 spn6_6 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp6_6 spp6_6 vss 3.7f
+cw_spn6_6 spn6_6 vss 3.7f
 xdrv6_7 line6 spp6_7 spn6_7 vdda vss driver wp=1u wn=2u
+xsd6_7  spp6_7 spn6_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp6_7 spp6_7 vss 3.7f
+cw_spn6_7 spn6_7 vss 3.7f
 xff7    d7 clkhv clkhvb q7 qb7 vdda vss retime_ff
 xbuf7   q7 q7 line7 vss vdda vdda vss vdb
 xdrv7_0 line7 gp7_0 gn7_0 vdda vss driver wp=1u wn=2u
@@ -81,11 +103,29 @@ xsw7_1  gp7_1 gn7_1 s7 outp outn vbp viso vdda switch_pair units=64
 cw_gp7_1 gp7_1 vss 3.7f
 cw_gn7_1 gn7_1 vss 3.7f
 xdrv7_2 line7 spp7_2 spn7_2 vdda vss driver wp=1u wn=2u
+xsd7_2  spp7_2 spn7_2 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp7_2 spp7_2 vss 3.7f
+cw_spn7_2 spn7_2 vss 3.7f
 xdrv7_3 line7 spp7_3 spn7_3 vdda vss driver wp=1u wn=2u
+xsd7_3  spp7_3 spn7_3 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp7_3 spp7_3 vss 3.7f
+cw_spn7_3 spn7_3 vss 3.7f
 xdrv7_4 line7 spp7_4 spn7_4 vdda vss driver wp=1u wn=2u
+xsd7_4  spp7_4 spn7_4 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp7_4 spp7_4 vss 3.7f
+cw_spn7_4 spn7_4 vss 3.7f
 xdrv7_5 line7 spp7_5 spn7_5 vdda vss driver wp=1u wn=2u
+xsd7_5  spp7_5 spn7_5 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp7_5 spp7_5 vss 3.7f
+cw_spn7_5 spn7_5 vss 3.7f
 xdrv7_6 line7 spp7_6 spn7_6 vdda vss driver wp=1u wn=2u
+xsd7_6  spp7_6 spn7_6 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp7_6 spp7_6 vss 3.7f
+cw_spn7_6 spn7_6 vss 3.7f
 xdrv7_7 line7 spp7_7 spn7_7 vdda vss driver wp=1u wn=2u
+xsd7_7  spp7_7 spn7_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp7_7 spp7_7 vss 3.7f
+cw_spn7_7 spn7_7 vss 3.7f
 xff8    d8 clkhv clkhvb q8 qb8 vdda vss retime_ff
 xbuf8   q8 q8 line8 vss vdda vdda vss vdb
 xdrv8_0 line8 gp8_0 gn8_0 vdda vss driver wp=1u wn=2u
@@ -105,9 +145,21 @@ xsw8_3  gp8_3 gn8_3 s8 outp outn vbp viso vdda switch_pair units=64
 cw_gp8_3 gp8_3 vss 3.7f
 cw_gn8_3 gn8_3 vss 3.7f
 xdrv8_4 line8 spp8_4 spn8_4 vdda vss driver wp=1u wn=2u
+xsd8_4  spp8_4 spn8_4 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp8_4 spp8_4 vss 3.7f
+cw_spn8_4 spn8_4 vss 3.7f
 xdrv8_5 line8 spp8_5 spn8_5 vdda vss driver wp=1u wn=2u
+xsd8_5  spp8_5 spn8_5 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp8_5 spp8_5 vss 3.7f
+cw_spn8_5 spn8_5 vss 3.7f
 xdrv8_6 line8 spp8_6 spn8_6 vdda vss driver wp=1u wn=2u
+xsd8_6  spp8_6 spn8_6 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp8_6 spp8_6 vss 3.7f
+cw_spn8_6 spn8_6 vss 3.7f
 xdrv8_7 line8 spp8_7 spn8_7 vdda vss driver wp=1u wn=2u
+xsd8_7  spp8_7 spn8_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
+cw_spp8_7 spp8_7 vss 3.7f
+cw_spn8_7 spn8_7 vss 3.7f
 xff9    d9 clkhv clkhvb q9 qb9 vdda vss retime_ff
 xbuf9   qb9 qb9 line9 vss vdda vdda vss vdb
 xdrv9_0 line9 gp9_0 gn9_0 vdda vss driver wp=1u wn=2u

@@ -53,14 +53,17 @@ xvdb4 q4 mid4 line4 en enb vdda vss vdb
 xvdb5 q5 mid5 line5 en enb vdda vss vdb
 
 * ----------------------------------------------------------------------------
-* Drivers, sized for a lead of D/2^k on bit 6
+* Drivers, sized for a lead of D/2^k on bit 9, D near 0.4 ns
 * ----------------------------------------------------------------------------
-xdrv0 line0 gp0 gn0 vdda vss driver wp=0.3u wn=0.6u
-xdrv1 line1 gp1 gn1 vdda vss driver wp=0.3u wn=0.6u
-xdrv2 line2 gp2 gn2 vdda vss driver wp=0.3u wn=0.6u
-xdrv3 line3 gp3 gn3 vdda vss driver wp=0.3u wn=0.6u
-xdrv4 line4 gp4 gn4 vdda vss driver wp=0.4u wn=0.8u
-xdrv5 line5 gp5 gn5 vdda vss driver wp=0.6u wn=1.2u
+* Small loads leave bits 0 to 2 self-loaded, so width cannot set their lead.
+* Longer channels on bits 1 to 5 slow them to the lead that their buffer's
+* delay removes at the one vctrl.
+xdrv0 line0 gp0 gn0 vdda vss driver wp=0.3u wn=0.6u lpmos=0.4u  lnmos=0.45u
+xdrv1 line1 gp1 gn1 vdda vss driver wp=0.3u wn=0.6u lpmos=0.8u  lnmos=0.9u
+xdrv2 line2 gp2 gn2 vdda vss driver wp=0.3u wn=0.6u lpmos=0.87u lnmos=0.98u
+xdrv3 line3 gp3 gn3 vdda vss driver wp=0.3u wn=0.6u lpmos=0.77u lnmos=0.87u
+xdrv4 line4 gp4 gn4 vdda vss driver wp=0.4u wn=0.8u lpmos=0.65u lnmos=0.73u
+xdrv5 line5 gp5 gn5 vdda vss driver wp=0.6u wn=1.2u lpmos=0.52u lnmos=0.59u
 
 * ----------------------------------------------------------------------------
 * Switches

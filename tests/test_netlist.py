@@ -37,7 +37,7 @@ PORTS = {
     "cs_array": ["vbp", "vcas", "vdda"] + [f"s{k}" for k in range(10)],
 }
 PARAMS = {
-    "driver":      {"wp": "0.5u", "wn": "1u", "lp": "0.4u", "ln": "0.45u"},
+    "driver":      {"wp": "0.5u", "wn": "1u", "lpmos": "0.4u", "lnmos": "0.45u"},
     "switch_pair": {"units": "1"},
 }
 

@@ -70,11 +70,11 @@ XMo1 out mb vss vss sg13_hv_nmos w=1u l=0.45u
 XMo2 out mb vdda vdda sg13_hv_pmos w=2u l=0.4u
 .ends
 
-.subckt driver in gp gn vdda vss wp=0.5u wn=1u lp=0.4u ln=0.45u
-XM1 gp in vss vss sg13_hv_nmos w={wn} l={ln}
-XM2 gp in vdda vdda sg13_hv_pmos w={wp} l={lp}
-XM3 gn gp vss vss sg13_hv_nmos w={wn} l={ln}
-XM4 gn gp vdda vdda sg13_hv_pmos w={wp} l={lp}
+.subckt driver in gp gn vdda vss wp=0.5u wn=1u lpmos=0.4u lnmos=0.45u
+XM1 gp in vss vss sg13_hv_nmos w={wn} l={lnmos}
+XM2 gp in vdda vdda sg13_hv_pmos w={wp} l={lpmos}
+XM3 gn gp vss vss sg13_hv_nmos w={wn} l={lnmos}
+XM4 gn gp vdda vdda sg13_hv_pmos w={wp} l={lpmos}
 .ends
 
 .subckt switch_pair gp gn src outp outn vbp viso vdda units=1
