@@ -14,7 +14,8 @@ Rrange range_source range  {source_ohm}
 
 .control
 save outp outn xdac.vbp
-tran 20p $&stop_time
+* Steps of up to 100 ps keep the run short, and the levels need no finer grid.
+tran 20p $&stop_time 0 100p
 meas tran vbp_start find v(xdac.vbp) at=$&window_start
 meas tran vbp_stop find v(xdac.vbp) at=$&drift_stop
 

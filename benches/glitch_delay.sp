@@ -24,6 +24,7 @@ save outp outn xdac.vbp
 + xdac.xslice.gn0 xdac.xslice.gn1 xdac.xslice.gn2 xdac.xslice.gn3 xdac.xslice.gn4 xdac.xslice.gn5
 + xdac.gp6_0 xdac.gp7_0 xdac.gp8_0 xdac.gp9_0 xdac.gn6_0 xdac.gn7_0 xdac.gn8_0 xdac.gn9_0
 * delay on
+* Steps stay at 20 ps, since a 100 ps limit moved the glitch area by 9%.
 tran 20p $&stop_time
 meas tran gate_on_bit0 when v(xdac.xslice.gp0)=v(xdac.xslice.gn0) td=$&carry_edge
 meas tran gate_on_bit1 when v(xdac.xslice.gp1)=v(xdac.xslice.gn1) td=$&carry_edge

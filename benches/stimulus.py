@@ -163,7 +163,7 @@ Rrange range_source range  {{source_ohm}}
 
 .control
 save outp outn xdac.vbp
-tran 20p $&stop_time
+tran 20p $&stop_time 0 100p
 meas tran vbp_start find v(xdac.vbp) at=$&window_start
 meas tran vbp_stop find v(xdac.vbp) at=$&drift_stop
 

@@ -47,9 +47,8 @@ picks one, and the DC point then converges by gmin stepping alone.
 --------------------------------
 
 With vctrl at 1.2 V the four series units of bit 0 held its switching 3.8 ns
-behind bit 9 at the major carry, and the delay-on glitch was 13.5 pV·s. vctrl
-is now 3.0 V, the lowest supply, where the residual was 0.21 pV·s against
-0.52 pV·s with the buffers bypassed.
+behind bit 9 at the major carry, and the delay-on glitch was 13.5 pV·s. The
+buffer was later rebuilt (2.7), and vctrl now sits at 2.1 V.
 
 2.5 Level windows caught the switching kick
 -------------------------------------------
@@ -59,3 +58,53 @@ right to 0.03 LSB. Each code's level window ended 1 ns before the next move's
 50% point, but the switch gates kick the output against the move about
 1.5 ns before that point. The window now ends 2 ns before it, and a test
 with such kicks guards it.
+
+2.6 Gate feedthrough in the low range
+-------------------------------------
+
+With 0.6 µm switches the low range settled in 5.78 ns against the limit of
+5 ns. Each full-scale step first kicked the output about 330 LSB the wrong
+way, since the 3.3 V gate swing couples into the switch nodes and a 0.5 µA
+unit takes nanoseconds to restore that charge. Wider isolation devices and a
+stronger bleed did not help. The switches went back to 0.3 µm, and the low
+range settled in 4.17 ns.
+
+2.7 Delay buffer weights
+------------------------
+
+The first buffer unit had a 0.3/4 µm PMOS and the bypass gate was 2 µm wide,
+so the units' own capacitance outweighed the buffer's input. Series units
+then delayed as the square of their number and parallel units all delayed
+alike, giving delays of about 20, 5 and 1 for 4R, 2R and R instead of 4, 2
+and 1. The unit became an NMOS of 1/0.45 µm with a PMOS of 0.15/1 µm, the
+bypass gate 0.6 µm, and the input inverter 2 and 4 µm wide, so that its gate
+is the capacitance that R charges. The delays now fall by 2.2 to 2.5 times
+from each bit to the next.
+
+2.8 Driver width could not set the lead
+---------------------------------------
+
+Drivers of 0.3, 0.6 and 1.2 µm gave bits 0 to 2 the same lead of about 0.4
+ns, because those drivers mostly charge their own capacitance. The driver
+gained channel-length parameters, and longer channels on bits 1 to 5 set
+their leads near 400, 170, 75, 34, 13 and 6 ps for bits 0 to 5, close to
+D/2^k with D of 0.4 ns.
+
+2.9 Spare drivers skewed bits 6 to 8
+------------------------------------
+
+Bits 6, 7 and 8 switched 19, 17 and 12 ps after bit 9, in step with the
+number of idle spare drivers on their data lines. An unloaded spare swings
+fast, and its input charge then differs from a loaded driver's. Every spare
+now drives a switch pair whose other pins sit on vdda, and the skew of bits 6
+to 8 against bit 9 fell below 1.2 ps.
+
+2.10 Residual glitch with the buffers in
+----------------------------------------
+
+With vctrl at 2.3 V every bit switched within 31 ps of bit 9, yet the
+delay-on glitch was 0.88 pV·s against 1.50 pV·s with the buffers bypassed, a
+ratio of 0.59. The residual is a negative lobe that skew does not explain.
+At 2.1 V the small bits switch 8 to 139 ps late, which offsets it, and the
+ratio fell to 0.35. These figures come from design copies of the
+glitch_delay deck at tt, not from a run of the committed files.
