@@ -72,13 +72,19 @@ case $kind in
     run linearity "$range"_$seeds --corner tt --samples "$seeds" --at "$(join "${at[@]}")" ;;
   typical)
     status=0
+    # One range at a time, since a second run of a bench empties its folder.
     for r in 1 0; do
+      pids=()
       for segment in 0 1 2 3 4 5 6 7; do
-        run typical_ramp$segment "range_hi_$r" --corner tt --at range_hi=$r &
+        run typical_ramp$segment "range_hi_$r" --corner tt --at range_hi=$r > /dev/null &
+        pids+=($!)
       done
-      wait || status=1
+      for pid in "${pids[@]}"; do wait $pid || status=1; done
+    done
+    for r in 1 0; do
       run glitch "typical_range_hi_$r" --corner tt --at range_hi=$r,delay_on=1 || status=1
     done
+    grep -h "max_error_lsb" $results/typical_ramp*.txt 2>/dev/null
     exit $status ;;
   *)
     fail "unknown run $kind" ;;
