@@ -47,8 +47,7 @@ belongs to a later stage of the work.
      - high
      - A bleed source on each switch node, gated by the source line so that
        it scales with the range, keeps every isolation cascode on.
-     - ``settling`` row in both ranges and both directions. Corners other
-       than tt not run yet.
+     - ``settling`` row in both ranges and both directions at every corner.
    * - 3
      - The whole DAC is over a thousand PSP instances. A long ramp at the
        plan's estimate of seconds per cycle would pass the run limit and CI
@@ -110,7 +109,8 @@ belongs to a later stage of the work.
      - medium
      - Drivers and gate nets of bits 7 to 9 are 2, 4 and 8 copies of bit 6's.
        Every data line of bits 6 to 9 carries eight driver inputs.
-     - The glitch bench prints the skew of bits 6 to 8 against bit 9.
+     - The glitch bench prints the skew of bits 6 to 8 against bit 9, and the
+       own rows ``skew_bit6`` to ``skew_bit8`` bound it.
    * - 11
      - At the major carry bit 9 rises while bits 0 to 8 fall. The two edges
        use different devices in the latch, buffer and driver, so a 25 ps
@@ -121,8 +121,9 @@ belongs to a later stage of the work.
        flip-flop and steers with its driver outputs swapped, so every data
        line falls at the major carry. Carries such as 255 to 256 still mix
        edges, at a fraction of the weight.
-     - ``glitch`` row, whose bench prints the skew of bits 0 to 8 against bit
-       9. Corners other than tt not run yet.
+     - The project's own rows ``skew_bit6``, ``skew_bit7`` and ``skew_bit8``
+       hold bits 6 to 8 within 5 ps of bit 9 at every corner, from the
+       glitch bench, which also prints the skew of bits 0 to 5.
    * - 12
      - The crossings were to run only the level shifter, driver and function
        benches. The function bench reads settled levels, so a skew that

@@ -30,7 +30,8 @@ $(LOGIC_DIR)/ratiosteer_ctrl.v: $(LOGIC_RTL) rtl/synth.tcl
 # ----------------------------------------------------------------------------
 # The converted netlist is checked against the kit's pin order before it
 # replaces the target, so a failed check leaves no target behind.
-$(LOGIC_DIR)/ratiosteer_ctrl.spice: $(LOGIC_DIR)/ratiosteer_ctrl.v rtl/v2spice.py rtl/check_ports.py
+$(LOGIC_DIR)/ratiosteer_ctrl.spice: $(LOGIC_DIR)/ratiosteer_ctrl.v rtl/v2spice.py rtl/check_ports.py \
+                                  rtl/gate_netlist.py
 	@test -n "$(PDK_ROOT)" || { echo "logic.mk: PDK_ROOT is not set (it must name the folder holding ihp-sg13g2)" >&2; exit 1; }
 	@test -f "$(LOGIC_KIT)" || { echo "logic.mk: kit missing: $(LOGIC_KIT)" >&2; exit 1; }
 	@rm -f $@ $@.tmp

@@ -12,12 +12,11 @@ problem, and 2 on a usage error.
 """
 import argparse
 import os
-import re
 import sys
 
+from gate_netlist import NetlistError, net_name, read_module
+
 POWER = {"vdd": "vddd", "vss": "vss"}
-CONST = {"1'b0": "vss",  "1'h0": "vss",  "1'd0": "vss",
-         "1'b1": "vddd", "1'h1": "vddd", "1'd1": "vddd"}
 
 
 class CheckError(Exception):
@@ -65,46 +64,8 @@ def kit_cells(text):
 # Gate netlist
 # ----------------------------------------------------------------------------
 
-def norm(v):
-    """SPICE name of a net, as rtl/v2spice.py writes it."""
-    v = v.strip()
-    if v in CONST:
-        return CONST[v]
-    if v.startswith("\\"):
-        v = v[1:].strip()
-    m = re.fullmatch(r"([A-Za-z_][\w$]*)\s*\[\s*(\d+)\s*\]", v)
-    if m:
-        return m.group(1) + m.group(2)
-    if re.fullmatch(r"[A-Za-z_][\w$.]*", v):
-        return v
-    raise CheckError(f"gate netlist: unsupported net expression {v!r}")
-
-
 def verilog(text):
-    # comments and attributes
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    mods = re.findall(r"\bmodule\s+(\S+?)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, flags=re.S)
-    if len(mods) != 1:
-        raise CheckError(f"gate netlist: expected one module, found {len(mods)}")
-    name, portlist, body = mods[0]
-    decl = {}
-    for _, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);", body):
-        for n in names.split(","):
-            decl[n.strip()] = rng
-    # ports, buses bit 0 first
-    ports = []
-    for p in (x.strip() for x in portlist.split(",")):
-        if not p:
-            continue
-        if p not in decl:
-            raise CheckError(f"gate netlist: port {p} has no direction")
-        if decl[p]:
-            a, b = (int(x) for x in re.findall(r"\d+", decl[p]))
-            ports += [f"{p}{i}" for i in range(min(a, b), max(a, b) + 1)]
-        else:
-            ports.append(p)
+    name, ports, assigns, instances = read_module(text)
     parent = {}
 
     def find(n):
@@ -113,18 +74,11 @@ def verilog(text):
         return n
 
     # assigns join nets
-    for lhs, rhs in re.findall(r"\bassign\s+([^=;]+?)\s*=\s*([^;]+?)\s*;", body):
-        a, b = find(norm(lhs)), find(norm(rhs))
+    for lhs, rhs in assigns:
+        a, b = find(net_name(lhs)), find(net_name(rhs))
         if a != b:
             parent[a] = b
-    # cell instances
-    insts = {}
-    for cell, inst, conns in re.findall(
-            r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\)\s*;", body, flags=re.S | re.M):
-        if cell in ("input", "output", "inout", "wire", "reg", "assign"):
-            continue
-        pins = {p: n.strip() for p, n in re.findall(r"\.(\w+)\s*\(([^()]*)\)", conns)}
-        insts[inst.lstrip("\\")] = (cell, pins)
+    insts = {inst: (cell, pins) for cell, inst, pins in instances}
     return name, ports, insts, find
 
 
@@ -206,7 +160,7 @@ def check(kit_path, v_path, net_path):
                     want = "(a net of its own: pin unconnected)"
                     ok = usage.get(net, 0) == 1 and net not in vports + ["vddd", "vss"]
                 else:
-                    want = norm(vpins[pin])
+                    want = net_name(vpins[pin])
                     ok = net == want or (want not in ("vddd", "vss") and find(net) == find(want))
                 if not ok:
                     errs.append(f"line {no}: instance {w[0]} ({cell}): pin {i} ({pin}) is on {net}, "
@@ -234,7 +188,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         errs, n = check(a.kit, a.verilog, a.netlist)
-    except CheckError as e:
+    except (CheckError, NetlistError) as e:
         print(f"check_ports: FAIL: {e}", file=sys.stderr)
         return 1
     if errs:

@@ -8,12 +8,11 @@
 Each cell instance becomes an X line with its pins in the order of the kit's
 .subckt line. The kit is read for that order only and is not included.
 """
-import re
 import sys
 
+from gate_netlist import NetlistError, net_name, read_module
+
 POWER = {"VDD": "vddd", "VSS": "vss"}
-CONST = {"1'b0": "vss",  "1'h0": "vss",  "1'd0": "vss",
-         "1'b1": "vddd", "1'h1": "vddd", "1'd1": "vddd"}
 
 
 class ConvertError(Exception):
@@ -51,68 +50,11 @@ def kit_subckts(text):
 
 
 # ----------------------------------------------------------------------------
-# Gate netlist
-# ----------------------------------------------------------------------------
-
-def net_name(v):
-    """SPICE name of a net, name[i] written namei."""
-    v = v.strip()
-    if v in CONST:
-        return CONST[v]
-    if v.startswith("\\"):
-        v = v[1:].strip()
-    m = re.fullmatch(r"([A-Za-z_][\w$]*)\s*\[\s*(\d+)\s*\]", v)
-    if m:
-        return f"{m.group(1)}{m.group(2)}"
-    if re.fullmatch(r"[A-Za-z_][\w$.]*", v):
-        return v
-    raise ConvertError(f"unsupported net expression {v!r} (buses and concatenations are not handled)")
-
-
-def parse_verilog(text):
-    # comments and attributes
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    mods = re.findall(r"\bmodule\s+(\S+?)\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, flags=re.S)
-    if len(mods) != 1:
-        raise ConvertError(f"expected one module in the gate netlist, found {len(mods)}")
-    name, portlist, body = mods[0]
-    ports = [p.strip() for p in portlist.split(",") if p.strip()]
-    # ports, buses bit 0 first
-    widths = {}
-    for kind, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\s*\d+\s*:\s*\d+\s*\])?\s*([^;]+);", body):
-        for n in names.split(","):
-            widths[n.strip()] = rng
-    flat = []
-    for p in ports:
-        rng = widths.get(p)
-        if rng is None:
-            raise ConvertError(f"port {p} has no direction declaration")
-        if rng:
-            hi, lo = (int(x) for x in re.findall(r"\d+", rng))
-            for b in range(min(hi, lo), max(hi, lo) + 1):
-                flat.append(f"{p}{b}")
-        else:
-            flat.append(p)
-    assigns = re.findall(r"\bassign\s+([^=;]+?)\s*=\s*([^;]+?)\s*;", body)
-    insts = []
-    for cell, inst, conns in re.findall(r"^\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\)\s*;", body, flags=re.S | re.M):
-        if cell in ("input", "output", "inout", "wire", "reg", "assign"):
-            continue
-        pins = {}
-        for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", conns):
-            pins[pin] = net.strip()
-        insts.append((cell, inst.lstrip("\\"), pins))
-    return name, flat, assigns, insts
-
-
-# ----------------------------------------------------------------------------
 # Conversion
 # ----------------------------------------------------------------------------
 
 def convert(vtext, kittext):
-    name, ports, assigns, insts = parse_verilog(vtext)
+    name, ports, assigns, insts = read_module(vtext)
     kit = kit_subckts(kittext)
     portset = set(ports)
     # Rename a net behind an assign to the port it drives, so that the port
@@ -171,7 +113,7 @@ def main(argv):
         return 2
     try:
         text, n = convert(read_text(argv[1], "gate netlist"), read_text(argv[2], "kit SPICE"))
-    except ConvertError as e:
+    except (ConvertError, NetlistError) as e:
         print(f"v2spice: ERROR: {e}", file=sys.stderr)
         return 1
     with open(argv[3], "w", encoding="utf-8") as f:

@@ -2,14 +2,11 @@
 # test_measure_glitch.py   known-answer tests of measure.glitch
 # ============================================================================
 import math
-import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from measure_helpers import fails, figures, run_measure, write_events, write_record
 
 LSB        = 4e-4
 PERIOD     = 10e-9
@@ -84,19 +81,8 @@ def first_order(tau, lsb=LSB):
 # Running
 # ----------------------------------------------------------------------------
 
-def write_record(path, t, columns):
-    names = " ".join(["time", *columns])
-    rows = np.column_stack([t, *columns.values()])
-    path.write_text(names + "\n" + "\n".join(" ".join(f"{x: .8e}" for x in row) for row in rows) + "\n")
-
-
-def write_events(path, events):
-    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in events.items()))
-
-
 def call(record, names, *options):
-    return subprocess.run([sys.executable, "-m", "measure.glitch", str(record), str(names), *options],
-                          cwd=ROOT, capture_output=True, text=True)
+    return run_measure("glitch", record, names, *options)
 
 
 def write_inputs(tmp_path, t, vd, events=EVENTS, column="vd"):
@@ -110,23 +96,8 @@ def run(tmp_path, t, vd, events=EVENTS, *options, column="vd"):
     return call(*write_inputs(tmp_path, t, vd, events, column), *options)
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return found
-
-
 def measure(tmp_path, *pieces, **options):
     return figures(run(tmp_path, *piecewise(*pieces), **options))
-
-
-def fails(result, text):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert text in result.stderr
 
 
 # ----------------------------------------------------------------------------

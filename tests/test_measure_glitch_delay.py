@@ -1,14 +1,10 @@
 # ============================================================================
 # test_measure_glitch_delay.py   known-answer tests of measure.glitch_delay
 # ============================================================================
-import subprocess
-import sys
-
 import pytest
 
-from test_measure_glitch import (AREA_PVS, CARRY_EDGE, EVENTS, LATENCY, PULSE, ROOT,
-                                 figures, piecewise, pulse, staircase, write_events,
-                                 write_record)
+from measure_helpers import fails, figures, run_measure, write_events, write_record
+from test_measure_glitch import AREA_PVS, CARRY_EDGE, EVENTS, LATENCY, PULSE, piecewise, pulse, staircase
 
 
 def record(path, *pieces):
@@ -20,8 +16,7 @@ def record(path, *pieces):
 def call(tmp_path, on, off, events=EVENTS):
     names = tmp_path / "events.txt"
     write_events(names, events)
-    return subprocess.run([sys.executable, "-m", "measure.glitch_delay", str(on), str(off), str(names)],
-                          cwd=ROOT, capture_output=True, text=True)
+    return run_measure("glitch_delay", on, off, names)
 
 
 def carry_pulse(scale):
@@ -56,13 +51,9 @@ def test_ratio_is_of_magnitudes(tmp_path):
 def test_zero_off_glitch_fails(tmp_path):
     on  = record(tmp_path / "on.txt", staircase(), carry_pulse(1))
     off = record(tmp_path / "off.txt", staircase())
-    result = call(tmp_path, on, off)
-    assert result.returncode != 0 and result.stdout == ""
-    assert "zero" in result.stderr
+    fails(call(tmp_path, on, off), "zero")
 
 
 def test_missing_off_record_fails(tmp_path):
     on = record(tmp_path / "on.txt", staircase(), carry_pulse(1))
-    result = call(tmp_path, on, tmp_path / "absent.txt")
-    assert result.returncode != 0 and result.stdout == ""
-    assert "cannot read" in result.stderr
+    fails(call(tmp_path, on, tmp_path / "absent.txt"), "cannot read")

@@ -1,14 +1,10 @@
 # ============================================================================
 # test_measure_levels.py   known-answer tests of measure.levels
 # ============================================================================
-import pathlib
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from measure_helpers import fails, figures, run_measure, write_record
 
 LSB        = 4e-4
 PERIOD     = 10e-9
@@ -60,30 +56,17 @@ def events(codes=CODES, latency=LATENCY):
 
 def write_inputs(tmp_path, t, vd, text):
     record, names = tmp_path / "levels.txt", tmp_path / "events.txt"
-    rows = "\n".join(f"{a: .10e} {b: .10e}" for a, b in zip(t, vd))
-    record.write_text(f"time vd\n{rows}\n")
+    write_record(record, t, {"vd": vd}, digits=10)
     names.write_text(text)
     return record, names
 
 
 def call(record, names, *options):
-    return subprocess.run([sys.executable, "-m", "measure.levels", str(record), str(names), *options],
-                          cwd=ROOT, capture_output=True, text=True)
+    return run_measure("levels", record, names, *options)
 
 
 def run(tmp_path, t, vd, text=None):
     return call(*write_inputs(tmp_path, t, vd, text or events()))
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def fails(result, text):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert text in result.stderr
 
 
 # ----------------------------------------------------------------------------

@@ -1,13 +1,9 @@
 # ============================================================================
 # test_measure_linearity.py   known-answer tests of measure.linearity
 # ============================================================================
-import pathlib
-import subprocess
-import sys
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from measure_helpers import fails, figures, run_measure
 
 UNIT = 2e-6
 OFF  = 5e-8
@@ -38,22 +34,13 @@ def sweep_reference(units):
 
 
 def call(path):
-    return subprocess.run([sys.executable, "-m", "measure.linearity", str(path)],
-                          cwd=ROOT, capture_output=True, text=True)
+    return run_measure("linearity", path)
 
 
 def measure(tmp_path, units):
     path = tmp_path / "currents.txt"
     write_currents(path, units)
-    result = call(path)
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def fails(result, text):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert text in result.stderr
+    return figures(call(path))
 
 
 # ----------------------------------------------------------------------------

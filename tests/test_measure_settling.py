@@ -2,14 +2,11 @@
 # test_measure_settling.py   known-answer tests of measure.settling
 # ============================================================================
 import math
-import pathlib
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from measure_helpers import fails, figures, run_measure, write_events, write_record
 
 LSB       = 4e-4
 LATENCY   = 6.5e-9
@@ -54,30 +51,17 @@ def band_settling(tau):
 
 def write_inputs(tmp_path, t, vd, events=EVENTS, column="vd"):
     record, names = tmp_path / "settling.txt", tmp_path / "events.txt"
-    rows = "\n".join(f"{a: .10e} {b: .10e}" for a, b in zip(t, vd))
-    record.write_text(f"time {column}\n{rows}\n")
-    names.write_text("".join(f"{name} = {value:.9g}\n" for name, value in events.items()))
+    write_record(record, t, {column: vd}, digits=10)
+    write_events(names, events)
     return record, names
 
 
 def call(record, names, *options):
-    return subprocess.run([sys.executable, "-m", "measure.settling", str(record), str(names), *options],
-                          cwd=ROOT, capture_output=True, text=True)
+    return run_measure("settling", record, names, *options)
 
 
 def run(tmp_path, t, vd, events=EVENTS, *options, column="vd"):
     return call(*write_inputs(tmp_path, t, vd, events, column), *options)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-
-
-def fails(result, text):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert text in result.stderr
 
 
 # ----------------------------------------------------------------------------
