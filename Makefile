@@ -49,11 +49,11 @@ DELAY  ?= on
 SEEDS  ?= 16
 RESULTS := build/results
 
-glitch: all check-pdk
+glitch: check-pdk all
 	@bash benches/design_run.sh glitch "$(CORNER)" "$(TEMP)" "$(RANGE)" "$(DELAY)" 0
 
-linearity: all check-pdk
+linearity: check-pdk all
 	@bash benches/design_run.sh linearity typical "" "$(RANGE)" "" "$(SEEDS)"
 
-typical: all check-pdk
+typical: check-pdk all
 	@bash benches/design_run.sh typical typical "" "" "" 0

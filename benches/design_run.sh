@@ -21,25 +21,27 @@ case $corner in
   *)       fail "CORNER=$corner is not allowed; use typical, slow or fast" ;;
 esac
 at=()
+# Each parameter takes its own --at, since commas make a sweep.
 if [ -n "$temp" ]; then
   [[ $temp =~ ^-?[0-9]+$ ]] && [ "$temp" -ge -40 ] && [ "$temp" -le 105 ] \
     || fail "TEMP=$temp is not allowed; use a whole number from -40 to 105"
   [ "$corner" = slow ] && [ "$temp" -lt 27 ] && name=ss_cold
-  at+=("temp=$temp")
+  at+=(--at "temp=$temp")
 fi
 case $range in
-  hi) at+=(range_hi=1) ;;
-  lo) at+=(range_hi=0) ;;
+  hi) at+=(--at range_hi=1) ;;
+  lo) at+=(--at range_hi=0) ;;
   "") ;;
   *)  fail "RANGE=$range is not allowed; use hi or lo" ;;
 esac
 case $delay in
-  on)  at+=(delay_on=1) ;;
-  off) at+=(delay_on=0) ;;
+  on)  at+=(--at delay_on=1) ;;
+  off) at+=(--at delay_on=0) ;;
   "")  ;;
   *)   fail "DELAY=$delay is not allowed; use on or off" ;;
 esac
-[[ $seeds =~ ^[0-9]+$ ]] || fail "SEEDS=$seeds is not allowed; use a whole number"
+[[ $seeds =~ ^[0-9]+$ ]] && [ "$seeds" -ne 1 ] \
+  || fail "SEEDS=$seeds is not allowed; use 0 or a whole number from 2 up"
 
 # ----------------------------------------------------------------------------
 # Run
@@ -51,7 +53,7 @@ run() {
   mkdir -p $results/failed
   rm -f "$log"
   echo "signoff sim $config $bench $*"
-  if signoff sim $config "$bench" "$@" > "$log.tmp" 2>&1 \
+  if signoff sim $config "$bench" --out build/signoff/design.$bench.$tag "$@" > "$log.tmp" 2>&1 \
      && ! grep -q -E "not measured|gave no value|ERROR" "$log.tmp"; then
     mv "$log.tmp" "$log"
     cat "$log"
@@ -62,14 +64,12 @@ run() {
   fi
 }
 
-join() { local IFS=,; echo "$*"; }
-
 case $kind in
   glitch)
     tag=$corner${temp:+_$temp}_$range\_$delay
-    run glitch "$tag" --corner $name --at "$(join "${at[@]}")" ;;
+    run glitch "$tag" --corner $name "${at[@]}" ;;
   linearity)
-    run linearity "$range"_$seeds --corner tt --samples "$seeds" --at "$(join "${at[@]}")" ;;
+    run linearity "$range"_$seeds --corner tt --samples "$seeds" "${at[@]}" ;;
   typical)
     status=0
     # One range at a time, since a second run of a bench empties its folder.
@@ -82,7 +82,7 @@ case $kind in
       for pid in "${pids[@]}"; do wait $pid || status=1; done
     done
     for r in 1 0; do
-      run glitch "typical_range_hi_$r" --corner tt --at range_hi=$r,delay_on=1 || status=1
+      run glitch "typical_range_hi_$r" --corner tt --at range_hi=$r --at delay_on=1 || status=1
     done
     grep -h "max_error_lsb" $results/typical_ramp*.txt 2>/dev/null
     exit $status ;;
