@@ -108,3 +108,20 @@ ratio of 0.59. The residual is a negative lobe that skew does not explain.
 At 2.1 V the small bits switch 8 to 139 ps late, which offsets it, and the
 ratio fell to 0.35. These figures come from design copies of the
 glitch_delay deck at tt, not from a run of the committed files.
+
+2.11 DC point at ss and -40 °C
+------------------------------
+
+With the nodesets in place the DC point still failed at ss_cold, and the
+transient op that followed stopped with a timestep too small. Each block
+alone converged. The whole DAC needed more than ngspice's default of 100
+Newton iterations before gmin stepping gave up, and with 1000 it converges
+by gmin stepping alone. The sign-off configuration sets that for every run.
+
+2.12 Design runs with two parameters
+------------------------------------
+
+The first design-run script joined range and delay into one ``--at`` with a
+comma, which signoff reads as a sweep of one parameter. The high-range runs
+of ``make typical`` came out right by chance and the low-range glitch did
+not. Each parameter now takes its own ``--at``, and each run its own folder.

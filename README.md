@@ -37,10 +37,35 @@ typical corner (3.3 V, 1.2 V, 27 °C). Every figure comes from the schematic,
 with the leaf cells as transistors and the control logic as kit standard
 cells, in the run named beside it.
 
-RESULTS_TABLE
+| Row | Limit | Figure at tt | Corners | Run |
+|---|---|---|---|---|
+| Worst DNL, high range, 16 seeds | at most 1.0 LSB | 0.41 LSB | tt | CI `signoff run` |
+| Glitch at the major carry, delay on | at most 5 pV·s | 0.49 pV·s | 0.10 to 1.47 pV·s | CI `signoff run` |
+| Glitch, delay on over delay off | at most 0.5 | 0.35 | tt | CI `signoff run` |
+| Full-scale settling to 0.5 LSB | at most 5 ns | 4.09 ns low, 2.32 ns high | 2.22 to 4.46 ns | CI `signoff run` |
+| Low over high full scale | 0.245 to 0.255 | 0.2501 | 0.2500 to 0.2501 | CI `signoff run` |
+| Supply power, every bit toggling | at most 18 mW | 11.76 mW | tt | CI `signoff run` |
+| Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.0013 LSB | tt | CI `signoff run` |
+| Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.0020 LSB high, 0.0011 LSB low | up to 0.0065 LSB | CI `signoff run` |
+| SFDR near 10 MHz, high and low range | at least 52 and 48 dB | not built | | the model comes later |
+| Model against transistors | at most 25% | not built | | the model comes later |
+| Logic bench, reset test, flow and slack | 0 failures, 0 ns slack | not built | | later work |
 
-Seconds per clock cycle of the whole DAC at tt: SECONDS_PER_CYCLE. CI wall
-time on 8 cores: CI_WALL_TIME.
+The project's own rows hold bits 6, 7 and 8 within 5 ps of bit 9 at the
+major carry. They measured 0.4, 0.7 and 1.1 ps at tt and at most 1.7 ps at
+ss_cold. Rows not met or not built are listed in `signoff/pending`, which CI
+prints.
+
+The full 1024-code ramp of `make typical`, run once on the schematic at tt
+without mismatch, gave a largest level error of 0.0029 LSB in the high range
+and 0.0014 LSB in the low range against the end-point line. Its glitch runs
+were not repeated after a fault in the design-run script was fixed, so no
+low-range glitch figure is recorded here.
+
+One 10 ns clock cycle of the whole DAC at tt took 18 s of one core with the
+20 ps step limit of the glitch benches and 8 s with the 100 ps limit of the
+other benches (glitch and settling benches at tt, two runs at once on 8
+cores). The whole of `.ci/run` on a clean clone took 17 minutes on 8 cores.
 
 ## 3. Set-up and commands
 
