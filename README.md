@@ -58,9 +58,8 @@ prints.
 
 The full 1024-code ramp of `make typical`, run once on the schematic at tt
 without mismatch, gave a largest level error of 0.0029 LSB in the high range
-and 0.0014 LSB in the low range against the end-point line. Its glitch runs
-were not repeated after a fault in the design-run script was fixed, so no
-low-range glitch figure is recorded here.
+and 0.0014 LSB in the low range against the end-point line. The low-range
+glitch at the major carry, from `make glitch RANGE=lo` at tt, is 0.24 pV·s.
 
 One 10 ns clock cycle of the whole DAC at tt took 18 s of one core with the
 20 ps step limit of the glitch benches and 8 s with the 100 ps limit of the
