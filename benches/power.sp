@@ -24,6 +24,22 @@ meas tran vbp_start find v(xdac.vbp) at=$&window_start
 meas tran vbp_stop find v(xdac.vbp) at=$&drift_stop
 meas tran vdda_amps avg i(Vvdda) from=$&window_start to=$&window_stop
 meas tran vddd_amps avg i(Vvddd) from=$&window_start to=$&window_stop
+
+* output toggling
+* Codes 341 and 682 lie 136 mV apart in the high range and 34 mV in the
+* low, so a swing under 15 mV means the bits did not switch.
+let toggle_first = window_start + 15e-9
+let toggle_second = window_start + 25e-9
+meas tran outp_first find v(outp) at=$&toggle_first
+meas tran outn_first find v(outn) at=$&toggle_first
+meas tran outp_second find v(outp) at=$&toggle_second
+meas tran outn_second find v(outn) at=$&toggle_second
+let swing_mv = abs((outp_second - outn_second) - (outp_first - outn_first)) * 1e3
+if swing_mv < 15
+  echo "error: the output swung $&swing_mv mV, so the bits did not toggle"
+  quit 1
+end
+echo "output_swing_mv = $&swing_mv"
 let power_mw = -(vdda_amps * $&supply_vdda + vddd_amps * $&supply_vddd) * 1e3
 echo "power_mw = $&power_mw"
 
