@@ -3,11 +3,13 @@
 # ============================================================================
 """Glitch area of the differential output at the 511 to 512 carry.
 
-    python3 -m measure.glitch RECORD EVENTS [--column vd] [--lsb-volts 4e-4 | --lsb-from-step]
+    python3 -m measure.glitch RECORD EVENTS [--column vd] [--also outp ...]
+                              [--lsb-volts 4e-4 | --lsb-from-step]
 
 The area is the integral of vd less the ideal carry step, which switches at
 carry_edge plus the latency of the full-scale step in the same record, so
-that the step itself is not counted.
+that the step itself is not counted. Each --also column gets the same
+figures under its own name, each output alone for example.
 """
 import argparse
 import sys
@@ -21,7 +23,7 @@ from measure.record import (NANOSECOND, MeasureError, crossing, level_before,
 EVENTS     = ("step_edge", "step_end", "carry_edge", "carry_end", "period")
 PICOSECOND = 1e-12
 FULL_SCALE = 1023
-STEP_LIMIT = (0.5, 1.5)
+STEP_LIMIT = 2.0
 
 
 # ----------------------------------------------------------------------------
@@ -48,10 +50,10 @@ def latency(time, value, edge, end):
 
 
 def full_scale_lsb(time, value, edge, end):
-    """LSB = |level after the full-scale step - level before| / 1023."""
+    """LSB = (level after the full-scale step - level before) / 1023, signed."""
     start = level_before(time, value, edge, "level before the step")
     final = level_before(time, value, end, "level after the step")
-    return abs(final - start) / FULL_SCALE
+    return (final - start) / FULL_SCALE
 
 
 # ----------------------------------------------------------------------------
@@ -98,28 +100,27 @@ def check_windows(step_edge, step_end, carry_edge, carry_end, period):
             raise MeasureError(f"the {name} window is shorter than one period")
 
 
-def glitch(record_path, events_path, column, lsb_volts):
-    if lsb_volts is not None and lsb_volts <= 0:
-        raise MeasureError("--lsb-volts must be positive")
-    record = read_record(record_path)
-    time, vd = record.time, record.column(column)
-    events = read_events(events_path, EVENTS)
-    step_edge, step_end, carry_edge, carry_end, period = (
+def glitch(time, value, events, lsb_volts):
+    """Figures of one column; lsb_volts None takes the LSB from the step."""
+    step_edge, step_end, carry_edge, carry_end, _ = (
         number(events, name) for name in EVENTS)
-    check_windows(step_edge, step_end, carry_edge, carry_end, period)
-
-    delay = latency(time, vd, step_edge, step_end)
-    t, error, step = carry_error(time, vd, carry_edge, carry_end,
+    delay = latency(time, value, step_edge, step_end)
+    t, error, step = carry_error(time, value, carry_edge, carry_end,
                                  carry_edge + delay)
+    full_scale = full_scale_lsb(time, value, step_edge, step_end)
     if lsb_volts is None:
-        lsb_volts = full_scale_lsb(time, vd, step_edge, step_end)
+        lsb_volts = abs(full_scale)
     net      = trapezoid(t, error)
     positive = positive_area(t, error)
     negative = positive_area(t, -error)
-    step_lsb = abs(step) / lsb_volts
-    if not STEP_LIMIT[0] <= step_lsb <= STEP_LIMIT[1]:
-        raise MeasureError(f"carry step of {step_lsb:.3g} LSB, the window "
-                           "missed the carry or --lsb-volts is wrong")
+    # The carry moves the way the full-scale step does. A die that meets the
+    # DNL row steps by 0 to 2 LSB there, so any such step is taken.
+    step_lsb = step * np.sign(full_scale) / lsb_volts
+    if not 0 < step_lsb < STEP_LIMIT:
+        raise MeasureError(f"carry step of {step_lsb:.3g} LSB against the "
+                           f"full-scale step, not above 0 and below "
+                           f"{STEP_LIMIT:g}, so the window missed the carry "
+                           "or --lsb-volts is wrong")
     return {
         "latency_ns":        delay / NANOSECOND,
         "glitch_pvs":        abs(net) / PICOSECOND,
@@ -130,19 +131,37 @@ def glitch(record_path, events_path, column, lsb_volts):
     }
 
 
+def glitch_record(record_path, events_path, column, also, lsb_volts):
+    if lsb_volts is not None and lsb_volts <= 0:
+        raise MeasureError("--lsb-volts must be positive")
+    record = read_record(record_path)
+    events = read_events(events_path, EVENTS)
+    check_windows(*(number(events, name) for name in EVENTS))
+    found = glitch(record.time, record.column(column), events, lsb_volts)
+    # A single output swings half the differential LSB.
+    single = None if lsb_volts is None else lsb_volts / 2
+    for name in also:
+        each = glitch(record.time, record.column(name), events, single)
+        found.update({f"{name}_{key}": value for key, value in each.items()})
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.glitch", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("record")
     parser.add_argument("events")
     parser.add_argument("--column", default="vd")
+    parser.add_argument("--also", action="append", default=[],
+                        help="another column, its figures prefixed by its name")
     parser.add_argument("--lsb-volts", type=float, default=4e-4)
     parser.add_argument("--lsb-from-step", action="store_true",
                         help="take the LSB from the full-scale step instead")
     args = parser.parse_args(argv)
     lsb_volts = None if args.lsb_from_step else args.lsb_volts
-    return run("glitch", lambda: glitch(args.record, args.events,
-                                        args.column, lsb_volts))
+    return run("glitch", lambda: glitch_record(args.record, args.events,
+                                               args.column, args.also,
+                                               lsb_volts))
 
 
 if __name__ == "__main__":

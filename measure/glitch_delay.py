@@ -11,7 +11,7 @@ magnitudes.
 import argparse
 import sys
 
-from measure.glitch import glitch
+from measure.glitch import glitch_record
 from measure.record import MeasureError, run
 
 # Below this the delay-off area is numerical noise, not a glitch.
@@ -19,8 +19,8 @@ SMALLEST_PVS = 1e-3
 
 
 def glitch_delay(on_path, off_path, events_path, lsb_volts):
-    on  = glitch(on_path, events_path, "vd", lsb_volts)
-    off = glitch(off_path, events_path, "vd", lsb_volts)
+    on  = glitch_record(on_path, events_path, "vd", [], lsb_volts)
+    off = glitch_record(off_path, events_path, "vd", [], lsb_volts)
     if off["glitch_pvs"] < SMALLEST_PVS:
         raise MeasureError("the delay-off glitch is zero, so no ratio exists")
     return {

@@ -40,9 +40,9 @@ def uneven_grid():
     return t[t < STOP]
 
 
-def staircase(lsb=LSB, carry_shift=0.0):
-    """Codes 0, 1023, 511, 512, each a short ramp centred on edge + latency."""
-    changes = [(STEP_EDGE, 1023), (STEP_END, 511), (CARRY_EDGE + carry_shift, 512)]
+def staircase(lsb=LSB, carry_shift=0.0, carry_step=1.0):
+    """Codes 0, 1023, 511 and 511 + carry_step, each a short ramp centred on edge + latency."""
+    changes = [(STEP_EDGE, 1023), (STEP_END, 511), (CARRY_EDGE + carry_shift, 511 + carry_step)]
     points, code = [(0.0, level(0, lsb))], 0
     for edge, new in changes:
         middle = edge + LATENCY
@@ -85,15 +85,19 @@ def call(record, names, *options):
     return run_measure("glitch", record, names, *options)
 
 
-def write_inputs(tmp_path, t, vd, events=EVENTS, column="vd"):
+def write_inputs(tmp_path, t, vd, events=EVENTS, column="vd", outputs=False):
+    """Outputs alone, when asked, are vd / 2 about a common level, outn inverted."""
     record, names = tmp_path / "glitch.txt", tmp_path / "events.txt"
-    write_record(record, t, {column: vd})
+    columns = {column: vd}
+    if outputs:
+        columns.update(outp=0.2 + vd / 2, outn=0.2 - vd / 2)
+    write_record(record, t, columns)
     write_events(names, events)
     return record, names
 
 
-def run(tmp_path, t, vd, events=EVENTS, *options, column="vd"):
-    return call(*write_inputs(tmp_path, t, vd, events, column), *options)
+def run(tmp_path, t, vd, events=EVENTS, *options, column="vd", outputs=False):
+    return call(*write_inputs(tmp_path, t, vd, events, column, outputs), *options)
 
 
 def measure(tmp_path, *pieces, **options):
@@ -183,6 +187,62 @@ def test_first_order_step_and_carry(tmp_path, lsb):
 
 
 # ----------------------------------------------------------------------------
+# Carry steps of a die with mismatch
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lsb", [LSB, -LSB])
+@pytest.mark.parametrize("carry_step", [0.1, 1.9])
+def test_carry_step_within_two_lsb_is_taken(tmp_path, carry_step, lsb):
+    found = measure(tmp_path, staircase(lsb=lsb, carry_step=carry_step), pulse(CARRY_EDGE + 2e-9, PULSE))
+    assert found["carry_step_lsb"] == pytest.approx(carry_step, abs=1e-6)
+    assert found["glitch_signed_pvs"] == pytest.approx(AREA_PVS, abs=5e-3)
+
+
+@pytest.mark.parametrize("lsb", [LSB / 4, -LSB / 4])
+@pytest.mark.parametrize("carry_step", [0.1, 1.9])
+def test_carry_step_against_the_lsb_of_the_full_scale_step(tmp_path, carry_step, lsb):
+    found = figures(run(tmp_path, *piecewise(staircase(lsb=lsb, carry_step=carry_step)), EVENTS,
+                        "--lsb-from-step"))
+    assert found["carry_step_lsb"] == pytest.approx(carry_step, abs=1e-6)
+
+
+@pytest.mark.parametrize("carry_step", [-0.5, 0.0, 2.1])
+def test_carry_step_of_wrong_sign_or_too_large_fails(tmp_path, carry_step):
+    fails(run(tmp_path, *piecewise(staircase(carry_step=carry_step))), "missed the carry")
+
+
+# ----------------------------------------------------------------------------
+# Each output alone
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(PULSE, -PULSE / 4), (-PULSE / 4, PULSE)])
+def test_each_output_alone_carries_half_and_its_sign(tmp_path, first, second):
+    start = CARRY_EDGE + 2e-9
+    t, vd = piecewise(staircase(), pulse(start, first), pulse(start + WIDTH, second))
+    found = figures(run(tmp_path, t, vd, EVENTS, "--also", "outp", "--also", "outn", outputs=True))
+    assert found["glitch_signed_pvs"] == pytest.approx(0.75 * AREA_PVS, abs=5e-3)
+    assert found["outp_glitch_signed_pvs"] == pytest.approx(0.375 * AREA_PVS, abs=5e-3)
+    assert found["outn_glitch_signed_pvs"] == pytest.approx(-0.375 * AREA_PVS, abs=5e-3)
+    assert found["outp_lobe_positive_pvs"] == pytest.approx(0.5 * AREA_PVS, abs=5e-3)
+    assert found["outp_lobe_negative_pvs"] == pytest.approx(0.125 * AREA_PVS, abs=5e-3)
+    assert found["outn_lobe_positive_pvs"] == pytest.approx(0.125 * AREA_PVS, abs=5e-3)
+    assert found["outn_lobe_negative_pvs"] == pytest.approx(0.5 * AREA_PVS, abs=5e-3)
+    assert found["outp_carry_step_lsb"] == pytest.approx(1, abs=1e-6)
+    assert found["outn_carry_step_lsb"] == pytest.approx(1, abs=1e-6)
+
+
+def test_each_output_alone_with_the_lsb_from_the_step(tmp_path):
+    t, vd = piecewise(staircase(lsb=LSB / 4), pulse(CARRY_EDGE + 2e-9, PULSE))
+    found = figures(run(tmp_path, t, vd, EVENTS, "--lsb-from-step", "--also", "outn", outputs=True))
+    assert found["outn_carry_step_lsb"] == pytest.approx(1, abs=1e-6)
+    assert found["outn_glitch_signed_pvs"] == pytest.approx(-AREA_PVS / 2, abs=5e-3)
+
+
+def test_missing_output_column_fails(tmp_path):
+    fails(run(tmp_path, *piecewise(staircase()), EVENTS, "--also", "outp"), "no column 'outp'")
+
+
+# ----------------------------------------------------------------------------
 # Bad inputs
 # ----------------------------------------------------------------------------
 
@@ -247,12 +307,12 @@ def test_low_range_lsb_from_the_full_scale_step(tmp_path, lsb):
     assert found["carry_step_lsb"] == pytest.approx(1, abs=1e-6)
 
 
-def test_low_range_against_the_high_range_lsb_fails(tmp_path):
-    fails(run(tmp_path, *piecewise(staircase(lsb=LSB / 4))), "missed the carry")
+def test_high_range_against_the_low_range_lsb_fails(tmp_path):
+    fails(run(tmp_path, *piecewise(staircase()), EVENTS, "--lsb-volts", "1e-4"), "missed the carry")
 
 
 def test_window_that_misses_the_carry_fails(tmp_path):
-    fails(run(tmp_path, *piecewise(staircase()), EVENTS, "--lsb-volts", "1e-3"), "missed the carry")
+    fails(run(tmp_path, *piecewise(staircase(carry_shift=4e-9))), "missed the carry")
 
 
 def test_missing_record_file_fails(tmp_path):
