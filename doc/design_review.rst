@@ -12,8 +12,10 @@ ratiosteer design review
 The plan was read by reviewers who had no part in it, with only the
 specification and the plan in hand. They worked concrete cases by hand and
 reported faults that they could show. The plan was then fixed. A second
-reading of the plan added cases 11 and 12. Nothing below eases a limit of the
-specification.
+reading of the plan added cases 11 and 12. The first build was then read as a
+design review in the same way, which gave findings 13 to 17, and the revised
+drive path was read once more, which gave findings 18 to 21 (section 3).
+Nothing below eases a limit of the specification.
 
 2. Findings
 ===========
@@ -117,10 +119,10 @@ belongs to a later stage of the work.
        difference between them uses the whole glitch limit, and sizing can
        null it at one corner only.
      - high
-     - Bit 9 takes its data line from the complement output of its
-       flip-flop and steers with its driver outputs swapped, so every data
-       line falls at the major carry. Carries such as 255 to 256 still mix
-       edges, at a fraction of the weight.
+     - First built with bit 9 complemented, so that every data line fell at
+       the major carry. Finding 13 replaced that fix. Each switch now has a
+       phase of its own from the latch, and the gate that turns a switch on
+       falls in every bit on both edges, so bit 9 is no longer complemented.
      - The project's own rows ``skew_bit6``, ``skew_bit7`` and ``skew_bit8``
        hold bits 6 to 8 within 5 ps of bit 9 at every corner, from the
        glitch bench, which also prints the skew of bits 0 to 5.
@@ -136,7 +138,115 @@ belongs to a later stage of the work.
        fast transistors and the reverse.
      - Not built yet, and listed as pending.
 
-3. Checked and sound
+3. Review of the first build
+============================
+
+The first build, with every transistor row met on the schematic at all four
+corners, was read in the same way: the leaf netlists, the two hand-written
+levels, every bench and measurement, and the sign-off report with each run's
+log. Findings 13 to 17 came from that reading. The repair of finding 13
+changed the drive path, and its plan was read once more, which gave findings
+18 to 21. The table below gives each with its failing case, severity, fix and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - The drivers crossed high at the major carry. Two inverters in series
+       made one gate a stage after the other, and every bit's gates crossed
+       at 1.87 to 2.03 V at tt, where a switch whose source sits at 1.93 V
+       conducts only below about 1.3 V. Both switches of every bit were off
+       together, the source nodes of bits 5 and 9 rose by 0.6 V and each
+       output alone carried lobes of +7.7 and -8.1 pV·s.
+     - high
+     - Each switch is driven from its own output of the re-timing latch
+       through its own buffer and two inverters, the last one falling fast
+       and rising weakly at first, so that the pair makes before it breaks
+       on both edges. Bit 9 is no longer complemented.
+     - The glitch bench prints each bit's crossing time and voltage, the
+       source-node rise of bits 0, 5 and 9 and both lobes of each output
+       alone. The own row ``source_rise`` holds that rise to 0.2 V at 511
+       to 512 and 512 to 511 at every corner.
+   * - 14
+     - Low-range settling had 0.54 ns of margin before layout, 4.46 ns at
+       ss_hot. A wrong-way kick of about 330 LSB from the 3.3 V gate swing
+       took its first 1.5 ns.
+     - medium
+     - The kick is cut at its cause in the drive path, not by slower edges.
+     - ``settling`` row in both ranges at every corner on the extracted
+       slice. The settling bench prints the kick in LSB.
+   * - 15
+     - The glitch measure refused a carry step outside 0.5 to 1.5 LSB, while
+       a die that meets the DNL limit steps by 0 to 2 LSB.
+     - medium
+     - Any carry step of the right sign below 2 LSB is accepted.
+     - ``tests/test_measure_glitch.py``: carry steps of 0.1 and 1.9 LSB of
+       both signs pass, a wrong sign, zero and 2.1 LSB fail. The
+       ``glitch_mismatch`` row.
+   * - 16
+     - No timing row saw mismatch, while the lobes cancel to a small net area
+       and a small stage has a delay spread of several picoseconds.
+     - medium
+     - The own row ``glitch_mismatch``: the major-carry glitch at tt, high
+       range, delay on, over 4 fixed seeds, held to 5 pV·s.
+     - That row in CI, which prints each sample's skews.
+   * - 17
+     - With vctrl fixed, bits 0 to 5 switch between about 100 ps early and
+       140 ps late against bit 9 over the corners. Within the limit, this is
+       the figure that extraction and the crossings move first.
+     - low
+     - None now. An on-chip servo for vctrl is the remedy, and the model
+       takes each corner's skews.
+     - The glitch bench prints the skew of bits 0 to 5 at every corner and
+       in ``make crossings``.
+   * - 18
+     - With triode switches behind equal cascodes, a pair that is on on both
+       sides splits its current nearly evenly, so each edge carries half the
+       transfer. A delay buffer that passes a rising edge, set by the
+       always-on PMOS, would leave half the transfer untuned.
+     - high
+     - In the phase that turns off at the carry the resistor follows the
+       buffer's first inverter, so both phases pass a falling edge that
+       vctrl sets, with equal stage counts.
+     - Glitch bench at tt with vctrl 10% above and below its value, in the
+       design notes.
+   * - 19
+     - Phases whose resistors passed different edges would part by about a
+       third of D at sf with vdda 3.6 V, and bit 0's source node would rise
+       by 0.1 to 0.2 V where no CI corner looks.
+     - medium
+     - The fix of finding 18 puts both phases on the same device and edge.
+     - The ``source_rise`` row covers bit 0. ``make crossings`` runs it at
+       sf and fs.
+   * - 20
+     - A cross-coupled slave drives one output directly and the other a
+       regeneration stage later. A slave that raises its rising output first
+       makes the turn-off gate lead on both edges.
+     - medium
+     - The slave is clocked by NMOS devices and drives its falling output
+       directly, as the re-timing latch of "A low-glitch binary-weighted DAC
+       with delay compensation scheme", section 3.3, does.
+     - The glitch bench prints the half-swing times of both latch outputs
+       and each bit's crossing voltage at 511 to 512 and 512 to 511, at
+       every corner.
+   * - 21
+     - A slowly rising last stage lowers the crossing but ends every
+       transfer late. Bit 9's off-going switch holds less than 0.5 LSB only
+       once its gate passes about 1.35 V.
+     - medium
+     - The last inverter rises weakly only over its first volt or so and
+       strongly above it.
+     - The settling bench prints the time that bit 9's off-going gate
+       passes 1.35 V beside the settling time and the kick.
+
+4. Checked and sound
 ====================
 
 The reviewers found these parts sound: the look-ahead and its dly_en window,
