@@ -7,6 +7,7 @@ export PDK := ihp-sg13g2
 
 include mk/logic.mk
 include mk/netlist.mk
+include mk/crossings.mk
 
 .PHONY: all test stimulus signoff typical glitch linearity check-pdk
 all: logic-netlist netlist build/netlist/timing_slice.spice stimulus
