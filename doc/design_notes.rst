@@ -125,3 +125,14 @@ The first design-run script joined range and delay into one ``--at`` with a
 comma, which signoff reads as a sweep of one parameter. The high-range runs
 of ``make typical`` came out right by chance and the low-range glitch did
 not. Each parameter now takes its own ``--at``, and each run its own folder.
+
+2.13 Level shifter slow at ss and 3.6 V
+---------------------------------------
+
+The first level shifter had hv pull-downs of 2/0.45 µm against latch PMOS
+of 0.3/0.8 µm. At ss with vddd 1.08 V and vdda 3.6 V its input-falling
+delay was 1.85 ns at 105 °C and 1.66 ns at sf and 105 °C, against the plan's
+1.5 ns, because 1.08 V on a thick-oxide NMOS barely beats a latch PMOS that
+sees 3.6 V. The pull-downs went to 4/0.45 µm and the latch PMOS to 0.3/0.5
+µm, which keeps the flip faster than the latch's hold. The worst delay of
+the crossings is now 1.20 ns, at ss, 3.6 V and 105 °C.

@@ -14,10 +14,10 @@ E {}
 T {level_shifter   1.2 V to 3.3 V level shifter} -260 -200 0 0 0.6 0.6 {}
 T {core P twice N, centred trip} 0 72 0 0 0.3 0.3 {layer=4}
 T {core inverter makes inb locally} 0 312 0 0 0.3 0.3 {layer=4}
-T {weak long P, crossing low} 420 72 0 0 0.3 0.3 {layer=4}
-T {wide pull-down beats latch P} 420 312 0 0 0.3 0.3 {layer=4}
-T {weak long P, crossing low} 840 72 0 0 0.3 0.3 {layer=4}
-T {wide pull-down beats latch P} 840 312 0 0 0.3 0.3 {layer=4}
+T {weak P, N wins at sf 3.6 V} 420 72 0 0 0.3 0.3 {layer=4}
+T {wide pull-down, 1.2 ns at ss 105 C} 420 312 0 0 0.3 0.3 {layer=4}
+T {weak P, N wins at sf 3.6 V} 840 72 0 0 0.3 0.3 {layer=4}
+T {wide pull-down, 1.2 ns at ss 105 C} 840 312 0 0 0.3 0.3 {layer=4}
 T {output P twice N, equal edges} 1260 72 0 0 0.3 0.3 {layer=4}
 T {output N buffers latch node} 1260 312 0 0 0.3 0.3 {layer=4}
 T {output P twice N, equal edges} 1680 72 0 0 0.3 0.3 {layer=4}
@@ -78,22 +78,22 @@ C {lab_pin.sym} 0 240 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 80 180 0 1 {name=l6 lab=inb}
 C {lab_pin.sym} 80 300 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 170 240 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=Mp1 l=0.8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=Mp1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 0 0 0 {name=l9 lab=xb}
 C {lab_pin.sym} 500 -60 0 1 {name=l10 lab=vdda}
 C {lab_pin.sym} 500 60 0 1 {name=l11 lab=x}
 C {lab_pin.sym} 590 0 0 1 {name=l12 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 240 0 0 {name=Mn1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 240 0 0 {name=Mn1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 240 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 500 180 0 1 {name=l14 lab=x}
 C {lab_pin.sym} 500 300 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 590 240 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=Mp2 l=0.8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=Mp2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 0 0 0 {name=l17 lab=x}
 C {lab_pin.sym} 920 -60 0 1 {name=l18 lab=vdda}
 C {lab_pin.sym} 920 60 0 1 {name=l19 lab=xb}
 C {lab_pin.sym} 1010 0 0 1 {name=l20 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 240 0 0 {name=Mn2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 240 0 0 {name=Mn2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 240 0 0 {name=l21 lab=inb}
 C {lab_pin.sym} 920 180 0 1 {name=l22 lab=xb}
 C {lab_pin.sym} 920 300 0 1 {name=l23 lab=vss}

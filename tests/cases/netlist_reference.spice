@@ -8,10 +8,10 @@
 .subckt level_shifter in out outb vddd vdda vss
 XMli1 inb in vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMli2 inb in vddd vddd sg13_lv_pmos w=1u l=0.13u
-XMn1 x in vss vss sg13_hv_nmos w=2u l=0.45u
-XMn2 xb inb vss vss sg13_hv_nmos w=2u l=0.45u
-XMp1 x xb vdda vdda sg13_hv_pmos w=0.3u l=0.8u
-XMp2 xb x vdda vdda sg13_hv_pmos w=0.3u l=0.8u
+XMn1 x in vss vss sg13_hv_nmos w=4u l=0.45u
+XMn2 xb inb vss vss sg13_hv_nmos w=4u l=0.45u
+XMp1 x xb vdda vdda sg13_hv_pmos w=0.3u l=0.5u
+XMp2 xb x vdda vdda sg13_hv_pmos w=0.3u l=0.5u
 XMo1 out x vss vss sg13_hv_nmos w=1u l=0.45u
 XMo2 out x vdda vdda sg13_hv_pmos w=2u l=0.4u
 XMo3 outb xb vss vss sg13_hv_nmos w=1u l=0.45u
