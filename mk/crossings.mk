@@ -11,7 +11,7 @@
 # the simultaneous ngspice runs.
 
 CROSSINGS_CONFIG  := crossings/crossings.toml
-CROSSINGS_BENCHES := level_shifter clock_path range glitch function
+CROSSINGS_BENCHES := level_shifter clock_path linearity range glitch function
 CROSSINGS_SPACE   := $(subst ,, )
 CROSSINGS_RUN      = $(if $(strip $(BENCHES)),$(subst $(CROSSINGS_SPACE),+,$(strip $(BENCHES))),all)
 CROSSINGS_OUT      = build/signoff/crossings.$(CROSSINGS_RUN)
