@@ -1,0 +1,316 @@
+.. ============================================================================
+.. crossings.rst   corner crossings of the DAC, results
+.. ============================================================================
+
+=====================
+ratiosteer crossings
+=====================
+
+1. Crossings
+============
+
+The CI corners move process, supplies and temperature together. The
+specification's ranges also allow corners that CI does not reach, where one
+supply is high and the other low, where N and P devices are skewed, or where
+the passives go the other way from the transistors. ``make crossings`` runs
+the glitch bench, the function bench in both ranges and the shortest bench
+of every other block at each such crossing. Its configuration is
+``crossings/crossings.toml``, outside ``signoff/``, so CI does not run it.
+The limits are those of the specification's rows and of the project's own
+rows, unchanged.
+
+The crossings are given in the table below. Passives are the kit's corners
+of the MIM capacitors, the poly resistor and the bipolar devices. A blank
+entry means typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 12
+
+   * - Crossing
+     - Process
+     - vdda (V)
+     - vddd (V)
+     - Temperature (°C)
+     - Passives
+   * - ss_3v6_cold
+     - ss
+     - 3.6
+     - 1.08
+     - -40
+     - wcs
+   * - ss_3v6_hot
+     - ss
+     - 3.6
+     - 1.08
+     - 105
+     - wcs
+   * - sf_3v6_cold
+     - sf
+     - 3.6
+     - 1.08
+     - -40
+     -
+   * - sf_3v6_hot
+     - sf
+     - 3.6
+     - 1.08
+     - 105
+     -
+   * - fs_3v6_cold
+     - fs
+     - 3.6
+     - 1.08
+     - -40
+     -
+   * - fs_3v6_hot
+     - fs
+     - 3.6
+     - 1.08
+     - 105
+     -
+   * - ff_3v0_hot
+     - ff
+     - 3.0
+     - 1.08
+     - 105
+     - bcs
+   * - ff_slow_passives
+     - ff
+     - 3.6
+     - 1.32
+     - -40
+     - wcs
+   * - ss_fast_passives
+     - ss
+     - 3.0
+     - 1.08
+     - -40
+     - bcs
+
+2. Running
+==========
+
+The whole set runs with one command. ``BENCHES`` picks some benches and
+``CORES`` limits the simultaneous ngspice runs. Each run leaves its table,
+figures, log and wall time in ``build/results/crossings/<run>``, failures
+included, where ``<run>`` is ``all`` or the benches joined by ``+``.
+
+::
+
+    make crossings CORES=2
+    make crossings BENCHES="level_shifter clock_path" CORES=2
+
+Every figure below comes from the schematic, with the leaf cells as
+transistors and the control logic as kit standard cells. None comes from an
+extracted layout. Each section names the command that made its figures.
+
+3. Level shifters and clock path
+================================
+
+The level-shifter bench drives one data shifter from a kit flip-flop and
+loads it with a re-timing flip-flop held transparent and 10 fF of wire. The
+clock-path bench drives the clock shifter and both buffer chains into the ten
+re-timing flip-flops and their wire. Delays run from half of vddd at the
+input to half of vdda at the shifter's output. The rows bound both delays at
+1.5 ns, the level shifter's budget in the plan, and both settled levels
+within 10% of a rail.
+
+3.1 Mended case
+---------------
+
+The first level shifter missed its delay at two crossings. Its input-falling
+delay was 1.85 ns at ss_3v6_hot and 1.66 ns at sf_3v6_hot, and the clock
+shifter's was 1.75 ns at ss_3v6_hot, because 1.08 V on the thick-oxide
+pull-down barely outdrives a latch PMOS that sees 3.6 V. The pull-downs
+went from 2/0.45 µm to 4/0.45 µm and the latch PMOS from 0.3/0.8 µm to
+0.3/0.5 µm. The rows below keep that case.
+
+3.2 Results
+-----------
+
+The table below gives the resized shifter at each crossing, from
+``make crossings BENCHES="level_shifter clock_path" CORES=2``. Every settled
+level was within 0.01% of its rail, so the level rows are not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14
+
+   * - Crossing
+     - Data rise (ns)
+     - Data fall (ns)
+     - Clock rise (ns)
+     - Clock fall (ns)
+   * - ss_3v6_cold
+     - 0.56
+     - 0.96
+     - 0.39
+     - 0.89
+   * - ss_3v6_hot
+     - 0.62
+     - 1.20
+     - 0.43
+     - 1.12
+   * - sf_3v6_cold
+     - 0.48
+     - 0.82
+     - 0.36
+     - 0.77
+   * - sf_3v6_hot
+     - 0.53
+     - 1.05
+     - 0.40
+     - 0.97
+   * - fs_3v6_cold
+     - 0.35
+     - 0.68
+     - 0.23
+     - 0.62
+   * - fs_3v6_hot
+     - 0.41
+     - 0.91
+     - 0.28
+     - 0.84
+   * - ff_3v0_hot
+     - 0.31
+     - 0.83
+     - 0.23
+     - 0.75
+   * - ff_slow_passives
+     - 0.16
+     - 0.44
+     - 0.12
+     - 0.40
+   * - ss_fast_passives
+     - 0.48
+     - 0.94
+     - 0.32
+     - 0.86
+
+Every row is met. The worst case is the data shifter's input-falling delay
+of 1.20 ns at ss_3v6_hot. The bench also prints the skew of the clock pair at
+the flip-flops, which no row bounds. The complement clock falls 0.30 to
+0.66 ns after the clock rises and rises 0.19 to 0.48 ns before it falls, and
+the clock's duty cycle at the flip-flops is 52.9% to 57.0%, with the largest
+figures at ss_3v6_hot.
+
+4. Bias, current array and switches
+===================================
+
+The linearity and range benches hold the switch gates at DC. The linearity
+bench turns each bit on alone, and the range bench takes full scale in both
+ranges with the bleed currents cancelled.
+
+4.1 Linearity
+-------------
+
+The DNL row over 16 fixed mismatch seeds runs at two crossings, because one
+seed takes about 40 s of a core. ss_fast_passives leaves the sources the
+least headroom, and ff_slow_passives gives them the least overdrive and so
+the widest current spread. Every crossing also runs the nominal devices,
+whose DNL shows a cell leaving saturation. The table below gives the figures
+from ``make crossings BENCHES="linearity" CORES=2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20
+
+   * - Crossing
+     - Worst DNL, 16 seeds (LSB)
+     - Worst INL, 16 seeds (LSB)
+     - Nominal DNL (LSB)
+   * - ss_3v6_cold
+     -
+     -
+     - 0.0016
+   * - ss_3v6_hot
+     -
+     -
+     - 0.0020
+   * - sf_3v6_cold
+     -
+     -
+     - 0.0025
+   * - sf_3v6_hot
+     -
+     -
+     - 0.0015
+   * - fs_3v6_cold
+     -
+     -
+     - 0.0005
+   * - fs_3v6_hot
+     -
+     -
+     - 0.0025
+   * - ff_3v0_hot
+     -
+     -
+     - 0.0004
+   * - ff_slow_passives
+     - 0.47
+     - 0.29
+     - 0.0010
+   * - ss_fast_passives
+     - 0.45
+     - 0.28
+     - 0.0025
+
+The worst DNL is 0.47 LSB at ff_slow_passives (seed 3), against the
+specification's 1.0 LSB. An earlier run of the same bench with 16 seeds at
+ss_3v6_cold gave 0.45 LSB.
+
+4.2 Range ratio
+---------------
+
+The table below gives both full scales and their ratio, from
+``make crossings BENCHES="linearity range" CORES=2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18
+
+   * - Crossing
+     - High range (mA)
+     - Low range (mA)
+     - Ratio
+   * - ss_3v6_cold
+     - 2.0490
+     - 0.5123
+     - 0.25005
+   * - ss_3v6_hot
+     - 2.0490
+     - 0.5124
+     - 0.25006
+   * - sf_3v6_cold
+     - 2.0491
+     - 0.5124
+     - 0.25004
+   * - sf_3v6_hot
+     - 2.0492
+     - 0.5124
+     - 0.25006
+   * - fs_3v6_cold
+     - 2.0490
+     - 0.5123
+     - 0.25005
+   * - fs_3v6_hot
+     - 2.0491
+     - 0.5124
+     - 0.25006
+   * - ff_3v0_hot
+     - 2.0483
+     - 0.5122
+     - 0.25007
+   * - ff_slow_passives
+     - 2.0492
+     - 0.5124
+     - 0.25004
+   * - ss_fast_passives
+     - 2.0481
+     - 0.5121
+     - 0.25005
+
+Every crossing meets 0.25 within 2%. The largest departure is 0.25007 at
+ff_3v0_hot.
