@@ -314,3 +314,57 @@ The table below gives both full scales and their ratio, from
 
 Every crossing meets 0.25 within 2%. The largest departure is 0.25007 at
 ff_3v0_hot.
+
+5. Whole DAC, function
+======================
+
+The function bench runs the whole DAC, logic included, through a short code
+sequence with the major carry and compares each settled level with the
+end-point line. The row allows 0.5 LSB.
+
+5.1 Drive path of the first build
+---------------------------------
+
+The table below gives the largest level error in each range with the drive
+path of the first build, from ``make crossings BENCHES="function" CORES=2``
+(40 minutes on two cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20
+
+   * - Crossing
+     - High range (LSB)
+     - Low range (LSB)
+   * - ss_3v6_cold
+     - 0.0004
+     - 0.0029
+   * - ss_3v6_hot
+     - 0.0023
+     - 0.0006
+   * - sf_3v6_cold
+     - 0.0006
+     - 0.0053
+   * - sf_3v6_hot
+     - 0.0028
+     - 0.0007
+   * - fs_3v6_cold
+     - 0.0005
+     - 0.0039
+   * - fs_3v6_hot
+     - 0.0021
+     - 0.0008
+   * - ff_3v0_hot
+     - 0.0041
+     - 0.0011
+   * - ff_slow_passives
+     - 0.0007
+     - 0.0060
+   * - ss_fast_passives
+     - 0.0034
+     - 0.0010
+
+Every crossing meets the row. The worst case is 0.0060 LSB in the low range
+at ff_slow_passives. This run predates the rebuilt drive path, so it shows
+the bias, array, shifters and logic at the crossings but not the drive path
+that the product now has.
