@@ -126,6 +126,14 @@ pull-down barely outdrives a latch PMOS that sees 3.6 V. The pull-downs
 went from 2/0.45 µm to 4/0.45 µm and the latch PMOS from 0.3/0.8 µm to
 0.3/0.5 µm. The rows below keep that case.
 
+The resized shifter also drives the range pin of the DC benches and every
+data and clock line of the whole DAC. ``signoff sim signoff/ratiosteer.toml
+function --corner tt,ss_cold`` and the same at ss_hot and ff_cold met the
+function row at all four CI corners in both ranges, with 0.0065 LSB at most
+(high range, ss_hot), and ``signoff sim signoff/ratiosteer.toml range`` met
+the range row at all four with 0.25004 to 0.25008. Both runs used the drive
+path of the first build.
+
 3.2 Results
 -----------
 
