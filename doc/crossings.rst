@@ -273,7 +273,8 @@ ss_3v6_cold gave 0.45 LSB.
 ---------------
 
 The table below gives both full scales and their ratio, from
-``make crossings BENCHES="linearity range" CORES=2``.
+``make crossings BENCHES="linearity range" CORES=2``. A later
+``make crossings BENCHES="range" CORES=2`` gave the same ratios.
 
 .. list-table::
    :header-rows: 1
@@ -376,3 +377,50 @@ Every crossing meets the row. The worst case is 0.0060 LSB in the low range
 at ff_slow_passives. This run predates the rebuilt drive path, so it shows
 the bias, array, shifters and logic at the crossings but not the drive path
 that the product now has.
+
+5.2 Rebuilt drive path
+----------------------
+
+The function bench has not run at the crossings with the rebuilt drive
+path, which was still being tuned when these runs were made.
+
+6. Whole DAC, glitch at the major carry
+=======================================
+
+The glitch bench holds the net area at the major carry, high range, delay
+on, to the specification's 5 pV·s, bits 6 to 8 within 5 ps of bit 9, and
+the rise of the switch source nodes of bits 0, 5 and 9 to 0.2 V. It has not
+run at the crossings. Its drive path was being rebuilt, and a run of the old
+one would say nothing about the product. Until it runs, the crossings are
+listed as open in the sign-off pending list.
+
+7. Run time
+===========
+
+``make crossings`` has not yet run whole. The table below gives the wall
+time of each part that ran, on two cores while the rest of the machine was
+busy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14
+
+   * - Benches
+     - ngspice runs
+     - Wall time (s)
+   * - level_shifter, clock_path
+     - 18
+     - 144
+   * - linearity
+     - 41
+     - 763
+   * - range
+     - 9
+     - 54
+   * - function
+     - 18
+     - 2381
+
+These parts add up to 56 minutes. The glitch bench adds 9 runs of the whole
+DAC with a 20 ps step limit, about twice as long a run as the function
+bench's.
