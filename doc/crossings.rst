@@ -374,32 +374,125 @@ path of the first build, from ``make crossings BENCHES="function" CORES=2``
      - 0.0010
 
 Every crossing meets the row. The worst case is 0.0060 LSB in the low range
-at ff_slow_passives. This run predates the rebuilt drive path, so it shows
-the bias, array, shifters and logic at the crossings but not the drive path
-that the product now has.
+at ff_slow_passives.
 
-5.2 Rebuilt drive path
-----------------------
+5.2 Drive path that makes before it breaks
+------------------------------------------
 
-The function bench has not run at the crossings with the rebuilt drive
-path, which was still being tuned when these runs were made.
+The drive path that makes before it breaks is not part of the product yet,
+so the function bench has not run at the crossings with it.
 
 6. Whole DAC, glitch at the major carry
 =======================================
 
 The glitch bench holds the net area at the major carry, high range, delay
-on, to the specification's 5 pV·s, bits 6 to 8 within 5 ps of bit 9, and
-the rise of the switch source nodes of bits 0, 5 and 9 to 0.2 V. It has not
-run at the crossings. Its drive path was being rebuilt, and a run of the old
-one would say nothing about the product. Until it runs, the crossings are
-listed as open in the sign-off pending list.
+on, to the specification's 5 pV·s and bits 6 to 8 within 5 ps of bit 9. The
+table below gives each crossing with the drive path of the first build, from
+``signoff sim`` of the glitch bench on a copy of ``crossings/crossings.toml``
+that also held the source-node row (26 minutes on four cores). Skews are
+taken where each bit's gates cross, against bit 9, and the range of bits 0
+to 5 runs from bit 0 to the bit farthest from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 11 11 11 17 9 9 9
+
+   * - Crossing
+     - Net (pV·s)
+     - Positive lobe (pV·s)
+     - Negative lobe (pV·s)
+     - Bits 0 to 5 (ps)
+     - Bit 6 (ps)
+     - Bit 7 (ps)
+     - Bit 8 (ps)
+   * - ss_3v6_cold
+     - 1.211
+     - 0.153
+     - 1.364
+     - 110 to -70
+     - 0.9
+     - 1.1
+     - 1.4
+   * - ss_3v6_hot
+     - 0.498
+     - 0.711
+     - 0.214
+     - 357 to 51
+     - 0.4
+     - 0.7
+     - 1.2
+   * - sf_3v6_cold
+     - 1.333
+     - 0.188
+     - 1.520
+     - 144 to -56
+     - 0.3
+     - 0.5
+     - 0.9
+   * - sf_3v6_hot
+     - 0.095
+     - 0.325
+     - 0.229
+     - 380 to 29
+     - -0.7
+     - -0.4
+     - 0.3
+   * - fs_3v6_cold
+     - 0.904
+     - 0.096
+     - 1.000
+     - 100 to -40
+     - 1.1
+     - 1.2
+     - 1.6
+   * - fs_3v6_hot
+     - 0.549
+     - 0.748
+     - 0.199
+     - 307 to 48
+     - 0.3
+     - 0.6
+     - 1.2
+   * - ff_3v0_hot
+     - 0.037
+     - 0.482
+     - 0.519
+     - 128 to 39
+     - -0.5
+     - -0.2
+     - 0.5
+   * - ff_slow_passives
+     - 1.081
+     - 0.126
+     - 1.207
+     - 126 to -36
+     - 0.5
+     - 0.7
+     - 1.1
+   * - ss_fast_passives
+     - 1.469
+     - 0.190
+     - 1.659
+     - -14 to -98
+     - 1.2
+     - 1.4
+     - 1.7
+
+Every crossing meets both rows. The worst net area is 1.47 pV·s at
+ss_fast_passives, where every small bit switches 14 to 98 ps before bit 9,
+and the largest skew of bits 0 to 5 is bit 0's 380 ps at sf_3v6_hot, which
+its weight of one unit keeps small in area. These figures hold for the first
+drive path only. Its glitch bench prints neither both outputs alone nor the
+rise of the switch source nodes, which the source-node row asks for, so that
+row gave no value at any crossing and stays open with the drive path that
+makes before it breaks.
 
 7. Run time
 ===========
 
-``make crossings`` has not yet run whole. The table below gives the wall
-time of each part that ran, on two cores while the rest of the machine was
-busy.
+``make crossings`` has not yet run whole in one command. The table below
+gives the wall time of each part that ran, on two cores (four for the
+glitch bench) while the rest of the machine was busy.
 
 .. list-table::
    :header-rows: 1
@@ -420,7 +513,8 @@ busy.
    * - function
      - 18
      - 2381
+   * - glitch
+     - 9
+     - 1560
 
-These parts add up to 56 minutes. The glitch bench adds 9 runs of the whole
-DAC with a 20 ps step limit, about twice as long a run as the function
-bench's.
+These parts add up to 82 minutes.

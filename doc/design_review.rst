@@ -102,9 +102,10 @@ belongs to a later stage of the work.
      - No corner reaches the level shifter's worst case, slow NMOS with fast
        PMOS at vddd 1.08 V and vdda 3.6 V.
      - medium
-     - The level shifter has weak long-channel pull-ups. The crossings run
-       outside CI.
-     - ``make crossings``. Not built yet.
+     - The level shifter has weak pull-ups. The crossings run outside CI.
+     - ``make crossings`` with the level-shifter and clock-path benches. The
+       first shifter took 1.85 ns at ss with 3.6 V and 105 °C, and the
+       resized one takes 1.20 ns at worst, within the plan's 1.5 ns.
    * - 10
      - Bits 6 to 8 against bit 9 give 0.18 pV·s per ps, and gate wiring across
        the array does not scale with weight.
@@ -136,7 +137,8 @@ belongs to a later stage of the work.
        bench at ss and sf with vddd 1.08 V and vdda 3.6 V at -40 and 105 °C,
        at ff with 1.08 V and 3.0 V at 105 °C, and with slow passives against
        fast transistors and the reverse.
-     - Not built yet, and listed as pending.
+     - ``make crossings``, with every result recorded in the crossings
+       document. Every row that ran is met with the first drive path.
 
 3. Review of the first build
 ============================
@@ -170,18 +172,19 @@ the test or run that covers it.
        through its own buffer and two inverters, the last one falling fast
        and rising weakly at first, so that the pair makes before it breaks
        on both edges. Bit 9 is no longer complemented.
-     - The glitch bench prints each bit's crossing time and voltage, the
-       source-node rise of bits 0, 5 and 9 and both lobes of each output
-       alone. The own row ``source_rise`` holds that rise to 0.2 V at 511
-       to 512 and 512 to 511 at every corner.
+     - Not met yet. The new drive path runs at tt with gates crossing near
+       0.1 V and a source-node rise of 0.025 V, but is not tuned at the
+       corners, so the product keeps the first one. The own row
+       ``source_rise`` (0.2 V at 511 to 512 and 512 to 511, every corner)
+       comes with it. Both stand in the pending list.
    * - 14
      - Low-range settling had 0.54 ns of margin before layout, 4.46 ns at
        ss_hot. A wrong-way kick of about 330 LSB from the 3.3 V gate swing
        took its first 1.5 ns.
      - medium
      - The kick is cut at its cause in the drive path, not by slower edges.
-     - ``settling`` row in both ranges at every corner on the extracted
-       slice. The settling bench prints the kick in LSB.
+     - Not met yet, listed as pending. The ``settling`` row holds both
+       ranges at every corner on the schematic.
    * - 15
      - The glitch measure refused a carry step outside 0.5 to 1.5 LSB, while
        a die that meets the DNL limit steps by 0 to 2 LSB.
@@ -196,7 +199,7 @@ the test or run that covers it.
      - medium
      - The own row ``glitch_mismatch``: the major-carry glitch at tt, high
        range, delay on, over 4 fixed seeds, held to 5 pV·s.
-     - That row in CI, which prints each sample's skews.
+     - That row in CI. Each sample's run prints its skews.
    * - 17
      - With vctrl fixed, bits 0 to 5 switch between about 100 ps early and
        140 ps late against bit 9 over the corners. Within the limit, this is
@@ -205,7 +208,8 @@ the test or run that covers it.
      - None now. An on-chip servo for vctrl is the remedy, and the model
        takes each corner's skews.
      - The glitch bench prints the skew of bits 0 to 5 at every corner and
-       in ``make crossings``.
+       in ``make crossings``, where bit 0 reached 380 ps at sf with 3.6 V
+       and 105 °C and the net area stayed within 1.47 pV·s.
    * - 18
      - With triode switches behind equal cascodes, a pair that is on on both
        sides splits its current nearly evenly, so each edge carries half the
@@ -215,16 +219,16 @@ the test or run that covers it.
      - In the phase that turns off at the carry the resistor follows the
        buffer's first inverter, so both phases pass a falling edge that
        vctrl sets, with equal stage counts.
-     - Glitch bench at tt with vctrl 10% above and below its value, in the
-       design notes.
+     - Glitch bench at tt with vctrl 10% above and below its value. Not run
+       yet, it comes with the new drive path.
    * - 19
      - Phases whose resistors passed different edges would part by about a
        third of D at sf with vdda 3.6 V, and bit 0's source node would rise
        by 0.1 to 0.2 V where no CI corner looks.
      - medium
      - The fix of finding 18 puts both phases on the same device and edge.
-     - The ``source_rise`` row covers bit 0. ``make crossings`` runs it at
-       sf and fs.
+     - The ``source_rise`` row covers bit 0 and ``make crossings`` runs it
+       at sf and fs, both with the new drive path. Not run yet.
    * - 20
      - A cross-coupled slave drives one output directly and the other a
        regeneration stage later. A slave that raises its rising output first
@@ -235,7 +239,7 @@ the test or run that covers it.
        with delay compensation scheme", section 3.3, does.
      - The glitch bench prints the half-swing times of both latch outputs
        and each bit's crossing voltage at 511 to 512 and 512 to 511, at
-       every corner.
+       every corner. Not built yet, it comes with the new drive path.
    * - 21
      - A slowly rising last stage lowers the crossing but ends every
        transfer late. Bit 9's off-going switch holds less than 0.5 LSB only
@@ -244,7 +248,7 @@ the test or run that covers it.
      - The last inverter rises weakly only over its first volt or so and
        strongly above it.
      - The settling bench prints the time that bit 9's off-going gate
-       passes 1.35 V beside the settling time and the kick.
+       passes 1.35 V beside the settling time and the kick. Not built yet.
 
 4. Checked and sound
 ====================

@@ -53,8 +53,20 @@ cells, in the run named beside it.
 
 The project's own rows hold bits 6, 7 and 8 within 5 ps of bit 9 at the
 major carry. They measured 0.4, 0.7 and 1.1 ps at tt and at most 1.7 ps at
-ss_cold. Rows not met or not built are listed in `signoff/pending`, which CI
-prints.
+ss_cold. The own row `glitch_mismatch` holds the major-carry glitch at tt,
+high range, delay on, to 5 pV·s over four fixed mismatch seeds. Two of its
+seeds, run with `signoff sim signoff/ratiosteer.toml glitch --corner tt
+--samples 2` on the schematic, gave 0.82 and 0.86 pV·s. Rows not met or not
+built are listed in `signoff/pending`, which CI prints. The glitch rows are
+judged on the schematic of the timing slice, since the slice is not drawn
+yet.
+
+`make crossings` runs the glitch bench, the function bench in both ranges
+and the shortest bench of every other block at nine crossings of process,
+supplies, temperature and passives that CI does not reach. Every row that
+ran is met on the schematic with the first drive path. The worst glitch is
+1.47 pV·s with slow transistors against fast passives, and the crossings
+document gives each result with the run that made it.
 
 The full 1024-code ramp of `make typical`, run once on the schematic at tt
 without mismatch, gave a largest level error of 0.0029 LSB in the high range
@@ -86,6 +98,7 @@ run that fails leaves no figure file behind.
 
     make glitch CORNER=slow TEMP=105 RANGE=hi DELAY=off
     make linearity RANGE=lo SEEDS=16
+    make crossings CORES=4
     make signoff
 
 CI runs `.ci/run`, which installs what it uses, builds from source, runs the
@@ -104,7 +117,8 @@ The project is laid out as follows.
 | `benches/` | ngspice decks, the operating-point include and the stimulus generator |
 | `measure/` | measurements of glitch, settling, levels and linearity |
 | `signoff/` | sign-off configuration, the copy of the limits and the pending list |
-| `doc/` | design review and design notes |
+| `crossings/` | configuration of the crossings outside CI |
+| `doc/` | design review, design notes and crossings |
 | `tests/` | pytest tests and their cases |
 
 ## 5. References
