@@ -136,3 +136,41 @@ delay was 1.85 ns at 105 °C and 1.66 ns at sf and 105 °C, against the plan's
 sees 3.6 V. The pull-downs went to 4/0.45 µm and the latch PMOS to 0.3/0.5
 µm, which keeps the flip faster than the latch's hold. The worst delay of
 the crossings is now 1.20 ns, at ss, 3.6 V and 105 °C.
+
+2.14 Drive path that makes before it breaks, not yet in the product
+-------------------------------------------------------------------
+
+The first drive path breaks before it makes at the major carry, so the two
+switches of every bit are off together and the switch source nodes rise
+0.6 V. A drive path in which each switch has its own phase from the latch, an
+NMOS-clocked SR slave that pulls its falling output down directly, two delay
+stages and a driver whose last stage rises weakly at first was built and run
+on the schematic. At tt it crossed the gates near 0.1 V and held the
+source-node rise to 0.025 V. It was kept out of the product for three
+reasons.
+
+* The net glitch grew to 2.23 pV·s at tt, all of it a positive lobe. A run
+  with a probe in each switch pair traced the whole lobe to bits 0 to 5,
+  whose long-channel drivers raise the off-going gate slowly, so their
+  current moves 50 to 110 ps after their switch nodes meet. Shortening
+  their first stages to 0.85 times their length brought the net area to
+  0.04 pV·s at tt in a design copy, which has not run at the other
+  corners.
+* At -40 °C the DC point failed until every stage of both phases had a
+  nodeset, and the glitch transient at ss_cold then took 21.8 minutes, past
+  the bench's 20-minute limit.
+* The drawn slice of that drive path was DRC-clean and matched LVS, but the
+  drivers of bits 0 to 5, as narrow as 0.15 µm and up to 2.5 µm long, met
+  5 to 35 fF of wiring on each node. Bits 0 to 5 then switched 0.72 to
+  1.91 ns after bit 9, and the glitch at tt on the extracted slice was
+  26.7 pV·s. First-inverter lengths set on the extracted slice brought the
+  spread of bits 0 to 5 to 21 ps at tt, but 105 to 211 ps at the other
+  corners, since bit 0 takes its delay from the buffer at the fixed vctrl
+  and bits 1 to 5 from long inverters. Bits 0 to 5 still switched about
+  1 ns after bit 9, whose undrawn wiring is estimated at 1 to 3.7 fF against
+  the 5 to 34 fF drawn in the slice, and the extracted glitch at tt was
+  28.0 pV·s. The lead profile must come from drivers whose own load
+  outweighs their wiring, and bits 6 to 9 need drawn wiring as well.
+
+The work stays in the history beside the product, and the pending list names
+what is open.

@@ -40,24 +40,24 @@ cells, in the run named beside it.
 | Row | Limit | Figure at tt | Corners | Run |
 |---|---|---|---|---|
 | Worst DNL, high range, 16 seeds | at most 1.0 LSB | 0.41 LSB | tt | CI `signoff run` |
-| Glitch at the major carry, delay on | at most 5 pV·s | 0.49 pV·s | 0.10 to 1.47 pV·s | CI `signoff run` |
-| Glitch, delay on over delay off | at most 0.5 | 0.35 | tt | CI `signoff run` |
-| Full-scale settling to 0.5 LSB | at most 5 ns | 4.09 ns low, 2.32 ns high | 2.22 to 4.46 ns | CI `signoff run` |
+| Glitch at the major carry, delay on | at most 5 pV·s | 0.47 pV·s | 0.10 to 1.47 pV·s | CI `signoff run` |
+| Glitch, delay on over delay off | at most 0.5 | 0.34 | tt | CI `signoff run` |
+| Full-scale step settling to 0.5 LSB | at most 5 ns | 4.14 ns low, 2.33 ns high | 2.23 to 4.45 ns | CI `signoff run` |
 | Low over high full scale | 0.245 to 0.255 | 0.2501 | 0.2500 to 0.2501 | CI `signoff run` |
-| Supply power, every bit toggling | at most 18 mW | 11.76 mW | tt | CI `signoff run` |
-| Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.0013 LSB | tt | CI `signoff run` |
-| Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.0020 LSB high, 0.0011 LSB low | up to 0.0065 LSB | CI `signoff run` |
+| Supply power, every bit toggling | at most 18 mW | 11.67 mW | tt | CI `signoff run` |
+| Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.0012 LSB | tt | CI `signoff run` |
+| Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.0020 LSB high, 0.0012 LSB low | up to 0.0065 LSB | CI `signoff run` |
 | SFDR near 10 MHz, high and low range | at least 52 and 48 dB | not built | | the model comes later |
 | Model against transistors | at most 25% | not built | | the model comes later |
 | Logic bench, reset test, flow and slack | 0 failures, 0 ns slack | not built | | later work |
 
 The project's own rows hold bits 6, 7 and 8 within 5 ps of bit 9 at the
-major carry. They measured 0.4, 0.7 and 1.1 ps at tt and at most 1.7 ps at
+major carry. They measured 0.5, 0.8 and 1.3 ps at tt and at most 1.8 ps at
 ss_cold. The own row `glitch_mismatch` holds the major-carry glitch at tt,
-high range, delay on, to 5 pV·s over four fixed mismatch seeds. Two of its
-seeds, run with `signoff sim signoff/ratiosteer.toml glitch --corner tt
---samples 2` on the schematic, gave 0.82 and 0.86 pV·s. Rows not met or not
-built are listed in `signoff/pending`, which CI prints. The glitch rows are
+high range, delay on, to 5 pV·s over four fixed mismatch seeds. Its four
+seeds gave 0.80, 0.85, 0.60 and 0.95 pV·s on the schematic in CI
+`signoff run`, with bits 6 to 8 within 17 ps of bit 9 on every seed. Rows
+not met or not built are listed in `signoff/pending`, which CI prints. The glitch rows are
 judged on the schematic of the timing slice, since the slice is not drawn
 yet.
 
@@ -69,14 +69,15 @@ ran is met on the schematic with the first drive path. The worst glitch is
 document gives each result with the run that made it.
 
 The full 1024-code ramp of `make typical`, run once on the schematic at tt
-without mismatch, gave a largest level error of 0.0029 LSB in the high range
+without mismatch and before the level shifter was resized for the crossings, gave a largest level error of 0.0029 LSB in the high range
 and 0.0014 LSB in the low range against the end-point line. The low-range
 glitch at the major carry, from `make glitch RANGE=lo` at tt, is 0.24 pV·s.
 
 One 10 ns clock cycle of the whole DAC at tt took 18 s of one core with the
 20 ps step limit of the glitch benches and 8 s with the 100 ps limit of the
 other benches (glitch and settling benches at tt, two runs at once on 8
-cores). The whole of `.ci/run` on a clean clone took 18 minutes on 8 cores.
+cores). The whole of `.ci/run` on a clean clone took 22 minutes on 8 cores,
+with up to three other simulations sharing the machine.
 
 ## 3. Set-up and commands
 
