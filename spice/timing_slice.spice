@@ -101,18 +101,18 @@ xbp5b ap5 mp5 lp5 en  enb  vdda vss vdb
 * Small loads leave bits 0 to 2 self-loaded, so width cannot set their lead.
 * Longer channels on bits 1 to 5 slow them to the lead that their buffer's
 * delay removes at the one vctrl.
-xdn0 ln0 gn0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u wo=0.15u wr=0.15u ws=0.15u
-xdp0 lp0 gp0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u wo=0.15u wr=0.15u ws=0.15u
-xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.94u lnmos=2.18u wo=0.15u wr=0.15u ws=0.15u
-xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.94u lnmos=2.18u wo=0.15u wr=0.15u ws=0.15u
-xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.93u lnmos=2.17u wo=0.3u  wr=0.2u  ws=0.3u
-xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.93u lnmos=2.17u wo=0.3u  wr=0.2u  ws=0.3u
-xdn3 ln3 gn3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.94u lnmos=2.18u wo=0.3u  wr=0.2u  ws=0.3u
-xdp3 lp3 gp3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.94u lnmos=2.18u wo=0.3u  wr=0.2u  ws=0.3u
-xdn4 ln4 gn4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.78u lnmos=2u    wo=0.5u  wr=0.4u  ws=0.5u
-xdp4 lp4 gp4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.78u lnmos=2u    wo=0.5u  wr=0.4u  ws=0.5u
-xdn5 ln5 gn5 vdda vss driver wp=1u   wn=0.5u  lpmos=1.64u lnmos=1.85u wo=1u    wr=0.75u ws=1u
-xdp5 lp5 gp5 vdda vss driver wp=1u   wn=0.5u  lpmos=1.64u lnmos=1.85u wo=1u    wr=0.75u ws=1u
+xdn0 ln0 gn0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.7u  lnmos=0.79u wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
+xdp0 lp0 gp0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.7u  lnmos=0.79u wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
+xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=2.24u lnmos=2.52u wo=0.15u wr=0.15u ws=0.15u lslow=2.52u
+xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=2.24u lnmos=2.52u wo=0.15u wr=0.15u ws=0.15u lslow=2.52u
+xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=2.48u lnmos=2.79u wo=0.3u  wr=0.15u ws=0.3u  lslow=2.79u
+xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=2.48u lnmos=2.79u wo=0.3u  wr=0.15u ws=0.3u  lslow=2.79u
+xdn3 ln3 gn3 vdda vss driver wp=0.3u wn=0.15u lpmos=2.29u lnmos=2.58u wo=0.3u  wr=0.15u ws=0.3u  lslow=2.58u
+xdp3 lp3 gp3 vdda vss driver wp=0.3u wn=0.15u lpmos=2.29u lnmos=2.58u wo=0.3u  wr=0.15u ws=0.3u  lslow=2.58u
+xdn4 ln4 gn4 vdda vss driver wp=0.5u wn=0.25u lpmos=2.04u lnmos=2.3u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.3u
+xdp4 lp4 gp4 vdda vss driver wp=0.5u wn=0.25u lpmos=2.04u lnmos=2.3u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.3u
+xdn5 ln5 gn5 vdda vss driver wp=1u   wn=0.5u  lpmos=1.81u lnmos=2.04u wo=1u    wr=0.3u  ws=1u    lslow=2.04u
+xdp5 lp5 gp5 vdda vss driver wp=1u   wn=0.5u  lpmos=1.81u lnmos=2.04u wo=1u    wr=0.3u  ws=1u    lslow=2.04u
 
 * ----------------------------------------------------------------------------
 * Switches

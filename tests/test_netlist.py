@@ -38,7 +38,7 @@ PORTS = {
 }
 PARAMS = {
     "driver":      {"wp": "1u", "wn": "1u", "lpmos": "0.4u", "lnmos": "0.45u",
-                    "wo": "2u", "wr": "0.5u", "ws": "2u"},
+                    "wo": "2u", "wr": "0.5u", "ws": "2u", "lslow": "1u"},
     "switch_pair": {"units": "1"},
 }
 

@@ -5,22 +5,22 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wp=@wp wn=@wn lpmos=@lpmos lnmos=@lnmos wo=@wo wr=@wr ws=@ws"
-template="name=x1 wp=1u wn=1u lpmos=0.4u lnmos=0.45u wo=2u wr=0.5u ws=2u"
+format="@name @pinlist @symname wp=@wp wn=@wn lpmos=@lpmos lnmos=@lnmos wo=@wo wr=@wr ws=@ws lslow=@lslow"
+template="name=x1 wp=1u wn=1u lpmos=0.4u lnmos=0.45u wo=2u wr=0.5u ws=2u lslow=1u"
 }
 V {}
 S {}
 E {}
 T {driver   switch gate driver, one phase} -260 -200 0 0 0.6 0.6 {}
-T {parameters wp=1u wn=1u lpmos=0.4u lnmos=0.45u wo=2u wr=0.5u ws=2u} -260 -160 0 0 0.4 0.4 {}
+T {parameters wp=1u wn=1u lpmos=0.4u lnmos=0.45u wo=2u wr=0.5u ws=2u lslow=1u} -260 -160 0 0 0.4 0.4 {}
 T {first stage, length sets lead} 0 72 0 0 0.3 0.3 {layer=4}
 T {first stage, length sets lead} 0 312 0 0 0.3 0.3 {layer=4}
 T {weak pull-up, crossing low} 420 72 0 0 0.3 0.3 {layer=4}
 T {fast pull-down turns switch on} 420 312 0 0 0.3 0.3 {layer=4}
-T {strong pull-up, input half} 840 72 0 0 0.3 0.3 {layer=4}
-T {strong pull-up above 1 V} 840 312 0 0 0.3 0.3 {layer=4}
-T {weak P, threshold near 1 V} 1260 72 0 0 0.3 0.3 {layer=4}
-T {strong N, threshold near 1 V} 1260 312 0 0 0.3 0.3 {layer=4}
+T {strong pull-up, off at once} 840 72 0 0 0.3 0.3 {layer=4}
+T {strong pull-up, on late} 840 312 0 0 0.3 0.3 {layer=4}
+T {replica P, releases fast} 1260 72 0 0 0.3 0.3 {layer=4}
+T {slow replica N delays pull-up} 1260 312 0 0 0.3 0.3 {layer=4}
 N 40 0 0 0 {lab=in}
 N 80 -30 80 -60 {lab=vdda}
 N 80 30 80 60 {lab=a}
@@ -45,11 +45,11 @@ N 880 240 840 240 {lab=fb}
 N 920 210 920 180 {lab=ps}
 N 920 270 920 300 {lab=out}
 N 920 240 1010 240 {lab=vdda}
-N 1300 0 1260 0 {lab=out}
+N 1300 0 1260 0 {lab=in}
 N 1340 -30 1340 -60 {lab=vdda}
 N 1340 30 1340 60 {lab=fb}
 N 1340 0 1430 0 {lab=vdda}
-N 1300 240 1260 240 {lab=out}
+N 1300 240 1260 240 {lab=in}
 N 1340 210 1340 180 {lab=fb}
 N 1340 270 1340 300 {lab=vss}
 N 1340 240 1430 240 {lab=vss}
@@ -87,13 +87,13 @@ C {lab_pin.sym} 840 240 0 0 {name=l21 lab=fb}
 C {lab_pin.sym} 920 180 0 1 {name=l22 lab=ps}
 C {lab_pin.sym} 920 300 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 1010 240 0 1 {name=l24 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 0 0 0 {name=M8 l=1u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 0 0 0 {name=l25 lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 0 0 0 {name=M8 l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 0 0 0 {name=l25 lab=in}
 C {lab_pin.sym} 1340 -60 0 1 {name=l26 lab=vdda}
 C {lab_pin.sym} 1340 60 0 1 {name=l27 lab=fb}
 C {lab_pin.sym} 1430 0 0 1 {name=l28 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 240 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 240 0 0 {name=l29 lab=out}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 240 0 0 {name=M7 l=\{lslow\} w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 240 0 0 {name=l29 lab=in}
 C {lab_pin.sym} 1340 180 0 1 {name=l30 lab=fb}
 C {lab_pin.sym} 1340 300 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1430 240 0 1 {name=l32 lab=vss}

@@ -56,15 +56,15 @@ XMi2 out mid vdda vdda sg13_hv_pmos w=4u l=0.4u
 XMi1 out mid vss vss sg13_hv_nmos w=2u l=0.45u
 .ends
 
-.subckt driver in out vdda vss wp=1u wn=1u lpmos=0.4u lnmos=0.45u wo=2u wr=0.5u ws=2u
+.subckt driver in out vdda vss wp=1u wn=1u lpmos=0.4u lnmos=0.45u wo=2u wr=0.5u ws=2u lslow=1u
 XM2 a in vdda vdda sg13_hv_pmos w={wp} l={lpmos}
 XM1 a in vss vss sg13_hv_nmos w={wn} l={lnmos}
 XM4 out a vdda vdda sg13_hv_pmos w={wr} l=0.4u
 XM3 out a vss vss sg13_hv_nmos w={wo} l=0.45u
 XM6 ps a vdda vdda sg13_hv_pmos w={ws} l=0.4u
 XM5 out fb ps vdda sg13_hv_pmos w={ws} l=0.4u
-XM8 fb out vdda vdda sg13_hv_pmos w=0.15u l=1u
-XM7 fb out vss vss sg13_hv_nmos w=1u l=0.45u
+XM8 fb in vdda vdda sg13_hv_pmos w=0.3u l=0.4u
+XM7 fb in vss vss sg13_hv_nmos w=0.15u l={lslow}
 .ends
 
 .subckt switch_pair gp gn src outp outn vbp viso vdda units=1
