@@ -16,11 +16,9 @@ T {parameters units=1} -260 -160 0 0 0.4 0.4 {}
 T {bleed 1/8 unit keeps cascode on} 0 72 0 0 0.3 0.3 {layer=4}
 T {small switch, low gate feedthrough} 0 312 0 0 0.3 0.3 {layer=4}
 T {isolation cascode shields output} 0 552 0 0 0.3 0.3 {layer=4}
-T {half dummy, cancels gp kick} 0 792 0 0 0.3 0.3 {layer=4}
 T {bleed 1/8 unit keeps cascode on} 420 72 0 0 0.3 0.3 {layer=4}
 T {small switch, low gate feedthrough} 420 312 0 0 0.3 0.3 {layer=4}
 T {isolation cascode shields output} 420 552 0 0 0.3 0.3 {layer=4}
-T {half dummy, cancels gn kick} 420 792 0 0 0.3 0.3 {layer=4}
 N 40 0 0 0 {lab=vbp}
 N 80 -30 80 -60 {lab=vdda}
 N 80 30 80 60 {lab=xp}
@@ -33,10 +31,6 @@ N 40 480 0 480 {lab=viso}
 N 80 450 80 420 {lab=xp}
 N 80 510 80 540 {lab=outp}
 N 80 480 170 480 {lab=vdda}
-N 40 720 0 720 {lab=gn}
-N 80 690 80 660 {lab=xp}
-N 80 750 80 780 {lab=xp}
-N 80 720 170 720 {lab=vdda}
 N 460 0 420 0 {lab=vbp}
 N 500 -30 500 -60 {lab=vdda}
 N 500 30 500 60 {lab=xn}
@@ -49,10 +43,6 @@ N 460 480 420 480 {lab=viso}
 N 500 450 500 420 {lab=xn}
 N 500 510 500 540 {lab=outn}
 N 500 480 590 480 {lab=vdda}
-N 460 720 420 720 {lab=gp}
-N 500 690 500 660 {lab=xn}
-N 500 750 500 780 {lab=xn}
-N 500 720 590 720 {lab=vdda}
 C {ipin.sym} -180 0 0 0 {name=p1 lab=gp sim_pinnumber=1}
 C {ipin.sym} -180 40 0 0 {name=p2 lab=gn sim_pinnumber=2}
 C {iopin.sym} -220 80 0 0 {name=p3 lab=src sim_pinnumber=3}
@@ -76,28 +66,18 @@ C {lab_pin.sym} 0 480 0 0 {name=l9 lab=viso}
 C {lab_pin.sym} 80 420 0 1 {name=l10 lab=xp}
 C {lab_pin.sym} 80 540 0 1 {name=l11 lab=outp}
 C {lab_pin.sym} 170 480 0 1 {name=l12 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 720 0 0 {name=Mdp l=0.4u w=0.15u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 0 720 0 0 {name=l13 lab=gn}
-C {lab_pin.sym} 80 660 0 1 {name=l14 lab=xp}
-C {lab_pin.sym} 80 780 0 1 {name=l15 lab=xp}
-C {lab_pin.sym} 170 720 0 1 {name=l16 lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=Mbn l=8u w=0.5u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 0 0 0 {name=l17 lab=vbp}
-C {lab_pin.sym} 500 -60 0 1 {name=l18 lab=vdda}
-C {lab_pin.sym} 500 60 0 1 {name=l19 lab=xn}
-C {lab_pin.sym} 590 0 0 1 {name=l20 lab=vdda}
+C {lab_pin.sym} 420 0 0 0 {name=l13 lab=vbp}
+C {lab_pin.sym} 500 -60 0 1 {name=l14 lab=vdda}
+C {lab_pin.sym} 500 60 0 1 {name=l15 lab=xn}
+C {lab_pin.sym} 590 0 0 1 {name=l16 lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 240 0 0 {name=Msn l=0.4u w=0.3u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 240 0 0 {name=l21 lab=gn}
-C {lab_pin.sym} 500 180 0 1 {name=l22 lab=src}
-C {lab_pin.sym} 500 300 0 1 {name=l23 lab=xn}
-C {lab_pin.sym} 590 240 0 1 {name=l24 lab=vdda}
+C {lab_pin.sym} 420 240 0 0 {name=l17 lab=gn}
+C {lab_pin.sym} 500 180 0 1 {name=l18 lab=src}
+C {lab_pin.sym} 500 300 0 1 {name=l19 lab=xn}
+C {lab_pin.sym} 590 240 0 1 {name=l20 lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 480 0 0 {name=Min l=0.4u w=1u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 480 0 0 {name=l25 lab=viso}
-C {lab_pin.sym} 500 420 0 1 {name=l26 lab=xn}
-C {lab_pin.sym} 500 540 0 1 {name=l27 lab=outn}
-C {lab_pin.sym} 590 480 0 1 {name=l28 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 720 0 0 {name=Mdn l=0.4u w=0.15u ng=1 m=\{units\} model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 720 0 0 {name=l29 lab=gp}
-C {lab_pin.sym} 500 660 0 1 {name=l30 lab=xn}
-C {lab_pin.sym} 500 780 0 1 {name=l31 lab=xn}
-C {lab_pin.sym} 590 720 0 1 {name=l32 lab=vdda}
+C {lab_pin.sym} 420 480 0 0 {name=l21 lab=viso}
+C {lab_pin.sym} 500 420 0 1 {name=l22 lab=xn}
+C {lab_pin.sym} 500 540 0 1 {name=l23 lab=outn}
+C {lab_pin.sym} 590 480 0 1 {name=l24 lab=vdda}

@@ -71,11 +71,9 @@ XM7 fb in vss vss sg13_hv_nmos w=0.15u l={lslow}
 XMbp xp vbp vdda vdda sg13_hv_pmos w=0.5u l=8u m={units}
 XMsp xp gp src vdda sg13_hv_pmos w=0.3u l=0.4u m={units}
 XMip outp viso xp vdda sg13_hv_pmos w=1u l=0.4u m={units}
-XMdp xp gn xp vdda sg13_hv_pmos w=0.15u l=0.4u m={units}
 XMbn xn vbp vdda vdda sg13_hv_pmos w=0.5u l=8u m={units}
 XMsn xn gn src vdda sg13_hv_pmos w=0.3u l=0.4u m={units}
 XMin outn viso xn vdda sg13_hv_pmos w=1u l=0.4u m={units}
-XMdn xn gp xn vdda sg13_hv_pmos w=0.15u l=0.4u m={units}
 .ends
 
 .subckt bias_gen iref range rangeb vbp vcas viso vdda vss
