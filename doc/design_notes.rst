@@ -125,3 +125,58 @@ The first design-run script joined range and delay into one ``--at`` with a
 comma, which signoff reads as a sweep of one parameter. The high-range runs
 of ``make typical`` came out right by chance and the low-range glitch did
 not. Each parameter now takes its own ``--at``, and each run its own folder.
+
+2.13 Slave data gate on the held master node
+--------------------------------------------
+
+In the first NMOS-clocked slave the data device sat next to the output and
+the clocked foot below it. The falling output then coupled into the data
+gate, and the gate on the master node m, which only a weak keeper holds
+while the clock is low, sagged more than the one on the inverter output mb.
+A rising bit switched 21 ps after a falling one in a one-bit design deck at
+tt. With the clocked device next to the output and the data device at the
+foot, the two directions agree within 1 ps, and skew_bit6 to skew_bit8 read
+0.8 ps in the glitch bench at tt.
+
+2.14 Weak pull-up of the last driver stage
+------------------------------------------
+
+With a 0.5 µm weak pull-up for 64 units, bit 9's off-going gate took 528 ps
+from the gate crossing to reach 1.35 V, where the switch holds less than
+0.5 LSB. Since the latch already makes the turn-on gate lead, the weak part
+need not be that weak. A 0.6 µm weak pull-up and a 2 µm strong pair bring it
+to about 160 ps and keep the crossing near 0.1 V.
+
+2.15 Output feedback in the driver broke the DC point
+-----------------------------------------------------
+
+The strong pull-up of the last stage was first switched by a low-threshold
+inverter on the stage's own output. That loop is a latch while the stage's
+input sits between the rails, so gmin stepping failed on the whole DAC and
+source stepping took 2.5 to 7.7 minutes at tt, with nodesets or without. The
+strong half is now switched by a slow replica of the first inverter, which
+has no loop, and the DC point converges by gmin stepping alone again. The
+strong pull-up now engages after a fixed delay rather than at a voltage.
+
+2.16 Feedthrough dummies slowed low-range settling
+--------------------------------------------------
+
+Half-size dummies on each switch node, driven by the other gate, cut the
+low-range kick of a full-scale step from about 330 LSB to 7 LSB at tt. Low-
+range settling still grew to 4.94 ns, because the dummy pulls the off-going
+switch node down and only the bleed restores it, which leaves a tail near
+1 ns long. Without the dummies the low range settled in 3.48 ns at tt with
+the new drive path. These figures come from the settling deck at tt on the
+schematic, the second from a design copy of that run with the dummies
+deleted. The dummies were removed.
+
+2.17 Lead profile with one line per phase
+-----------------------------------------
+
+Each phase line of bits 6 to 9 carries eight drivers, which makes those bits
+slow enough for a lead of about 0.45 ns on bit 0. Bits 3 to 5 carry 2, 4 and
+8 parallel delay units on their latch outputs, and their buffers remove less
+delay than R/2, R/4 and R/8 would, so their leads with the buffers bypassed
+are 40, 16 and 6 ps instead of D/8, D/16 and D/32. The driver lengths were
+set so that every bit switches within 16 ps of bit 9 at vctrl 2.3 V at tt in
+the glitch bench.
