@@ -180,3 +180,13 @@ delay than R/2, R/4 and R/8 would, so their leads with the buffers bypassed
 are 40, 16 and 6 ps instead of D/8, D/16 and D/32. The driver lengths were
 set so that every bit switches within 16 ps of bit 9 at vctrl 2.3 V at tt in
 the glitch bench.
+
+2.18 DC point at ss_cold with the new drive path
+------------------------------------------------
+
+With the new latch and drivers the glitch bench at ss_cold stops before its
+transient. Dynamic and true gmin stepping and source stepping all fail, and
+the transient op that follows ends with a timestep too small. The same deck
+converges by dynamic gmin stepping at tt, as does the slice bench. The cause
+is not found yet, so no figure at ss_cold, ss_hot or ff_cold is given here
+for the glitch bench.
