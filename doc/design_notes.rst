@@ -178,8 +178,9 @@ slow enough for a lead of about 0.45 ns on bit 0. Bits 3 to 5 carry 2, 4 and
 8 parallel delay units on their latch outputs, and their buffers remove less
 delay than R/2, R/4 and R/8 would, so their leads with the buffers bypassed
 are 40, 16 and 6 ps instead of D/8, D/16 and D/32. The driver lengths were
-set so that every bit switches within 16 ps of bit 9 at vctrl 2.3 V at tt in
-the glitch bench.
+set so that every bit switched within 16 ps of bit 9 at vctrl 2.3 V in the
+glitch bench at tt with the feedthrough dummies of 2.16 in place. After the
+dummies were removed the same bench gave skews of -16 to 29 ps.
 
 2.18 DC point at ss_cold with the new drive path
 ------------------------------------------------
