@@ -191,3 +191,48 @@ the transient op that follows ends with a timestep too small. The same deck
 converges by dynamic gmin stepping at tt, as does the slice bench. The cause
 is not found yet, so no figure at ss_cold, ss_hot or ff_cold is given here
 for the glitch bench.
+
+2.19 DC point at -40 °C found with nodesets on the drive path
+--------------------------------------------------------------
+
+The whole DAC failed its DC point at ss_cold and at ff_cold with the new
+drive path, and the transient op that followed ended with every node at NaN.
+Each cell alone converged at ss_cold, and no device lacks a DC path. The
+middle node of each driver's strong pull-up stack floats between two off
+devices while the driver output is low (1.5 V at ss_cold in a one-cell run),
+but tying it did not help. Nodesets on the latch outputs and the four delay
+stages alone did not help either. With nodesets on every stage of both
+phases, on the switch gates and on each driver's first stage and replica,
+all set to the reset state of code 0 that every whole-DAC bench starts from,
+dynamic gmin stepping converged at ss_cold and at ff_cold. These results
+come from operating-point copies of the glitch deck, and the DC point of
+the glitch bench at ss_cold then converged in `signoff sim`.
+
+2.20 Skew taken where the current moves
+---------------------------------------
+
+With the gates crossing near 0 V a bit's current moves about 160 ps after
+its gates cross, so the glitch bench now takes every skew from the time at
+which the two switch nodes of a pair meet. At tt, with vctrl at 2.3 V, bits
+0 to 5 reach that point 45, 36, 33, -9, 14 and 4 ps after bit 9, and bits 6
+to 8 1 ps after it, which accounts for about 0.4 pV·s of the 2.23 pV·s net
+area. The rest is a positive lobe that the half-transfer times do not show.
+The glitch bench was run at tt with vctrl 10% below and above its value, as
+design copies of the same run.
+
+.. table:: vctrl stepped by 10% at tt, schematic
+
+   ========= ========== ====================== ====================== ======================
+   vctrl     Glitch     Half transfer, bit 0   Half transfer, bit 5   Half transfer, bit 9
+   ========= ========== ====================== ====================== ======================
+   2.07 V    2.87 pV·s  7.096 ns               6.933 ns               6.914 ns
+   2.30 V    2.23 pV·s  6.958 ns               6.917 ns               6.914 ns
+   2.53 V    1.78 pV·s  6.838 ns               6.910 ns               6.914 ns
+   ========= ========== ====================== ====================== ======================
+
+Times are from the carry's clock edge. Every figure is a positive lobe, and
+the negative lobe stays below 0.003 pV·s. The change of the net area with
+vctrl matches the weighted skew of bits 0 to 5 within 15%, but at 2.53 V,
+where those bits are on average slightly early, 1.8 pV·s remains. That
+residual does not move with the delay buffers, so vctrl cannot remove it
+within the supply.
