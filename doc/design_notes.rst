@@ -195,18 +195,19 @@ for the glitch bench.
 2.19 DC point at -40 °C found with nodesets on the drive path
 --------------------------------------------------------------
 
-The whole DAC failed its DC point at ss_cold and at ff_cold with the new
-drive path, and the transient op that followed ended with every node at NaN.
-Each cell alone converged at ss_cold, and no device lacks a DC path. The
-middle node of each driver's strong pull-up stack floats between two off
-devices while the driver output is low (1.5 V at ss_cold in a one-cell run),
-but tying it did not help. Nodesets on the latch outputs and the four delay
-stages alone did not help either. With nodesets on every stage of both
-phases, on the switch gates and on each driver's first stage and replica,
-all set to the reset state of code 0 that every whole-DAC bench starts from,
-dynamic gmin stepping converged at ss_cold and at ff_cold. These results
-come from operating-point copies of the glitch deck, and the DC point of
-the glitch bench at ss_cold then converged in `signoff sim`.
+The whole DAC failed its DC point at ss_cold and at ff_cold with the new drive
+path, and the transient op that followed ended with every node at NaN. Each
+cell alone converged at ss_cold, and no device lacks a DC path. The middle
+node of each driver's strong pull-up stack floats between two off devices
+while the driver output is low (1.5 V at ss_cold in a one-cell run), but a
+copy with the stack replaced by one device failed as well. Nodesets on the
+latch outputs and the four delay stages alone did not help either. With
+nodesets on every stage of both phases, on the switch gates and on each
+driver's first stage and replica, all set to the reset state of code 0 that
+every whole-DAC bench starts from, dynamic gmin stepping converged at ss_cold
+and at ff_cold. These results come from operating-point copies of the glitch
+deck, and the DC point of the glitch bench at ss_cold then converged in
+`signoff sim`.
 
 2.20 Skew taken where the current moves
 ---------------------------------------
