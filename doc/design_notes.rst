@@ -207,7 +207,7 @@ driver's first stage and replica, all set to the reset state of code 0 that
 every whole-DAC bench starts from, dynamic gmin stepping converged at ss_cold
 and at ff_cold. These results come from operating-point copies of the glitch
 deck, and the DC point of the glitch bench at ss_cold then converged in
-`signoff sim`.
+``signoff sim``.
 
 2.20 Skew taken where the current moves
 ---------------------------------------
