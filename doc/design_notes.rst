@@ -237,3 +237,35 @@ vctrl matches the weighted skew of bits 0 to 5 within 15%, but at 2.53 V,
 where those bits are on average slightly early, 1.8 pV·s remains. That
 residual does not move with the delay buffers, so vctrl cannot remove it
 within the supply.
+
+2.21 Current of bits 0 to 5 lags their half transfer
+----------------------------------------------------
+
+A design copy of the glitch run at tt, with a 0 V source in series with each
+isolation device of one switch pair per bit, gives each bit's differential
+output current. The net glitch area is the sum over the bits of the weight
+times the lag of the centroid of that current behind bit 9's, and this sum,
+2.22 pV·s, matches the 2.23 pV·s that the glitch measure reads. The centroid
+lags are given below for vctrl at 2.3 V.
+
+.. table:: Lag of each bit's current behind bit 9 at tt, schematic
+
+   ====== ======================== ==================
+   Bit    Centroid of the current  Half transfer
+   ====== ======================== ==================
+   0      127 ps                   45 ps
+   1      146 ps                   36 ps
+   2      147 ps                   33 ps
+   3      103 ps                   -9 ps
+   4      103 ps                   14 ps
+   5      56 ps                    4 ps
+   6 to 8 0.6 ps                   1 ps
+   ====== ======================== ==================
+
+Bits 6 to 8 move with bit 9, and the whole positive lobe comes from bits 0
+to 5. Their current moves 50 to 110 ps after their switch nodes meet, while
+bit 9's moves 21 ps after, because the long-channel drivers of bits 0 to 5
+raise the off-going gate slowly and that switch keeps part of its current
+for longer. Aligning the half transfers of bits 0 to 5 with bit 9 therefore
+leaves about 90 ps of weighted lag, near 2.2 pV·s. Their drivers must make
+the half transfer lead bit 9 by that tail, or end the tail sooner.
