@@ -269,3 +269,6 @@ raise the off-going gate slowly and that switch keeps part of its current
 for longer. Aligning the half transfers of bits 0 to 5 with bit 9 therefore
 leaves about 90 ps of weighted lag, near 2.2 pV·s. Their drivers must make
 the half transfer lead bit 9 by that tail, or end the tail sooner.
+A second copy with the replica stage of bits 1 to 5 shortened to 0.45 µm,
+so that their strong pull-ups engage sooner, moved the net area only from
+2.23 to 2.14 pV·s, so the tail is not set by the replica.
