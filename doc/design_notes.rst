@@ -272,3 +272,27 @@ the half transfer lead bit 9 by that tail, or end the tail sooner.
 A second copy with the replica stage of bits 1 to 5 shortened to 0.45 µm,
 so that their strong pull-ups engage sooner, moved the net area only from
 2.23 to 2.14 pV·s, so the tail is not set by the replica.
+
+2.22 First-stage length of the drivers of bits 0 to 5
+-----------------------------------------------------
+
+Design copies of the glitch run at tt, vctrl 2.3 V, probed as in 2.21, show
+which driver change moves the current of bits 0 to 5. Doubling the weak and
+strong pull-up widths of the last stage made the off-going gate of bit 5
+rise so early that its source node rose 0.14 V, and the net area grew to
+4.39 pV·s. Shortening the first-stage channels of bits 0 to 5 to 0.8 times
+their length turned the net area to -0.82 pV·s, with centroid lags of 108,
+48, 38, -4, -29 and -68 ps for bits 0 to 5. The area crosses zero near 0.85
+times the present lengths, and that length still has to be run at every
+corner and with the buffers bypassed before it replaces the present one.
+
+2.23 Glitch run at ss_cold outlasts its time limit
+--------------------------------------------------
+
+With the nodesets of 2.19 the glitch bench at ss_cold converged, but its
+transient took 21.8 minutes of wall time with seven other runs on the eight
+cores, past the bench's limit of 20 minutes, so ``signoff sim`` reported no
+figure. The same deck run to its end outside signoff gave 1.11 pV·s net, all
+in the positive lobe (each output alone +10.6 and -10.0 pV·s), bits 6 to 8
+0.8 ps after bit 9 in their half transfer, and a source-node rise of
+0.037 V.
