@@ -296,3 +296,7 @@ figure. The same deck run to its end outside signoff gave 1.11 pV·s net, all
 in the positive lobe (each output alone +10.6 and -10.0 pV·s), bits 6 to 8
 0.8 ps after bit 9 in their half transfer, and a source-node rise of
 0.037 V.
+A copy at 0.85 times those lengths gave -0.04 pV·s net at tt, with lobes of
++0.46 and -0.50 pV·s, bits 6 to 8 0.9 ps after bit 9 and a source-node rise
+of 0.025 V. The committed drivers keep the present lengths until that size
+has been run at the other corners and with the buffers bypassed.
