@@ -1,0 +1,591 @@
+# ============================================================================
+# timing_slice.tcl   Magic layout of the timing slice, bits 0 to 5
+# ============================================================================
+# Each bit is a column of rows: flip-flop, delay buffer and driver, switches,
+# isolation cascodes and bleeds. The columns share rails and buses.
+# Every row of devices has a channel on each side. Each net of a channel gets
+# one Metal2 track, reached by a straight Metal1 stub from a diffusion contact
+# or by the gate's poly. A net that leaves its channel gets one Metal3 riser
+# in its column. Lengths are in um.
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+
+# ----------------------------------------------------------------------------
+# Sizes per bit
+# ----------------------------------------------------------------------------
+# Delay units of one bit form one resistor, in series or in parallel. Driver
+# sizes give bits 0 to 5 their lead before the buffers take it back.
+#                  units  chain     wp    wn    lp    ln    switch units
+set bit_sizes {
+    0 {            4      series    0.3   0.6   0.40  0.45   1 }
+    1 {            2      series    0.3   0.6   0.80  0.90   2 }
+    2 {            1      series    0.3   0.6   0.87  0.98   4 }
+    3 {            2      parallel  0.3   0.6   0.77  0.87   8 }
+    4 {            4      parallel  0.4   0.8   0.65  0.73  16 }
+    5 {            8      parallel  0.6   1.2   0.52  0.59  32 }
+}
+
+# ----------------------------------------------------------------------------
+# Leaf devices
+# ----------------------------------------------------------------------------
+# A strip is one diffusion: width, then node, (length gate node) repeated.
+# Nets d and s are the bit's ports. Nets named in one place only stay inside
+# their strip.
+
+#                w     node  length gate  node ...
+set retime_ff_p {
+    {            0.5   d     0.4 clkb m}
+    {            1.0   vdda  0.4 m    mb}
+    {            0.3   vdda  0.4 mb   fp    0.4 clk  m}
+    {            0.5   vdda  0.4 m    sn    0.4 clkb vdda  0.4 mb  rn  0.4 clkb vdda
+                             0.4 sn   qi    0.4 qbi  vdda  0.4 rn  qbi 0.4 qi   vdda}
+    {            2.0   q     0.4 qbi  vdda  0.4 qi   qb}
+}
+set retime_ff_n {
+    {            0.5   d     0.45 clk  m}
+    {            0.5   vss   0.45 m    mb}
+    {            0.3   m     0.45 clkb fn   0.45 mb   vss}
+    {            1.0   sn    0.45 m    s1   0.45 clkb vss  0.45 clkb r1  0.45 mb  rn}
+    {            1.0   qi    0.45 sn   a1   0.45 qbi  vss  0.45 qi   b1  0.45 rn  qbi}
+    {            1.0   q     0.45 qbi  vss  0.45 qi   qb}
+}
+
+# Delay unit: always-on PMOS beside an NMOS on vctrl
+set unit_p {0.15 1.0  vss}
+set unit_n {1.0  0.45 vctrl}
+
+# Buffer with bypass gate. The 4 um input PMOS and 2 um input NMOS are drawn
+# as two fingers, so that each strip keeps one width.
+set vdb_p {
+    {            0.6   q     0.4 en   mid}
+    {            2.0   line  0.4 vmb  vdda  0.4 mid  vmb  0.4 mid vdda}
+}
+set vdb_n {
+    {            0.6   q     0.45 enb  mid}
+    {            1.0   line  0.45 vmb  vss   0.45 mid  vmb  0.45 mid vss}
+}
+
+# Switch pair unit and dummies
+set switch_w   0.3
+set switch_l   0.4
+set cascode_w  1.0
+set cascode_l  0.4
+set bleed_w    0.5
+set bleed_l    8.0
+
+# ----------------------------------------------------------------------------
+# Drawing rules
+# ----------------------------------------------------------------------------
+set strip_gap   0.30    ;# diffusion to diffusion in a row
+set track_pitch 0.56    ;# Metal2 tracks of a channel
+set track_edge  0.45    ;# row edge to the nearest track
+set riser_pitch 0.56    ;# Metal3 risers of a column
+set column_gap  1.0
+set well_margin 0.62    ;# NWell around thick-oxide P+ diffusion
+set rail_half   0.25
+
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
+set drawing 0
+
+proc grid {v} { return [expr {int(round($v * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {!$::drawing} return
+    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
+               [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.15
+    square m2 $x $y 0.15
+    square via1 $x $y 0.10
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.15
+    square m3 $x $y 0.15
+    square via2 $x $y 0.10
+}
+
+proc layers {kind} {
+    return [expr {$kind eq "p" ? {hvpdiff hvpdc} : {hvndiff hvndc}}]
+}
+
+# ----------------------------------------------------------------------------
+# Strip of fingers
+# ----------------------------------------------------------------------------
+# Draws one diffusion from x along the axis y, with a contact on every node.
+# A width under 0.3 um gets dog-bone pads at its contacts. Returns the right
+# edge and the pins: {node net x} and {gate net x length}.
+proc strip {kind x y spec} {
+    lassign [layers $kind] diff cont
+    set w     [lindex $spec 0]
+    set items [lrange $spec 1 end]
+    set dog   [expr {$w < 0.3}]
+    set gc    [expr {$dog ? 0.22 : 0.19}]
+    set ch    [expr {$dog ? 0.08 : $w / 2.0 - 0.07}]
+    set hw    [expr {$w / 2.0}]
+    set ext   [expr {$hw + 0.18}]
+
+    set cx [expr {$x + 0.15}]
+    set nodes [list $cx]
+    set pins  [list [list node [lindex $items 0] $cx]]
+    foreach {l gate node} [lrange $items 1 end] {
+        set gl [expr {$cx + $gc}]
+        rect poly $gl [expr {$y - $ext}] [expr {$gl + $l}] [expr {$y + $ext}]
+        lappend pins [list gate $gate [expr {$gl + $l / 2.0}] $l]
+        set cx [expr {$gl + $l + $gc}]
+        lappend nodes $cx
+        lappend pins [list node $node $cx]
+    }
+    set x2 [expr {$cx + 0.15}]
+
+    rect $diff $x [expr {$y - $hw}] $x2 [expr {$y + $hw}]
+    foreach cx $nodes {
+        if {$dog} { square $diff $cx $y 0.15 }
+        rect $cont [expr {$cx - 0.08}] [expr {$y - $ch}] [expr {$cx + 0.08}] [expr {$y + $ch}]
+        rect m1    [expr {$cx - 0.15}] [expr {$y - $ch - 0.05}] [expr {$cx + 0.15}] [expr {$y + $ch + 0.05}]
+    }
+    return [list $x2 $pins]
+}
+
+# Half height of a row of strips
+proc row_half {strips} {
+    set h 0.15
+    foreach s $strips { set h [expr {max($h, [lindex $s 0] / 2.0)}] }
+    return $h
+}
+
+# Places strips left to right from x; returns the right edge and all pins.
+proc row {kind x y strips} {
+    set pins {}
+    foreach s $strips {
+        lassign [strip $kind $x $y $s] x2 found
+        set pins [concat $pins $found]
+        set x [expr {$x2 + $::strip_gap}]
+    }
+    return [list [expr {$x - $::strip_gap}] $pins]
+}
+
+# ----------------------------------------------------------------------------
+# Channels
+# ----------------------------------------------------------------------------
+# Nets of one side of a row: node pins on the diffusion side, gate pins on
+# the gate side. A pin on the net of an adjacent rail runs straight to it.
+proc channel_nets {pins side rail} {
+    set want [expr {$side eq "diff" ? "node" : "gate"}]
+    set nets {}
+    foreach p $pins {
+        lassign $p what net
+        if {$what ne $want || $net eq $rail || [dict get $::pin_count $net] < 2} continue
+        if {$net ni $nets} { lappend nets $net }
+    }
+    return $nets
+}
+
+# Draws the stubs, poly and tracks of one channel. edge is the row edge and
+# dir points away from the row. Records each track as a landing.
+proc channel {pins side rail rail_y edge dir axis} {
+    set nets [channel_nets $pins $side $rail]
+    set want [expr {$side eq "diff" ? "node" : "gate"}]
+    set i 0
+    foreach net $nets {
+        set y($net) [expr {$edge + $dir * ($::track_edge + $i * $::track_pitch)}]
+        set lo($net) 1e9
+        set hi($net) -1e9
+        incr i
+    }
+    foreach p $pins {
+        lassign $p what net x l
+        if {$what ne $want} continue
+        if {$net eq $rail && $what eq "node"} {
+            rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $rail_y
+            continue
+        }
+        if {![info exists y($net)]} continue
+        set yt $y($net)
+        if {$what eq "node"} {
+            rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $yt
+        } else {
+            rect poly [expr {$x - $l / 2.0}] $edge [expr {$x + $l / 2.0}] $yt
+            square poly $x $yt 0.15
+            square pc   $x $yt 0.08
+        }
+        via1 $x $yt
+        set lo($net) [expr {min($lo($net), $x)}]
+        set hi($net) [expr {max($hi($net), $x)}]
+    }
+    foreach net $nets {
+        land $net $y($net) $lo($net) $hi($net)
+    }
+    return [llength $nets]
+}
+
+# Height that a channel of n tracks takes
+proc channel_height {n} {
+    return [expr {$n == 0 ? 0.5 : 2 * $::track_edge + ($n - 1) * $::track_pitch}]
+}
+
+# ----------------------------------------------------------------------------
+# Risers
+# ----------------------------------------------------------------------------
+# A landing is a Metal2 piece {net y x1 x2}, or a rail {net y rail}.
+proc land {net y x1 x2} {
+    lappend ::landings [list $net $y $x1 $x2]
+}
+
+proc risers {x0} {
+    set order {}
+    foreach l $::landings {
+        set net [lindex $l 0]
+        if {$net ni $order} { lappend order $net }
+        lappend at($net) $l
+    }
+    set x [expr {$x0 + 0.5}]
+    set placed {}
+    foreach net $order {
+        if {[llength $at($net)] < 2} continue
+        set lo 1e9
+        set hi -1e9
+        foreach l $at($net) {
+            lassign $l - y x1 x2
+            set lo [expr {min($lo, $y)}]
+            set hi [expr {max($hi, $y)}]
+            if {$x1 eq "rail"} {
+                via1 $x $y
+                rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            } elseif {$x1 ne "edge"} {
+                rect m2 [expr {min($x1, $x) - 0.15}] [expr {$y - 0.15}] \
+                        [expr {max($x2, $x) + 0.15}] [expr {$y + 0.15}]
+            }
+            if {$x1 ne "edge"} { via2 $x $y }
+        }
+        rect m3 [expr {$x - 0.15}] [expr {$lo - 0.15}] [expr {$x + 0.15}] [expr {$hi + 0.15}]
+        lappend placed $net $x $lo $hi
+        set x [expr {$x + $::riser_pitch}]
+    }
+    set ::riser_end $x
+    return $placed
+}
+
+
+# ----------------------------------------------------------------------------
+# Strips of each bit
+# ----------------------------------------------------------------------------
+proc dummy {kind w l} {
+    set rail [expr {$kind eq "p" ? "vdda" : "vss"}]
+    return [list $w $rail $l $rail $rail]
+}
+
+# Delay resistor of one bit, its units in a row
+proc delay_strip {kind units chain} {
+    lassign [expr {$kind eq "p" ? $::unit_p : $::unit_n}] w l gate
+    set spec [list $w q]
+    for {set i 1} {$i <= $units} {incr i} {
+        if {$chain eq "parallel"} {
+            set node [expr {$i % 2 ? "mid" : "q"}]
+        } else {
+            set node [expr {$i == $units ? "mid" : "r$i"}]
+        }
+        lappend spec $l $gate $node
+    }
+    return $spec
+}
+
+# Switches of one bit on one diffusion, gates in the order gp gn gn gp
+proc switch_strip {units} {
+    set spec [list $::switch_w xp]
+    for {set i 1} {$i <= 2 * $units} {incr i} {
+        set gate [expr {$i % 4 < 2 ? "gp" : "gn"}]
+        set node [expr {$i % 2 ? "s" : ($i % 4 ? "xn" : "xp")}]
+        lappend spec $::switch_l $gate $node
+    }
+    return $spec
+}
+
+proc cascode_strip {side fingers} {
+    set spec [list $::cascode_w x$side]
+    for {set i 1} {$i <= $fingers} {incr i} {
+        lappend spec $::cascode_l viso [expr {$i % 2 ? "out$side" : "x$side"}]
+    }
+    return $spec
+}
+
+proc bit_rows {k} {
+    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln sw
+    set ends_p [dummy p {*}[lrange $::unit_p 0 1]]
+    set ends_n [dummy n {*}[lrange $::unit_n 0 1]]
+    set cascodes [expr {$sw == 1
+        ? [list [cascode_strip p 1] [cascode_strip n 1]]
+        : [list [cascode_strip p [expr {$sw / 2}]] [cascode_strip n $sw] [cascode_strip p [expr {$sw / 2}]]]}]
+    return [dict create \
+        ff.p  [list p $::retime_ff_p] \
+        ff.n  [list n $::retime_ff_n] \
+        buf.n [list n [list $ends_n [delay_strip n $units $chain] $ends_n {*}$::vdb_n \
+                            [list $wn gp $ln line vss $ln gp gn]]] \
+        buf.p [list p [list $ends_p [delay_strip p $units $chain] $ends_p {*}$::vdb_p \
+                            [list $wp gp $lp line vdda $lp gp gn]]] \
+        sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
+                            [dummy p $::switch_w $::switch_l]]] \
+        ca    [list p [list [dummy p $::cascode_w $::cascode_l] {*}$cascodes \
+                            [dummy p $::cascode_w $::cascode_l]]]]
+}
+
+# ----------------------------------------------------------------------------
+# Bleeds
+# ----------------------------------------------------------------------------
+# Each bleed strip stands upright: xp on top, vdda in the middle, xn below,
+# under two poly bars on vbp. The end strips are dummies tied to vbp.
+proc bleed_block {x0 width top units} {
+    set pitch 0.80
+    set w     $::bleed_w
+    set l     $::bleed_l
+    set yt [expr {$top - 0.45}]
+    set ym [expr {$yt - 2 * 0.19 - $l}]
+    set yb [expr {$ym - 2 * 0.19 - $l}]
+    set bars [list [expr {$yt - 0.19 - $l / 2.0}] [expr {$ym - 0.19 - $l / 2.0}]]
+    set first [expr {$x0 + 0.9}]
+    set last  [expr {$first + ($units + 1) * $pitch}]
+
+    foreach yc $bars {
+        rect poly [expr {$first - 0.52}] [expr {$yc - $l / 2.0}] [expr {$last + $w + 0.52}] [expr {$yc + $l / 2.0}]
+        foreach xc [list [expr {$first - 0.37}] [expr {$last + $w + 0.37}]] {
+            square pc $xc $yc 0.08
+            square m1 $xc $yc 0.15
+        }
+        rect m1 [expr {$first - 0.37}] [expr {$yc - 0.15}] [expr {$first + 0.2}] [expr {$yc + 0.15}]
+        rect m1 [expr {$last + $w - 0.2}] [expr {$yc - 0.15}] [expr {$last + $w + 0.37}] [expr {$yc + 0.15}]
+    }
+    for {set i 0} {$i <= $units + 1} {incr i} {
+        set xs [expr {$first + $i * $pitch}]
+        set xc [expr {$xs + $w / 2.0}]
+        rect hvpdiff $xs [expr {$yb - 0.15}] [expr {$xs + $w}] [expr {$yt + 0.15}]
+        foreach yc [list $yt $ym $yb] {
+            rect hvpdc [expr {$xs + 0.07}] [expr {$yc - 0.08}] [expr {$xs + $w - 0.07}] [expr {$yc + 0.08}]
+            rect m1    [expr {$xs + 0.02}] [expr {$yc - 0.13}] [expr {$xs + $w - 0.02}] [expr {$yc + 0.13}]
+            if {$i > 0 && $i <= $units} { via1 $xc $yc }
+        }
+        if {$i == 0 || $i > $units} {
+            rect m1 [expr {$xs + 0.02}] [expr {$yb - 0.13}] [expr {$xs + $w - 0.02}] [expr {$yt + 0.13}]
+        }
+    }
+    set x1 [expr {$x0 + $width}]
+    land xp   $yt $x0 $x1
+    land vdda $ym $x0 $x1
+    land xn   $yb $x0 $x1
+    set xv [expr {$first - 0.37}]
+    via1 $xv [lindex $bars 0]
+    land vbp [lindex $bars 0] $xv $xv
+    return [expr {$last + $w + 0.9}]
+}
+
+proc bleed_height {} {
+    return [expr {2 * $::bleed_l + 4 * 0.19 + 0.9}]
+}
+
+# ----------------------------------------------------------------------------
+# Column of one bit
+# ----------------------------------------------------------------------------
+# Rows, their channels and rails, from the top. A channel names its row, its
+# side, the direction away from the row and the net of the rail beyond it.
+set stack {
+    {rail    vdda  top}
+    {channel ff.p  diff  1 vdda}
+    {row     ff.p}
+    {channel ff.p  gate -1 {}}
+    {channel ff.n  gate  1 {}}
+    {row     ff.n}
+    {channel ff.n  diff -1 vss}
+    {rail    vss   ground}
+    {channel buf.n diff  1 vss}
+    {row     buf.n}
+    {channel buf.n gate -1 {}}
+    {channel buf.p gate  1 {}}
+    {row     buf.p}
+    {channel buf.p diff -1 vdda}
+    {rail    vdda  middle}
+    {channel sw    diff  1 vdda}
+    {row     sw}
+    {channel sw    gate -1 {}}
+    {channel ca    gate  1 {}}
+    {row     ca}
+    {channel ca    diff -1 {}}
+    {bleed}
+    {rail    vdda  bottom}
+}
+set top_buses    {clk clkb en enb vctrl}
+set bottom_buses {outp outn viso vbp}
+
+# Draws bit k from x0 and returns its width. With drawing off it only
+# measures the row heights, the tracks of each channel and the width.
+proc bit {k x0} {
+    global Y need
+    set units [lindex [dict get $::bit_sizes $k] 6]
+    set ::landings {}
+    set width 0
+
+    dict for {name row} [bit_rows $k] {
+        lassign $row kind strips
+        lassign [row $kind [expr {$x0 + 0.5}] $Y($name) $strips] x2 pins($name)
+        set width [expr {max($width, $x2 - $x0 + 0.5)}]
+        set need(half,$name) [expr {max($need(half,$name), [row_half $strips])}]
+    }
+    set ::pin_count [dict create]
+    foreach name [array names pins] {
+        foreach p $pins($name) { dict incr ::pin_count [lindex $p 1] }
+    }
+
+    foreach item $::stack {
+        lassign $item what name side dir rail
+        switch $what {
+            rail {
+                land $name $Y(rail,$side) rail rail
+            }
+            channel {
+                set edge   [expr {$Y($name) + $dir * $Y(half,$name)}]
+                set rail_y [expr {$edge + $dir * ($Y(height,$name,$side) + 0.5)}]
+                set n [channel $pins($name) $side $rail $rail_y $edge $dir $Y($name)]
+                set need(tracks,$name,$side) [expr {max($need(tracks,$name,$side), $n)}]
+            }
+            bleed {
+                set span [expr {[info exists ::width($k)] ? $::width($k) : $width}]
+                set x2 [bleed_block $x0 $span $Y(bleed) $units]
+                set width [expr {max($width, $x2 - $x0)}]
+            }
+        }
+    }
+
+    foreach net [concat $::top_buses $::bottom_buses] {
+        land $net $Y(bus,$net) $x0 $x0
+    }
+    land d $Y(top) edge edge
+    land s $Y(bottom) edge edge
+
+    set placed [risers $x0]
+    set width [expr {max($width, $::riser_end - $x0)}]
+    foreach {net x lo hi} $placed {
+        if {$net eq "d"} { label_at d$k m3 $x $hi }
+        if {$net eq "s"} { label_at s$k m3 $x $lo }
+    }
+    return $width
+}
+
+proc label_at {text layer x y} {
+    if {!$::drawing} return
+    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+    label $text c $layer
+}
+
+# ----------------------------------------------------------------------------
+# Heights from the top edge down
+# ----------------------------------------------------------------------------
+proc place_stack {} {
+    global Y need
+    set y 0.0
+    set Y(top) $y
+    foreach net $::top_buses {
+        set y [expr {$y - 0.7}]
+        set Y(bus,$net) $y
+    }
+    set y [expr {$y - 0.5}]
+    foreach item $::stack {
+        lassign $item what name side
+        switch $what {
+            rail {
+                set Y(rail,$side) [expr {$y - 0.5}]
+                set y [expr {$y - 1.0}]
+            }
+            channel {
+                set Y(height,$name,$side) [channel_height $need(tracks,$name,$side)]
+                set y [expr {$y - $Y(height,$name,$side)}]
+            }
+            row {
+                set Y(half,$name) $need(half,$name)
+                set Y($name) [expr {$y - $Y(half,$name)}]
+                set y [expr {$y - 2 * $Y(half,$name)}]
+            }
+            bleed {
+                set Y(bleed) $y
+                set y [expr {$y - [bleed_height]}]
+            }
+        }
+    }
+    set y [expr {$y - 0.5}]
+    foreach net $::bottom_buses {
+        set y [expr {$y - 0.7}]
+        set Y(bus,$net) $y
+    }
+    set Y(bottom) [expr {$y - 0.7}]
+}
+
+# ----------------------------------------------------------------------------
+# Slice
+# ----------------------------------------------------------------------------
+# The first pass measures, the second draws.
+foreach item $stack {
+    lassign $item what name side
+    if {$what eq "row"}     { set need(half,$name) 0.15 }
+    if {$what eq "channel"} { set need(tracks,$name,$side) 0 }
+}
+foreach item $stack {
+    lassign $item what name side
+    set Y(rail,$side) 0
+    set Y($name) 0
+    set Y(half,$name) 0
+    set Y(height,$name,$side) 0
+}
+foreach net [concat $top_buses $bottom_buses] { set Y(bus,$net) 0 }
+set Y(bleed)  0
+set Y(top)    0
+set Y(bottom) 0
+
+set x [expr {1.5}]
+foreach {k sizes} $bit_sizes {
+    set column($k) $x
+    set width($k) [bit $k 0]
+    set x [expr {$x + $width($k) + $column_gap}]
+}
+set right [expr {$x - $column_gap + 1.5}]
+place_stack
+
+drc off
+load timing_slice
+units internal
+set drawing 1
+foreach {k sizes} $bit_sizes { bit $k $column($k) }
+
+# Rails, wells and buses across the slice
+foreach item $stack {
+    lassign $item what net side
+    if {$what ne "rail"} continue
+    set y $Y(rail,$side)
+    lassign [expr {$net eq "vss" ? {hvpsd hvpsc} : {hvnsd hvnsc}}] diff cont
+    rect $diff 0.7 [expr {$y - $rail_half}] [expr {$right - 0.7}] [expr {$y + $rail_half}]
+    rect $cont 0.8 [expr {$y - 0.08}] [expr {$right - 0.8}] [expr {$y + 0.08}]
+    rect m1    0.7 [expr {$y - $rail_half}] [expr {$right - 0.7}] [expr {$y + $rail_half}]
+}
+set well_top [expr {$Y(rail,top) + $rail_half + $well_margin}]
+rect nwell 0 $well_top $right [expr {$Y(ff.p) - $Y(half,ff.p) - $well_margin}]
+rect nwell 0 [expr {$Y(buf.p) + $Y(half,buf.p) + $well_margin}] \
+         $right [expr {$Y(rail,bottom) - $rail_half - $well_margin}]
+foreach net [concat $top_buses $bottom_buses] {
+    rect m2 0.7 [expr {$Y(bus,$net) - 0.15}] [expr {$right - 0.7}] [expr {$Y(bus,$net) + 0.15}]
+    label_at $net m2 1.0 $Y(bus,$net)
+}
+label_at vdda m1 1.0 $Y(rail,top)
+label_at vss  m1 1.0 $Y(rail,ground)
+
+select top cell
+puts "SIZE [box size]"
+cd $out_dir
+save timing_slice
+gds write timing_slice
+quit -noprompt
