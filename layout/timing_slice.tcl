@@ -185,7 +185,8 @@ proc channel_nets {pins side rail} {
     set nets {}
     foreach p $pins {
         lassign $p what net
-        if {$what ne $want || $net eq $rail || [dict get $::pin_count $net] < 2} continue
+        if {$what ne $want || $net eq $rail} continue
+        if {[dict get $::pin_count $net] < 2 && $net ni $::outer_nets} continue
         if {$net ni $nets} { lappend nets $net }
     }
     return $nets
@@ -215,7 +216,7 @@ proc channel {pins side rail rail_y edge dir axis} {
         if {$what eq "node"} {
             rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $yt
         } else {
-            rect poly [expr {$x - $l / 2.0}] $edge [expr {$x + $l / 2.0}] $yt
+            rect poly [expr {$x - $l / 2.0}] $axis [expr {$x + $l / 2.0}] $yt
             square poly $x $yt 0.15
             square pc   $x $yt 0.08
         }
@@ -293,7 +294,7 @@ proc delay_strip {kind units chain} {
         if {$chain eq "parallel"} {
             set node [expr {$i % 2 ? "mid" : "q"}]
         } else {
-            set node [expr {$i == $units ? "mid" : "r$i"}]
+            set node [expr {$i == $units ? "mid" : "chain$i"}]
         }
         lappend spec $l $gate $node
     }
@@ -423,6 +424,7 @@ set stack {
 }
 set top_buses    {clk clkb en enb vctrl}
 set bottom_buses {outp outn viso vbp}
+set outer_nets   [concat $top_buses $bottom_buses d s]
 
 # Draws bit k from x0 and returns its width. With drawing off it only
 # measures the row heights, the tracks of each channel and the width.
@@ -482,6 +484,7 @@ proc label_at {text layer x y} {
     if {!$::drawing} return
     box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
     label $text c $layer
+    port make
 }
 
 # ----------------------------------------------------------------------------
