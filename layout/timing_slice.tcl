@@ -132,6 +132,7 @@ proc strip {kind x y spec} {
     set dog   [expr {$w < 0.3}]
     set gc    [expr {$dog ? 0.22 : 0.19}]
     set ch    [expr {$dog ? 0.08 : $w / 2.0 - 0.07}]
+    set mh    [expr {max($ch + 0.05, 0.16)}]
     set hw    [expr {$w / 2.0}]
     set ext   [expr {$hw + 0.18}]
 
@@ -152,7 +153,7 @@ proc strip {kind x y spec} {
     foreach cx $nodes {
         if {$dog} { square $diff $cx $y 0.15 }
         rect $cont [expr {$cx - 0.08}] [expr {$y - $ch}] [expr {$cx + 0.08}] [expr {$y + $ch}]
-        rect m1    [expr {$cx - 0.15}] [expr {$y - $ch - 0.05}] [expr {$cx + 0.15}] [expr {$y + $ch + 0.05}]
+        rect m1    [expr {$cx - 0.15}] [expr {$y - $mh}] [expr {$cx + 0.15}] [expr {$y + $mh}]
     }
     return [list $x2 $pins]
 }
@@ -243,6 +244,12 @@ proc land {net y x1 x2} {
     lappend ::landings [list $net $y $x1 $x2]
 }
 
+# Metal2 from x1 to x2, at least long enough for the minimum area
+proc track {y x1 x2} {
+    set grow [expr {max(0.0, (0.5 - ($x2 - $x1)) / 2.0)}]
+    rect m2 [expr {$x1 - 0.15 - $grow}] [expr {$y - 0.15}] [expr {$x2 + 0.15 + $grow}] [expr {$y + 0.15}]
+}
+
 proc risers {x0} {
     set order {}
     foreach l $::landings {
@@ -253,7 +260,11 @@ proc risers {x0} {
     set x [expr {$x0 + 0.5}]
     set placed {}
     foreach net $order {
-        if {[llength $at($net)] < 2} continue
+        if {[llength $at($net)] < 2} {
+            lassign [lindex $at($net) 0] - y x1 x2
+            if {[string is double $x1]} { track $y $x1 $x2 }
+            continue
+        }
         set lo 1e9
         set hi -1e9
         foreach l $at($net) {
@@ -264,8 +275,7 @@ proc risers {x0} {
                 via1 $x $y
                 rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
             } elseif {$x1 ne "edge"} {
-                rect m2 [expr {min($x1, $x) - 0.15}] [expr {$y - 0.15}] \
-                        [expr {max($x2, $x) + 0.15}] [expr {$y + 0.15}]
+                track $y [expr {min($x1, $x)}] [expr {max($x2, $x)}]
             }
             if {$x1 ne "edge"} { via2 $x $y }
         }

@@ -75,32 +75,4 @@ xsw3 gp3 gn3 s3 outp outn vbp viso vdda switch_pair units=8
 xsw4 gp4 gn4 s4 outp outn vbp viso vdda switch_pair units=16
 xsw5 gp5 gn5 s5 outp outn vbp viso vdda switch_pair units=32
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* clock and bypass lines run the slice length, 60 um of Metal2 at 0.1 fF/um
-cw_clk  clk  vss 6f
-cw_clkb clkb vss 6f
-cw_en   en   vss 6f
-cw_enb  enb  vss 6f
-* data line from buffer to driver, 10 um
-cw_l0 line0 vss 1f
-cw_l1 line1 vss 1f
-cw_l2 line2 vss 1f
-cw_l3 line3 vss 1f
-cw_l4 line4 vss 1f
-cw_l5 line5 vss 1f
-* switch gate nets, 5 um plus 1 um a unit
-cw_gp0 gp0 vss 0.6f
-cw_gn0 gn0 vss 0.6f
-cw_gp1 gp1 vss 0.7f
-cw_gn1 gn1 vss 0.7f
-cw_gp2 gp2 vss 0.9f
-cw_gn2 gn2 vss 0.9f
-cw_gp3 gp3 vss 1.3f
-cw_gn3 gn3 vss 1.3f
-cw_gp4 gp4 vss 2.1f
-cw_gn4 gn4 vss 2.1f
-cw_gp5 gp5 vss 3.7f
-cw_gn5 gn5 vss 3.7f
 .ends timing_slice
