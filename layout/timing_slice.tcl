@@ -14,16 +14,18 @@ file mkdir $out_dir
 # ----------------------------------------------------------------------------
 # Sizes per bit
 # ----------------------------------------------------------------------------
-# Delay units of one bit form one resistor, in series or in parallel. Driver
-# sizes give bits 0 to 5 their lead before the buffers take it back.
-#                  units  chain     wp    wn    lp    ln    switch units
+# Each phase has its own delay resistor of unit gates, in series or in
+# parallel. The driver's first inverter (wp, wn, lp, ln) sets the bit's lead.
+# Its last stage falls through wo and rises through wr, then through the two
+# ws devices once the output has passed the sense inverter's threshold.
+#                  units  chain     wp    wn    lp    ln    wo    wr    ws    switch units
 set bit_sizes {
-    0 {            4      series    0.3   0.6   0.40  0.45   1 }
-    1 {            2      series    0.3   0.6   0.80  0.90   2 }
-    2 {            1      series    0.3   0.6   0.87  0.98   4 }
-    3 {            2      parallel  0.3   0.6   0.77  0.87   8 }
-    4 {            4      parallel  0.4   0.8   0.65  0.73  16 }
-    5 {            8      parallel  0.6   1.2   0.52  0.59  32 }
+    0 {            4      series    0.3   0.15  0.40  0.45  0.15  0.15  0.15   1 }
+    1 {            2      series    0.3   0.15  1.94  2.18  0.15  0.15  0.15   2 }
+    2 {            1      series    0.3   0.15  1.93  2.17  0.3   0.2   0.3    4 }
+    3 {            2      parallel  0.3   0.15  1.94  2.18  0.3   0.2   0.3    8 }
+    4 {            4      parallel  0.5   0.25  1.78  2.0   0.5   0.4   0.5   16 }
+    5 {            8      parallel  1.0   0.5   1.64  1.85  1.0   0.75  1.0   32 }
 }
 
 # ----------------------------------------------------------------------------
@@ -31,44 +33,70 @@ set bit_sizes {
 # ----------------------------------------------------------------------------
 # A strip is one diffusion: width, then node, (length gate node) repeated.
 # Nets d and s are the bit's ports. Nets named in one place only stay inside
-# their strip.
+# their strip. Suffix n marks the phase that drives gn, p the one for gp.
 
+# Re-timing flip-flop, master latch and NMOS-clocked SR slave
 #                w     node  length gate  node ...
 set retime_ff_p {
-    {            0.5   d     0.4 clkb m}
-    {            1.0   vdda  0.4 m    mb}
-    {            0.3   vdda  0.4 mb   fp    0.4 clk  m}
-    {            0.5   vdda  0.4 m    sn    0.4 clkb vdda  0.4 mb  rn  0.4 clkb vdda
-                             0.4 sn   qi    0.4 qbi  vdda  0.4 rn  qbi 0.4 qi   vdda}
-    {            2.0   q     0.4 qbi  vdda  0.4 qi   qb}
+    {            0.5   d     0.4  clkb m}
+    {            1.0   vdda  0.4  m    mb}
+    {            0.3   vdda  0.4  mb   fp    0.4 clk  m}
+    {            1.5   q     0.4  qb   vdda  0.4 q    qb}
 }
 set retime_ff_n {
     {            0.5   d     0.45 clk  m}
     {            0.5   vss   0.45 m    mb}
-    {            0.3   m     0.45 clkb fn   0.45 mb   vss}
-    {            1.0   sn    0.45 m    s1   0.45 clkb vss  0.45 clkb r1  0.45 mb  rn}
-    {            1.0   qi    0.45 sn   a1   0.45 qbi  vss  0.45 qi   b1  0.45 rn  qbi}
-    {            1.0   q     0.45 qbi  vss  0.45 qi   qb}
+    {            0.3   m     0.45 clkb fn    0.45 mb  vss}
+    {            3.0   q     0.45 clkb s1    0.45 mb  vss  0.45 m r1  0.45 clkb qb}
+    {            0.5   q     0.45 qb   vss   0.45 q   qb}
 }
 
 # Delay unit: always-on PMOS beside an NMOS on vctrl
 set unit_p {0.15 1.0  vss}
 set unit_n {1.0  0.45 vctrl}
 
-# Buffer with bypass gate. The 4 um input PMOS and 2 um input NMOS are drawn
-# as two fingers, so that each strip keeps one width.
-set vdb_p {
-    {            0.6   q     0.4 en   mid}
-    {            2.0   line  0.4 vmb  vdda  0.4 mid  vmb  0.4 mid vdda}
+# Delay stages. The n phase bypasses its resistor from q to mn and inverts to
+# an, then ln. The p phase inverts qb to ap and bypasses from ap to mp, then
+# inverts to lp. The bypass gates of the plain inverters are tied on with
+# both ends on one net, so both phases load alike. The 4 um PMOS of each
+# inverter is two fingers, so that each strip keeps one width.
+set stage_p {
+    {            0.6   q     0.4  en   mn}
+    {            0.6   an    0.4  vss  an}
+    {            0.6   qb    0.4  vss  qb}
+    {            0.6   ap    0.4  en   mp}
+    {            2.0   an    0.4  mn   vdda  0.4 mn   an}
+    {            2.0   ap    0.4  qb   vdda  0.4 qb   ap}
+    {            2.0   ln    0.4  an   vdda  0.4 an   ln}
+    {            2.0   lp    0.4  mp   vdda  0.4 mp   lp}
 }
-set vdb_n {
-    {            0.6   q     0.45 enb  mid}
-    {            1.0   line  0.45 vmb  vss   0.45 mid  vmb  0.45 mid vss}
+set stage_n {
+    {            0.6   q     0.45 enb  mn}
+    {            0.6   an    0.45 vdda an}
+    {            0.6   qb    0.45 vdda qb}
+    {            0.6   ap    0.45 enb  mp}
+    {            2.0   an    0.45 mn   vss   0.45 qb  ap}
+    {            2.0   ln    0.45 an   vss   0.45 mp  lp}
+}
+
+# Drivers of both phases, sizes from the bit's row
+set driver_p {
+    {            $wp   first_n  $lp  ln       vdda    $lp  lp      first_p}
+    {            $wr   gn       0.4  first_n  vdda    0.4  first_p gp}
+    {            $ws   gn       0.4  sense_n  pull_n  0.4  first_n vdda
+                                0.4  first_p  pull_p  0.4  sense_p gp}
+    {            0.15  sense_n  1.0  gn       vdda    1.0  gp      sense_p}
+}
+set driver_n {
+    {            $wn   first_n  $ln  ln       vss     $ln  lp      first_p}
+    {            $wo   gn       0.45 first_n  vss     0.45 first_p gp}
+    {            1.0   sense_n  0.45 gn       vss     0.45 gp      sense_p}
 }
 
 # Switch pair unit and dummies
 set switch_w   0.3
 set switch_l   0.4
+set half_w     0.15
 set cascode_w  1.0
 set cascode_l  0.4
 set bleed_w    0.5
@@ -297,18 +325,26 @@ proc dummy {kind w l} {
 }
 
 # Delay resistor of one bit, its units in a row
-proc delay_strip {kind units chain} {
+proc delay_strip {kind units chain from to tag} {
     lassign [expr {$kind eq "p" ? $::unit_p : $::unit_n}] w l gate
-    set spec [list $w q]
+    set spec [list $w $from]
     for {set i 1} {$i <= $units} {incr i} {
         if {$chain eq "parallel"} {
-            set node [expr {$i % 2 ? "mid" : "q"}]
+            set node [expr {$i % 2 ? $to : $from}]
         } else {
-            set node [expr {$i == $units ? "mid" : "chain$i"}]
+            set node [expr {$i == $units ? $to : "chain_$tag$i"}]
         }
         lappend spec $l $gate $node
     }
     return $spec
+}
+
+# Strips with the bit's driver sizes put in
+proc sized {strips sizes} {
+    dict with sizes {}
+    set out {}
+    foreach s $strips { lappend out [subst $s] }
+    return $out
 }
 
 # Switches of one bit on one diffusion, gates in the order gp gn gn gp
@@ -330,21 +366,32 @@ proc cascode_strip {side fingers} {
     return $spec
 }
 
+# Half dummy of each switch, its gate on the other phase
+proc half_strip {node gate units} {
+    set spec [list $::half_w $node]
+    for {set i 1} {$i <= $units} {incr i} { lappend spec $::switch_l $gate $node }
+    return $spec
+}
+
 proc bit_rows {k} {
-    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln sw
+    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln wo wr ws sw
+    set sizes [dict create wp $wp wn $wn lp $lp ln $ln wo $wo wr $wr ws $ws]
     set ends_p [dummy p {*}[lrange $::unit_p 0 1]]
     set ends_n [dummy n {*}[lrange $::unit_n 0 1]]
+    set delay_p [list $ends_p [delay_strip p $units $chain q mn n] \
+                              [delay_strip p $units $chain ap mp p] $ends_p]
+    set delay_n [list $ends_n [delay_strip n $units $chain q mn n] \
+                              [delay_strip n $units $chain ap mp p] $ends_n]
     set cascodes [expr {$sw == 1
         ? [list [cascode_strip p 1] [cascode_strip n 1]]
         : [list [cascode_strip p [expr {$sw / 2}]] [cascode_strip n $sw] [cascode_strip p [expr {$sw / 2}]]]}]
     return [dict create \
         ff.p  [list p $::retime_ff_p] \
         ff.n  [list n $::retime_ff_n] \
-        buf.n [list n [list $ends_n [delay_strip n $units $chain] $ends_n {*}$::vdb_n \
-                            [list $wn gp $ln line vss $ln gp gn]]] \
-        buf.p [list p [list $ends_p [delay_strip p $units $chain] $ends_p {*}$::vdb_p \
-                            [list $wp gp $lp line vdda $lp gp gn]]] \
+        buf.n [list n [concat $delay_n $::stage_n [sized $::driver_n $sizes]]] \
+        buf.p [list p [concat $delay_p $::stage_p [sized $::driver_p $sizes]]] \
         sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
+                            [half_strip xp gn $sw] [half_strip xn gp $sw] \
                             [dummy p $::switch_w $::switch_l]]] \
         ca    [list p [list [dummy p $::cascode_w $::cascode_l] {*}$cascodes \
                             [dummy p $::cascode_w $::cascode_l]]]]
@@ -440,7 +487,7 @@ set outer_nets   [concat $top_buses $bottom_buses d s]
 # measures the row heights, the tracks of each channel and the width.
 proc bit {k x0} {
     global Y need
-    set units [lindex [dict get $::bit_sizes $k] 6]
+    set units [lindex [dict get $::bit_sizes $k] end]
     set ::landings {}
     set width 0
 
@@ -597,8 +644,9 @@ label_at vdda m1 1.0 $Y(rail,top)
 label_at vss  m1 1.0 $Y(rail,ground)
 
 select top cell
-puts "SIZE [box size]"
+set size [box size]
 cd $out_dir
 save timing_slice
 gds write timing_slice
+puts "SIZE $size"
 quit -noprompt

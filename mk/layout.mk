@@ -1,0 +1,46 @@
+# ============================================================================
+# layout.mk   drawn timing slice, its check and extracted glitch
+# ============================================================================
+LAYOUT_DIR     := build/layout
+LAYOUT_SCRIPT  := layout/timing_slice.tcl
+LAYOUT_RC       = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SLICE_LEAVES   := vdb_unit retime_ff vdb driver switch_pair
+SLICE_CONFIG   := signoff/timing_slice.toml
+
+# ----------------------------------------------------------------------------
+# Targets
+# ----------------------------------------------------------------------------
+.PHONY: layout extract
+layout: $(LAYOUT_DIR)/timing_slice.gds build/netlist/timing_slice_leaves.spice
+
+# ----------------------------------------------------------------------------
+# Slice with every leaf, the schematic that LVS compares
+# ----------------------------------------------------------------------------
+build/netlist/timing_slice_leaves.spice: spice/timing_slice.spice $(SLICE_LEAVES:%=$(NETLIST_DIR)/%.spice)
+	@mkdir -p $(@D)
+	cat $^ > $@.tmp && mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Magic drawing
+# ----------------------------------------------------------------------------
+# Magic stays at its prompt after a Tcl error and leaves on end of input, so
+# its status says nothing. The script prints its size last, and the run
+# counts only with that line and a new GDS.
+$(LAYOUT_DIR)/timing_slice.gds: $(LAYOUT_SCRIPT)
+	@test -n "$(PDK_ROOT)" || { echo "layout.mk: PDK_ROOT is not set (it must name the folder holding ihp-sg13g2)" >&2; exit 1; }
+	@test -f "$(LAYOUT_RC)" || { echo "layout.mk: kit missing: $(LAYOUT_RC)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/timing_slice.mag
+	@echo "magic $(LAYOUT_SCRIPT) -> $@"
+	@LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(LAYOUT_RC) $(LAYOUT_SCRIPT) \
+	  < /dev/null > $(@D)/magic.log 2>&1 || true
+	@{ grep -q '^SIZE ' $(@D)/magic.log && test -s $@; } \
+	  || { cat $(@D)/magic.log >&2; rm -f $@; echo "layout.mk: magic wrote no $@" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# DRC, LVS and the glitch at tt on the extracted slice
+# ----------------------------------------------------------------------------
+extract: check-pdk all
+	signoff run $(SLICE_CONFIG) --only drc,lvs,pex
+	signoff sim $(CONFIG) glitch --corner tt | tee build/extract_glitch.log
+	@python3 -m measure.extracted_figure build/extract_glitch.log glitch_pvs
