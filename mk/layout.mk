@@ -10,8 +10,12 @@ SLICE_CONFIG   := signoff/timing_slice.toml
 # ----------------------------------------------------------------------------
 # Targets
 # ----------------------------------------------------------------------------
-.PHONY: layout extract
+.PHONY: layout layout-plot extract
 layout: $(LAYOUT_DIR)/timing_slice.gds build/netlist/timing_slice_leaves.spice
+
+# The plot is committed, so it is remade by hand after a change of layout.
+layout-plot: $(LAYOUT_DIR)/timing_slice.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=doc/timing_slice_layout.png
 
 # ----------------------------------------------------------------------------
 # Slice with every leaf, the schematic that LVS compares
