@@ -386,10 +386,10 @@ proc bit_rows {k} {
         ? [list [cascode_strip p 1] [cascode_strip n 1]]
         : [list [cascode_strip p [expr {$sw / 2}]] [cascode_strip n $sw] [cascode_strip p [expr {$sw / 2}]]]}]
     return [dict create \
-        ff.p  [list p $::retime_ff_p] \
-        ff.n  [list n $::retime_ff_n] \
-        buf.n [list n [concat $delay_n $::stage_n [sized $::driver_n $sizes]]] \
-        buf.p [list p [concat $delay_p $::stage_p [sized $::driver_p $sizes]]] \
+        ff.p  [list p [concat $::retime_ff_p $delay_p]] \
+        ff.n  [list n [concat $::retime_ff_n $delay_n]] \
+        buf.n [list n [concat $::stage_n [sized $::driver_n $sizes]]] \
+        buf.p [list p [concat $::stage_p [sized $::driver_p $sizes]]] \
         sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
                             [half_strip xp gn $sw] [half_strip xn gp $sw] \
                             [dummy p $::switch_w $::switch_l]]] \
