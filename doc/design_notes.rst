@@ -125,3 +125,45 @@ The first design-run script joined range and delay into one ``--at`` with a
 comma, which signoff reads as a sweep of one parameter. The high-range runs
 of ``make typical`` came out right by chance and the low-range glitch did
 not. Each parameter now takes its own ``--at``, and each run its own folder.
+
+2.13 Slice layout: floating gates of narrow strips
+--------------------------------------------------
+
+The first drawing of the timing slice extracted 264 nets against the
+schematic's 153. Each gate's poly reached its track from the row edge, but
+a strip narrower than the widest one in its row ends its gate short of that
+edge, so those gates floated. The poly now runs from the strip's axis to the
+track.
+
+2.14 Slice layout: nets without a track
+---------------------------------------
+
+The bypass lines en and enb each reach one gate in a bit, and the script
+gave a track only to nets with two or more pins, so both stayed off their
+buses. Every bus and port net now gets a track. The delay chain's inner
+nodes were named like the flip-flop's, which shorted them. They now carry
+their own names.
+
+2.15 Slice layout: minimum metal area
+-------------------------------------
+
+The kit's deck found 12 Metal1 and 4 Metal2 pieces under the minimum area at
+contacts and tracks that serve a single pin. Contact pads are now at least
+0.32 µm tall and every track at least 0.8 µm long.
+
+2.16 Extraction stalled on an infinite capacitance
+--------------------------------------------------
+
+Magic wrote the first drawing's netlist at a few capacitors a second and
+never finished. Its extraction held two coupling capacitances of value inf
+between slivers of poly left by the short gates of 2.13. With the gates
+drawn whole no such value appears, and extraction takes seconds.
+
+2.17 Nodeset names after extraction
+-----------------------------------
+
+The whole-DAC benches set the master latches of bits 0 to 5 by a nodeset on
+xdac.xslice.xff0.m and the like. The extracted slice is one flat subcircuit
+in which that node is named xff0_m, and ngspice stops at a nodeset on a node
+that does not exist. The nodeset now names the extracted nodes, since every
+bench simulates the extracted slice.
