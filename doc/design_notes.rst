@@ -155,9 +155,10 @@ contacts and tracks that serve a single pin. Contact pads are now at least
 --------------------------------------------------
 
 Magic wrote the first drawing's netlist at a few capacitors a second and
-never finished. Its extraction held two coupling capacitances of value inf
-between slivers of poly left by the short gates of 2.13. With the gates
-drawn whole no such value appears, and extraction takes seconds.
+never finished. Its extraction held two coupling capacitances of value inf,
+each between poly nodes of zero area in the delay units of bit 5. With the
+gates drawn whole (2.13) no such value appears, and extraction takes
+seconds.
 
 2.17 Nodeset names after extraction
 -----------------------------------
