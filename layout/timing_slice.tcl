@@ -267,7 +267,8 @@ proc channel_height {n} {
 # ----------------------------------------------------------------------------
 # Risers
 # ----------------------------------------------------------------------------
-# A landing is a Metal2 piece {net y x1 x2}, or a rail {net y rail}.
+# A landing is a Metal2 piece {net y x1 x2}, a rail {net y rail rail}, a bus
+# {net y bus bus} or the slice's edge {net y edge edge}.
 proc land {net y x1 x2} {
     lappend ::landings [list $net $y $x1 $x2]
 }
@@ -278,6 +279,8 @@ proc track {y x1 x2} {
     rect m2 [expr {$x1 - 0.15 - $grow}] [expr {$y - 0.15}] [expr {$x2 + 0.15 + $grow}] [expr {$y + 0.15}]
 }
 
+# Each net's riser goes to the free Metal3 column nearest the middle of its
+# pins, so that its tracks stay short. Returns {net x lo hi} for each riser.
 proc risers {x0} {
     set order {}
     foreach l $::landings {
@@ -285,8 +288,9 @@ proc risers {x0} {
         if {$net ni $order} { lappend order $net }
         lappend at($net) $l
     }
-    set x [expr {$x0 + 0.5}]
+    set base [expr {$x0 + 0.5}]
     set placed {}
+    set ::riser_end $base
     foreach net $order {
         if {[llength $at($net)] < 2} {
             lassign [lindex $at($net) 0] - y x1 x2
@@ -295,26 +299,61 @@ proc risers {x0} {
         }
         set lo 1e9
         set hi -1e9
+        set sum 0.0
+        set count 0
         foreach l $at($net) {
             lassign $l - y x1 x2
             set lo [expr {min($lo, $y)}]
             set hi [expr {max($hi, $y)}]
-            if {$x1 eq "rail"} {
-                via1 $x $y
-                rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-            } elseif {$x1 ne "edge"} {
-                track $y [expr {min($x1, $x)}] [expr {max($x2, $x)}]
+            if {[string is double $x1]} {
+                set sum [expr {$sum + ($x1 + $x2) / 2.0}]
+                incr count
             }
-            if {$x1 ne "edge"} { via2 $x $y }
+        }
+        set want [expr {$count ? round(($sum / $count - $base) / $::riser_pitch) : 0}]
+        set x [expr {$base + [free_column $want $lo $hi] * $::riser_pitch}]
+        foreach l $at($net) {
+            lassign $l - y x1 x2
+            switch $x1 {
+                edge {}
+                bus  { via2 $x $y }
+                rail {
+                    via1 $x $y
+                    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+                    via2 $x $y
+                }
+                default {
+                    track $y [expr {min($x1, $x)}] [expr {max($x2, $x)}]
+                    via2 $x $y
+                }
+            }
         }
         rect m3 [expr {$x - 0.15}] [expr {$lo - 0.15}] [expr {$x + 0.15}] [expr {$hi + 0.15}]
         lappend placed $net $x $lo $hi
-        set x [expr {$x + $::riser_pitch}]
+        set ::riser_end [expr {max($::riser_end, $x + 0.5)}]
     }
-    set ::riser_end $x
     return $placed
 }
 
+# Nearest column to want whose Metal3 is free from lo to hi, then taken
+proc free_column {want lo hi} {
+    set lo [expr {$lo - 0.6}]
+    set hi [expr {$hi + 0.6}]
+    for {set step 0} {1} {incr step} {
+        foreach i [list [expr {$want + $step}] [expr {$want - $step}]] {
+            if {$i < 0} continue
+            set free 1
+            foreach span [expr {[info exists ::column_use($i)] ? $::column_use($i) : {}}] {
+                lassign $span a b
+                if {$a < $hi && $lo < $b} { set free 0; break }
+            }
+            if {$free} {
+                lappend ::column_use($i) [list $lo $hi]
+                return $i
+            }
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Strips of each bit
@@ -489,6 +528,7 @@ proc bit {k x0} {
     global Y need
     set units [lindex [dict get $::bit_sizes $k] end]
     set ::landings {}
+    array unset ::column_use
     set width 0
 
     dict for {name row} [bit_rows $k] {
@@ -523,7 +563,7 @@ proc bit {k x0} {
     }
 
     foreach net [concat $::top_buses $::bottom_buses] {
-        land $net $Y(bus,$net) $x0 $x0
+        land $net $Y(bus,$net) bus bus
     }
     land d $Y(top) edge edge
     land s $Y(bottom) edge edge
