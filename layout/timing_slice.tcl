@@ -158,7 +158,7 @@ proc strip {kind x y spec} {
     set w     [lindex $spec 0]
     set items [lrange $spec 1 end]
     set dog   [expr {$w < 0.3}]
-    set gc    [expr {$dog ? 0.22 : 0.19}]
+    set gc    [expr {$::inward ? 0.30 : ($dog ? 0.22 : 0.19)}]
     set ch    [expr {$dog ? 0.08 : $w / 2.0 - 0.07}]
     set mh    [expr {max($ch + 0.05, 0.16)}]
     set hw    [expr {$w / 2.0}]
@@ -208,13 +208,19 @@ proc row {kind x y strips} {
 # Channels
 # ----------------------------------------------------------------------------
 # Nets of one side of a row: node pins on the diffusion side, gate pins on
-# the gate side. A pin on the net of an adjacent rail runs straight to it.
-proc channel_nets {pins side rail} {
-    set want [expr {$side eq "diff" ? "node" : "gate"}]
+# the gate side. An inward row takes its node pins to the gate side too, all
+# but the supplies, so that the nets of a row pair meet between the rows. A
+# pin on the net of an adjacent rail runs straight to it.
+proc takes {what net side inward} {
+    if {$side eq "diff"} { return [expr {$what eq "node" && !$inward}] }
+    return [expr {$what eq "gate" || ($inward && $net ni {vdda vss})}]
+}
+
+proc channel_nets {pins side rail inward} {
     set nets {}
     foreach p $pins {
         lassign $p what net
-        if {$what ne $want || $net eq $rail} continue
+        if {![takes $what $net $side $inward] || $net eq $rail} continue
         if {[dict get $::pin_count $net] < 2 && $net ni $::outer_nets} continue
         if {$net ni $nets} { lappend nets $net }
     }
@@ -223,9 +229,8 @@ proc channel_nets {pins side rail} {
 
 # Draws the stubs, poly and tracks of one channel. edge is the row edge and
 # dir points away from the row. Records each track as a landing.
-proc channel {pins side rail rail_y edge dir axis} {
-    set nets [channel_nets $pins $side $rail]
-    set want [expr {$side eq "diff" ? "node" : "gate"}]
+proc channel {pins side rail rail_y edge dir axis inward} {
+    set nets [channel_nets $pins $side $rail $inward]
     set i 0
     foreach net $nets {
         set y($net) [expr {$edge + $dir * ($::track_edge + $i * $::track_pitch)}]
@@ -235,7 +240,11 @@ proc channel {pins side rail rail_y edge dir axis} {
     }
     foreach p $pins {
         lassign $p what net x l
-        if {$what ne $want} continue
+        if {$net eq $rail && $what eq "node" && $side eq "diff"} {
+            rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $rail_y
+            continue
+        }
+        if {![takes $what $net $side $inward]} continue
         if {$net eq $rail && $what eq "node"} {
             rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $rail_y
             continue
@@ -521,6 +530,7 @@ set stack {
 set top_buses    {clk clkb en enb vctrl}
 set bottom_buses {outp outn viso vbp}
 set outer_nets   [concat $top_buses $bottom_buses d s]
+set inward_rows  {buf.n buf.p}
 
 # Draws bit k from x0 and returns its width. With drawing off it only
 # measures the row heights, the tracks of each channel and the width.
@@ -533,6 +543,7 @@ proc bit {k x0} {
 
     dict for {name row} [bit_rows $k] {
         lassign $row kind strips
+        set ::inward [expr {$name in $::inward_rows}]
         lassign [row $kind [expr {$x0 + 0.5}] $Y($name) $strips] x2 pins($name)
         set width [expr {max($width, $x2 - $x0 + 0.5)}]
         set need(half,$name) [expr {max($need(half,$name), [row_half $strips])}]
@@ -551,7 +562,8 @@ proc bit {k x0} {
             channel {
                 set edge   [expr {$Y($name) + $dir * $Y(half,$name)}]
                 set rail_y [expr {$edge + $dir * ($Y(height,$name,$side) + 0.5)}]
-                set n [channel $pins($name) $side $rail $rail_y $edge $dir $Y($name)]
+                set n [channel $pins($name) $side $rail $rail_y $edge $dir $Y($name) \
+                               [expr {$name in $::inward_rows}]]
                 set need(tracks,$name,$side) [expr {max($need(tracks,$name,$side), $n)}]
             }
             bleed {
