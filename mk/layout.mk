@@ -44,7 +44,18 @@ $(LAYOUT_DIR)/timing_slice.gds: $(LAYOUT_SCRIPT)
 # ----------------------------------------------------------------------------
 # DRC, LVS and the glitch at tt on the extracted slice
 # ----------------------------------------------------------------------------
+# The glitch run keeps its folder, so that its figures are printed from the
+# files it wrote. The figure counts only when signoff marks its netlist as
+# the layout.
+EXTRACT_DIR := build/extract
+
 extract: check-pdk all
 	signoff run $(SLICE_CONFIG) --only drc,lvs,pex
-	signoff sim $(CONFIG) glitch --corner tt | tee build/extract_glitch.log
-	@python3 -m measure.extracted_figure build/extract_glitch.log glitch_pvs
+	@rm -rf $(EXTRACT_DIR)
+	@status=0; signoff sim $(CONFIG) glitch --corner tt --out $(EXTRACT_DIR) || status=$$?; \
+	awk -F, '$$1 == "glitch" && $$5 == "layout" { found = 1; \
+	  print "glitch at tt, high range, delay on, extracted slice: " $$3 " " $$4 } \
+	  END { exit !found }' $(EXTRACT_DIR)/spec/values.csv 2> /dev/null \
+	  || { echo "layout.mk: no glitch figure of the extracted slice" >&2; exit 1; }; \
+	sed 's/^/    /' $(EXTRACT_DIR)/spec/glitch/tt_*/post.log; \
+	exit $$status
