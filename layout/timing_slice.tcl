@@ -17,15 +17,15 @@ file mkdir $out_dir
 # Each phase has its own delay resistor of unit gates, in series or in
 # parallel. The driver's first inverter (wp, wn, lp, ln) sets the bit's lead.
 # Its last stage falls through wo and rises through wr, then through the two
-# ws devices once the output has passed the sense inverter's threshold.
-#                  units  chain     wp    wn    lp    ln    wo    wr    ws    switch units
+# ws devices once a slow replica of the first inverter (lslow) has fallen.
+#                  units  chain     wp    wn    lp    ln    wo    wr    ws    lslow  switch units
 set bit_sizes {
-    0 {            4      series    0.3   0.15  0.40  0.45  0.15  0.15  0.15   1 }
-    1 {            2      series    0.3   0.15  1.94  2.18  0.15  0.15  0.15   2 }
-    2 {            1      series    0.3   0.15  1.93  2.17  0.3   0.2   0.3    4 }
-    3 {            2      parallel  0.3   0.15  1.94  2.18  0.3   0.2   0.3    8 }
-    4 {            4      parallel  0.5   0.25  1.78  2.0   0.5   0.4   0.5   16 }
-    5 {            8      parallel  1.0   0.5   1.64  1.85  1.0   0.75  1.0   32 }
+    0 {            4      series    0.3   0.15  0.7   0.79  0.15  0.15  0.15  0.45    1 }
+    1 {            2      series    0.3   0.15  2.24  2.52  0.15  0.15  0.15  2.52    2 }
+    2 {            1      series    0.3   0.15  2.48  2.79  0.3   0.15  0.3   2.79    4 }
+    3 {            2      parallel  0.3   0.15  2.29  2.58  0.3   0.15  0.3   2.58    8 }
+    4 {            4      parallel  0.5   0.25  2.04  2.3   0.5   0.2   0.5   2.3    16 }
+    5 {            8      parallel  1.0   0.5   1.81  2.04  1.0   0.3   1.0   2.04   32 }
 }
 
 # ----------------------------------------------------------------------------
@@ -83,14 +83,14 @@ set stage_n {
 set driver_p {
     {            $wp   first_n  $lp  ln       vdda    $lp  lp      first_p}
     {            $wr   gn       0.4  first_n  vdda    0.4  first_p gp}
-    {            $ws   gn       0.4  sense_n  pull_n  0.4  first_n vdda
-                                0.4  first_p  pull_p  0.4  sense_p gp}
-    {            0.15  sense_n  1.0  gn       vdda    1.0  gp      sense_p}
+    {            $ws   gn       0.4  slow_n   pull_n  0.4  first_n vdda
+                                0.4  first_p  pull_p  0.4  slow_p  gp}
+    {            0.3   slow_n   0.4  ln       vdda    0.4  lp      slow_p}
 }
 set driver_n {
     {            $wn   first_n  $ln  ln       vss     $ln  lp      first_p}
     {            $wo   gn       0.45 first_n  vss     0.45 first_p gp}
-    {            1.0   sense_n  0.45 gn       vss     0.45 gp      sense_p}
+    {            0.15  slow_n   $lslow ln     vss     $lslow lp    slow_p}
 }
 
 # Switch pair unit and dummies
@@ -422,8 +422,8 @@ proc half_strip {node gate units} {
 }
 
 proc bit_rows {k} {
-    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln wo wr ws sw
-    set sizes [dict create wp $wp wn $wn lp $lp ln $ln wo $wo wr $wr ws $ws]
+    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln wo wr ws lslow sw
+    set sizes [dict create wp $wp wn $wn lp $lp ln $ln wo $wo wr $wr ws $ws lslow $lslow]
     set ends_p [dummy p {*}[lrange $::unit_p 0 1]]
     set ends_n [dummy n {*}[lrange $::unit_n 0 1]]
     set delay_p [list $ends_p [delay_strip p $units $chain q mn n] \
