@@ -166,5 +166,9 @@ seconds.
 The whole-DAC benches set the master latches of bits 0 to 5 by a nodeset on
 xdac.xslice.xff0.m and the like. The extracted slice is one flat subcircuit
 in which that node is named xff0_m, and ngspice stops at a nodeset on a node
-that does not exist. The nodeset now names the extracted nodes, since every
-bench simulates the extracted slice.
+that does not exist. signoff renames such nodes only where the deck places
+the slice itself, as the slice bench does, and not inside the top level that
+the whole-DAC decks include. The nodeset of the whole-DAC benches now names
+the extracted nodes, since every bench simulates the extracted slice. Any
+other probe of a node inside a slice leaf from a whole-DAC deck needs the
+same form (xdac.xslice.xsw0_xp).
