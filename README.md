@@ -69,7 +69,8 @@ cores). The whole of `.ci/run` on a clean clone took 18 minutes on 8 cores.
 ## 3. Set-up and commands
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem,
-Yosys, Python 3 with numpy and pytest, and the sign-off tool `signoff`. Only
+Yosys, Magic, netgen, KLayout, Python 3 with numpy and pytest, and the
+sign-off tool `signoff`. Only
 `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 
 Two commands do all the set-up. The first runs the whole DAC at the typical
@@ -88,6 +89,13 @@ run that fails leaves no figure file behind.
     make linearity RANGE=lo SEEDS=16
     make signoff
 
+The timing slice is drawn by `make layout`, which `make all` includes. The
+command below checks its DRC and LVS, extracts it and runs the major-carry
+glitch at tt on the extracted slice. `make layout-plot` redraws the picture
+of the layout in `doc/`.
+
+    make extract
+
 CI runs `.ci/run`, which installs what it uses, builds from source, runs the
 tests, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
@@ -104,7 +112,8 @@ The project is laid out as follows.
 | `benches/` | ngspice decks, the operating-point include and the stimulus generator |
 | `measure/` | measurements of glitch, settling, levels and linearity |
 | `signoff/` | sign-off configuration, the copy of the limits and the pending list |
-| `doc/` | design review and design notes |
+| `layout/` | Magic script of the timing slice and its plot script |
+| `doc/` | design review, design notes and the slice layout picture |
 | `tests/` | pytest tests and their cases |
 
 ## 5. References
