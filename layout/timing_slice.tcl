@@ -216,15 +216,25 @@ proc takes {what net side inward} {
     return [expr {$what eq "gate" || ($inward && $net ni {vdda vss})}]
 }
 
+# The nets that span least get the tracks nearest the row, so that the
+# longest stubs belong to the few nets that cross the row.
 proc channel_nets {pins side rail inward} {
     set nets {}
     foreach p $pins {
-        lassign $p what net
+        lassign $p what net x
         if {![takes $what $net $side $inward] || $net eq $rail} continue
         if {[dict get $::pin_count $net] < 2 && $net ni $::outer_nets} continue
-        if {$net ni $nets} { lappend nets $net }
+        if {$net ni $nets} {
+            lappend nets $net
+            set lo($net) $x
+            set hi($net) $x
+        }
+        set lo($net) [expr {min($lo($net), $x)}]
+        set hi($net) [expr {max($hi($net), $x)}]
     }
-    return $nets
+    set spans {}
+    foreach net $nets { lappend spans [list $net [expr {$hi($net) - $lo($net)}]] }
+    return [lmap item [lsort -real -index 1 $spans] {lindex $item 0}]
 }
 
 # Draws the stubs, poly and tracks of one channel. edge is the row edge and
