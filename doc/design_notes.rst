@@ -176,12 +176,12 @@ same form (xdac.xslice.xsw0_xp).
 2.18 Extracted slice switches late and spread
 ---------------------------------------------
 
-On the slice bench at tt, the schematic switched bits 0 to 5 within 34 ps of
-each other with the buffers in, and the first extracted slice spread them by
-2.1 ns. Each driver node carried 10 to 30 fF of wiring, and the first
-inverters of bits 1 to 3 (0.15 µm wide, about 2.5 µm long) slowed most, as
-with the buffers bypassed. The buffer and driver rows now take their inner
-nets between the two rows, and the nets that span least get the tracks
-nearest the row. The switch gate nets fell from 20 to 65 fF to 8 to 57 fF
-and the spread to 801 ps, still far over the row's 60 ps. The remedy lies
-in the drivers, which must be sized with the extracted loads.
+On the slice bench at tt with the buffers in, the schematic switched bits 0
+to 5 within 34 ps of each other, and the extracted slice 1.2 to 2.2 ns later
+than the schematic with a spread of 986 ps. Each driver node carried 10 to
+30 fF of wiring, and the first inverters of bits 1 to 3 (0.15 µm wide, about
+2.5 µm long) slowed most, with the buffers bypassed too. Giving the tracks
+nearest each row to the nets that span least cut the switch gate nets of
+bits 0 to 3 from about 20 fF to 8 to 19 fF, and the spread fell to 801 ps,
+still far over the row's 60 ps. The remedy lies in the drivers, which must
+be sized with the extracted loads.
