@@ -126,7 +126,73 @@ comma, which signoff reads as a sweep of one parameter. The high-range runs
 of ``make typical`` came out right by chance and the low-range glitch did
 not. Each parameter now takes its own ``--at``, and each run its own folder.
 
-2.13 Slice layout: floating gates of narrow strips
+2.13 Slave data gate on the held master node
+--------------------------------------------
+
+In the first NMOS-clocked slave the data device sat next to the output and
+the clocked foot below it. The falling output then coupled into the data
+gate, and the gate on the master node m, which only a weak keeper holds
+while the clock is low, sagged more than the one on the inverter output mb.
+A rising bit switched 21 ps after a falling one in a one-bit design deck at
+tt. With the clocked device next to the output and the data device at the
+foot, the two directions agree within 1 ps, and skew_bit6 to skew_bit8 read
+0.8 ps in the glitch bench at tt.
+
+2.14 Weak pull-up of the last driver stage
+------------------------------------------
+
+With a 0.5 µm weak pull-up for 64 units, bit 9's off-going gate took 528 ps
+from the gate crossing to reach 1.35 V, where the switch holds less than
+0.5 LSB. Since the latch already makes the turn-on gate lead, the weak part
+need not be that weak. A 0.6 µm weak pull-up and a 2 µm strong pair bring it
+to about 160 ps and keep the crossing near 0.1 V.
+
+2.15 Output feedback in the driver broke the DC point
+-----------------------------------------------------
+
+The strong pull-up of the last stage was first switched by a low-threshold
+inverter on the stage's own output. That loop is a latch while the stage's
+input sits between the rails, so gmin stepping failed on the whole DAC and
+source stepping took 2.5 to 7.7 minutes at tt, with nodesets or without. The
+strong half is now switched by a slow replica of the first inverter, which
+has no loop, and the DC point converges by gmin stepping alone again. The
+strong pull-up now engages after a fixed delay rather than at a voltage.
+
+2.16 Feedthrough dummies slowed low-range settling
+--------------------------------------------------
+
+Half-size dummies on each switch node, driven by the other gate, cut the
+low-range kick of a full-scale step from about 330 LSB to 7 LSB at tt. Low-
+range settling still grew to 4.94 ns, because the dummy pulls the off-going
+switch node down and only the bleed restores it, which leaves a tail near
+1 ns long. Without the dummies the low range settled in 3.48 ns at tt with
+the new drive path. These figures come from the settling deck at tt on the
+schematic, the second from a design copy of that run with the dummies
+deleted. The dummies were removed.
+
+2.17 Lead profile with one line per phase
+-----------------------------------------
+
+Each phase line of bits 6 to 9 carries eight drivers, which makes those bits
+slow enough for a lead of about 0.45 ns on bit 0. Bits 3 to 5 carry 2, 4 and
+8 parallel delay units on their latch outputs, and their buffers remove less
+delay than R/2, R/4 and R/8 would, so their leads with the buffers bypassed
+are 40, 16 and 6 ps instead of D/8, D/16 and D/32. The driver lengths were
+set so that every bit switched within 16 ps of bit 9 at vctrl 2.3 V in the
+glitch bench at tt with the feedthrough dummies of 2.16 in place. After the
+dummies were removed the same bench gave skews of -16 to 29 ps.
+
+2.18 DC point at ss_cold with the new drive path
+------------------------------------------------
+
+With the new latch and drivers the glitch bench at ss_cold stops before its
+transient. Dynamic and true gmin stepping and source stepping all fail, and
+the transient op that follows ends with a timestep too small. The same deck
+converges by dynamic gmin stepping at tt, as does the slice bench. The cause
+is not found yet, so no figure at ss_cold, ss_hot or ff_cold is given here
+for the glitch bench.
+
+2.19 Slice layout: floating gates of narrow strips
 --------------------------------------------------
 
 The first drawing of the timing slice extracted 264 nets against the
@@ -135,7 +201,7 @@ a strip narrower than the widest one in its row ends its gate short of that
 edge, so those gates floated. The poly now runs from the strip's axis to the
 track.
 
-2.14 Slice layout: nets without a track
+2.20 Slice layout: nets without a track
 ---------------------------------------
 
 The bypass lines en and enb each reach one gate in a bit, and the script
@@ -144,23 +210,23 @@ buses. Every bus and port net now gets a track. The delay chain's inner
 nodes were named like the flip-flop's, which shorted them. They now carry
 their own names.
 
-2.15 Slice layout: minimum metal area
+2.21 Slice layout: minimum metal area
 -------------------------------------
 
 The kit's deck found 12 Metal1 and 4 Metal2 pieces under the minimum area at
 contacts and tracks that serve a single pin. Contact pads are now at least
 0.32 µm tall and every track at least 0.8 µm long.
 
-2.16 Extraction stalled on an infinite capacitance
+2.22 Extraction stalled on an infinite capacitance
 --------------------------------------------------
 
 Magic wrote the first drawing's netlist at a few capacitors a second and
 never finished. Its extraction held two coupling capacitances of value inf,
 each between poly nodes of zero area in the delay units of bit 5. With the
-gates drawn whole (2.13) no such value appears, and extraction takes
+gates drawn whole (2.19) no such value appears, and extraction takes
 seconds.
 
-2.17 Nodeset names after extraction
+2.23 Nodeset names after extraction
 -----------------------------------
 
 The whole-DAC benches set the master latches of bits 0 to 5 by a nodeset on
@@ -173,7 +239,7 @@ the extracted nodes, since every bench simulates the extracted slice. Any
 other probe of a node inside a slice leaf from a whole-DAC deck needs the
 same form (xdac.xslice.xsw0_xp).
 
-2.18 Extracted slice switches late and spread
+2.24 Extracted slice switches late and spread
 ---------------------------------------------
 
 On the slice bench at tt with the buffers in, the schematic switched bits 0

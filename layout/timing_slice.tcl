@@ -96,7 +96,6 @@ set driver_n {
 # Switch pair unit and dummies
 set switch_w   0.3
 set switch_l   0.4
-set half_w     0.15
 set cascode_w  1.0
 set cascode_l  0.4
 set bleed_w    0.5
@@ -424,13 +423,6 @@ proc cascode_strip {side fingers} {
     return $spec
 }
 
-# Half dummy of each switch, its gate on the other phase
-proc half_strip {node gate units} {
-    set spec [list $::half_w $node]
-    for {set i 1} {$i <= $units} {incr i} { lappend spec $::switch_l $gate $node }
-    return $spec
-}
-
 proc bit_rows {k} {
     lassign [dict get $::bit_sizes $k] units chain wp wn lp ln wo wr ws lslow sw
     set sizes [dict create wp $wp wn $wn lp $lp ln $ln wo $wo wr $wr ws $ws lslow $lslow]
@@ -449,7 +441,6 @@ proc bit_rows {k} {
         buf.n [list n [concat $::stage_n [sized $::driver_n $sizes]]] \
         buf.p [list p [concat $::stage_p [sized $::driver_p $sizes]]] \
         sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
-                            [half_strip xp gn $sw] [half_strip xn gp $sw] \
                             [dummy p $::switch_w $::switch_l]]] \
         ca    [list p [list [dummy p $::cascode_w $::cascode_l] {*}$cascodes \
                             [dummy p $::cascode_w $::cascode_l]]]]
