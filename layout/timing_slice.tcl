@@ -438,8 +438,10 @@ proc bit_rows {k} {
     return [dict create \
         ff.p  [list p [concat $::retime_ff_p $delay_p]] \
         ff.n  [list n [concat $::retime_ff_n $delay_n]] \
-        buf.n [list n [concat $::stage_n [sized $::driver_n $sizes]]] \
-        buf.p [list p [concat $::stage_p [sized $::driver_p $sizes]]] \
+        stage.n [list n $::stage_n] \
+        stage.p [list p $::stage_p] \
+        drive.p [list p [sized $::driver_p $sizes]] \
+        drive.n [list n [sized $::driver_n $sizes]] \
         sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
                             [dummy p $::switch_w $::switch_l]]] \
         ca    [list p [list [dummy p $::cascode_w $::cascode_l] {*}$cascodes \
@@ -512,12 +514,21 @@ set stack {
     {row     ff.n}
     {channel ff.n  diff -1 vss}
     {rail    vss   ground}
-    {channel buf.n diff  1 vss}
-    {row     buf.n}
-    {channel buf.n gate -1 {}}
-    {channel buf.p gate  1 {}}
-    {row     buf.p}
-    {channel buf.p diff -1 vdda}
+    {channel stage.n diff  1 vss}
+    {row     stage.n}
+    {channel stage.n gate -1 {}}
+    {channel stage.p gate  1 {}}
+    {row     stage.p}
+    {channel stage.p diff -1 vdda}
+    {rail    vdda  upper}
+    {channel drive.p diff  1 vdda}
+    {row     drive.p}
+    {channel drive.p gate -1 {}}
+    {channel drive.n gate  1 {}}
+    {row     drive.n}
+    {channel drive.n diff -1 vss}
+    {rail    vss   lower}
+    {gap     1.0}
     {rail    vdda  middle}
     {channel sw    diff  1 vdda}
     {row     sw}
@@ -531,7 +542,7 @@ set stack {
 set top_buses    {clk clkb en enb vctrl}
 set bottom_buses {outp outn viso vbp}
 set outer_nets   [concat $top_buses $bottom_buses d s]
-set inward_rows  {buf.n buf.p}
+set inward_rows  {stage.n stage.p drive.p drive.n}
 
 # Draws bit k from x0 and returns its width. With drawing off it only
 # measures the row heights, the tracks of each channel and the width.
@@ -629,6 +640,9 @@ proc place_stack {} {
                 set Y(bleed) $y
                 set y [expr {$y - [bleed_height]}]
             }
+            gap {
+                set y [expr {$y - $name}]
+            }
         }
     }
     set y [expr {$y - 0.5}]
@@ -687,7 +701,9 @@ foreach item $stack {
 }
 set well_top [expr {$Y(rail,top) + $rail_half + $well_margin}]
 rect nwell 0 $well_top $right [expr {$Y(ff.p) - $Y(half,ff.p) - $well_margin}]
-rect nwell 0 [expr {$Y(buf.p) + $Y(half,buf.p) + $well_margin}] \
+rect nwell 0 [expr {$Y(stage.p) + $Y(half,stage.p) + $well_margin}] \
+         $right [expr {$Y(drive.p) - $Y(half,drive.p) - $well_margin}]
+rect nwell 0 [expr {$Y(rail,middle) + $rail_half + $well_margin}] \
          $right [expr {$Y(rail,bottom) - $rail_half - $well_margin}]
 foreach net [concat $top_buses $bottom_buses] {
     rect m2 0.7 [expr {$Y(bus,$net) - 0.15}] [expr {$right - 0.7}] [expr {$Y(bus,$net) + 0.15}]
