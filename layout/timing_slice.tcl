@@ -1,12 +1,12 @@
 # ============================================================================
 # timing_slice.tcl   Magic layout of the timing slice, bits 0 to 5
 # ============================================================================
-# Each bit is a column of rows: flip-flop, delay buffer and driver, switches,
-# isolation cascodes and bleeds. The columns share rails and buses.
-# Every row of devices has a channel on each side. Each net of a channel gets
-# one Metal2 track, reached by a straight Metal1 stub from a diffusion contact
-# or by the gate's poly. A net that leaves its channel gets one Metal3 riser
-# in its column. Lengths are in um.
+# Each bit is a column of row pairs: flip-flop with its delay units, delay
+# stages, drivers, then switches, isolation cascodes and bleeds. The columns
+# share rails and buses. Every row has a channel on each side, where each net
+# gets one Metal2 track, reached by a straight Metal1 stub from a contact or
+# by the gate's poly. A net that leaves its channel gets one Metal3 riser.
+# Lengths are in um.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -381,7 +381,7 @@ proc dummy {kind w l} {
     return [list $w $rail $l $rail $rail]
 }
 
-# Delay resistor of one bit, its units in a row
+# Delay resistor of one phase, its units in a row
 proc delay_strip {kind units chain from to tag} {
     lassign [expr {$kind eq "p" ? $::unit_p : $::unit_n}] w l gate
     set spec [list $w $from]
