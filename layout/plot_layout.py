@@ -7,8 +7,7 @@ import sys
 
 import pya
 
-WIDTH  = 1600
-HEIGHT = 520
+WIDTH = 1400
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -36,6 +35,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png_path, WIDTH, HEIGHT)
+box = view.active_cellview().layout().top_cell().dbbox()
+height = int(WIDTH * box.height() / box.width()) + 40
+view.save_image(png_path, WIDTH, height)
 if not os.path.isfile(png_path):
     sys.exit(f"plot_layout.py: KLayout wrote no {png_path}")
