@@ -56,6 +56,17 @@ major carry. They measured 0.4, 0.7 and 1.1 ps at tt and at most 1.7 ps at
 ss_cold. Rows not met or not built are listed in `signoff/pending`, which CI
 prints.
 
+The timing slice is drawn in Magic (`doc/timing_slice_layout.png`), 165 by
+109 µm. In `signoff run signoff/timing_slice.toml` it has no DRC error in the
+kit's deck and matches its schematic in LVS, and the planted layout fault is
+caught by LVS. That run took 5 minutes on one core. Its own row, the spread
+of the switching times of bits 0 to 5 at the 63 to 0 step with the buffers
+in, measured 1197 ps at tt, 1714 ps at ss_hot, 1249 ps at ss_cold and 861 ps
+at ff_cold on the extracted slice, against 64 ps on the schematic at tt
+(`signoff sim signoff/timing_slice.toml slice --schematic`). The wiring of
+the extracted slice slows its weak driver stages, so the row stands in
+`signoff/pending`.
+
 The full 1024-code ramp of `make typical`, run once on the schematic at tt
 without mismatch, gave a largest level error of 0.0029 LSB in the high range
 and 0.0014 LSB in the low range against the end-point line. The low-range
