@@ -56,8 +56,8 @@ major carry. They measured 0.4, 0.7 and 1.1 ps at tt and at most 1.7 ps at
 ss_cold. Rows not met or not built are listed in `signoff/pending`, which CI
 prints.
 
-The timing slice is drawn in Magic (`doc/timing_slice_layout.png`), 165 by
-109 µm. In `signoff run signoff/timing_slice.toml` it has no DRC error in the
+The timing slice is drawn in Magic (`doc/timing_slice_layout.png`), 175 by
+103 µm. In `signoff run signoff/timing_slice.toml` it has no DRC error in the
 kit's deck and matches its schematic in LVS, and the planted layout fault is
 caught by LVS. That run took 5 minutes on one core. Its own row, the spread
 of the switching times of bits 0 to 5 at the 63 to 0 step with the buffers
