@@ -98,21 +98,22 @@ xbp5b ap5 mp5 lp5 en  enb  vdda vss vdb
 * ----------------------------------------------------------------------------
 * Drivers, sized for a lead of D/2^k on bit 9
 * ----------------------------------------------------------------------------
-* Small loads leave bits 0 to 2 self-loaded, so width cannot set their lead.
-* Longer channels on bits 1 to 5 slow them to the lead that their buffer's
-* delay removes at the one vctrl.
-xdn0 ln0 gn0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.7u  lnmos=0.79u wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
-xdp0 lp0 gp0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.7u  lnmos=0.79u wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
-xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=2.24u lnmos=2.52u wo=0.15u wr=0.15u ws=0.15u lslow=2.52u
-xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=2.24u lnmos=2.52u wo=0.15u wr=0.15u ws=0.15u lslow=2.52u
-xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=2.48u lnmos=2.79u wo=0.3u  wr=0.15u ws=0.3u  lslow=2.79u
-xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=2.48u lnmos=2.79u wo=0.3u  wr=0.15u ws=0.3u  lslow=2.79u
-xdn3 ln3 gn3 vdda vss driver wp=0.3u wn=0.15u lpmos=2.29u lnmos=2.58u wo=0.3u  wr=0.15u ws=0.3u  lslow=2.58u
-xdp3 lp3 gp3 vdda vss driver wp=0.3u wn=0.15u lpmos=2.29u lnmos=2.58u wo=0.3u  wr=0.15u ws=0.3u  lslow=2.58u
-xdn4 ln4 gn4 vdda vss driver wp=0.5u wn=0.25u lpmos=2.04u lnmos=2.3u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.3u
-xdp4 lp4 gp4 vdda vss driver wp=0.5u wn=0.25u lpmos=2.04u lnmos=2.3u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.3u
-xdn5 ln5 gn5 vdda vss driver wp=1u   wn=0.5u  lpmos=1.81u lnmos=2.04u wo=1u    wr=0.3u  ws=1u    lslow=2.04u
-xdp5 lp5 gp5 vdda vss driver wp=1u   wn=0.5u  lpmos=1.81u lnmos=2.04u wo=1u    wr=0.3u  ws=1u    lslow=2.04u
+* Bit 0 has minimum channels. Longer channels on bits 1 to 5 slow them to
+* the lead that their buffer's delay removes at the one vctrl. The lengths
+* are set on the extracted slice, where 6 to 9 fF of wiring on each first
+* inverter's output outweighs the gates it drives.
+xdn0 ln0 gn0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
+xdp0 lp0 gp0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
+xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.22u lnmos=1.37u  wo=0.15u wr=0.15u ws=0.15u lslow=1.37u
+xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.22u lnmos=1.37u  wo=0.15u wr=0.15u ws=0.15u lslow=1.37u
+xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.12u lnmos=1.26u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.26u
+xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.12u lnmos=1.26u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.26u
+xdn3 ln3 gn3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.32u lnmos=1.49u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.49u
+xdp3 lp3 gp3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.32u lnmos=1.49u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.49u
+xdn4 ln4 gn4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.85u lnmos=2.08u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.08u
+xdp4 lp4 gp4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.85u lnmos=2.08u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.08u
+xdn5 ln5 gn5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.4u  lnmos=2.7u   wo=1u    wr=0.3u  ws=1u    lslow=2.7u
+xdp5 lp5 gp5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.4u  lnmos=2.7u   wo=1u    wr=0.3u  ws=1u    lslow=2.7u
 
 * ----------------------------------------------------------------------------
 * Switches
