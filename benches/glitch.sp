@@ -33,8 +33,8 @@ save outp outn xdac.vbp xdac.s0 xdac.s5 xdac.s9
 + xdac.gp7_0 xdac.gn7_0 xdac.q7 xdac.qb7
 + xdac.gp8_0 xdac.gn8_0 xdac.q8 xdac.qb8
 + xdac.gp9_0 xdac.gn9_0 xdac.q9 xdac.qb9
-+ xdac.xslice.xsw0.xp xdac.xslice.xsw0.xn
-+ xdac.xslice.xsw5.xp xdac.xslice.xsw5.xn
++ xdac.xslice.xsw0_xp xdac.xslice.xsw0_xn
++ xdac.xslice.xsw5_xp xdac.xslice.xsw5_xn
 + xdac.xsw9_0.xp xdac.xsw9_0.xn
 * Steps stay at 20 ps, since a 100 ps limit moved the glitch area by 9%.
 tran 20p $&stop_time
@@ -162,10 +162,10 @@ echo "q_half_bit9_ns = $&q_ns_bit9"
 echo "qb_half_bit9_ns = $&qb_ns_bit9"
 
 * half transfer
-meas tran split_bit0 when v(xdac.xslice.xsw0.xp)=v(xdac.xslice.xsw0.xn) td=$&carry_edge
+meas tran split_bit0 when v(xdac.xslice.xsw0_xp)=v(xdac.xslice.xsw0_xn) td=$&carry_edge
 let split_ns_bit0 = (split_bit0 - $&carry_edge) * 1e9
 echo "half_transfer_bit0_ns = $&split_ns_bit0"
-meas tran split_bit5 when v(xdac.xslice.xsw5.xp)=v(xdac.xslice.xsw5.xn) td=$&carry_edge
+meas tran split_bit5 when v(xdac.xslice.xsw5_xp)=v(xdac.xslice.xsw5_xn) td=$&carry_edge
 let split_ns_bit5 = (split_bit5 - $&carry_edge) * 1e9
 echo "half_transfer_bit5_ns = $&split_ns_bit5"
 meas tran split_bit9 when v(xdac.xsw9_0.xp)=v(xdac.xsw9_0.xn) td=$&carry_edge
