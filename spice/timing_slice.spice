@@ -104,16 +104,16 @@ xbp5b ap5 mp5 lp5 en  enb  vdda vss vdb
 * inverter's output outweighs the gates it drives.
 xdn0 ln0 gn0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
 xdp0 lp0 gp0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
-xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.22u lnmos=1.37u  wo=0.15u wr=0.15u ws=0.15u lslow=1.37u
-xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.22u lnmos=1.37u  wo=0.15u wr=0.15u ws=0.15u lslow=1.37u
-xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.12u lnmos=1.26u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.26u
-xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.12u lnmos=1.26u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.26u
-xdn3 ln3 gn3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.32u lnmos=1.49u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.49u
-xdp3 lp3 gp3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.32u lnmos=1.49u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.49u
-xdn4 ln4 gn4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.85u lnmos=2.08u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.08u
-xdp4 lp4 gp4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.85u lnmos=2.08u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.08u
-xdn5 ln5 gn5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.4u  lnmos=2.7u   wo=1u    wr=0.3u  ws=1u    lslow=2.7u
-xdp5 lp5 gp5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.4u  lnmos=2.7u   wo=1u    wr=0.3u  ws=1u    lslow=2.7u
+xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.47u lnmos=1.65u  wo=0.15u wr=0.15u ws=0.15u lslow=1.65u
+xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.47u lnmos=1.65u  wo=0.15u wr=0.15u ws=0.15u lslow=1.65u
+xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.58u lnmos=1.78u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.78u
+xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.58u lnmos=1.78u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.78u
+xdn3 ln3 gn3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.55u lnmos=1.74u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.74u
+xdp3 lp3 gp3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.55u lnmos=1.74u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.74u
+xdn4 ln4 gn4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.95u lnmos=2.19u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.19u
+xdp4 lp4 gp4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.95u lnmos=2.19u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.19u
+xdn5 ln5 gn5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.35u lnmos=2.64u  wo=1u    wr=0.3u  ws=1u    lslow=2.64u
+xdp5 lp5 gp5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.35u lnmos=2.64u  wo=1u    wr=0.3u  ws=1u    lslow=2.64u
 
 * ----------------------------------------------------------------------------
 * Switches
