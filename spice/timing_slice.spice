@@ -104,10 +104,10 @@ xbp5b ap5 mp5 lp5 en  enb  vdda vss vdb
 * inverter's output outweighs the gates it drives.
 xdn0 ln0 gn0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
 xdp0 lp0 gp0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
-xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.47u lnmos=1.65u  wo=0.15u wr=0.15u ws=0.15u lslow=1.65u
-xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.47u lnmos=1.65u  wo=0.15u wr=0.15u ws=0.15u lslow=1.65u
-xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.58u lnmos=1.78u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.78u
-xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.58u lnmos=1.78u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.78u
+xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.36u lnmos=1.53u  wo=0.15u wr=0.15u ws=0.15u lslow=1.53u
+xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.36u lnmos=1.53u  wo=0.15u wr=0.15u ws=0.15u lslow=1.53u
+xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.44u lnmos=1.62u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.62u
+xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.44u lnmos=1.62u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.62u
 xdn3 ln3 gn3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.55u lnmos=1.74u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.74u
 xdp3 lp3 gp3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.55u lnmos=1.74u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.74u
 xdn4 ln4 gn4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.95u lnmos=2.19u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.19u
