@@ -251,3 +251,33 @@ nearest each row to the nets that span least cut the switch gate nets of
 bits 0 to 3 from about 20 fF to 8 to 19 fF, and the spread fell to 801 ps,
 still far over the row's 60 ps. The remedy lies in the drivers, which must
 be sized with the extracted loads.
+
+2.25 Driver lengths set on the extracted slice
+----------------------------------------------
+
+The first inverter of each driver drives 6 to 9 fF of wiring, several times
+the gates of the stage it feeds. With the lengths chosen on the schematic the
+extracted slice spread bits 0 to 5 by 1197 ps at tt. Bit 0 now has minimum
+channels, and the lengths of bits 1 to 5 were set by sweeping them in the
+extracted netlist at tt and then redrawing. The drawing's wiring moves with
+the lengths, so two further redraws were needed. In one of them bit 2's
+first-inverter net lost 1.8 fF and bit 2 switched 250 ps earlier, which shows
+how strongly the wiring still sets these delays. With the final lengths the
+slice bench on the extracted slice gives a spread of 20.7 ps at tt. With the
+buffers bypassed, bits 0 to 4 lead bit 5 by 724, 315, 172, 71 and 18 ps,
+close to D/2^k with D of 0.72 ns.
+
+The slice switches at 7.80 ns after the data edge at tt, against 6.67 ns on
+the schematic. The extracted clock lines add about 0.23 ns to every flip-flop,
+and the stages and buffers the rest.
+
+At the other corners the spread is 211 ps at ss_hot, 156 ps at ss_cold and
+105 ps at ff_cold. Bit 0 gets its delay from the buffer's NMOS at the fixed
+vctrl, and bits 1 to 5 from long first inverters whose gates swing the whole
+supply. The inverters slow more at the slow corners and speed up more at the
+fast one, so bits 1 to 5 lag bit 0 at ss and lead it at ff_cold. Sizing the
+drivers cannot remove that, since both kinds of delay are needed.
+
+These figures come from ``signoff sim signoff/timing_slice.toml slice`` on
+the extracted slice at each corner, with delay_on set to 0 for the bypassed
+profile.
