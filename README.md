@@ -61,11 +61,12 @@ The timing slice is drawn in Magic (`doc/timing_slice_layout.png`), 175 by
 kit's deck and matches its schematic in LVS, and the planted layout fault is
 caught by LVS. That run took 5 minutes on one core. Its own row, the spread
 of the switching times of bits 0 to 5 at the 63 to 0 step with the buffers
-in, measured 1197 ps at tt, 1714 ps at ss_hot, 1249 ps at ss_cold and 861 ps
-at ff_cold on the extracted slice, against 64 ps on the schematic at tt
-(`signoff sim signoff/timing_slice.toml slice --schematic`). The wiring of
-the extracted slice slows its weak driver stages, so the row stands in
-`signoff/pending`.
+in, measured 20.7 ps at tt, 211 ps at ss_hot, 156 ps at ss_cold and 105 ps
+at ff_cold on the extracted slice, in `signoff sim
+signoff/timing_slice.toml slice` at each corner. The driver lengths of bits
+1 to 5 were set on the extracted slice at tt. Over the corners the buffers'
+delay and the drivers' delay change by different amounts, so the row stands
+in `signoff/pending`.
 
 The full 1024-code ramp of `make typical`, run once on the schematic at tt
 without mismatch, gave a largest level error of 0.0029 LSB in the high range
