@@ -294,14 +294,14 @@ the switch pair, so the whole-DAC benches run on the extracted slice only.
 2.27 Extracted slice against bit 9
 ----------------------------------
 
-With the driver lengths of 2.25, ``make extract`` gives a glitch of 28.0 pV·s
-at tt with the buffers in. Bits 0 to 5 switch within 21 ps of each other but
-990 to 1012 ps after bit 9. Their flip-flop outputs switch with bit 9's, so
-the delay lies in the stages, buffers and drivers of the drawn slice. Bit 0
-already has minimum channels and still trails bit 9 with its buffer bypassed
-(7.06 ns on the slice bench against 6.88 ns for bit 9 in the glitch bench),
-so no driver length of bits 0 to 5 restores the lead. Bits 6 to 9 are not
-drawn and carry estimated wiring of 1 fF on their stage outputs and 3.7 fF on
-their gate lines, where the drawn slice shows 15 to 25 fF and 5 to 34 fF.
-Their paths must be timed with wiring like the slice's before the glitch
-can meet its row.
+With the driver lengths of 2.25, ``make extract`` gives a glitch of 28.0
+pV·s at tt with the buffers in. Bits 0 to 5 switch within 21 ps of each
+other but 990 to 1012 ps after bit 9. Their flip-flop outputs switch within
+0.2 ns of bit 9's, so the delay lies in the stages, buffers and drivers of
+the drawn slice. Bit 0 already has minimum channels and still trails bit 9
+with its buffer bypassed (7.06 ns on the slice bench against 6.88 ns for bit
+9 in the glitch bench), so no driver length of bits 0 to 5 restores the
+lead. Bits 6 to 9 are not drawn and carry estimated wiring of 1 fF on their
+stage outputs and 3.7 fF on their gate lines, where the drawn slice shows 15
+to 25 fF and 5 to 34 fF. Their paths must be timed with wiring like the
+slice's before the glitch can meet its row.
