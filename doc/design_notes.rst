@@ -303,5 +303,9 @@ with its buffer bypassed (7.06 ns on the slice bench against 6.88 ns for bit
 9 in the glitch bench), so no driver length of bits 0 to 5 restores the
 lead. Bits 6 to 9 are not drawn and carry estimated wiring of 1 fF on their
 stage outputs and 3.7 fF on their gate lines, where the drawn slice shows 15
-to 25 fF and 5 to 34 fF. Their paths must be timed with wiring like the
-slice's before the glitch can meet its row.
+to 25 fF and 5 to 34 fF. In a design copy of that glitch run with 80 fF on
+those stage outputs and 50 fF on every gate line of bits 6 to 9, bit 9
+switched only 0.29 ns later and bits 0 to 5 still trailed it by 702 to 723
+ps. The wiring inside the drivers of bits 6 to 9 and the longer path through
+the drawn stages remain, so bits 6 to 9 need drawn wiring, or the
+slice's stages need to be faster, before the glitch can meet its row.
