@@ -76,8 +76,7 @@ glitch at the major carry, from `make glitch RANGE=lo` at tt, is 0.24 pV·s.
 One 10 ns clock cycle of the whole DAC at tt took 18 s of one core with the
 20 ps step limit of the glitch benches and 8 s with the 100 ps limit of the
 other benches (glitch and settling benches at tt, two runs at once on 8
-cores). The whole of `.ci/run` on a clean clone took 22 minutes on 8 cores,
-with up to three other simulations sharing the machine.
+cores). The whole of `.ci/run` on a clean clone took 22 minutes on 8 cores.
 
 ## 3. Set-up and commands
 
