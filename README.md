@@ -116,7 +116,7 @@ The project is laid out as follows.
 | `spice/` | hand-written levels: `timing_slice` and the top `ratiosteer` |
 | `benches/` | ngspice decks, the operating-point include and the stimulus generator |
 | `measure/` | measurements of glitch, settling, levels and linearity |
-| `signoff/` | sign-off configuration, the copy of the limits and the pending list |
+| `signoff/` | sign-off configuration, the copy of the limits, the part shared with the crossings and the pending list |
 | `crossings/` | configuration of the crossings outside CI |
 | `doc/` | design review, design notes and crossings |
 | `tests/` | pytest tests and their cases |
