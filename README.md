@@ -56,7 +56,7 @@ major carry. They measured 0.5, 0.8 and 1.3 ps at tt and at most 1.8 ps at
 ss_cold. The own row `glitch_mismatch` holds the major-carry glitch at tt,
 high range, delay on, to 5 pV·s over four fixed mismatch seeds. Its four
 seeds gave 0.80, 0.85, 0.60 and 0.95 pV·s on the schematic in CI
-`signoff run`, with bits 6 to 8 within 17 ps of bit 9 on every seed. Rows
+`signoff run`, with bits 6 to 8 within 18 ps of bit 9 on every seed. Rows
 not met or not built are listed in `signoff/pending`, which CI prints. The glitch rows are
 judged on the schematic of the timing slice, since the slice is not drawn
 yet.
