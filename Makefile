@@ -8,9 +8,10 @@ export PDK := ihp-sg13g2
 include mk/logic.mk
 include mk/netlist.mk
 include mk/crossings.mk
+include mk/layout.mk
 
 .PHONY: all test stimulus signoff typical glitch linearity check-pdk
-all: logic-netlist netlist build/netlist/timing_slice.spice stimulus
+all: logic-netlist netlist build/netlist/timing_slice.spice layout stimulus
 
 # ----------------------------------------------------------------------------
 # Timing slice, hand-written level with its own leaves appended

@@ -27,7 +27,9 @@ FULL     = 2 ** BITS - 1
 # Five cycles of code 0 come first, so every figure is taken after reset
 # and four clock edges.
 
-CARRY    = [FULL, FULL, 511, 511, 512, 512]
+# The carry is followed by the step back to 511, where the source-node row
+# looks as well.
+CARRY    = [FULL, FULL, 511, 511, 512, 512, 511, 511]
 STEPS    = [FULL, FULL, 0, 0]
 FUNCTION = [0, FULL, 511, 512, 85, 938, 0]
 RAMP     = list(range(0, FULL + 1, 33)) + [0]
@@ -43,6 +45,8 @@ def glitch_events():
             "step_end":   edge(WARM_UP) + SETTLED,
             "carry_edge": edge(WARM_UP + 4),
             "carry_end":  edge(WARM_UP + 4) + SETTLED,
+            "back_edge":  edge(WARM_UP + 6),
+            "back_end":   edge(WARM_UP + 6) + SETTLED,
             "period":     PERIOD}
 
 

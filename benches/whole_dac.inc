@@ -20,14 +20,16 @@ Cloadn outn vss {load_farad}
 * Convergence aid
 * ----------------------------------------------------------------------------
 * The ten master latches hold while the clock is low at time zero. A nodeset
-* picks their state, so the DC point converges without a transient op.
+* picks their state, so the DC point converges without a transient op. The
+* slice is simulated as its flat extracted netlist, where Magic names the
+* latch nodes xffK_m and xffK_mb.
 .nodeset
-+ v(xdac.xslice.xff0.m)=0 v(xdac.xslice.xff0.mb)={vdd}
-+ v(xdac.xslice.xff1.m)=0 v(xdac.xslice.xff1.mb)={vdd}
-+ v(xdac.xslice.xff2.m)=0 v(xdac.xslice.xff2.mb)={vdd}
-+ v(xdac.xslice.xff3.m)=0 v(xdac.xslice.xff3.mb)={vdd}
-+ v(xdac.xslice.xff4.m)=0 v(xdac.xslice.xff4.mb)={vdd}
-+ v(xdac.xslice.xff5.m)=0 v(xdac.xslice.xff5.mb)={vdd}
++ v(xdac.xslice.xff0_m)=0 v(xdac.xslice.xff0_mb)={vdd}
++ v(xdac.xslice.xff1_m)=0 v(xdac.xslice.xff1_mb)={vdd}
++ v(xdac.xslice.xff2_m)=0 v(xdac.xslice.xff2_mb)={vdd}
++ v(xdac.xslice.xff3_m)=0 v(xdac.xslice.xff3_mb)={vdd}
++ v(xdac.xslice.xff4_m)=0 v(xdac.xslice.xff4_mb)={vdd}
++ v(xdac.xslice.xff5_m)=0 v(xdac.xslice.xff5_mb)={vdd}
 + v(xdac.xff6.m)=0        v(xdac.xff6.mb)={vdd}
 + v(xdac.xff7.m)=0        v(xdac.xff7.mb)={vdd}
 + v(xdac.xff8.m)=0        v(xdac.xff8.mb)={vdd}

@@ -174,3 +174,187 @@ reasons.
 
 The work stays in the history beside the product, and the pending list names
 what is open.
+
+2.13 Slave data gate on the held master node
+--------------------------------------------
+
+In the first NMOS-clocked slave the data device sat next to the output and
+the clocked foot below it. The falling output then coupled into the data
+gate, and the gate on the master node m, which only a weak keeper holds
+while the clock is low, sagged more than the one on the inverter output mb.
+A rising bit switched 21 ps after a falling one in a one-bit design deck at
+tt. With the clocked device next to the output and the data device at the
+foot, the two directions agree within 1 ps, and skew_bit6 to skew_bit8 read
+0.8 ps in the glitch bench at tt.
+
+2.14 Weak pull-up of the last driver stage
+------------------------------------------
+
+With a 0.5 µm weak pull-up for 64 units, bit 9's off-going gate took 528 ps
+from the gate crossing to reach 1.35 V, where the switch holds less than
+0.5 LSB. Since the latch already makes the turn-on gate lead, the weak part
+need not be that weak. A 0.6 µm weak pull-up and a 2 µm strong pair bring it
+to about 160 ps and keep the crossing near 0.1 V.
+
+2.15 Output feedback in the driver broke the DC point
+-----------------------------------------------------
+
+The strong pull-up of the last stage was first switched by a low-threshold
+inverter on the stage's own output. That loop is a latch while the stage's
+input sits between the rails, so gmin stepping failed on the whole DAC and
+source stepping took 2.5 to 7.7 minutes at tt, with nodesets or without. The
+strong half is now switched by a slow replica of the first inverter, which
+has no loop, and the DC point converges by gmin stepping alone again. The
+strong pull-up now engages after a fixed delay rather than at a voltage.
+
+2.16 Feedthrough dummies slowed low-range settling
+--------------------------------------------------
+
+Half-size dummies on each switch node, driven by the other gate, cut the
+low-range kick of a full-scale step from about 330 LSB to 7 LSB at tt. Low-
+range settling still grew to 4.94 ns, because the dummy pulls the off-going
+switch node down and only the bleed restores it, which leaves a tail near
+1 ns long. Without the dummies the low range settled in 3.48 ns at tt with
+the new drive path. These figures come from the settling deck at tt on the
+schematic, the second from a design copy of that run with the dummies
+deleted. The dummies were removed.
+
+2.17 Lead profile with one line per phase
+-----------------------------------------
+
+Each phase line of bits 6 to 9 carries eight drivers, which makes those bits
+slow enough for a lead of about 0.45 ns on bit 0. Bits 3 to 5 carry 2, 4 and
+8 parallel delay units on their latch outputs, and their buffers remove less
+delay than R/2, R/4 and R/8 would, so their leads with the buffers bypassed
+are 40, 16 and 6 ps instead of D/8, D/16 and D/32. The driver lengths were
+set so that every bit switched within 16 ps of bit 9 at vctrl 2.3 V in the
+glitch bench at tt with the feedthrough dummies of 2.16 in place. After the
+dummies were removed the same bench gave skews of -16 to 29 ps.
+
+2.18 DC point at ss_cold with the new drive path
+------------------------------------------------
+
+With the new latch and drivers the glitch bench at ss_cold stops before its
+transient. Dynamic and true gmin stepping and source stepping all fail, and
+the transient op that follows ends with a timestep too small. The same deck
+converges by dynamic gmin stepping at tt, as does the slice bench. The cause
+is not found yet, so no figure at ss_cold, ss_hot or ff_cold is given here
+for the glitch bench.
+
+2.19 Slice layout: floating gates of narrow strips
+--------------------------------------------------
+
+The first drawing of the timing slice extracted 264 nets against the
+schematic's 153. Each gate's poly reached its track from the row edge, but
+a strip narrower than the widest one in its row ends its gate short of that
+edge, so those gates floated. The poly now runs from the strip's axis to the
+track.
+
+2.20 Slice layout: nets without a track
+---------------------------------------
+
+The bypass lines en and enb each reach one gate in a bit, and the script
+gave a track only to nets with two or more pins, so both stayed off their
+buses. Every bus and port net now gets a track. The delay chain's inner
+nodes were named like the flip-flop's, which shorted them. They now carry
+their own names.
+
+2.21 Slice layout: minimum metal area
+-------------------------------------
+
+The kit's deck found 12 Metal1 and 4 Metal2 pieces under the minimum area at
+contacts and tracks that serve a single pin. Contact pads are now at least
+0.32 µm tall and every track at least 0.8 µm long.
+
+2.22 Extraction stalled on an infinite capacitance
+--------------------------------------------------
+
+Magic wrote the first drawing's netlist at a few capacitors a second and
+never finished. Its extraction held two coupling capacitances of value inf,
+each between poly nodes of zero area in the delay units of bit 5. With the
+gates drawn whole (2.19) no such value appears, and extraction takes
+seconds.
+
+2.23 Nodeset names after extraction
+-----------------------------------
+
+The whole-DAC benches set the master latches of bits 0 to 5 by a nodeset on
+xdac.xslice.xff0.m and the like. The extracted slice is one flat subcircuit
+in which that node is named xff0_m, and ngspice stops at a nodeset on a node
+that does not exist. signoff renames such nodes only where the deck places
+the slice itself, as the slice bench does, and not inside the top level that
+the whole-DAC decks include. The nodeset of the whole-DAC benches now names
+the extracted nodes, since every bench simulates the extracted slice. Any
+other probe of a node inside a slice leaf from a whole-DAC deck needs the
+same form (xdac.xslice.xsw0_xp).
+
+2.24 Extracted slice switches late and spread
+---------------------------------------------
+
+On the slice bench at tt with the buffers in, the schematic switched bits 0
+to 5 within 34 ps of each other, and the extracted slice 1.2 to 2.2 ns later
+than the schematic with a spread of 986 ps. Each driver node carried 10 to
+30 fF of wiring, and the first inverters of bits 1 to 3 (0.15 µm wide, about
+2.5 µm long) slowed most, with the buffers bypassed too. Giving the tracks
+nearest each row to the nets that span least cut the switch gate nets of
+bits 0 to 3 from about 20 fF to 8 to 19 fF, and the spread fell to 801 ps,
+still far over the row's 60 ps. The remedy lies in the drivers, which must
+be sized with the extracted loads.
+
+2.25 Driver lengths set on the extracted slice
+----------------------------------------------
+
+The first inverter of each driver drives 6 to 9 fF of wiring, several times
+the gates of the stage it feeds. With the lengths chosen on the schematic the
+extracted slice spread bits 0 to 5 by 1197 ps at tt. Bit 0 now has minimum
+channels, and the lengths of bits 1 to 5 were set by sweeping them in the
+extracted netlist at tt and then redrawing. The drawing's wiring moves with
+the lengths, so two further redraws were needed. In one of them bit 2's
+first-inverter net lost 1.8 fF and bit 2 switched 250 ps earlier, which shows
+how strongly the wiring still sets these delays. With the final lengths the
+slice bench on the extracted slice gives a spread of 20.7 ps at tt. With the
+buffers bypassed, bits 0 to 4 lead bit 5 by 724, 315, 172, 71 and 18 ps,
+close to D/2^k with D of 0.72 ns.
+
+The slice switches at 7.80 ns after the data edge at tt, against 6.67 ns on
+the schematic. The extracted clock lines add about 0.23 ns to every flip-flop,
+and the stages and buffers the rest.
+
+At the other corners the spread is 211 ps at ss_hot, 156 ps at ss_cold and
+105 ps at ff_cold. Bit 0 gets its delay from the buffer's NMOS at the fixed
+vctrl, and bits 1 to 5 from long first inverters whose gates swing the whole
+supply. The inverters slow more at the slow corners and speed up more at the
+fast one, so bits 1 to 5 lag bit 0 at ss and lead it at ff_cold. Sizing the
+drivers cannot remove that, since both kinds of delay are needed.
+
+These figures come from ``signoff sim signoff/timing_slice.toml slice`` on
+the extracted slice at each corner, with delay_on set to 0 for the bypassed
+profile.
+
+2.26 Switch-node probes after extraction
+----------------------------------------
+
+``make extract`` stopped because the glitch bench probed the switch nodes of
+bits 0 and 5 as xdac.xslice.xsw0.xp and the like, which the flat extracted
+slice names xsw0_xp. The probes now use the extracted names, as the nodesets
+of 2.23 do. Both forms cannot be met without making the switch nodes ports of
+the switch pair, so the whole-DAC benches run on the extracted slice only.
+
+2.27 Extracted slice against bit 9
+----------------------------------
+
+With the driver lengths of 2.25, ``make extract`` gives a glitch of 28.0
+pV·s at tt with the buffers in. Bits 0 to 5 switch within 21 ps of each
+other but 990 to 1012 ps after bit 9. Their flip-flop outputs switch within
+0.2 ns of bit 9's, so the delay lies in the stages, buffers and drivers of
+the drawn slice. Bit 0 already has minimum channels and still trails bit 9
+with its buffer bypassed (7.06 ns on the slice bench against 6.88 ns for bit
+9 in the glitch bench), so no driver length of bits 0 to 5 restores the
+lead. Bits 6 to 9 are not drawn and carry estimated wiring of 1 fF on their
+stage outputs and 3.7 fF on their gate lines, where the drawn slice shows 15
+to 25 fF and 5 to 34 fF. In a design copy of that glitch run with 80 fF on
+those stage outputs and 50 fF on every gate line of bits 6 to 9, bit 9
+switched only 0.29 ns later and bits 0 to 5 still trailed it by 702 to 723
+ps. The wiring inside the drivers of bits 6 to 9 and the longer path through
+the drawn stages remain, so bits 6 to 9 need drawn wiring, or the
+slice's stages need to be faster, before the glitch can meet its row.

@@ -6,7 +6,9 @@
     python3 -m measure.settling RECORD EVENTS [--column vd] [--band-lsb 0.5]
 
 A step settles from the first time vd leaves the band around its initial
-level to the last time vd is outside the band around its final level.
+level to the last time vd is outside the band around its final level. The
+kick of a step is its largest excursion against its own direction before
+the output first passes half of the step, in LSB.
 """
 import argparse
 import sys
@@ -72,6 +74,21 @@ def step_settling(time, value, edge, end, band, name):
     return settled - start
 
 
+def step_kick(time, value, edge, end, name):
+    """Largest move against the step before the output passes half of it."""
+    initial = level_before(time, value, edge, f"level before the {name} step")
+    final   = level_before(time, value, end, f"final level of the {name} step")
+    ts, vs  = segment(time, value, edge, end, f"{name} step window")
+    direction = np.sign(final - initial)
+    if direction == 0:
+        raise MeasureError(f"the {name} step does not move the output")
+    reached = direction * (vs - (initial + final) / 2) >= 0
+    if not reached.any():
+        raise MeasureError(f"the {name} step never passes half of its move")
+    before = vs[:int(np.argmax(reached)) + 1]
+    return max(0.0, float(np.max(direction * (initial - before))))
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -91,10 +108,15 @@ def settling(record_path, events_path, column, band_lsb):
     band = band_lsb * abs(lsb)
     up   = step_settling(time, vd, up_edge, up_end, band, "up")
     down = step_settling(time, vd, down_edge, down_end, band, "down")
+    kick_up   = step_kick(time, vd, up_edge, up_end, "up") / abs(lsb)
+    kick_down = step_kick(time, vd, down_edge, down_end, "down") / abs(lsb)
     return {
         "settling_up_ns":   up / NANOSECOND,
         "settling_down_ns": down / NANOSECOND,
         "settling_ns":      max(up, down) / NANOSECOND,
+        "kick_up_lsb":      kick_up,
+        "kick_down_lsb":    kick_down,
+        "kick_lsb":         max(kick_up, kick_down),
     }
 
 

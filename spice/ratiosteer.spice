@@ -53,145 +53,196 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb en enb vctrl
 * ----------------------------------------------------------------------------
 * Bits 6 to 9
 * ----------------------------------------------------------------------------
-* Drivers and switches of bits 7 to 9 are 2, 4 and 8 copies of bit 6's. Each
-* data line carries eight drivers, and a spare driver loads its outputs with a
-* switch pair whose every other pin sits on vdda, so that every line and every
-* driver sees one load. Bit 9 takes the complement of its flip-flop and swaps
-* its driver outputs, so that every data line falls at the major carry.
+* Drivers and switches of bits 7 to 9 are 2, 4 and 8 copies of bit 6's in each
+* phase. Each phase line carries eight drivers, and a spare pair of drivers
+* loads its outputs with a switch pair whose every other pin sits on vdda, so
+* that every line and every driver sees one load.
 xff6    d6 clkhv clkhvb q6 qb6 vdda vss retime_ff
-xbuf6   q6 q6 line6 vss vdda vdda vss vdb
-xdrv6_0 line6 gp6_0 gn6_0 vdda vss driver wp=1u wn=2u
+xbn6a   q6  q6  an6 vss vdda vdda vss vdb
+xbn6b   an6 an6 ln6 vss vdda vdda vss vdb
+xbp6a   qb6 qb6 ap6 vss vdda vdda vss vdb
+xbp6b   ap6 ap6 lp6 vss vdda vdda vss vdb
+cw_ln6 ln6 vss 1f
+cw_lp6 lp6 vss 1f
+xdp6_0 lp6 gp6_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn6_0 ln6 gn6_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw6_0  gp6_0 gn6_0 s6 outp outn vbp viso vdda switch_pair units=64
 cw_gp6_0 gp6_0 vss 3.7f
 cw_gn6_0 gn6_0 vss 3.7f
-xdrv6_1 line6 spp6_1 spn6_1 vdda vss driver wp=1u wn=2u
+xdp6_1 lp6 spp6_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn6_1 ln6 spn6_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_1  spp6_1 spn6_1 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp6_1 spp6_1 vss 3.7f
 cw_spn6_1 spn6_1 vss 3.7f
-xdrv6_2 line6 spp6_2 spn6_2 vdda vss driver wp=1u wn=2u
+xdp6_2 lp6 spp6_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn6_2 ln6 spn6_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_2  spp6_2 spn6_2 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp6_2 spp6_2 vss 3.7f
 cw_spn6_2 spn6_2 vss 3.7f
-xdrv6_3 line6 spp6_3 spn6_3 vdda vss driver wp=1u wn=2u
+xdp6_3 lp6 spp6_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn6_3 ln6 spn6_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_3  spp6_3 spn6_3 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp6_3 spp6_3 vss 3.7f
 cw_spn6_3 spn6_3 vss 3.7f
-xdrv6_4 line6 spp6_4 spn6_4 vdda vss driver wp=1u wn=2u
+xdp6_4 lp6 spp6_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn6_4 ln6 spn6_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_4  spp6_4 spn6_4 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp6_4 spp6_4 vss 3.7f
 cw_spn6_4 spn6_4 vss 3.7f
-xdrv6_5 line6 spp6_5 spn6_5 vdda vss driver wp=1u wn=2u
+xdp6_5 lp6 spp6_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn6_5 ln6 spn6_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_5  spp6_5 spn6_5 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp6_5 spp6_5 vss 3.7f
 cw_spn6_5 spn6_5 vss 3.7f
-xdrv6_6 line6 spp6_6 spn6_6 vdda vss driver wp=1u wn=2u
+xdp6_6 lp6 spp6_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn6_6 ln6 spn6_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_6  spp6_6 spn6_6 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp6_6 spp6_6 vss 3.7f
 cw_spn6_6 spn6_6 vss 3.7f
-xdrv6_7 line6 spp6_7 spn6_7 vdda vss driver wp=1u wn=2u
+xdp6_7 lp6 spp6_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn6_7 ln6 spn6_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_7  spp6_7 spn6_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp6_7 spp6_7 vss 3.7f
 cw_spn6_7 spn6_7 vss 3.7f
 xff7    d7 clkhv clkhvb q7 qb7 vdda vss retime_ff
-xbuf7   q7 q7 line7 vss vdda vdda vss vdb
-xdrv7_0 line7 gp7_0 gn7_0 vdda vss driver wp=1u wn=2u
+xbn7a   q7  q7  an7 vss vdda vdda vss vdb
+xbn7b   an7 an7 ln7 vss vdda vdda vss vdb
+xbp7a   qb7 qb7 ap7 vss vdda vdda vss vdb
+xbp7b   ap7 ap7 lp7 vss vdda vdda vss vdb
+cw_ln7 ln7 vss 1f
+cw_lp7 lp7 vss 1f
+xdp7_0 lp7 gp7_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn7_0 ln7 gn7_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw7_0  gp7_0 gn7_0 s7 outp outn vbp viso vdda switch_pair units=64
 cw_gp7_0 gp7_0 vss 3.7f
 cw_gn7_0 gn7_0 vss 3.7f
-xdrv7_1 line7 gp7_1 gn7_1 vdda vss driver wp=1u wn=2u
+xdp7_1 lp7 gp7_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn7_1 ln7 gn7_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw7_1  gp7_1 gn7_1 s7 outp outn vbp viso vdda switch_pair units=64
 cw_gp7_1 gp7_1 vss 3.7f
 cw_gn7_1 gn7_1 vss 3.7f
-xdrv7_2 line7 spp7_2 spn7_2 vdda vss driver wp=1u wn=2u
+xdp7_2 lp7 spp7_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn7_2 ln7 spn7_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_2  spp7_2 spn7_2 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp7_2 spp7_2 vss 3.7f
 cw_spn7_2 spn7_2 vss 3.7f
-xdrv7_3 line7 spp7_3 spn7_3 vdda vss driver wp=1u wn=2u
+xdp7_3 lp7 spp7_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn7_3 ln7 spn7_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_3  spp7_3 spn7_3 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp7_3 spp7_3 vss 3.7f
 cw_spn7_3 spn7_3 vss 3.7f
-xdrv7_4 line7 spp7_4 spn7_4 vdda vss driver wp=1u wn=2u
+xdp7_4 lp7 spp7_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn7_4 ln7 spn7_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_4  spp7_4 spn7_4 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp7_4 spp7_4 vss 3.7f
 cw_spn7_4 spn7_4 vss 3.7f
-xdrv7_5 line7 spp7_5 spn7_5 vdda vss driver wp=1u wn=2u
+xdp7_5 lp7 spp7_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn7_5 ln7 spn7_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_5  spp7_5 spn7_5 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp7_5 spp7_5 vss 3.7f
 cw_spn7_5 spn7_5 vss 3.7f
-xdrv7_6 line7 spp7_6 spn7_6 vdda vss driver wp=1u wn=2u
+xdp7_6 lp7 spp7_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn7_6 ln7 spn7_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_6  spp7_6 spn7_6 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp7_6 spp7_6 vss 3.7f
 cw_spn7_6 spn7_6 vss 3.7f
-xdrv7_7 line7 spp7_7 spn7_7 vdda vss driver wp=1u wn=2u
+xdp7_7 lp7 spp7_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn7_7 ln7 spn7_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_7  spp7_7 spn7_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp7_7 spp7_7 vss 3.7f
 cw_spn7_7 spn7_7 vss 3.7f
 xff8    d8 clkhv clkhvb q8 qb8 vdda vss retime_ff
-xbuf8   q8 q8 line8 vss vdda vdda vss vdb
-xdrv8_0 line8 gp8_0 gn8_0 vdda vss driver wp=1u wn=2u
+xbn8a   q8  q8  an8 vss vdda vdda vss vdb
+xbn8b   an8 an8 ln8 vss vdda vdda vss vdb
+xbp8a   qb8 qb8 ap8 vss vdda vdda vss vdb
+xbp8b   ap8 ap8 lp8 vss vdda vdda vss vdb
+cw_ln8 ln8 vss 1f
+cw_lp8 lp8 vss 1f
+xdp8_0 lp8 gp8_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn8_0 ln8 gn8_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw8_0  gp8_0 gn8_0 s8 outp outn vbp viso vdda switch_pair units=64
 cw_gp8_0 gp8_0 vss 3.7f
 cw_gn8_0 gn8_0 vss 3.7f
-xdrv8_1 line8 gp8_1 gn8_1 vdda vss driver wp=1u wn=2u
+xdp8_1 lp8 gp8_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn8_1 ln8 gn8_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw8_1  gp8_1 gn8_1 s8 outp outn vbp viso vdda switch_pair units=64
 cw_gp8_1 gp8_1 vss 3.7f
 cw_gn8_1 gn8_1 vss 3.7f
-xdrv8_2 line8 gp8_2 gn8_2 vdda vss driver wp=1u wn=2u
+xdp8_2 lp8 gp8_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn8_2 ln8 gn8_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw8_2  gp8_2 gn8_2 s8 outp outn vbp viso vdda switch_pair units=64
 cw_gp8_2 gp8_2 vss 3.7f
 cw_gn8_2 gn8_2 vss 3.7f
-xdrv8_3 line8 gp8_3 gn8_3 vdda vss driver wp=1u wn=2u
+xdp8_3 lp8 gp8_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn8_3 ln8 gn8_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw8_3  gp8_3 gn8_3 s8 outp outn vbp viso vdda switch_pair units=64
 cw_gp8_3 gp8_3 vss 3.7f
 cw_gn8_3 gn8_3 vss 3.7f
-xdrv8_4 line8 spp8_4 spn8_4 vdda vss driver wp=1u wn=2u
+xdp8_4 lp8 spp8_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn8_4 ln8 spn8_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd8_4  spp8_4 spn8_4 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp8_4 spp8_4 vss 3.7f
 cw_spn8_4 spn8_4 vss 3.7f
-xdrv8_5 line8 spp8_5 spn8_5 vdda vss driver wp=1u wn=2u
+xdp8_5 lp8 spp8_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn8_5 ln8 spn8_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd8_5  spp8_5 spn8_5 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp8_5 spp8_5 vss 3.7f
 cw_spn8_5 spn8_5 vss 3.7f
-xdrv8_6 line8 spp8_6 spn8_6 vdda vss driver wp=1u wn=2u
+xdp8_6 lp8 spp8_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn8_6 ln8 spn8_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd8_6  spp8_6 spn8_6 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp8_6 spp8_6 vss 3.7f
 cw_spn8_6 spn8_6 vss 3.7f
-xdrv8_7 line8 spp8_7 spn8_7 vdda vss driver wp=1u wn=2u
+xdp8_7 lp8 spp8_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn8_7 ln8 spn8_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd8_7  spp8_7 spn8_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp8_7 spp8_7 vss 3.7f
 cw_spn8_7 spn8_7 vss 3.7f
 xff9    d9 clkhv clkhvb q9 qb9 vdda vss retime_ff
-xbuf9   qb9 qb9 line9 vss vdda vdda vss vdb
-xdrv9_0 line9 gp9_0 gn9_0 vdda vss driver wp=1u wn=2u
-xsw9_0  gn9_0 gp9_0 s9 outp outn vbp viso vdda switch_pair units=64
+xbn9a   q9  q9  an9 vss vdda vdda vss vdb
+xbn9b   an9 an9 ln9 vss vdda vdda vss vdb
+xbp9a   qb9 qb9 ap9 vss vdda vdda vss vdb
+xbp9b   ap9 ap9 lp9 vss vdda vdda vss vdb
+cw_ln9 ln9 vss 1f
+cw_lp9 lp9 vss 1f
+xdp9_0 lp9 gp9_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn9_0 ln9 gn9_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xsw9_0  gp9_0 gn9_0 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_0 gp9_0 vss 3.7f
 cw_gn9_0 gn9_0 vss 3.7f
-xdrv9_1 line9 gp9_1 gn9_1 vdda vss driver wp=1u wn=2u
-xsw9_1  gn9_1 gp9_1 s9 outp outn vbp viso vdda switch_pair units=64
+xdp9_1 lp9 gp9_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn9_1 ln9 gn9_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xsw9_1  gp9_1 gn9_1 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_1 gp9_1 vss 3.7f
 cw_gn9_1 gn9_1 vss 3.7f
-xdrv9_2 line9 gp9_2 gn9_2 vdda vss driver wp=1u wn=2u
-xsw9_2  gn9_2 gp9_2 s9 outp outn vbp viso vdda switch_pair units=64
+xdp9_2 lp9 gp9_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn9_2 ln9 gn9_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xsw9_2  gp9_2 gn9_2 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_2 gp9_2 vss 3.7f
 cw_gn9_2 gn9_2 vss 3.7f
-xdrv9_3 line9 gp9_3 gn9_3 vdda vss driver wp=1u wn=2u
-xsw9_3  gn9_3 gp9_3 s9 outp outn vbp viso vdda switch_pair units=64
+xdp9_3 lp9 gp9_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn9_3 ln9 gn9_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xsw9_3  gp9_3 gn9_3 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_3 gp9_3 vss 3.7f
 cw_gn9_3 gn9_3 vss 3.7f
-xdrv9_4 line9 gp9_4 gn9_4 vdda vss driver wp=1u wn=2u
-xsw9_4  gn9_4 gp9_4 s9 outp outn vbp viso vdda switch_pair units=64
+xdp9_4 lp9 gp9_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn9_4 ln9 gn9_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xsw9_4  gp9_4 gn9_4 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_4 gp9_4 vss 3.7f
 cw_gn9_4 gn9_4 vss 3.7f
-xdrv9_5 line9 gp9_5 gn9_5 vdda vss driver wp=1u wn=2u
-xsw9_5  gn9_5 gp9_5 s9 outp outn vbp viso vdda switch_pair units=64
+xdp9_5 lp9 gp9_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn9_5 ln9 gn9_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xsw9_5  gp9_5 gn9_5 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_5 gp9_5 vss 3.7f
 cw_gn9_5 gn9_5 vss 3.7f
-xdrv9_6 line9 gp9_6 gn9_6 vdda vss driver wp=1u wn=2u
-xsw9_6  gn9_6 gp9_6 s9 outp outn vbp viso vdda switch_pair units=64
+xdp9_6 lp9 gp9_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn9_6 ln9 gn9_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xsw9_6  gp9_6 gn9_6 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_6 gp9_6 vss 3.7f
 cw_gn9_6 gn9_6 vss 3.7f
-xdrv9_7 line9 gp9_7 gn9_7 vdda vss driver wp=1u wn=2u
-xsw9_7  gn9_7 gp9_7 s9 outp outn vbp viso vdda switch_pair units=64
+xdp9_7 lp9 gp9_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn9_7 ln9 gn9_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xsw9_7  gp9_7 gn9_7 s9 outp outn vbp viso vdda switch_pair units=64
 cw_gp9_7 gp9_7 vss 3.7f
 cw_gn9_7 gn9_7 vss 3.7f
 

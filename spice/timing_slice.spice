@@ -18,52 +18,102 @@ xff4 d4 clk clkb q4 qb4 vdda vss retime_ff
 xff5 d5 clk clkb q5 qb5 vdda vss retime_ff
 
 * ----------------------------------------------------------------------------
-* Delay resistors, 4R 2R R R/2 R/4 R/8 of unit gates
+* Delay resistors, 4R 2R R R/2 R/4 R/8 of unit gates, one set a phase
 * ----------------------------------------------------------------------------
-xr0a q0   r0a  vctrl vdda vss vdb_unit
-xr0b r0a  r0b  vctrl vdda vss vdb_unit
-xr0c r0b  r0c  vctrl vdda vss vdb_unit
-xr0d r0c  mid0 vctrl vdda vss vdb_unit
-xr1a q1   r1a  vctrl vdda vss vdb_unit
-xr1b r1a  mid1 vctrl vdda vss vdb_unit
-xr2a q2   mid2 vctrl vdda vss vdb_unit
-xr3a q3   mid3 vctrl vdda vss vdb_unit
-xr3b q3   mid3 vctrl vdda vss vdb_unit
-xr4a q4   mid4 vctrl vdda vss vdb_unit
-xr4b q4   mid4 vctrl vdda vss vdb_unit
-xr4c q4   mid4 vctrl vdda vss vdb_unit
-xr4d q4   mid4 vctrl vdda vss vdb_unit
-xr5a q5   mid5 vctrl vdda vss vdb_unit
-xr5b q5   mid5 vctrl vdda vss vdb_unit
-xr5c q5   mid5 vctrl vdda vss vdb_unit
-xr5d q5   mid5 vctrl vdda vss vdb_unit
-xr5e q5   mid5 vctrl vdda vss vdb_unit
-xr5f q5   mid5 vctrl vdda vss vdb_unit
-xr5g q5   mid5 vctrl vdda vss vdb_unit
-xr5h q5   mid5 vctrl vdda vss vdb_unit
+* The gn phase takes q through its resistor first. The gp phase inverts qb
+* first, so that both resistors pass a falling edge at the major carry.
+xrn0a q0     rn0a   vctrl vdda vss vdb_unit
+xrn0b rn0a   rn0b   vctrl vdda vss vdb_unit
+xrn0c rn0b   rn0c   vctrl vdda vss vdb_unit
+xrn0d rn0c   mn0    vctrl vdda vss vdb_unit
+xrp0a ap0    rp0a   vctrl vdda vss vdb_unit
+xrp0b rp0a   rp0b   vctrl vdda vss vdb_unit
+xrp0c rp0b   rp0c   vctrl vdda vss vdb_unit
+xrp0d rp0c   mp0    vctrl vdda vss vdb_unit
+xrn1a q1     rn1a   vctrl vdda vss vdb_unit
+xrn1b rn1a   mn1    vctrl vdda vss vdb_unit
+xrp1a ap1    rp1a   vctrl vdda vss vdb_unit
+xrp1b rp1a   mp1    vctrl vdda vss vdb_unit
+xrn2a q2     mn2    vctrl vdda vss vdb_unit
+xrp2a ap2    mp2    vctrl vdda vss vdb_unit
+xrn3a q3     mn3    vctrl vdda vss vdb_unit
+xrn3b q3     mn3    vctrl vdda vss vdb_unit
+xrp3a ap3    mp3    vctrl vdda vss vdb_unit
+xrp3b ap3    mp3    vctrl vdda vss vdb_unit
+xrn4a q4     mn4    vctrl vdda vss vdb_unit
+xrn4b q4     mn4    vctrl vdda vss vdb_unit
+xrn4c q4     mn4    vctrl vdda vss vdb_unit
+xrn4d q4     mn4    vctrl vdda vss vdb_unit
+xrp4a ap4    mp4    vctrl vdda vss vdb_unit
+xrp4b ap4    mp4    vctrl vdda vss vdb_unit
+xrp4c ap4    mp4    vctrl vdda vss vdb_unit
+xrp4d ap4    mp4    vctrl vdda vss vdb_unit
+xrn5a q5     mn5    vctrl vdda vss vdb_unit
+xrn5b q5     mn5    vctrl vdda vss vdb_unit
+xrn5c q5     mn5    vctrl vdda vss vdb_unit
+xrn5d q5     mn5    vctrl vdda vss vdb_unit
+xrn5e q5     mn5    vctrl vdda vss vdb_unit
+xrn5f q5     mn5    vctrl vdda vss vdb_unit
+xrn5g q5     mn5    vctrl vdda vss vdb_unit
+xrn5h q5     mn5    vctrl vdda vss vdb_unit
+xrp5a ap5    mp5    vctrl vdda vss vdb_unit
+xrp5b ap5    mp5    vctrl vdda vss vdb_unit
+xrp5c ap5    mp5    vctrl vdda vss vdb_unit
+xrp5d ap5    mp5    vctrl vdda vss vdb_unit
+xrp5e ap5    mp5    vctrl vdda vss vdb_unit
+xrp5f ap5    mp5    vctrl vdda vss vdb_unit
+xrp5g ap5    mp5    vctrl vdda vss vdb_unit
+xrp5h ap5    mp5    vctrl vdda vss vdb_unit
 
 * ----------------------------------------------------------------------------
-* Bypass and fixed buffers
+* Delay stages, two a phase
 * ----------------------------------------------------------------------------
-xvdb0 q0 mid0 line0 en enb vdda vss vdb
-xvdb1 q1 mid1 line1 en enb vdda vss vdb
-xvdb2 q2 mid2 line2 en enb vdda vss vdb
-xvdb3 q3 mid3 line3 en enb vdda vss vdb
-xvdb4 q4 mid4 line4 en enb vdda vss vdb
-xvdb5 q5 mid5 line5 en enb vdda vss vdb
+* A stage whose input and mid are one net is a plain inverter, so that both
+* phases carry the same cells.
+xbn0a q0  mn0  an0 en  enb  vdda vss vdb
+xbn0b an0 an0 ln0 vss vdda vdda vss vdb
+xbp0a qb0 qb0 ap0 vss vdda vdda vss vdb
+xbp0b ap0 mp0 lp0 en  enb  vdda vss vdb
+xbn1a q1  mn1  an1 en  enb  vdda vss vdb
+xbn1b an1 an1 ln1 vss vdda vdda vss vdb
+xbp1a qb1 qb1 ap1 vss vdda vdda vss vdb
+xbp1b ap1 mp1 lp1 en  enb  vdda vss vdb
+xbn2a q2  mn2  an2 en  enb  vdda vss vdb
+xbn2b an2 an2 ln2 vss vdda vdda vss vdb
+xbp2a qb2 qb2 ap2 vss vdda vdda vss vdb
+xbp2b ap2 mp2 lp2 en  enb  vdda vss vdb
+xbn3a q3  mn3  an3 en  enb  vdda vss vdb
+xbn3b an3 an3 ln3 vss vdda vdda vss vdb
+xbp3a qb3 qb3 ap3 vss vdda vdda vss vdb
+xbp3b ap3 mp3 lp3 en  enb  vdda vss vdb
+xbn4a q4  mn4  an4 en  enb  vdda vss vdb
+xbn4b an4 an4 ln4 vss vdda vdda vss vdb
+xbp4a qb4 qb4 ap4 vss vdda vdda vss vdb
+xbp4b ap4 mp4 lp4 en  enb  vdda vss vdb
+xbn5a q5  mn5  an5 en  enb  vdda vss vdb
+xbn5b an5 an5 ln5 vss vdda vdda vss vdb
+xbp5a qb5 qb5 ap5 vss vdda vdda vss vdb
+xbp5b ap5 mp5 lp5 en  enb  vdda vss vdb
 
 * ----------------------------------------------------------------------------
-* Drivers, sized for a lead of D/2^k on bit 9, D near 0.4 ns
+* Drivers, sized for a lead of D/2^k on bit 9
 * ----------------------------------------------------------------------------
-* Small loads leave bits 0 to 2 self-loaded, so width cannot set their lead.
-* Longer channels on bits 1 to 5 slow them to the lead that their buffer's
-* delay removes at the one vctrl.
-xdrv0 line0 gp0 gn0 vdda vss driver wp=0.3u wn=0.6u lpmos=0.4u  lnmos=0.45u
-xdrv1 line1 gp1 gn1 vdda vss driver wp=0.3u wn=0.6u lpmos=0.8u  lnmos=0.9u
-xdrv2 line2 gp2 gn2 vdda vss driver wp=0.3u wn=0.6u lpmos=0.87u lnmos=0.98u
-xdrv3 line3 gp3 gn3 vdda vss driver wp=0.3u wn=0.6u lpmos=0.77u lnmos=0.87u
-xdrv4 line4 gp4 gn4 vdda vss driver wp=0.4u wn=0.8u lpmos=0.65u lnmos=0.73u
-xdrv5 line5 gp5 gn5 vdda vss driver wp=0.6u wn=1.2u lpmos=0.52u lnmos=0.59u
+* Bit 0 has minimum channels. Longer channels on bits 1 to 5 slow them to
+* the lead that their buffer's delay removes at the one vctrl. The lengths
+* are set on the extracted slice, where 6 to 9 fF of wiring on each first
+* inverter's output outweighs the gates it drives.
+xdn0 ln0 gn0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
+xdp0 lp0 gp0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
+xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.36u lnmos=1.53u  wo=0.15u wr=0.15u ws=0.15u lslow=1.53u
+xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.36u lnmos=1.53u  wo=0.15u wr=0.15u ws=0.15u lslow=1.53u
+xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.44u lnmos=1.62u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.62u
+xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.44u lnmos=1.62u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.62u
+xdn3 ln3 gn3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.55u lnmos=1.74u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.74u
+xdp3 lp3 gp3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.55u lnmos=1.74u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.74u
+xdn4 ln4 gn4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.95u lnmos=2.19u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.19u
+xdp4 lp4 gp4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.95u lnmos=2.19u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.19u
+xdn5 ln5 gn5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.35u lnmos=2.64u  wo=1u    wr=0.3u  ws=1u    lslow=2.64u
+xdp5 lp5 gp5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.35u lnmos=2.64u  wo=1u    wr=0.3u  ws=1u    lslow=2.64u
 
 * ----------------------------------------------------------------------------
 * Switches
@@ -75,32 +125,4 @@ xsw3 gp3 gn3 s3 outp outn vbp viso vdda switch_pair units=8
 xsw4 gp4 gn4 s4 outp outn vbp viso vdda switch_pair units=16
 xsw5 gp5 gn5 s5 outp outn vbp viso vdda switch_pair units=32
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* clock and bypass lines run the slice length, 60 um of Metal2 at 0.1 fF/um
-cw_clk  clk  vss 6f
-cw_clkb clkb vss 6f
-cw_en   en   vss 6f
-cw_enb  enb  vss 6f
-* data line from buffer to driver, 10 um
-cw_l0 line0 vss 1f
-cw_l1 line1 vss 1f
-cw_l2 line2 vss 1f
-cw_l3 line3 vss 1f
-cw_l4 line4 vss 1f
-cw_l5 line5 vss 1f
-* switch gate nets, 5 um plus 1 um a unit
-cw_gp0 gp0 vss 0.6f
-cw_gn0 gn0 vss 0.6f
-cw_gp1 gp1 vss 0.7f
-cw_gn1 gn1 vss 0.7f
-cw_gp2 gp2 vss 0.9f
-cw_gn2 gn2 vss 0.9f
-cw_gp3 gp3 vss 1.3f
-cw_gn3 gn3 vss 1.3f
-cw_gp4 gp4 vss 2.1f
-cw_gn4 gn4 vss 2.1f
-cw_gp5 gp5 vss 3.7f
-cw_gn5 gn5 vss 3.7f
 .ends timing_slice

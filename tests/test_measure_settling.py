@@ -15,6 +15,7 @@ UP_END    = 40e-9
 DOWN_EDGE = 40e-9
 DOWN_END  = 70e-9
 STOP      = 72e-9
+KICK_LEAD = 0.5e-9
 LOW       = -511.5 * LSB
 HIGH      = 511.5 * LSB
 
@@ -33,7 +34,8 @@ def uneven_grid(*breaks):
 
 def first_order(tau_up, tau_down, low=LOW, high=HIGH):
     """Up step then down step, each 1 - exp(-t / tau) from edge + latency."""
-    t = uneven_grid(UP_EDGE + LATENCY, DOWN_EDGE + LATENCY)
+    t = uneven_grid(UP_EDGE + LATENCY, DOWN_EDGE + LATENCY,
+                    UP_EDGE + LATENCY - KICK_LEAD, DOWN_EDGE + LATENCY - KICK_LEAD)
     rise = np.clip(t - UP_EDGE - LATENCY, 0, None) / tau_up
     fall = np.clip(t - DOWN_EDGE - LATENCY, 0, None) / tau_down
     vd = low + (high - low) * (1 - np.exp(-rise)) - (high - low) * (1 - np.exp(-fall))
@@ -109,6 +111,38 @@ def test_late_ring_leaves_the_band_late(tmp_path, step):
     late = (8 + 1 - math.asin(0.25) / (2 * math.pi)) - tau * -math.log(1 - 1 / 2046) / 1e-9
     assert found[f"settling_{step}_ns"] == pytest.approx(late, abs=5e-3)
     assert found["settling_ns"] == pytest.approx(late, abs=5e-3)
+
+
+def with_kick(t, vd, edge, size_lsb, direction):
+    """A triangle of size_lsb against direction, peaking KICK_LEAD before the move."""
+    peak = edge + LATENCY - KICK_LEAD
+    shape = np.clip(1 - np.abs(t - peak) / 0.5e-9, 0, None)
+    return vd - direction * size_lsb * LSB * shape
+
+
+def test_kick_against_the_step_is_measured_in_lsb(tmp_path):
+    t, vd = first_order(0.3e-9, 0.3e-9)
+    vd = with_kick(t, vd, UP_EDGE, 330, +1)
+    found = figures(run(tmp_path, t, vd))
+    assert found["kick_up_lsb"] == pytest.approx(330, rel=2e-3)
+    assert found["kick_down_lsb"] == pytest.approx(0, abs=1e-6)
+    assert found["kick_lsb"] == pytest.approx(330, rel=2e-3)
+
+
+@pytest.mark.parametrize("up, down", [(120, 40), (40, 120)])
+def test_larger_kick_is_picked_in_both_orders(tmp_path, up, down):
+    t, vd = first_order(0.3e-9, 0.3e-9)
+    vd = with_kick(t, with_kick(t, vd, UP_EDGE, up, +1), DOWN_EDGE, down, -1)
+    found = figures(run(tmp_path, t, vd))
+    assert found["kick_up_lsb"] == pytest.approx(up, rel=2e-3)
+    assert found["kick_down_lsb"] == pytest.approx(down, rel=2e-3)
+    assert found["kick_lsb"] == pytest.approx(max(up, down), rel=2e-3)
+
+
+def test_overshoot_with_the_step_is_no_kick(tmp_path):
+    t, vd = first_order(0.3e-9, 0.3e-9)
+    vd = with_kick(t, vd, UP_EDGE, 50, -1)
+    assert figures(run(tmp_path, t, vd))["kick_up_lsb"] == pytest.approx(0, abs=1e-6)
 
 
 # ----------------------------------------------------------------------------

@@ -37,7 +37,8 @@ PORTS = {
     "cs_array": ["vbp", "vcas", "vdda"] + [f"s{k}" for k in range(10)],
 }
 PARAMS = {
-    "driver":      {"wp": "0.5u", "wn": "1u", "lpmos": "0.4u", "lnmos": "0.45u"},
+    "driver":      {"wp": "1u", "wn": "1u", "lpmos": "0.4u", "lnmos": "0.45u",
+                    "wo": "2u", "wr": "0.5u", "ws": "2u", "lslow": "1u"},
     "switch_pair": {"units": "1"},
 }
 
@@ -148,7 +149,7 @@ def built(cell):
 def test_reference_holds_the_small_cells():
     cells = reference()
     assert sorted(cells) == sorted(CELLS)
-    assert sum(len(cells[c]["devices"]) for c in SMALL) == 81
+    assert sum(len(cells[c]["devices"]) for c in SMALL) == 71
     assert cells["driver"]["params"] == PARAMS["driver"]
     assert cells["switch_pair"]["params"] == PARAMS["switch_pair"]
 
@@ -280,5 +281,5 @@ def test_built_device_counts_per_model():
         want.update(d["model"] for d in expected["devices"])
         have.update(d["model"] for d in parse(built(cell))[0][cell]["devices"])
     assert have == want
-    assert have == {"sg13_hv_pmos": 313, "sg13_hv_nmos": 29, "sg13_lv_pmos": 1,
+    assert have == {"sg13_hv_pmos": 307, "sg13_hv_nmos": 25, "sg13_lv_pmos": 1,
                     "sg13_lv_nmos": 1, "rppd": 1, "cap_cmim": 3}

@@ -71,6 +71,16 @@ def test_glitch_sequence_has_the_major_carry_after_the_full_scale_step(folder):
     assert (codes[carry - 1], codes[carry]) == (511, 512)
 
 
+def test_glitch_sequence_steps_back_after_the_carry_window(folder):
+    codes, _ = stimulus.BENCHES["glitch"]
+    events = dict(line.split(" = ") for line in (folder / "glitch.events").read_text().splitlines())
+    back = round((float(events["back_edge"]) - stimulus.PERIOD / 2) / stimulus.PERIOD)
+    assert (codes[back - 1], codes[back]) == (512, 511)
+    # The output moves half a period after the edge, so the carry window must close before that.
+    assert float(events["carry_end"]) < float(events["back_edge"]) + stimulus.PERIOD / 2
+    assert set(codes[back:]) == {511}
+
+
 def test_every_figure_comes_after_reset_and_four_edges(folder):
     first = stimulus.edge(stimulus.WARM_UP)
     edges_after_reset = [i for i in range(stimulus.WARM_UP) if stimulus.edge(i) > stimulus.RESET]

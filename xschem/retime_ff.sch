@@ -20,26 +20,14 @@ T {weak keeper, input gate overrides} 840 72 0 0 0.3 0.3 {layer=4}
 T {keeper off while sampling} 840 312 0 0 0.3 0.3 {layer=4}
 T {keeper off while sampling} 840 552 0 0 0.3 0.3 {layer=4}
 T {weak keeper, input gate overrides} 840 792 0 0 0.3 0.3 {layer=4}
-T {set gate, parallel P} 1260 72 0 0 0.3 0.3 {layer=4}
-T {set gate, parallel P} 1260 312 0 0 0.3 0.3 {layer=4}
-T {series N doubled, matches P} 1260 552 0 0 0.3 0.3 {layer=4}
-T {series N doubled, matches P} 1260 792 0 0 0.3 0.3 {layer=4}
-T {reset gate, parallel P} 1680 72 0 0 0.3 0.3 {layer=4}
-T {reset gate, parallel P} 1680 312 0 0 0.3 0.3 {layer=4}
-T {series N doubled, matches P} 1680 552 0 0 0.3 0.3 {layer=4}
-T {series N doubled, matches P} 1680 792 0 0 0.3 0.3 {layer=4}
-T {slave NAND, parallel P} 2100 72 0 0 0.3 0.3 {layer=4}
-T {slave NAND, parallel P} 2100 312 0 0 0.3 0.3 {layer=4}
-T {series N doubled, matches P} 2100 552 0 0 0.3 0.3 {layer=4}
-T {series N doubled, matches P} 2100 792 0 0 0.3 0.3 {layer=4}
-T {slave NAND, parallel P} 2520 72 0 0 0.3 0.3 {layer=4}
-T {slave NAND, parallel P} 2520 312 0 0 0.3 0.3 {layer=4}
-T {series N doubled, matches P} 2520 552 0 0 0.3 0.3 {layer=4}
-T {series N doubled, matches P} 2520 792 0 0 0.3 0.3 {layer=4}
-T {output P twice N, equal edges} 2940 72 0 0 0.3 0.3 {layer=4}
-T {q output drives delay line} 2940 312 0 0 0.3 0.3 {layer=4}
-T {output P twice N, equal edges} 3360 72 0 0 0.3 0.3 {layer=4}
-T {qb output, same load as q} 3360 312 0 0 0.3 0.3 {layer=4}
+T {clocked pull-down of q} 1260 72 0 0 0.3 0.3 {layer=4}
+T {data foot, gate kept still} 1260 312 0 0 0.3 0.3 {layer=4}
+T {clocked pull-down of qb} 1680 72 0 0 0.3 0.3 {layer=4}
+T {data foot, gate kept still} 1680 312 0 0 0.3 0.3 {layer=4}
+T {cross P raises q late} 2100 72 0 0 0.3 0.3 {layer=4}
+T {holds q low, weak} 2100 312 0 0 0.3 0.3 {layer=4}
+T {cross P raises qb late} 2520 72 0 0 0.3 0.3 {layer=4}
+T {holds qb low, weak} 2520 312 0 0 0.3 0.3 {layer=4}
 N 40 0 0 0 {lab=clkb}
 N 80 -30 80 -60 {lab=m}
 N 80 30 80 60 {lab=d}
@@ -72,86 +60,38 @@ N 880 720 840 720 {lab=mb}
 N 920 690 920 660 {lab=fn}
 N 920 750 920 780 {lab=vss}
 N 920 720 1010 720 {lab=vss}
-N 1300 0 1260 0 {lab=m}
-N 1340 -30 1340 -60 {lab=vdda}
-N 1340 30 1340 60 {lab=sn}
-N 1340 0 1430 0 {lab=vdda}
-N 1300 240 1260 240 {lab=clkb}
-N 1340 210 1340 180 {lab=vdda}
-N 1340 270 1340 300 {lab=sn}
-N 1340 240 1430 240 {lab=vdda}
-N 1300 480 1260 480 {lab=m}
-N 1340 450 1340 420 {lab=sn}
-N 1340 510 1340 540 {lab=s1}
-N 1340 480 1430 480 {lab=vss}
-N 1300 720 1260 720 {lab=clkb}
-N 1340 690 1340 660 {lab=s1}
-N 1340 750 1340 780 {lab=vss}
-N 1340 720 1430 720 {lab=vss}
-N 1720 0 1680 0 {lab=mb}
-N 1760 -30 1760 -60 {lab=vdda}
-N 1760 30 1760 60 {lab=rn}
-N 1760 0 1850 0 {lab=vdda}
-N 1720 240 1680 240 {lab=clkb}
-N 1760 210 1760 180 {lab=vdda}
-N 1760 270 1760 300 {lab=rn}
-N 1760 240 1850 240 {lab=vdda}
-N 1720 480 1680 480 {lab=mb}
-N 1760 450 1760 420 {lab=rn}
-N 1760 510 1760 540 {lab=r1}
-N 1760 480 1850 480 {lab=vss}
-N 1720 720 1680 720 {lab=clkb}
-N 1760 690 1760 660 {lab=r1}
-N 1760 750 1760 780 {lab=vss}
-N 1760 720 1850 720 {lab=vss}
-N 2140 0 2100 0 {lab=sn}
+N 1300 0 1260 0 {lab=clkb}
+N 1340 -30 1340 -60 {lab=q}
+N 1340 30 1340 60 {lab=s1}
+N 1340 0 1430 0 {lab=vss}
+N 1300 240 1260 240 {lab=mb}
+N 1340 210 1340 180 {lab=s1}
+N 1340 270 1340 300 {lab=vss}
+N 1340 240 1430 240 {lab=vss}
+N 1720 0 1680 0 {lab=clkb}
+N 1760 -30 1760 -60 {lab=qb}
+N 1760 30 1760 60 {lab=r1}
+N 1760 0 1850 0 {lab=vss}
+N 1720 240 1680 240 {lab=m}
+N 1760 210 1760 180 {lab=r1}
+N 1760 270 1760 300 {lab=vss}
+N 1760 240 1850 240 {lab=vss}
+N 2140 0 2100 0 {lab=qb}
 N 2180 -30 2180 -60 {lab=vdda}
-N 2180 30 2180 60 {lab=qi}
+N 2180 30 2180 60 {lab=q}
 N 2180 0 2270 0 {lab=vdda}
-N 2140 240 2100 240 {lab=qbi}
-N 2180 210 2180 180 {lab=vdda}
-N 2180 270 2180 300 {lab=qi}
-N 2180 240 2270 240 {lab=vdda}
-N 2140 480 2100 480 {lab=sn}
-N 2180 450 2180 420 {lab=qi}
-N 2180 510 2180 540 {lab=a1}
-N 2180 480 2270 480 {lab=vss}
-N 2140 720 2100 720 {lab=qbi}
-N 2180 690 2180 660 {lab=a1}
-N 2180 750 2180 780 {lab=vss}
-N 2180 720 2270 720 {lab=vss}
-N 2560 0 2520 0 {lab=rn}
+N 2140 240 2100 240 {lab=qb}
+N 2180 210 2180 180 {lab=q}
+N 2180 270 2180 300 {lab=vss}
+N 2180 240 2270 240 {lab=vss}
+N 2560 0 2520 0 {lab=q}
 N 2600 -30 2600 -60 {lab=vdda}
-N 2600 30 2600 60 {lab=qbi}
+N 2600 30 2600 60 {lab=qb}
 N 2600 0 2690 0 {lab=vdda}
-N 2560 240 2520 240 {lab=qi}
-N 2600 210 2600 180 {lab=vdda}
-N 2600 270 2600 300 {lab=qbi}
-N 2600 240 2690 240 {lab=vdda}
-N 2560 480 2520 480 {lab=rn}
-N 2600 450 2600 420 {lab=qbi}
-N 2600 510 2600 540 {lab=b1}
-N 2600 480 2690 480 {lab=vss}
-N 2560 720 2520 720 {lab=qi}
-N 2600 690 2600 660 {lab=b1}
-N 2600 750 2600 780 {lab=vss}
-N 2600 720 2690 720 {lab=vss}
-N 2980 0 2940 0 {lab=qbi}
-N 3020 -30 3020 -60 {lab=vdda}
-N 3020 30 3020 60 {lab=q}
-N 3020 0 3110 0 {lab=vdda}
-N 2980 240 2940 240 {lab=qbi}
-N 3020 210 3020 180 {lab=q}
-N 3020 270 3020 300 {lab=vss}
-N 3020 240 3110 240 {lab=vss}
-N 3400 0 3360 0 {lab=qi}
-N 3440 -30 3440 -60 {lab=vdda}
-N 3440 30 3440 60 {lab=qb}
-N 3440 0 3530 0 {lab=vdda}
-N 3400 240 3360 240 {lab=qi}
-N 3440 210 3440 180 {lab=qb}
-N 3440 270 3440 300 {lab=vss}
-N 3440 240 3530 240 {lab=vss}
+N 2560 240 2520 240 {lab=q}
+N 2600 210 2600 180 {lab=qb}
+N 2600 270 2600 300 {lab=vss}
+N 2600 240 2690 240 {lab=vss}
 C {ipin.sym} -180 0 0 0 {name=p1 lab=d sim_pinnumber=1}
 C {ipin.sym} -180 40 0 0 {name=p2 lab=clk sim_pinnumber=2}
 C {ipin.sym} -180 80 0 0 {name=p3 lab=clkb sim_pinnumber=3}
@@ -199,103 +139,43 @@ C {lab_pin.sym} 840 720 0 0 {name=l29 lab=mb}
 C {lab_pin.sym} 920 660 0 1 {name=l30 lab=fn}
 C {lab_pin.sym} 920 780 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1010 720 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 0 0 0 {name=Ms1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 0 0 0 {name=l33 lab=m}
-C {lab_pin.sym} 1340 -60 0 1 {name=l34 lab=vdda}
-C {lab_pin.sym} 1340 60 0 1 {name=l35 lab=sn}
-C {lab_pin.sym} 1430 0 0 1 {name=l36 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 240 0 0 {name=Ms2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 240 0 0 {name=l37 lab=clkb}
-C {lab_pin.sym} 1340 180 0 1 {name=l38 lab=vdda}
-C {lab_pin.sym} 1340 300 0 1 {name=l39 lab=sn}
-C {lab_pin.sym} 1430 240 0 1 {name=l40 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 480 0 0 {name=Ms3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 480 0 0 {name=l41 lab=m}
-C {lab_pin.sym} 1340 420 0 1 {name=l42 lab=sn}
-C {lab_pin.sym} 1340 540 0 1 {name=l43 lab=s1}
-C {lab_pin.sym} 1430 480 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 720 0 0 {name=Ms4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 720 0 0 {name=l45 lab=clkb}
-C {lab_pin.sym} 1340 660 0 1 {name=l46 lab=s1}
-C {lab_pin.sym} 1340 780 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1430 720 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1740 0 0 0 {name=Mr1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 0 0 0 {name=l49 lab=mb}
-C {lab_pin.sym} 1760 -60 0 1 {name=l50 lab=vdda}
-C {lab_pin.sym} 1760 60 0 1 {name=l51 lab=rn}
-C {lab_pin.sym} 1850 0 0 1 {name=l52 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1740 240 0 0 {name=Mr2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 240 0 0 {name=l53 lab=clkb}
-C {lab_pin.sym} 1760 180 0 1 {name=l54 lab=vdda}
-C {lab_pin.sym} 1760 300 0 1 {name=l55 lab=rn}
-C {lab_pin.sym} 1850 240 0 1 {name=l56 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1740 480 0 0 {name=Mr3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 480 0 0 {name=l57 lab=mb}
-C {lab_pin.sym} 1760 420 0 1 {name=l58 lab=rn}
-C {lab_pin.sym} 1760 540 0 1 {name=l59 lab=r1}
-C {lab_pin.sym} 1850 480 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1740 720 0 0 {name=Mr4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 720 0 0 {name=l61 lab=clkb}
-C {lab_pin.sym} 1760 660 0 1 {name=l62 lab=r1}
-C {lab_pin.sym} 1760 780 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1850 720 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=Ma1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 0 0 0 {name=l65 lab=sn}
-C {lab_pin.sym} 2180 -60 0 1 {name=l66 lab=vdda}
-C {lab_pin.sym} 2180 60 0 1 {name=l67 lab=qi}
-C {lab_pin.sym} 2270 0 0 1 {name=l68 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 240 0 0 {name=Ma2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 240 0 0 {name=l69 lab=qbi}
-C {lab_pin.sym} 2180 180 0 1 {name=l70 lab=vdda}
-C {lab_pin.sym} 2180 300 0 1 {name=l71 lab=qi}
-C {lab_pin.sym} 2270 240 0 1 {name=l72 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 480 0 0 {name=Ma3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 480 0 0 {name=l73 lab=sn}
-C {lab_pin.sym} 2180 420 0 1 {name=l74 lab=qi}
-C {lab_pin.sym} 2180 540 0 1 {name=l75 lab=a1}
-C {lab_pin.sym} 2270 480 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 720 0 0 {name=Ma4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 720 0 0 {name=l77 lab=qbi}
-C {lab_pin.sym} 2180 660 0 1 {name=l78 lab=a1}
-C {lab_pin.sym} 2180 780 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 2270 720 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 0 0 0 {name=Mb1 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 0 0 0 {name=l81 lab=rn}
-C {lab_pin.sym} 2600 -60 0 1 {name=l82 lab=vdda}
-C {lab_pin.sym} 2600 60 0 1 {name=l83 lab=qbi}
-C {lab_pin.sym} 2690 0 0 1 {name=l84 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 240 0 0 {name=Mb2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 240 0 0 {name=l85 lab=qi}
-C {lab_pin.sym} 2600 180 0 1 {name=l86 lab=vdda}
-C {lab_pin.sym} 2600 300 0 1 {name=l87 lab=qbi}
-C {lab_pin.sym} 2690 240 0 1 {name=l88 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2580 480 0 0 {name=Mb3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 480 0 0 {name=l89 lab=rn}
-C {lab_pin.sym} 2600 420 0 1 {name=l90 lab=qbi}
-C {lab_pin.sym} 2600 540 0 1 {name=l91 lab=b1}
-C {lab_pin.sym} 2690 480 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2580 720 0 0 {name=Mb4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 720 0 0 {name=l93 lab=qi}
-C {lab_pin.sym} 2600 660 0 1 {name=l94 lab=b1}
-C {lab_pin.sym} 2600 780 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 2690 720 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=Mq2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2940 0 0 0 {name=l97 lab=qbi}
-C {lab_pin.sym} 3020 -60 0 1 {name=l98 lab=vdda}
-C {lab_pin.sym} 3020 60 0 1 {name=l99 lab=q}
-C {lab_pin.sym} 3110 0 0 1 {name=l100 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 240 0 0 {name=Mq1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2940 240 0 0 {name=l101 lab=qbi}
-C {lab_pin.sym} 3020 180 0 1 {name=l102 lab=q}
-C {lab_pin.sym} 3020 300 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 3110 240 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3420 0 0 0 {name=Mq4 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3360 0 0 0 {name=l105 lab=qi}
-C {lab_pin.sym} 3440 -60 0 1 {name=l106 lab=vdda}
-C {lab_pin.sym} 3440 60 0 1 {name=l107 lab=qb}
-C {lab_pin.sym} 3530 0 0 1 {name=l108 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3420 240 0 0 {name=Mq3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3360 240 0 0 {name=l109 lab=qi}
-C {lab_pin.sym} 3440 180 0 1 {name=l110 lab=qb}
-C {lab_pin.sym} 3440 300 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 3530 240 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 0 0 0 {name=Ms1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 0 0 0 {name=l33 lab=clkb}
+C {lab_pin.sym} 1340 -60 0 1 {name=l34 lab=q}
+C {lab_pin.sym} 1340 60 0 1 {name=l35 lab=s1}
+C {lab_pin.sym} 1430 0 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 240 0 0 {name=Ms2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 240 0 0 {name=l37 lab=mb}
+C {lab_pin.sym} 1340 180 0 1 {name=l38 lab=s1}
+C {lab_pin.sym} 1340 300 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1430 240 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 0 0 0 {name=Mr1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 0 0 0 {name=l41 lab=clkb}
+C {lab_pin.sym} 1760 -60 0 1 {name=l42 lab=qb}
+C {lab_pin.sym} 1760 60 0 1 {name=l43 lab=r1}
+C {lab_pin.sym} 1850 0 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 240 0 0 {name=Mr2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 240 0 0 {name=l45 lab=m}
+C {lab_pin.sym} 1760 180 0 1 {name=l46 lab=r1}
+C {lab_pin.sym} 1760 300 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1850 240 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=Ma2 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 0 0 0 {name=l49 lab=qb}
+C {lab_pin.sym} 2180 -60 0 1 {name=l50 lab=vdda}
+C {lab_pin.sym} 2180 60 0 1 {name=l51 lab=q}
+C {lab_pin.sym} 2270 0 0 1 {name=l52 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 240 0 0 {name=Ma1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 240 0 0 {name=l53 lab=qb}
+C {lab_pin.sym} 2180 180 0 1 {name=l54 lab=q}
+C {lab_pin.sym} 2180 300 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 2270 240 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 0 0 0 {name=Mb2 l=0.4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 0 0 0 {name=l57 lab=q}
+C {lab_pin.sym} 2600 -60 0 1 {name=l58 lab=vdda}
+C {lab_pin.sym} 2600 60 0 1 {name=l59 lab=qb}
+C {lab_pin.sym} 2690 0 0 1 {name=l60 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 240 0 0 {name=Mb1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 240 0 0 {name=l61 lab=q}
+C {lab_pin.sym} 2600 180 0 1 {name=l62 lab=qb}
+C {lab_pin.sym} 2600 300 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 2690 240 0 1 {name=l64 lab=vss}

@@ -26,34 +26,22 @@ XM4 out mid vdda vdda sg13_hv_pmos w=6u l=0.4u
 .ends
 
 .subckt retime_ff d clk clkb q qb vdda vss
-XMt1 d clk m vss sg13_hv_nmos w=0.5u l=0.45u
 XMt2 d clkb m vdda sg13_hv_pmos w=0.5u l=0.4u
-XMi1 mb m vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMt1 d clk m vss sg13_hv_nmos w=0.5u l=0.45u
 XMi2 mb m vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMi1 mb m vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMf1 fp mb vdda vdda sg13_hv_pmos w=0.3u l=0.4u
 XMf2 m clk fp vdda sg13_hv_pmos w=0.3u l=0.4u
 XMf3 m clkb fn vss sg13_hv_nmos w=0.3u l=0.45u
 XMf4 fn mb vss vss sg13_hv_nmos w=0.3u l=0.45u
-XMs1 sn m vdda vdda sg13_hv_pmos w=0.5u l=0.4u
-XMs2 sn clkb vdda vdda sg13_hv_pmos w=0.5u l=0.4u
-XMs3 sn m s1 vss sg13_hv_nmos w=1u l=0.45u
-XMs4 s1 clkb vss vss sg13_hv_nmos w=1u l=0.45u
-XMr1 rn mb vdda vdda sg13_hv_pmos w=0.5u l=0.4u
-XMr2 rn clkb vdda vdda sg13_hv_pmos w=0.5u l=0.4u
-XMr3 rn mb r1 vss sg13_hv_nmos w=1u l=0.45u
-XMr4 r1 clkb vss vss sg13_hv_nmos w=1u l=0.45u
-XMa1 qi sn vdda vdda sg13_hv_pmos w=0.5u l=0.4u
-XMa2 qi qbi vdda vdda sg13_hv_pmos w=0.5u l=0.4u
-XMa3 qi sn a1 vss sg13_hv_nmos w=1u l=0.45u
-XMa4 a1 qbi vss vss sg13_hv_nmos w=1u l=0.45u
-XMb1 qbi rn vdda vdda sg13_hv_pmos w=0.5u l=0.4u
-XMb2 qbi qi vdda vdda sg13_hv_pmos w=0.5u l=0.4u
-XMb3 qbi rn b1 vss sg13_hv_nmos w=1u l=0.45u
-XMb4 b1 qi vss vss sg13_hv_nmos w=1u l=0.45u
-XMq1 q qbi vss vss sg13_hv_nmos w=1u l=0.45u
-XMq2 q qbi vdda vdda sg13_hv_pmos w=2u l=0.4u
-XMq3 qb qi vss vss sg13_hv_nmos w=1u l=0.45u
-XMq4 qb qi vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMs1 q clkb s1 vss sg13_hv_nmos w=3u l=0.45u
+XMs2 s1 mb vss vss sg13_hv_nmos w=3u l=0.45u
+XMr1 qb clkb r1 vss sg13_hv_nmos w=3u l=0.45u
+XMr2 r1 m vss vss sg13_hv_nmos w=3u l=0.45u
+XMa2 q qb vdda vdda sg13_hv_pmos w=1.5u l=0.4u
+XMa1 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMb2 qb q vdda vdda sg13_hv_pmos w=1.5u l=0.4u
+XMb1 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u
 .ends
 
 .subckt vdb_unit a b vctrl vdda vss
@@ -62,28 +50,30 @@ XMp a vss b vdda sg13_hv_pmos w=0.15u l=1u
 .ends
 
 .subckt vdb in mid out en enb vdda vss
-XMb1 in enb mid vss sg13_hv_nmos w=0.6u l=0.45u
 XMb2 in en mid vdda sg13_hv_pmos w=0.6u l=0.4u
-XMi1 mb mid vss vss sg13_hv_nmos w=2u l=0.45u
-XMi2 mb mid vdda vdda sg13_hv_pmos w=4u l=0.4u
-XMo1 out mb vss vss sg13_hv_nmos w=1u l=0.45u
-XMo2 out mb vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMb1 in enb mid vss sg13_hv_nmos w=0.6u l=0.45u
+XMi2 out mid vdda vdda sg13_hv_pmos w=4u l=0.4u
+XMi1 out mid vss vss sg13_hv_nmos w=2u l=0.45u
 .ends
 
-.subckt driver in gp gn vdda vss wp=0.5u wn=1u lpmos=0.4u lnmos=0.45u
-XM1 gp in vss vss sg13_hv_nmos w={wn} l={lnmos}
-XM2 gp in vdda vdda sg13_hv_pmos w={wp} l={lpmos}
-XM3 gn gp vss vss sg13_hv_nmos w={wn} l={lnmos}
-XM4 gn gp vdda vdda sg13_hv_pmos w={wp} l={lpmos}
+.subckt driver in out vdda vss wp=1u wn=1u lpmos=0.4u lnmos=0.45u wo=2u wr=0.5u ws=2u lslow=1u
+XM2 a in vdda vdda sg13_hv_pmos w={wp} l={lpmos}
+XM1 a in vss vss sg13_hv_nmos w={wn} l={lnmos}
+XM4 out a vdda vdda sg13_hv_pmos w={wr} l=0.4u
+XM3 out a vss vss sg13_hv_nmos w={wo} l=0.45u
+XM6 ps a vdda vdda sg13_hv_pmos w={ws} l=0.4u
+XM5 out fb ps vdda sg13_hv_pmos w={ws} l=0.4u
+XM8 fb in vdda vdda sg13_hv_pmos w=0.3u l=0.4u
+XM7 fb in vss vss sg13_hv_nmos w=0.15u l={lslow}
 .ends
 
 .subckt switch_pair gp gn src outp outn vbp viso vdda units=1
-XMsp xp gp src vdda sg13_hv_pmos w=0.3u l=0.4u m={units}
-XMsn xn gn src vdda sg13_hv_pmos w=0.3u l=0.4u m={units}
-XMip outp viso xp vdda sg13_hv_pmos w=1u l=0.4u m={units}
-XMin outn viso xn vdda sg13_hv_pmos w=1u l=0.4u m={units}
 XMbp xp vbp vdda vdda sg13_hv_pmos w=0.5u l=8u m={units}
+XMsp xp gp src vdda sg13_hv_pmos w=0.3u l=0.4u m={units}
+XMip outp viso xp vdda sg13_hv_pmos w=1u l=0.4u m={units}
 XMbn xn vbp vdda vdda sg13_hv_pmos w=0.5u l=8u m={units}
+XMsn xn gn src vdda sg13_hv_pmos w=0.3u l=0.4u m={units}
+XMin outn viso xn vdda sg13_hv_pmos w=1u l=0.4u m={units}
 .ends
 
 .subckt bias_gen iref range rangeb vbp vcas viso vdda vss

@@ -1,0 +1,721 @@
+# ============================================================================
+# timing_slice.tcl   Magic layout of the timing slice, bits 0 to 5
+# ============================================================================
+# Each bit is a column of row pairs: flip-flop with its delay units, delay
+# stages, drivers, then switches, isolation cascodes and bleeds. The columns
+# share rails and buses. Every row has a channel on each side, where each net
+# gets one Metal2 track, reached by a straight Metal1 stub from a contact or
+# by the gate's poly. A net that leaves its channel gets one Metal3 riser.
+# Lengths are in um.
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+
+# ----------------------------------------------------------------------------
+# Sizes per bit
+# ----------------------------------------------------------------------------
+# Each phase has its own delay resistor of unit gates, in series or in
+# parallel. The driver's first inverter (wp, wn, lp, ln) sets the bit's lead.
+# Its last stage falls through wo and rises through wr, then through the two
+# ws devices once a slow replica of the first inverter (lslow) has fallen.
+#                  units  chain     wp    wn    lp    ln    wo    wr    ws    lslow  switch units
+set bit_sizes {
+    0 {            4      series    0.3   0.15  0.4   0.45  0.15  0.15  0.15  0.45    1 }
+    1 {            2      series    0.3   0.15  1.36  1.53  0.15  0.15  0.15  1.53    2 }
+    2 {            1      series    0.3   0.15  1.44  1.62  0.3   0.15  0.3   1.62    4 }
+    3 {            2      parallel  0.3   0.15  1.55  1.74  0.3   0.15  0.3   1.74    8 }
+    4 {            4      parallel  0.5   0.25  1.95  2.19  0.5   0.2   0.5   2.19    16 }
+    5 {            8      parallel  1.0   0.5   2.35  2.64  1.0   0.3   1.0   2.64    32 }
+}
+
+# ----------------------------------------------------------------------------
+# Leaf devices
+# ----------------------------------------------------------------------------
+# A strip is one diffusion: width, then node, (length gate node) repeated.
+# Nets d and s are the bit's ports. Nets named in one place only stay inside
+# their strip. Suffix n marks the phase that drives gn, p the one for gp.
+
+# Re-timing flip-flop, master latch and NMOS-clocked SR slave
+#                w     node  length gate  node ...
+set retime_ff_p {
+    {            0.5   d     0.4  clkb m}
+    {            1.0   vdda  0.4  m    mb}
+    {            0.3   vdda  0.4  mb   fp    0.4 clk  m}
+    {            1.5   q     0.4  qb   vdda  0.4 q    qb}
+}
+set retime_ff_n {
+    {            0.5   d     0.45 clk  m}
+    {            0.5   vss   0.45 m    mb}
+    {            0.3   m     0.45 clkb fn    0.45 mb  vss}
+    {            3.0   q     0.45 clkb s1    0.45 mb  vss  0.45 m r1  0.45 clkb qb}
+    {            0.5   q     0.45 qb   vss   0.45 q   qb}
+}
+
+# Delay unit: always-on PMOS beside an NMOS on vctrl
+set unit_p {0.15 1.0  vss}
+set unit_n {1.0  0.45 vctrl}
+
+# Delay stages. The n phase bypasses its resistor from q to mn and inverts to
+# an, then ln. The p phase inverts qb to ap and bypasses from ap to mp, then
+# inverts to lp. The bypass gates of the plain inverters are tied on with
+# both ends on one net, so both phases load alike. The 4 um PMOS of each
+# inverter is two fingers, so that each strip keeps one width.
+set stage_p {
+    {            0.6   q     0.4  en   mn}
+    {            0.6   an    0.4  vss  an}
+    {            0.6   qb    0.4  vss  qb}
+    {            0.6   ap    0.4  en   mp}
+    {            2.0   an    0.4  mn   vdda  0.4 mn   an}
+    {            2.0   ap    0.4  qb   vdda  0.4 qb   ap}
+    {            2.0   ln    0.4  an   vdda  0.4 an   ln}
+    {            2.0   lp    0.4  mp   vdda  0.4 mp   lp}
+}
+set stage_n {
+    {            0.6   q     0.45 enb  mn}
+    {            0.6   an    0.45 vdda an}
+    {            0.6   qb    0.45 vdda qb}
+    {            0.6   ap    0.45 enb  mp}
+    {            2.0   an    0.45 mn   vss   0.45 qb  ap}
+    {            2.0   ln    0.45 an   vss   0.45 mp  lp}
+}
+
+# Drivers of both phases, sizes from the bit's row
+set driver_p {
+    {            $wp   first_n  $lp  ln       vdda    $lp  lp      first_p}
+    {            $wr   gn       0.4  first_n  vdda    0.4  first_p gp}
+    {            $ws   gn       0.4  slow_n   pull_n  0.4  first_n vdda
+                                0.4  first_p  pull_p  0.4  slow_p  gp}
+    {            0.3   slow_n   0.4  ln       vdda    0.4  lp      slow_p}
+}
+set driver_n {
+    {            $wn   first_n  $ln  ln       vss     $ln  lp      first_p}
+    {            $wo   gn       0.45 first_n  vss     0.45 first_p gp}
+    {            0.15  slow_n   $lslow ln     vss     $lslow lp    slow_p}
+}
+
+# Switch pair unit and dummies
+set switch_w   0.3
+set switch_l   0.4
+set cascode_w  1.0
+set cascode_l  0.4
+set bleed_w    0.5
+set bleed_l    8.0
+
+# ----------------------------------------------------------------------------
+# Drawing rules
+# ----------------------------------------------------------------------------
+set strip_gap   0.30    ;# diffusion to diffusion in a row
+set track_pitch 0.56    ;# Metal2 tracks of a channel
+set track_edge  0.45    ;# row edge to the nearest track
+set riser_pitch 0.56    ;# Metal3 risers of a column
+set column_gap  1.0
+set well_margin 0.62    ;# NWell around thick-oxide P+ diffusion
+set rail_half   0.25
+
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
+set drawing 0
+
+proc grid {v} { return [expr {int(round($v * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {!$::drawing} return
+    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
+               [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.15
+    square m2 $x $y 0.15
+    square via1 $x $y 0.10
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.15
+    square m3 $x $y 0.15
+    square via2 $x $y 0.10
+}
+
+proc layers {kind} {
+    return [expr {$kind eq "p" ? {hvpdiff hvpdc} : {hvndiff hvndc}}]
+}
+
+# ----------------------------------------------------------------------------
+# Strip of fingers
+# ----------------------------------------------------------------------------
+# Draws one diffusion from x along the axis y, with a contact on every node.
+# A width under 0.3 um gets dog-bone pads at its contacts. Returns the right
+# edge and the pins: {node net x} and {gate net x length}.
+proc strip {kind x y spec} {
+    lassign [layers $kind] diff cont
+    set w     [lindex $spec 0]
+    set items [lrange $spec 1 end]
+    set dog   [expr {$w < 0.3}]
+    set gc    [expr {$::inward ? 0.30 : ($dog ? 0.22 : 0.19)}]
+    set ch    [expr {$dog ? 0.08 : $w / 2.0 - 0.07}]
+    set mh    [expr {max($ch + 0.05, 0.16)}]
+    set hw    [expr {$w / 2.0}]
+    set ext   [expr {$hw + 0.18}]
+
+    set cx [expr {$x + 0.15}]
+    set nodes [list $cx]
+    set pins  [list [list node [lindex $items 0] $cx]]
+    foreach {l gate node} [lrange $items 1 end] {
+        set gl [expr {$cx + $gc}]
+        rect poly $gl [expr {$y - $ext}] [expr {$gl + $l}] [expr {$y + $ext}]
+        lappend pins [list gate $gate [expr {$gl + $l / 2.0}] $l]
+        set cx [expr {$gl + $l + $gc}]
+        lappend nodes $cx
+        lappend pins [list node $node $cx]
+    }
+    set x2 [expr {$cx + 0.15}]
+
+    rect $diff $x [expr {$y - $hw}] $x2 [expr {$y + $hw}]
+    foreach cx $nodes {
+        if {$dog} { square $diff $cx $y 0.15 }
+        rect $cont [expr {$cx - 0.08}] [expr {$y - $ch}] [expr {$cx + 0.08}] [expr {$y + $ch}]
+        rect m1    [expr {$cx - 0.15}] [expr {$y - $mh}] [expr {$cx + 0.15}] [expr {$y + $mh}]
+    }
+    return [list $x2 $pins]
+}
+
+# Half height of a row of strips
+proc row_half {strips} {
+    set h 0.15
+    foreach s $strips { set h [expr {max($h, [lindex $s 0] / 2.0)}] }
+    return $h
+}
+
+# Places strips left to right from x; returns the right edge and all pins.
+proc row {kind x y strips} {
+    set pins {}
+    foreach s $strips {
+        lassign [strip $kind $x $y $s] x2 found
+        set pins [concat $pins $found]
+        set x [expr {$x2 + $::strip_gap}]
+    }
+    return [list [expr {$x - $::strip_gap}] $pins]
+}
+
+# ----------------------------------------------------------------------------
+# Channels
+# ----------------------------------------------------------------------------
+# Nets of one side of a row: node pins on the diffusion side, gate pins on
+# the gate side. An inward row takes its node pins to the gate side too, all
+# but the supplies, so that the nets of a row pair meet between the rows. A
+# pin on the net of an adjacent rail runs straight to it.
+proc takes {what net side inward} {
+    if {$side eq "diff"} { return [expr {$what eq "node" && !$inward}] }
+    return [expr {$what eq "gate" || ($inward && $net ni {vdda vss})}]
+}
+
+# The nets that span least get the tracks nearest the row, so that the
+# longest stubs belong to the few nets that cross the row.
+proc channel_nets {pins side rail inward} {
+    set nets {}
+    foreach p $pins {
+        lassign $p what net x
+        if {![takes $what $net $side $inward] || $net eq $rail} continue
+        if {[dict get $::pin_count $net] < 2 && $net ni $::outer_nets} continue
+        if {$net ni $nets} {
+            lappend nets $net
+            set lo($net) $x
+            set hi($net) $x
+        }
+        set lo($net) [expr {min($lo($net), $x)}]
+        set hi($net) [expr {max($hi($net), $x)}]
+    }
+    set spans {}
+    foreach net $nets { lappend spans [list $net [expr {$hi($net) - $lo($net)}]] }
+    return [lmap item [lsort -real -index 1 $spans] {lindex $item 0}]
+}
+
+# Draws the stubs, poly and tracks of one channel. edge is the row edge and
+# dir points away from the row. Records each track as a landing.
+proc channel {pins side rail rail_y edge dir axis inward} {
+    set nets [channel_nets $pins $side $rail $inward]
+    set i 0
+    foreach net $nets {
+        set y($net) [expr {$edge + $dir * ($::track_edge + $i * $::track_pitch)}]
+        set lo($net) 1e9
+        set hi($net) -1e9
+        incr i
+    }
+    foreach p $pins {
+        lassign $p what net x l
+        if {$net eq $rail && $what eq "node" && $side eq "diff"} {
+            rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $rail_y
+            continue
+        }
+        if {![takes $what $net $side $inward]} continue
+        if {$net eq $rail && $what eq "node"} {
+            rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $rail_y
+            continue
+        }
+        if {![info exists y($net)]} continue
+        set yt $y($net)
+        if {$what eq "node"} {
+            rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $yt
+        } else {
+            rect poly [expr {$x - $l / 2.0}] $axis [expr {$x + $l / 2.0}] $yt
+            square poly $x $yt 0.15
+            square pc   $x $yt 0.08
+        }
+        via1 $x $yt
+        set lo($net) [expr {min($lo($net), $x)}]
+        set hi($net) [expr {max($hi($net), $x)}]
+    }
+    foreach net $nets {
+        land $net $y($net) $lo($net) $hi($net)
+    }
+    return [llength $nets]
+}
+
+# Height that a channel of n tracks takes
+proc channel_height {n} {
+    return [expr {$n == 0 ? 0.5 : 2 * $::track_edge + ($n - 1) * $::track_pitch}]
+}
+
+# ----------------------------------------------------------------------------
+# Risers
+# ----------------------------------------------------------------------------
+# A landing is a Metal2 piece {net y x1 x2}, a rail {net y rail rail}, a bus
+# {net y bus bus} or the slice's edge {net y edge edge}.
+proc land {net y x1 x2} {
+    lappend ::landings [list $net $y $x1 $x2]
+}
+
+# Metal2 from x1 to x2, at least long enough for the minimum area
+proc track {y x1 x2} {
+    set grow [expr {max(0.0, (0.5 - ($x2 - $x1)) / 2.0)}]
+    rect m2 [expr {$x1 - 0.15 - $grow}] [expr {$y - 0.15}] [expr {$x2 + 0.15 + $grow}] [expr {$y + 0.15}]
+}
+
+# Each net's riser goes to the free Metal3 column nearest the middle of its
+# pins, so that its tracks stay short. Returns {net x lo hi} for each riser.
+proc risers {x0} {
+    set order {}
+    foreach l $::landings {
+        set net [lindex $l 0]
+        if {$net ni $order} { lappend order $net }
+        lappend at($net) $l
+    }
+    set base [expr {$x0 + 0.5}]
+    set placed {}
+    set ::riser_end $base
+    foreach net $order {
+        if {[llength $at($net)] < 2} {
+            lassign [lindex $at($net) 0] - y x1 x2
+            if {[string is double $x1]} { track $y $x1 $x2 }
+            continue
+        }
+        set lo 1e9
+        set hi -1e9
+        set sum 0.0
+        set count 0
+        foreach l $at($net) {
+            lassign $l - y x1 x2
+            set lo [expr {min($lo, $y)}]
+            set hi [expr {max($hi, $y)}]
+            if {[string is double $x1]} {
+                set sum [expr {$sum + ($x1 + $x2) / 2.0}]
+                incr count
+            }
+        }
+        set want [expr {$count ? round(($sum / $count - $base) / $::riser_pitch) : 0}]
+        set x [expr {$base + [free_column $want $lo $hi] * $::riser_pitch}]
+        foreach l $at($net) {
+            lassign $l - y x1 x2
+            switch $x1 {
+                edge {}
+                bus  { via2 $x $y }
+                rail {
+                    via1 $x $y
+                    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+                    via2 $x $y
+                }
+                default {
+                    track $y [expr {min($x1, $x)}] [expr {max($x2, $x)}]
+                    via2 $x $y
+                }
+            }
+        }
+        rect m3 [expr {$x - 0.15}] [expr {$lo - 0.15}] [expr {$x + 0.15}] [expr {$hi + 0.15}]
+        lappend placed $net $x $lo $hi
+        set ::riser_end [expr {max($::riser_end, $x + 0.5)}]
+    }
+    return $placed
+}
+
+# Nearest column to want whose Metal3 is free from lo to hi, then taken
+proc free_column {want lo hi} {
+    set lo [expr {$lo - 0.6}]
+    set hi [expr {$hi + 0.6}]
+    for {set step 0} {1} {incr step} {
+        foreach i [list [expr {$want + $step}] [expr {$want - $step}]] {
+            if {$i < 0} continue
+            set free 1
+            foreach span [expr {[info exists ::column_use($i)] ? $::column_use($i) : {}}] {
+                lassign $span a b
+                if {$a < $hi && $lo < $b} { set free 0; break }
+            }
+            if {$free} {
+                lappend ::column_use($i) [list $lo $hi]
+                return $i
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Strips of each bit
+# ----------------------------------------------------------------------------
+proc dummy {kind w l} {
+    set rail [expr {$kind eq "p" ? "vdda" : "vss"}]
+    return [list $w $rail $l $rail $rail]
+}
+
+# Delay resistor of one phase, its units in a row
+proc delay_strip {kind units chain from to tag} {
+    lassign [expr {$kind eq "p" ? $::unit_p : $::unit_n}] w l gate
+    set spec [list $w $from]
+    for {set i 1} {$i <= $units} {incr i} {
+        if {$chain eq "parallel"} {
+            set node [expr {$i % 2 ? $to : $from}]
+        } else {
+            set node [expr {$i == $units ? $to : "chain_$tag$i"}]
+        }
+        lappend spec $l $gate $node
+    }
+    return $spec
+}
+
+# Strips with the bit's driver sizes put in
+proc sized {strips sizes} {
+    dict with sizes {}
+    set out {}
+    foreach s $strips { lappend out [subst $s] }
+    return $out
+}
+
+# Switches of one bit on one diffusion, gates in the order gp gn gn gp
+proc switch_strip {units} {
+    set spec [list $::switch_w xp]
+    for {set i 1} {$i <= 2 * $units} {incr i} {
+        set gate [expr {$i % 4 < 2 ? "gp" : "gn"}]
+        set node [expr {$i % 2 ? "s" : ($i % 4 ? "xn" : "xp")}]
+        lappend spec $::switch_l $gate $node
+    }
+    return $spec
+}
+
+proc cascode_strip {side fingers} {
+    set spec [list $::cascode_w x$side]
+    for {set i 1} {$i <= $fingers} {incr i} {
+        lappend spec $::cascode_l viso [expr {$i % 2 ? "out$side" : "x$side"}]
+    }
+    return $spec
+}
+
+proc bit_rows {k} {
+    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln wo wr ws lslow sw
+    set sizes [dict create wp $wp wn $wn lp $lp ln $ln wo $wo wr $wr ws $ws lslow $lslow]
+    set ends_p [dummy p {*}[lrange $::unit_p 0 1]]
+    set ends_n [dummy n {*}[lrange $::unit_n 0 1]]
+    set delay_p [list $ends_p [delay_strip p $units $chain q mn n] \
+                              [delay_strip p $units $chain ap mp p] $ends_p]
+    set delay_n [list $ends_n [delay_strip n $units $chain q mn n] \
+                              [delay_strip n $units $chain ap mp p] $ends_n]
+    set cascodes [expr {$sw == 1
+        ? [list [cascode_strip p 1] [cascode_strip n 1]]
+        : [list [cascode_strip p [expr {$sw / 2}]] [cascode_strip n $sw] [cascode_strip p [expr {$sw / 2}]]]}]
+    return [dict create \
+        ff.p  [list p [concat $::retime_ff_p $delay_p]] \
+        ff.n  [list n [concat $::retime_ff_n $delay_n]] \
+        stage.n [list n $::stage_n] \
+        stage.p [list p $::stage_p] \
+        drive.p [list p [sized $::driver_p $sizes]] \
+        drive.n [list n [sized $::driver_n $sizes]] \
+        sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
+                            [dummy p $::switch_w $::switch_l]]] \
+        ca    [list p [list [dummy p $::cascode_w $::cascode_l] {*}$cascodes \
+                            [dummy p $::cascode_w $::cascode_l]]]]
+}
+
+# ----------------------------------------------------------------------------
+# Bleeds
+# ----------------------------------------------------------------------------
+# Each bleed strip stands upright: xp on top, vdda in the middle, xn below,
+# under two poly bars on vbp. The end strips are dummies tied to vbp.
+proc bleed_block {x0 width top units} {
+    set pitch 0.80
+    set w     $::bleed_w
+    set l     $::bleed_l
+    set yt [expr {$top - 0.45}]
+    set ym [expr {$yt - 2 * 0.19 - $l}]
+    set yb [expr {$ym - 2 * 0.19 - $l}]
+    set bars [list [expr {$yt - 0.19 - $l / 2.0}] [expr {$ym - 0.19 - $l / 2.0}]]
+    set first [expr {$x0 + 0.9}]
+    set last  [expr {$first + ($units + 1) * $pitch}]
+
+    foreach yc $bars {
+        rect poly [expr {$first - 0.52}] [expr {$yc - $l / 2.0}] [expr {$last + $w + 0.52}] [expr {$yc + $l / 2.0}]
+        foreach xc [list [expr {$first - 0.37}] [expr {$last + $w + 0.37}]] {
+            square pc $xc $yc 0.08
+            square m1 $xc $yc 0.15
+        }
+        rect m1 [expr {$first - 0.37}] [expr {$yc - 0.15}] [expr {$first + 0.2}] [expr {$yc + 0.15}]
+        rect m1 [expr {$last + $w - 0.2}] [expr {$yc - 0.15}] [expr {$last + $w + 0.37}] [expr {$yc + 0.15}]
+    }
+    for {set i 0} {$i <= $units + 1} {incr i} {
+        set xs [expr {$first + $i * $pitch}]
+        set xc [expr {$xs + $w / 2.0}]
+        rect hvpdiff $xs [expr {$yb - 0.15}] [expr {$xs + $w}] [expr {$yt + 0.15}]
+        foreach yc [list $yt $ym $yb] {
+            rect hvpdc [expr {$xs + 0.07}] [expr {$yc - 0.08}] [expr {$xs + $w - 0.07}] [expr {$yc + 0.08}]
+            rect m1    [expr {$xs + 0.02}] [expr {$yc - 0.13}] [expr {$xs + $w - 0.02}] [expr {$yc + 0.13}]
+            if {$i > 0 && $i <= $units} { via1 $xc $yc }
+        }
+        if {$i == 0 || $i > $units} {
+            rect m1 [expr {$xs + 0.02}] [expr {$yb - 0.13}] [expr {$xs + $w - 0.02}] [expr {$yt + 0.13}]
+        }
+    }
+    set x1 [expr {$x0 + $width}]
+    land xp   $yt $x0 $x1
+    land vdda $ym $x0 $x1
+    land xn   $yb $x0 $x1
+    set xv [expr {$first - 0.37}]
+    via1 $xv [lindex $bars 0]
+    land vbp [lindex $bars 0] $xv $xv
+    return [expr {$last + $w + 0.9}]
+}
+
+proc bleed_height {} {
+    return [expr {2 * $::bleed_l + 4 * 0.19 + 0.9}]
+}
+
+# ----------------------------------------------------------------------------
+# Column of one bit
+# ----------------------------------------------------------------------------
+# Rows, their channels and rails, from the top. A channel names its row, its
+# side, the direction away from the row and the net of the rail beyond it.
+set stack {
+    {rail    vdda  top}
+    {channel ff.p  diff  1 vdda}
+    {row     ff.p}
+    {channel ff.p  gate -1 {}}
+    {channel ff.n  gate  1 {}}
+    {row     ff.n}
+    {channel ff.n  diff -1 vss}
+    {rail    vss   ground}
+    {channel stage.n diff  1 vss}
+    {row     stage.n}
+    {channel stage.n gate -1 {}}
+    {channel stage.p gate  1 {}}
+    {row     stage.p}
+    {channel stage.p diff -1 vdda}
+    {rail    vdda  upper}
+    {channel drive.p diff  1 vdda}
+    {row     drive.p}
+    {channel drive.p gate -1 {}}
+    {channel drive.n gate  1 {}}
+    {row     drive.n}
+    {channel drive.n diff -1 vss}
+    {rail    vss   lower}
+    {gap     1.0}
+    {rail    vdda  middle}
+    {channel sw    diff  1 vdda}
+    {row     sw}
+    {channel sw    gate -1 {}}
+    {channel ca    gate  1 {}}
+    {row     ca}
+    {channel ca    diff -1 {}}
+    {bleed}
+    {rail    vdda  bottom}
+}
+set top_buses    {clk clkb en enb vctrl}
+set bottom_buses {outp outn viso vbp}
+set outer_nets   [concat $top_buses $bottom_buses d s]
+set inward_rows  {stage.n stage.p drive.p drive.n}
+
+# Draws bit k from x0 and returns its width. With drawing off it only
+# measures the row heights, the tracks of each channel and the width.
+proc bit {k x0} {
+    global Y need
+    set units [lindex [dict get $::bit_sizes $k] end]
+    set ::landings {}
+    array unset ::column_use
+    set width 0
+
+    dict for {name row} [bit_rows $k] {
+        lassign $row kind strips
+        set ::inward [expr {$name in $::inward_rows}]
+        lassign [row $kind [expr {$x0 + 0.5}] $Y($name) $strips] x2 pins($name)
+        set width [expr {max($width, $x2 - $x0 + 0.5)}]
+        set need(half,$name) [expr {max($need(half,$name), [row_half $strips])}]
+    }
+    set ::pin_count [dict create]
+    foreach name [array names pins] {
+        foreach p $pins($name) { dict incr ::pin_count [lindex $p 1] }
+    }
+
+    foreach item $::stack {
+        lassign $item what name side dir rail
+        switch $what {
+            rail {
+                land $name $Y(rail,$side) rail rail
+            }
+            channel {
+                set edge   [expr {$Y($name) + $dir * $Y(half,$name)}]
+                set rail_y [expr {$edge + $dir * ($Y(height,$name,$side) + 0.5)}]
+                set n [channel $pins($name) $side $rail $rail_y $edge $dir $Y($name) \
+                               [expr {$name in $::inward_rows}]]
+                set need(tracks,$name,$side) [expr {max($need(tracks,$name,$side), $n)}]
+            }
+            bleed {
+                set span [expr {[info exists ::width($k)] ? $::width($k) : $width}]
+                set x2 [bleed_block $x0 $span $Y(bleed) $units]
+                set width [expr {max($width, $x2 - $x0)}]
+            }
+        }
+    }
+
+    foreach net [concat $::top_buses $::bottom_buses] {
+        land $net $Y(bus,$net) bus bus
+    }
+    land d $Y(top) edge edge
+    land s $Y(bottom) edge edge
+
+    set placed [risers $x0]
+    set width [expr {max($width, $::riser_end - $x0)}]
+    foreach {net x lo hi} $placed {
+        if {$net eq "d"} { label_at d$k m3 $x $hi }
+        if {$net eq "s"} { label_at s$k m3 $x $lo }
+    }
+    return $width
+}
+
+proc label_at {text layer x y} {
+    if {!$::drawing} return
+    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+    label $text c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Heights from the top edge down
+# ----------------------------------------------------------------------------
+proc place_stack {} {
+    global Y need
+    set y 0.0
+    set Y(top) $y
+    foreach net $::top_buses {
+        set y [expr {$y - 0.7}]
+        set Y(bus,$net) $y
+    }
+    set y [expr {$y - 0.5}]
+    foreach item $::stack {
+        lassign $item what name side
+        switch $what {
+            rail {
+                set Y(rail,$side) [expr {$y - 0.5}]
+                set y [expr {$y - 1.0}]
+            }
+            channel {
+                set Y(height,$name,$side) [channel_height $need(tracks,$name,$side)]
+                set y [expr {$y - $Y(height,$name,$side)}]
+            }
+            row {
+                set Y(half,$name) $need(half,$name)
+                set Y($name) [expr {$y - $Y(half,$name)}]
+                set y [expr {$y - 2 * $Y(half,$name)}]
+            }
+            bleed {
+                set Y(bleed) $y
+                set y [expr {$y - [bleed_height]}]
+            }
+            gap {
+                set y [expr {$y - $name}]
+            }
+        }
+    }
+    set y [expr {$y - 0.5}]
+    foreach net $::bottom_buses {
+        set y [expr {$y - 0.7}]
+        set Y(bus,$net) $y
+    }
+    set Y(bottom) [expr {$y - 0.7}]
+}
+
+# ----------------------------------------------------------------------------
+# Slice
+# ----------------------------------------------------------------------------
+# The first pass measures, the second draws.
+foreach item $stack {
+    lassign $item what name side
+    if {$what eq "row"}     { set need(half,$name) 0.15 }
+    if {$what eq "channel"} { set need(tracks,$name,$side) 0 }
+}
+foreach item $stack {
+    lassign $item what name side
+    set Y(rail,$side) 0
+    set Y($name) 0
+    set Y(half,$name) 0
+    set Y(height,$name,$side) 0
+}
+foreach net [concat $top_buses $bottom_buses] { set Y(bus,$net) 0 }
+set Y(bleed)  0
+set Y(top)    0
+set Y(bottom) 0
+
+set x [expr {1.5}]
+foreach {k sizes} $bit_sizes {
+    set column($k) $x
+    set width($k) [bit $k 0]
+    set x [expr {$x + $width($k) + $column_gap}]
+}
+set right [expr {$x - $column_gap + 1.5}]
+place_stack
+
+drc off
+load timing_slice
+units internal
+set drawing 1
+foreach {k sizes} $bit_sizes { bit $k $column($k) }
+
+# Rails, wells and buses across the slice
+foreach item $stack {
+    lassign $item what net side
+    if {$what ne "rail"} continue
+    set y $Y(rail,$side)
+    lassign [expr {$net eq "vss" ? {hvpsd hvpsc} : {hvnsd hvnsc}}] diff cont
+    rect $diff 0.7 [expr {$y - $rail_half}] [expr {$right - 0.7}] [expr {$y + $rail_half}]
+    rect $cont 0.8 [expr {$y - 0.08}] [expr {$right - 0.8}] [expr {$y + 0.08}]
+    rect m1    0.7 [expr {$y - $rail_half}] [expr {$right - 0.7}] [expr {$y + $rail_half}]
+}
+set well_top [expr {$Y(rail,top) + $rail_half + $well_margin}]
+rect nwell 0 $well_top $right [expr {$Y(ff.p) - $Y(half,ff.p) - $well_margin}]
+rect nwell 0 [expr {$Y(stage.p) + $Y(half,stage.p) + $well_margin}] \
+         $right [expr {$Y(drive.p) - $Y(half,drive.p) - $well_margin}]
+rect nwell 0 [expr {$Y(rail,middle) + $rail_half + $well_margin}] \
+         $right [expr {$Y(rail,bottom) - $rail_half - $well_margin}]
+foreach net [concat $top_buses $bottom_buses] {
+    rect m2 0.7 [expr {$Y(bus,$net) - 0.15}] [expr {$right - 0.7}] [expr {$Y(bus,$net) + 0.15}]
+    label_at $net m2 1.0 $Y(bus,$net)
+}
+label_at vdda m1 1.0 $Y(rail,top)
+label_at vss  m1 1.0 $Y(rail,ground)
+
+select top cell
+set size [box size]
+cd $out_dir
+save timing_slice
+gds write timing_slice
+puts "SIZE $size"
+quit -noprompt

@@ -68,6 +68,18 @@ ran is met on the schematic with the first drive path. The worst glitch is
 1.47 pV·s with slow transistors against fast passives, and the crossings
 document gives each result with the run that made it.
 
+The timing slice is drawn in Magic (`doc/timing_slice_layout.png`), 175 by
+103 µm. In `signoff run signoff/timing_slice.toml` it has no DRC error in the
+kit's deck and matches its schematic in LVS, and the planted layout fault is
+caught by LVS. That run took 5 minutes on one core. Its own row, the spread
+of the switching times of bits 0 to 5 at the 63 to 0 step with the buffers
+in, measured 20.7 ps at tt, 211 ps at ss_hot, 156 ps at ss_cold and 105 ps
+at ff_cold on the extracted slice, in `signoff sim
+signoff/timing_slice.toml slice` at each corner. The driver lengths of bits
+1 to 5 were set on the extracted slice at tt. Over the corners the buffers'
+delay and the drivers' delay change by different amounts, so the row stands
+in `signoff/pending`.
+
 The full 1024-code ramp of `make typical`, run once on the schematic at tt
 without mismatch and before the level shifter was resized for the crossings, gave a largest level error of 0.0029 LSB in the high range
 and 0.0014 LSB in the low range against the end-point line. The low-range
@@ -81,7 +93,8 @@ cores). The whole of `.ci/run` on a clean clone took 22 minutes on 8 cores.
 ## 3. Set-up and commands
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem,
-Yosys, Python 3 with numpy and pytest, and the sign-off tool `signoff`. Only
+Yosys, Magic, netgen, KLayout, Python 3 with numpy and pytest, and the
+sign-off tool `signoff`. Only
 `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 
 Two commands do all the set-up. The first runs the whole DAC at the typical
@@ -101,6 +114,13 @@ run that fails leaves no figure file behind.
     make crossings CORES=4
     make signoff
 
+The timing slice is drawn by `make layout`, which `make all` includes. The
+command below checks its DRC and LVS, extracts it and runs the major-carry
+glitch at tt on the extracted slice. `make layout-plot` redraws the picture
+of the layout in `doc/`.
+
+    make extract
+
 CI runs `.ci/run`, which installs what it uses, builds from source, runs the
 tests, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
@@ -117,8 +137,9 @@ The project is laid out as follows.
 | `benches/` | ngspice decks, the operating-point include and the stimulus generator |
 | `measure/` | measurements of glitch, settling, levels and linearity |
 | `signoff/` | sign-off configuration, the copy of the limits, the part shared with the crossings and the pending list |
+| `layout/` | Magic script of the timing slice and its plot script |
 | `crossings/` | configuration of the crossings outside CI |
-| `doc/` | design review, design notes and crossings |
+| `doc/` | design review, design notes, crossings and the slice layout picture |
 | `tests/` | pytest tests and their cases |
 
 ## 5. References
