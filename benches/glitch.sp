@@ -34,8 +34,8 @@ save outp outn xdac.vbp xdac.s0 xdac.s5 xdac.s9
 + xdac.gp7_0 xdac.gn7_0 xdac.q7 xdac.qb7
 + xdac.gp8_0 xdac.gn8_0 xdac.q8 xdac.qb8
 + xdac.gp9_0 xdac.gn9_0 xdac.q9 xdac.qb9
-+ xdac.xslice.xsw0.xp xdac.xslice.xsw0.xn xdac.xslice.xsw1.xp xdac.xslice.xsw1.xn xdac.xslice.xsw2.xp xdac.xslice.xsw2.xn
-+ xdac.xslice.xsw3.xp xdac.xslice.xsw3.xn xdac.xslice.xsw4.xp xdac.xslice.xsw4.xn xdac.xslice.xsw5.xp xdac.xslice.xsw5.xn
++ xdac.xslice.xsw0_xp xdac.xslice.xsw0_xn xdac.xslice.xsw1_xp xdac.xslice.xsw1_xn xdac.xslice.xsw2_xp xdac.xslice.xsw2_xn
++ xdac.xslice.xsw3_xp xdac.xslice.xsw3_xn xdac.xslice.xsw4_xp xdac.xslice.xsw4_xn xdac.xslice.xsw5_xp xdac.xslice.xsw5_xn
 + xdac.xsw6_0.xp xdac.xsw6_0.xn xdac.xsw7_0.xp xdac.xsw7_0.xn
 + xdac.xsw8_0.xp xdac.xsw8_0.xn xdac.xsw9_0.xp xdac.xsw9_0.xn
 * Steps stay at 20 ps, since a 100 ps limit moved the glitch area by 9%.
@@ -56,7 +56,7 @@ meas tran gate_bit0 when v(xdac.xslice.gp0)=v(xdac.xslice.gn0) td=$&carry_edge
 meas tran volts_bit0 find v(xdac.xslice.gp0) when v(xdac.xslice.gp0)=v(xdac.xslice.gn0) td=$&carry_edge
 meas tran q_bit0 when v(xdac.xslice.q0)=$&half_vdda td=$&carry_edge
 meas tran qb_bit0 when v(xdac.xslice.qb0)=$&half_vdda td=$&carry_edge
-meas tran split_bit0 when v(xdac.xslice.xsw0.xp)=v(xdac.xslice.xsw0.xn) td=$&carry_edge
+meas tran split_bit0 when v(xdac.xslice.xsw0_xp)=v(xdac.xslice.xsw0_xn) td=$&carry_edge
 let time_bit0 = (gate_bit0 - $&carry_edge) * 1e9
 let q_ns_bit0 = (q_bit0 - $&carry_edge) * 1e9
 let qb_ns_bit0 = (qb_bit0 - $&carry_edge) * 1e9
@@ -70,7 +70,7 @@ meas tran gate_bit1 when v(xdac.xslice.gp1)=v(xdac.xslice.gn1) td=$&carry_edge
 meas tran volts_bit1 find v(xdac.xslice.gp1) when v(xdac.xslice.gp1)=v(xdac.xslice.gn1) td=$&carry_edge
 meas tran q_bit1 when v(xdac.xslice.q1)=$&half_vdda td=$&carry_edge
 meas tran qb_bit1 when v(xdac.xslice.qb1)=$&half_vdda td=$&carry_edge
-meas tran split_bit1 when v(xdac.xslice.xsw1.xp)=v(xdac.xslice.xsw1.xn) td=$&carry_edge
+meas tran split_bit1 when v(xdac.xslice.xsw1_xp)=v(xdac.xslice.xsw1_xn) td=$&carry_edge
 let time_bit1 = (gate_bit1 - $&carry_edge) * 1e9
 let q_ns_bit1 = (q_bit1 - $&carry_edge) * 1e9
 let qb_ns_bit1 = (qb_bit1 - $&carry_edge) * 1e9
@@ -84,7 +84,7 @@ meas tran gate_bit2 when v(xdac.xslice.gp2)=v(xdac.xslice.gn2) td=$&carry_edge
 meas tran volts_bit2 find v(xdac.xslice.gp2) when v(xdac.xslice.gp2)=v(xdac.xslice.gn2) td=$&carry_edge
 meas tran q_bit2 when v(xdac.xslice.q2)=$&half_vdda td=$&carry_edge
 meas tran qb_bit2 when v(xdac.xslice.qb2)=$&half_vdda td=$&carry_edge
-meas tran split_bit2 when v(xdac.xslice.xsw2.xp)=v(xdac.xslice.xsw2.xn) td=$&carry_edge
+meas tran split_bit2 when v(xdac.xslice.xsw2_xp)=v(xdac.xslice.xsw2_xn) td=$&carry_edge
 let time_bit2 = (gate_bit2 - $&carry_edge) * 1e9
 let q_ns_bit2 = (q_bit2 - $&carry_edge) * 1e9
 let qb_ns_bit2 = (qb_bit2 - $&carry_edge) * 1e9
@@ -98,7 +98,7 @@ meas tran gate_bit3 when v(xdac.xslice.gp3)=v(xdac.xslice.gn3) td=$&carry_edge
 meas tran volts_bit3 find v(xdac.xslice.gp3) when v(xdac.xslice.gp3)=v(xdac.xslice.gn3) td=$&carry_edge
 meas tran q_bit3 when v(xdac.xslice.q3)=$&half_vdda td=$&carry_edge
 meas tran qb_bit3 when v(xdac.xslice.qb3)=$&half_vdda td=$&carry_edge
-meas tran split_bit3 when v(xdac.xslice.xsw3.xp)=v(xdac.xslice.xsw3.xn) td=$&carry_edge
+meas tran split_bit3 when v(xdac.xslice.xsw3_xp)=v(xdac.xslice.xsw3_xn) td=$&carry_edge
 let time_bit3 = (gate_bit3 - $&carry_edge) * 1e9
 let q_ns_bit3 = (q_bit3 - $&carry_edge) * 1e9
 let qb_ns_bit3 = (qb_bit3 - $&carry_edge) * 1e9
@@ -112,7 +112,7 @@ meas tran gate_bit4 when v(xdac.xslice.gp4)=v(xdac.xslice.gn4) td=$&carry_edge
 meas tran volts_bit4 find v(xdac.xslice.gp4) when v(xdac.xslice.gp4)=v(xdac.xslice.gn4) td=$&carry_edge
 meas tran q_bit4 when v(xdac.xslice.q4)=$&half_vdda td=$&carry_edge
 meas tran qb_bit4 when v(xdac.xslice.qb4)=$&half_vdda td=$&carry_edge
-meas tran split_bit4 when v(xdac.xslice.xsw4.xp)=v(xdac.xslice.xsw4.xn) td=$&carry_edge
+meas tran split_bit4 when v(xdac.xslice.xsw4_xp)=v(xdac.xslice.xsw4_xn) td=$&carry_edge
 let time_bit4 = (gate_bit4 - $&carry_edge) * 1e9
 let q_ns_bit4 = (q_bit4 - $&carry_edge) * 1e9
 let qb_ns_bit4 = (qb_bit4 - $&carry_edge) * 1e9
@@ -126,7 +126,7 @@ meas tran gate_bit5 when v(xdac.xslice.gp5)=v(xdac.xslice.gn5) td=$&carry_edge
 meas tran volts_bit5 find v(xdac.xslice.gp5) when v(xdac.xslice.gp5)=v(xdac.xslice.gn5) td=$&carry_edge
 meas tran q_bit5 when v(xdac.xslice.q5)=$&half_vdda td=$&carry_edge
 meas tran qb_bit5 when v(xdac.xslice.qb5)=$&half_vdda td=$&carry_edge
-meas tran split_bit5 when v(xdac.xslice.xsw5.xp)=v(xdac.xslice.xsw5.xn) td=$&carry_edge
+meas tran split_bit5 when v(xdac.xslice.xsw5_xp)=v(xdac.xslice.xsw5_xn) td=$&carry_edge
 let time_bit5 = (gate_bit5 - $&carry_edge) * 1e9
 let q_ns_bit5 = (q_bit5 - $&carry_edge) * 1e9
 let qb_ns_bit5 = (qb_bit5 - $&carry_edge) * 1e9

@@ -87,12 +87,12 @@ Rloadn outn vss {load_ohm}
 Cloadn outn vss {load_farad}
 
 .nodeset
-+ v(xslice.xff0.m)=0 v(xslice.xff0.mb)={vdd}
-+ v(xslice.xff1.m)=0 v(xslice.xff1.mb)={vdd}
-+ v(xslice.xff2.m)=0 v(xslice.xff2.mb)={vdd}
-+ v(xslice.xff3.m)=0 v(xslice.xff3.mb)={vdd}
-+ v(xslice.xff4.m)=0 v(xslice.xff4.mb)={vdd}
-+ v(xslice.xff5.m)=0 v(xslice.xff5.mb)={vdd}
++ v(xslice.xff0_m)=0 v(xslice.xff0_mb)={vdd}
++ v(xslice.xff1_m)=0 v(xslice.xff1_mb)={vdd}
++ v(xslice.xff2_m)=0 v(xslice.xff2_mb)={vdd}
++ v(xslice.xff3_m)=0 v(xslice.xff3_mb)={vdd}
++ v(xslice.xff4_m)=0 v(xslice.xff4_mb)={vdd}
++ v(xslice.xff5_m)=0 v(xslice.xff5_mb)={vdd}
 
 .control
 save outp outn s0 s5 xslice.gp0 xslice.gn0 xslice.gp1 xslice.gn1 xslice.gp2 xslice.gn2 xslice.gp3 xslice.gn3 xslice.gp4 xslice.gn4 xslice.gp5 xslice.gn5

@@ -42,22 +42,22 @@ Cloadn outn vss {load_farad}
 .nodeset
 + v(xdac.xslice.q0)=0         v(xdac.xslice.qb0)={vdd}     v(xdac.xslice.an0)={vdd} v(xdac.xslice.ln0)=0
 + v(xdac.xslice.ap0)=0        v(xdac.xslice.lp0)={vdd}     v(xdac.xslice.gn0)=0     v(xdac.xslice.gp0)={vdd}
-+ v(xdac.xslice.xdn0.a)={vdd} v(xdac.xslice.xdn0.fb)={vdd} v(xdac.xslice.xdp0.a)=0  v(xdac.xslice.xdp0.fb)=0
++ v(xdac.xslice.xdn0_a)={vdd} v(xdac.xslice.xdn0_fb)={vdd} v(xdac.xslice.xdp0_a)=0  v(xdac.xslice.xdp0_fb)=0
 + v(xdac.xslice.q1)=0         v(xdac.xslice.qb1)={vdd}     v(xdac.xslice.an1)={vdd} v(xdac.xslice.ln1)=0
 + v(xdac.xslice.ap1)=0        v(xdac.xslice.lp1)={vdd}     v(xdac.xslice.gn1)=0     v(xdac.xslice.gp1)={vdd}
-+ v(xdac.xslice.xdn1.a)={vdd} v(xdac.xslice.xdn1.fb)={vdd} v(xdac.xslice.xdp1.a)=0  v(xdac.xslice.xdp1.fb)=0
++ v(xdac.xslice.xdn1_a)={vdd} v(xdac.xslice.xdn1_fb)={vdd} v(xdac.xslice.xdp1_a)=0  v(xdac.xslice.xdp1_fb)=0
 + v(xdac.xslice.q2)=0         v(xdac.xslice.qb2)={vdd}     v(xdac.xslice.an2)={vdd} v(xdac.xslice.ln2)=0
 + v(xdac.xslice.ap2)=0        v(xdac.xslice.lp2)={vdd}     v(xdac.xslice.gn2)=0     v(xdac.xslice.gp2)={vdd}
-+ v(xdac.xslice.xdn2.a)={vdd} v(xdac.xslice.xdn2.fb)={vdd} v(xdac.xslice.xdp2.a)=0  v(xdac.xslice.xdp2.fb)=0
++ v(xdac.xslice.xdn2_a)={vdd} v(xdac.xslice.xdn2_fb)={vdd} v(xdac.xslice.xdp2_a)=0  v(xdac.xslice.xdp2_fb)=0
 + v(xdac.xslice.q3)=0         v(xdac.xslice.qb3)={vdd}     v(xdac.xslice.an3)={vdd} v(xdac.xslice.ln3)=0
 + v(xdac.xslice.ap3)=0        v(xdac.xslice.lp3)={vdd}     v(xdac.xslice.gn3)=0     v(xdac.xslice.gp3)={vdd}
-+ v(xdac.xslice.xdn3.a)={vdd} v(xdac.xslice.xdn3.fb)={vdd} v(xdac.xslice.xdp3.a)=0  v(xdac.xslice.xdp3.fb)=0
++ v(xdac.xslice.xdn3_a)={vdd} v(xdac.xslice.xdn3_fb)={vdd} v(xdac.xslice.xdp3_a)=0  v(xdac.xslice.xdp3_fb)=0
 + v(xdac.xslice.q4)=0         v(xdac.xslice.qb4)={vdd}     v(xdac.xslice.an4)={vdd} v(xdac.xslice.ln4)=0
 + v(xdac.xslice.ap4)=0        v(xdac.xslice.lp4)={vdd}     v(xdac.xslice.gn4)=0     v(xdac.xslice.gp4)={vdd}
-+ v(xdac.xslice.xdn4.a)={vdd} v(xdac.xslice.xdn4.fb)={vdd} v(xdac.xslice.xdp4.a)=0  v(xdac.xslice.xdp4.fb)=0
++ v(xdac.xslice.xdn4_a)={vdd} v(xdac.xslice.xdn4_fb)={vdd} v(xdac.xslice.xdp4_a)=0  v(xdac.xslice.xdp4_fb)=0
 + v(xdac.xslice.q5)=0         v(xdac.xslice.qb5)={vdd}     v(xdac.xslice.an5)={vdd} v(xdac.xslice.ln5)=0
 + v(xdac.xslice.ap5)=0        v(xdac.xslice.lp5)={vdd}     v(xdac.xslice.gn5)=0     v(xdac.xslice.gp5)={vdd}
-+ v(xdac.xslice.xdn5.a)={vdd} v(xdac.xslice.xdn5.fb)={vdd} v(xdac.xslice.xdp5.a)=0  v(xdac.xslice.xdp5.fb)=0
++ v(xdac.xslice.xdn5_a)={vdd} v(xdac.xslice.xdn5_fb)={vdd} v(xdac.xslice.xdp5_a)=0  v(xdac.xslice.xdp5_fb)=0
 + v(xdac.q6)=0                v(xdac.qb6)={vdd}            v(xdac.an6)={vdd}        v(xdac.ln6)=0
 + v(xdac.ap6)=0               v(xdac.lp6)={vdd}
 + v(xdac.xdn6_0.a)={vdd}      v(xdac.xdn6_0.fb)={vdd}      v(xdac.xdp6_0.a)=0       v(xdac.xdp6_0.fb)=0

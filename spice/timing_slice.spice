@@ -96,24 +96,62 @@ xbp5a qb5 qb5 ap5 vss vdda vdda vss vdb
 xbp5b ap5 mp5 lp5 en  enb  vdda vss vdb
 
 * ----------------------------------------------------------------------------
-* Drivers, sized for a lead of D/2^k on bit 9
+* Drivers, one of bit 6's a phase
 * ----------------------------------------------------------------------------
-* Bit 0 has minimum channels. Longer channels on bits 1 to 5 slow them to
-* the lead that their buffer's delay removes at the one vctrl. The lengths
-* are set on the extracted slice, where 6 to 9 fF of wiring on each first
-* inverter's output outweighs the gates it drives.
-xdn0 ln0 gn0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
-xdp0 lp0 gp0 vdda vss driver wp=0.3u wn=0.15u lpmos=0.4u  lnmos=0.45u  wo=0.15u wr=0.15u ws=0.15u lslow=0.45u
-xdn1 ln1 gn1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.36u lnmos=1.53u  wo=0.15u wr=0.15u ws=0.15u lslow=1.53u
-xdp1 lp1 gp1 vdda vss driver wp=0.3u wn=0.15u lpmos=1.36u lnmos=1.53u  wo=0.15u wr=0.15u ws=0.15u lslow=1.53u
-xdn2 ln2 gn2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.44u lnmos=1.62u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.62u
-xdp2 lp2 gp2 vdda vss driver wp=0.3u wn=0.15u lpmos=1.44u lnmos=1.62u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.62u
-xdn3 ln3 gn3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.55u lnmos=1.74u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.74u
-xdp3 lp3 gp3 vdda vss driver wp=0.3u wn=0.15u lpmos=1.55u lnmos=1.74u  wo=0.3u  wr=0.15u ws=0.3u  lslow=1.74u
-xdn4 ln4 gn4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.95u lnmos=2.19u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.19u
-xdp4 lp4 gp4 vdda vss driver wp=0.5u wn=0.25u lpmos=1.95u lnmos=2.19u  wo=0.5u  wr=0.2u  ws=0.5u  lslow=2.19u
-xdn5 ln5 gn5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.35u lnmos=2.64u  wo=1u    wr=0.3u  ws=1u    lslow=2.64u
-xdp5 lp5 gp5 vdda vss driver wp=1u   wn=0.5u  lpmos=2.35u lnmos=2.64u  wo=1u    wr=0.3u  ws=1u    lslow=2.64u
+* Every bit drives its gates with bit 6's driver, so that every driver sees
+* the gates of 64 switch units. Bits 0 to 5 fill the units they lack with a
+* dummy gate on vdda.
+xdn0 ln0 gn0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdp0 lp0 gp0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn1 ln1 gn1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdp1 lp1 gp1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn2 ln2 gn2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdp2 lp2 gp2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn3 ln3 gn3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdp3 lp3 gp3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn4 ln4 gn4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdp4 lp4 gp4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdn5 ln5 gn5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+xdp5 lp5 gp5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
+
+* ----------------------------------------------------------------------------
+* Dummy loads
+* ----------------------------------------------------------------------------
+* Each stage line of bits 6 to 9 drives eight drivers. Bit k's line carries
+* its own driver and the inputs of 7 - x/2^k more, which leaves it a lead of
+* D/2^k on bit 9 for its delay buffer to remove.
+xlpn1 vdda ln1 vdda vdda sg13_hv_pmos w=7u l=1.2u  ng=1 m=1
+xlnn1 vss  ln1 vss  vss  sg13_hv_nmos w=3.5u l=1.35u ng=1 m=1
+xlpp1 vdda lp1 vdda vdda sg13_hv_pmos w=7u l=1.2u  ng=1 m=1
+xlnp1 vss  lp1 vss  vss  sg13_hv_nmos w=3.5u l=1.35u ng=1 m=1
+xlpn2 vdda ln2 vdda vdda sg13_hv_pmos w=10.5u l=1.2u  ng=1 m=1
+xlnn2 vss  ln2 vss  vss  sg13_hv_nmos w=5.25u l=1.35u ng=1 m=1
+xlpp2 vdda lp2 vdda vdda sg13_hv_pmos w=10.5u l=1.2u  ng=1 m=1
+xlnp2 vss  lp2 vss  vss  sg13_hv_nmos w=5.25u l=1.35u ng=1 m=1
+xlpn3 vdda ln3 vdda vdda sg13_hv_pmos w=12.25u l=1.2u  ng=1 m=1
+xlnn3 vss  ln3 vss  vss  sg13_hv_nmos w=6.12u l=1.35u ng=1 m=1
+xlpp3 vdda lp3 vdda vdda sg13_hv_pmos w=12.25u l=1.2u  ng=1 m=1
+xlnp3 vss  lp3 vss  vss  sg13_hv_nmos w=6.12u l=1.35u ng=1 m=1
+xlpn4 vdda ln4 vdda vdda sg13_hv_pmos w=13.12u l=1.2u  ng=1 m=1
+xlnn4 vss  ln4 vss  vss  sg13_hv_nmos w=6.56u l=1.35u ng=1 m=1
+xlpp4 vdda lp4 vdda vdda sg13_hv_pmos w=13.12u l=1.2u  ng=1 m=1
+xlnp4 vss  lp4 vss  vss  sg13_hv_nmos w=6.56u l=1.35u ng=1 m=1
+xlpn5 vdda ln5 vdda vdda sg13_hv_pmos w=13.56u l=1.2u  ng=1 m=1
+xlnn5 vss  ln5 vss  vss  sg13_hv_nmos w=6.78u l=1.35u ng=1 m=1
+xlpp5 vdda lp5 vdda vdda sg13_hv_pmos w=13.56u l=1.2u  ng=1 m=1
+xlnp5 vss  lp5 vss  vss  sg13_hv_nmos w=6.78u l=1.35u ng=1 m=1
+xgdn0 vdda gn0 vdda vdda sg13_hv_pmos w=18.9u l=0.4u ng=1 m=1
+xgdp0 vdda gp0 vdda vdda sg13_hv_pmos w=18.9u l=0.4u ng=1 m=1
+xgdn1 vdda gn1 vdda vdda sg13_hv_pmos w=18.6u l=0.4u ng=1 m=1
+xgdp1 vdda gp1 vdda vdda sg13_hv_pmos w=18.6u l=0.4u ng=1 m=1
+xgdn2 vdda gn2 vdda vdda sg13_hv_pmos w=18u l=0.4u ng=1 m=1
+xgdp2 vdda gp2 vdda vdda sg13_hv_pmos w=18u l=0.4u ng=1 m=1
+xgdn3 vdda gn3 vdda vdda sg13_hv_pmos w=16.8u l=0.4u ng=1 m=1
+xgdp3 vdda gp3 vdda vdda sg13_hv_pmos w=16.8u l=0.4u ng=1 m=1
+xgdn4 vdda gn4 vdda vdda sg13_hv_pmos w=14.4u l=0.4u ng=1 m=1
+xgdp4 vdda gp4 vdda vdda sg13_hv_pmos w=14.4u l=0.4u ng=1 m=1
+xgdn5 vdda gn5 vdda vdda sg13_hv_pmos w=9.6u l=0.4u ng=1 m=1
+xgdp5 vdda gp5 vdda vdda sg13_hv_pmos w=9.6u l=0.4u ng=1 m=1
 
 * ----------------------------------------------------------------------------
 * Switches
