@@ -14,11 +14,11 @@ include mk/layout.mk
 all: logic-netlist netlist build/netlist/timing_slice.spice layout stimulus
 
 # ----------------------------------------------------------------------------
-# Timing slice, hand-written level with its own leaves appended
+# Timing slice, hand-written level
 # ----------------------------------------------------------------------------
-build/netlist/timing_slice.spice: spice/timing_slice.spice build/netlist/vdb_unit.spice
+build/netlist/timing_slice.spice: spice/timing_slice.spice
 	@mkdir -p $(@D)
-	cat $^ > $@.tmp && mv $@.tmp $@
+	cp $< $@
 
 # ----------------------------------------------------------------------------
 # Bench stimulus, generated and committed

@@ -58,193 +58,297 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb en enb vctrl
 * loads its outputs with a switch pair whose every other pin sits on vdda, so
 * that every line and every driver sees one load.
 xff6    d6 clkhv clkhvb q6 qb6 vdda vss retime_ff
-xbn6a   q6  q6  an6 vss vdda vdda vss vdb
-xbn6b   an6 an6 ln6 vss vdda vdda vss vdb
-xbp6a   qb6 qb6 ap6 vss vdda vdda vss vdb
-xbp6b   ap6 ap6 lp6 vss vdda vdda vss vdb
-cw_ln6 ln6 vss 1f
-cw_lp6 lp6 vss 1f
+xbn6a   q6  mn6 an6 vdda vss  vdda vss vdb
+xbn6b   an6 an6 ln6 vss  vdda vdda vss vdb
+xbp6a   qb6 qb6 ap6 vss  vdda vdda vss vdb
+xbp6b   ap6 mp6 lp6 vdda vss  vdda vss vdb
+xrn6a q6  mn6 vctrl vdda vss vdb_unit
+xrn6b q6  mn6 vctrl vdda vss vdb_unit
+xrn6c q6  mn6 vctrl vdda vss vdb_unit
+xrn6d q6  mn6 vctrl vdda vss vdb_unit
+xrn6e q6  mn6 vctrl vdda vss vdb_unit
+xrn6f q6  mn6 vctrl vdda vss vdb_unit
+xrn6g q6  mn6 vctrl vdda vss vdb_unit
+xrn6h q6  mn6 vctrl vdda vss vdb_unit
+xrp6a ap6 mp6 vctrl vdda vss vdb_unit
+xrp6b ap6 mp6 vctrl vdda vss vdb_unit
+xrp6c ap6 mp6 vctrl vdda vss vdb_unit
+xrp6d ap6 mp6 vctrl vdda vss vdb_unit
+xrp6e ap6 mp6 vctrl vdda vss vdb_unit
+xrp6f ap6 mp6 vctrl vdda vss vdb_unit
+xrp6g ap6 mp6 vctrl vdda vss vdb_unit
+xrp6h ap6 mp6 vctrl vdda vss vdb_unit
+xln6p vdda ln6 vdda vdda sg13_hv_pmos w=20u l=1.2u  ng=1 m=1
+xln6n vss  ln6 vss  vss  sg13_hv_nmos w=10u l=1.35u ng=1 m=1
+xlp6p vdda lp6 vdda vdda sg13_hv_pmos w=20u l=1.2u  ng=1 m=1
+xlp6n vss  lp6 vss  vss  sg13_hv_nmos w=10u l=1.35u ng=1 m=1
+cw_q6  q6  vss 32f
+cw_qb6 qb6 vss 23f
+cw_an6 an6 vss 16f
+cw_ap6 ap6 vss 30f
+cw_mn6 mn6 vss 21f
+cw_mp6 mp6 vss 25f
+cw_ln6 ln6 vss 40f
+cw_lp6 lp6 vss 40f
 xdp6_0 lp6 gp6_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_0 ln6 gn6_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw6_0  gp6_0 gn6_0 s6 outp outn vbp viso vdda switch_pair units=64
-cw_gp6_0 gp6_0 vss 3.7f
-cw_gn6_0 gn6_0 vss 3.7f
+cw_gp6_0 gp6_0 vss 35f
+cw_gn6_0 gn6_0 vss 35f
 xdp6_1 lp6 spp6_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_1 ln6 spn6_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_1  spp6_1 spn6_1 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp6_1 spp6_1 vss 3.7f
-cw_spn6_1 spn6_1 vss 3.7f
+cw_spp6_1 spp6_1 vss 35f
+cw_spn6_1 spn6_1 vss 35f
 xdp6_2 lp6 spp6_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_2 ln6 spn6_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_2  spp6_2 spn6_2 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp6_2 spp6_2 vss 3.7f
-cw_spn6_2 spn6_2 vss 3.7f
+cw_spp6_2 spp6_2 vss 35f
+cw_spn6_2 spn6_2 vss 35f
 xdp6_3 lp6 spp6_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_3 ln6 spn6_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_3  spp6_3 spn6_3 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp6_3 spp6_3 vss 3.7f
-cw_spn6_3 spn6_3 vss 3.7f
+cw_spp6_3 spp6_3 vss 35f
+cw_spn6_3 spn6_3 vss 35f
 xdp6_4 lp6 spp6_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_4 ln6 spn6_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_4  spp6_4 spn6_4 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp6_4 spp6_4 vss 3.7f
-cw_spn6_4 spn6_4 vss 3.7f
+cw_spp6_4 spp6_4 vss 35f
+cw_spn6_4 spn6_4 vss 35f
 xdp6_5 lp6 spp6_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_5 ln6 spn6_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_5  spp6_5 spn6_5 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp6_5 spp6_5 vss 3.7f
-cw_spn6_5 spn6_5 vss 3.7f
+cw_spp6_5 spp6_5 vss 35f
+cw_spn6_5 spn6_5 vss 35f
 xdp6_6 lp6 spp6_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_6 ln6 spn6_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_6  spp6_6 spn6_6 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp6_6 spp6_6 vss 3.7f
-cw_spn6_6 spn6_6 vss 3.7f
+cw_spp6_6 spp6_6 vss 35f
+cw_spn6_6 spn6_6 vss 35f
 xdp6_7 lp6 spp6_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_7 ln6 spn6_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd6_7  spp6_7 spn6_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp6_7 spp6_7 vss 3.7f
-cw_spn6_7 spn6_7 vss 3.7f
+cw_spp6_7 spp6_7 vss 35f
+cw_spn6_7 spn6_7 vss 35f
 xff7    d7 clkhv clkhvb q7 qb7 vdda vss retime_ff
-xbn7a   q7  q7  an7 vss vdda vdda vss vdb
-xbn7b   an7 an7 ln7 vss vdda vdda vss vdb
-xbp7a   qb7 qb7 ap7 vss vdda vdda vss vdb
-xbp7b   ap7 ap7 lp7 vss vdda vdda vss vdb
-cw_ln7 ln7 vss 1f
-cw_lp7 lp7 vss 1f
+xbn7a   q7  mn7 an7 vdda vss  vdda vss vdb
+xbn7b   an7 an7 ln7 vss  vdda vdda vss vdb
+xbp7a   qb7 qb7 ap7 vss  vdda vdda vss vdb
+xbp7b   ap7 mp7 lp7 vdda vss  vdda vss vdb
+xrn7a q7  mn7 vctrl vdda vss vdb_unit
+xrn7b q7  mn7 vctrl vdda vss vdb_unit
+xrn7c q7  mn7 vctrl vdda vss vdb_unit
+xrn7d q7  mn7 vctrl vdda vss vdb_unit
+xrn7e q7  mn7 vctrl vdda vss vdb_unit
+xrn7f q7  mn7 vctrl vdda vss vdb_unit
+xrn7g q7  mn7 vctrl vdda vss vdb_unit
+xrn7h q7  mn7 vctrl vdda vss vdb_unit
+xrp7a ap7 mp7 vctrl vdda vss vdb_unit
+xrp7b ap7 mp7 vctrl vdda vss vdb_unit
+xrp7c ap7 mp7 vctrl vdda vss vdb_unit
+xrp7d ap7 mp7 vctrl vdda vss vdb_unit
+xrp7e ap7 mp7 vctrl vdda vss vdb_unit
+xrp7f ap7 mp7 vctrl vdda vss vdb_unit
+xrp7g ap7 mp7 vctrl vdda vss vdb_unit
+xrp7h ap7 mp7 vctrl vdda vss vdb_unit
+xln7p vdda ln7 vdda vdda sg13_hv_pmos w=20u l=1.2u  ng=1 m=1
+xln7n vss  ln7 vss  vss  sg13_hv_nmos w=10u l=1.35u ng=1 m=1
+xlp7p vdda lp7 vdda vdda sg13_hv_pmos w=20u l=1.2u  ng=1 m=1
+xlp7n vss  lp7 vss  vss  sg13_hv_nmos w=10u l=1.35u ng=1 m=1
+cw_q7  q7  vss 32f
+cw_qb7 qb7 vss 23f
+cw_an7 an7 vss 16f
+cw_ap7 ap7 vss 30f
+cw_mn7 mn7 vss 21f
+cw_mp7 mp7 vss 25f
+cw_ln7 ln7 vss 40f
+cw_lp7 lp7 vss 40f
 xdp7_0 lp7 gp7_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_0 ln7 gn7_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw7_0  gp7_0 gn7_0 s7 outp outn vbp viso vdda switch_pair units=64
-cw_gp7_0 gp7_0 vss 3.7f
-cw_gn7_0 gn7_0 vss 3.7f
+cw_gp7_0 gp7_0 vss 35f
+cw_gn7_0 gn7_0 vss 35f
 xdp7_1 lp7 gp7_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_1 ln7 gn7_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw7_1  gp7_1 gn7_1 s7 outp outn vbp viso vdda switch_pair units=64
-cw_gp7_1 gp7_1 vss 3.7f
-cw_gn7_1 gn7_1 vss 3.7f
+cw_gp7_1 gp7_1 vss 35f
+cw_gn7_1 gn7_1 vss 35f
 xdp7_2 lp7 spp7_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_2 ln7 spn7_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_2  spp7_2 spn7_2 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp7_2 spp7_2 vss 3.7f
-cw_spn7_2 spn7_2 vss 3.7f
+cw_spp7_2 spp7_2 vss 35f
+cw_spn7_2 spn7_2 vss 35f
 xdp7_3 lp7 spp7_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_3 ln7 spn7_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_3  spp7_3 spn7_3 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp7_3 spp7_3 vss 3.7f
-cw_spn7_3 spn7_3 vss 3.7f
+cw_spp7_3 spp7_3 vss 35f
+cw_spn7_3 spn7_3 vss 35f
 xdp7_4 lp7 spp7_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_4 ln7 spn7_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_4  spp7_4 spn7_4 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp7_4 spp7_4 vss 3.7f
-cw_spn7_4 spn7_4 vss 3.7f
+cw_spp7_4 spp7_4 vss 35f
+cw_spn7_4 spn7_4 vss 35f
 xdp7_5 lp7 spp7_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_5 ln7 spn7_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_5  spp7_5 spn7_5 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp7_5 spp7_5 vss 3.7f
-cw_spn7_5 spn7_5 vss 3.7f
+cw_spp7_5 spp7_5 vss 35f
+cw_spn7_5 spn7_5 vss 35f
 xdp7_6 lp7 spp7_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_6 ln7 spn7_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_6  spp7_6 spn7_6 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp7_6 spp7_6 vss 3.7f
-cw_spn7_6 spn7_6 vss 3.7f
+cw_spp7_6 spp7_6 vss 35f
+cw_spn7_6 spn7_6 vss 35f
 xdp7_7 lp7 spp7_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_7 ln7 spn7_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd7_7  spp7_7 spn7_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp7_7 spp7_7 vss 3.7f
-cw_spn7_7 spn7_7 vss 3.7f
+cw_spp7_7 spp7_7 vss 35f
+cw_spn7_7 spn7_7 vss 35f
 xff8    d8 clkhv clkhvb q8 qb8 vdda vss retime_ff
-xbn8a   q8  q8  an8 vss vdda vdda vss vdb
-xbn8b   an8 an8 ln8 vss vdda vdda vss vdb
-xbp8a   qb8 qb8 ap8 vss vdda vdda vss vdb
-xbp8b   ap8 ap8 lp8 vss vdda vdda vss vdb
-cw_ln8 ln8 vss 1f
-cw_lp8 lp8 vss 1f
+xbn8a   q8  mn8 an8 vdda vss  vdda vss vdb
+xbn8b   an8 an8 ln8 vss  vdda vdda vss vdb
+xbp8a   qb8 qb8 ap8 vss  vdda vdda vss vdb
+xbp8b   ap8 mp8 lp8 vdda vss  vdda vss vdb
+xrn8a q8  mn8 vctrl vdda vss vdb_unit
+xrn8b q8  mn8 vctrl vdda vss vdb_unit
+xrn8c q8  mn8 vctrl vdda vss vdb_unit
+xrn8d q8  mn8 vctrl vdda vss vdb_unit
+xrn8e q8  mn8 vctrl vdda vss vdb_unit
+xrn8f q8  mn8 vctrl vdda vss vdb_unit
+xrn8g q8  mn8 vctrl vdda vss vdb_unit
+xrn8h q8  mn8 vctrl vdda vss vdb_unit
+xrp8a ap8 mp8 vctrl vdda vss vdb_unit
+xrp8b ap8 mp8 vctrl vdda vss vdb_unit
+xrp8c ap8 mp8 vctrl vdda vss vdb_unit
+xrp8d ap8 mp8 vctrl vdda vss vdb_unit
+xrp8e ap8 mp8 vctrl vdda vss vdb_unit
+xrp8f ap8 mp8 vctrl vdda vss vdb_unit
+xrp8g ap8 mp8 vctrl vdda vss vdb_unit
+xrp8h ap8 mp8 vctrl vdda vss vdb_unit
+xln8p vdda ln8 vdda vdda sg13_hv_pmos w=20u l=1.2u  ng=1 m=1
+xln8n vss  ln8 vss  vss  sg13_hv_nmos w=10u l=1.35u ng=1 m=1
+xlp8p vdda lp8 vdda vdda sg13_hv_pmos w=20u l=1.2u  ng=1 m=1
+xlp8n vss  lp8 vss  vss  sg13_hv_nmos w=10u l=1.35u ng=1 m=1
+cw_q8  q8  vss 32f
+cw_qb8 qb8 vss 23f
+cw_an8 an8 vss 16f
+cw_ap8 ap8 vss 30f
+cw_mn8 mn8 vss 21f
+cw_mp8 mp8 vss 25f
+cw_ln8 ln8 vss 40f
+cw_lp8 lp8 vss 40f
 xdp8_0 lp8 gp8_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_0 ln8 gn8_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw8_0  gp8_0 gn8_0 s8 outp outn vbp viso vdda switch_pair units=64
-cw_gp8_0 gp8_0 vss 3.7f
-cw_gn8_0 gn8_0 vss 3.7f
+cw_gp8_0 gp8_0 vss 35f
+cw_gn8_0 gn8_0 vss 35f
 xdp8_1 lp8 gp8_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_1 ln8 gn8_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw8_1  gp8_1 gn8_1 s8 outp outn vbp viso vdda switch_pair units=64
-cw_gp8_1 gp8_1 vss 3.7f
-cw_gn8_1 gn8_1 vss 3.7f
+cw_gp8_1 gp8_1 vss 35f
+cw_gn8_1 gn8_1 vss 35f
 xdp8_2 lp8 gp8_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_2 ln8 gn8_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw8_2  gp8_2 gn8_2 s8 outp outn vbp viso vdda switch_pair units=64
-cw_gp8_2 gp8_2 vss 3.7f
-cw_gn8_2 gn8_2 vss 3.7f
+cw_gp8_2 gp8_2 vss 35f
+cw_gn8_2 gn8_2 vss 35f
 xdp8_3 lp8 gp8_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_3 ln8 gn8_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw8_3  gp8_3 gn8_3 s8 outp outn vbp viso vdda switch_pair units=64
-cw_gp8_3 gp8_3 vss 3.7f
-cw_gn8_3 gn8_3 vss 3.7f
+cw_gp8_3 gp8_3 vss 35f
+cw_gn8_3 gn8_3 vss 35f
 xdp8_4 lp8 spp8_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_4 ln8 spn8_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd8_4  spp8_4 spn8_4 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp8_4 spp8_4 vss 3.7f
-cw_spn8_4 spn8_4 vss 3.7f
+cw_spp8_4 spp8_4 vss 35f
+cw_spn8_4 spn8_4 vss 35f
 xdp8_5 lp8 spp8_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_5 ln8 spn8_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd8_5  spp8_5 spn8_5 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp8_5 spp8_5 vss 3.7f
-cw_spn8_5 spn8_5 vss 3.7f
+cw_spp8_5 spp8_5 vss 35f
+cw_spn8_5 spn8_5 vss 35f
 xdp8_6 lp8 spp8_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_6 ln8 spn8_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd8_6  spp8_6 spn8_6 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp8_6 spp8_6 vss 3.7f
-cw_spn8_6 spn8_6 vss 3.7f
+cw_spp8_6 spp8_6 vss 35f
+cw_spn8_6 spn8_6 vss 35f
 xdp8_7 lp8 spp8_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_7 ln8 spn8_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsd8_7  spp8_7 spn8_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
-cw_spp8_7 spp8_7 vss 3.7f
-cw_spn8_7 spn8_7 vss 3.7f
+cw_spp8_7 spp8_7 vss 35f
+cw_spn8_7 spn8_7 vss 35f
 xff9    d9 clkhv clkhvb q9 qb9 vdda vss retime_ff
-xbn9a   q9  q9  an9 vss vdda vdda vss vdb
-xbn9b   an9 an9 ln9 vss vdda vdda vss vdb
-xbp9a   qb9 qb9 ap9 vss vdda vdda vss vdb
-xbp9b   ap9 ap9 lp9 vss vdda vdda vss vdb
-cw_ln9 ln9 vss 1f
-cw_lp9 lp9 vss 1f
+xbn9a   q9  mn9 an9 vdda vss  vdda vss vdb
+xbn9b   an9 an9 ln9 vss  vdda vdda vss vdb
+xbp9a   qb9 qb9 ap9 vss  vdda vdda vss vdb
+xbp9b   ap9 mp9 lp9 vdda vss  vdda vss vdb
+xrn9a q9  mn9 vctrl vdda vss vdb_unit
+xrn9b q9  mn9 vctrl vdda vss vdb_unit
+xrn9c q9  mn9 vctrl vdda vss vdb_unit
+xrn9d q9  mn9 vctrl vdda vss vdb_unit
+xrn9e q9  mn9 vctrl vdda vss vdb_unit
+xrn9f q9  mn9 vctrl vdda vss vdb_unit
+xrn9g q9  mn9 vctrl vdda vss vdb_unit
+xrn9h q9  mn9 vctrl vdda vss vdb_unit
+xrp9a ap9 mp9 vctrl vdda vss vdb_unit
+xrp9b ap9 mp9 vctrl vdda vss vdb_unit
+xrp9c ap9 mp9 vctrl vdda vss vdb_unit
+xrp9d ap9 mp9 vctrl vdda vss vdb_unit
+xrp9e ap9 mp9 vctrl vdda vss vdb_unit
+xrp9f ap9 mp9 vctrl vdda vss vdb_unit
+xrp9g ap9 mp9 vctrl vdda vss vdb_unit
+xrp9h ap9 mp9 vctrl vdda vss vdb_unit
+xln9p vdda ln9 vdda vdda sg13_hv_pmos w=20u l=1.2u  ng=1 m=1
+xln9n vss  ln9 vss  vss  sg13_hv_nmos w=10u l=1.35u ng=1 m=1
+xlp9p vdda lp9 vdda vdda sg13_hv_pmos w=20u l=1.2u  ng=1 m=1
+xlp9n vss  lp9 vss  vss  sg13_hv_nmos w=10u l=1.35u ng=1 m=1
+cw_q9  q9  vss 32f
+cw_qb9 qb9 vss 23f
+cw_an9 an9 vss 16f
+cw_ap9 ap9 vss 30f
+cw_mn9 mn9 vss 21f
+cw_mp9 mp9 vss 25f
+cw_ln9 ln9 vss 40f
+cw_lp9 lp9 vss 40f
 xdp9_0 lp9 gp9_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn9_0 ln9 gn9_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw9_0  gp9_0 gn9_0 s9 outp outn vbp viso vdda switch_pair units=64
-cw_gp9_0 gp9_0 vss 3.7f
-cw_gn9_0 gn9_0 vss 3.7f
+cw_gp9_0 gp9_0 vss 35f
+cw_gn9_0 gn9_0 vss 35f
 xdp9_1 lp9 gp9_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn9_1 ln9 gn9_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw9_1  gp9_1 gn9_1 s9 outp outn vbp viso vdda switch_pair units=64
-cw_gp9_1 gp9_1 vss 3.7f
-cw_gn9_1 gn9_1 vss 3.7f
+cw_gp9_1 gp9_1 vss 35f
+cw_gn9_1 gn9_1 vss 35f
 xdp9_2 lp9 gp9_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn9_2 ln9 gn9_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw9_2  gp9_2 gn9_2 s9 outp outn vbp viso vdda switch_pair units=64
-cw_gp9_2 gp9_2 vss 3.7f
-cw_gn9_2 gn9_2 vss 3.7f
+cw_gp9_2 gp9_2 vss 35f
+cw_gn9_2 gn9_2 vss 35f
 xdp9_3 lp9 gp9_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn9_3 ln9 gn9_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw9_3  gp9_3 gn9_3 s9 outp outn vbp viso vdda switch_pair units=64
-cw_gp9_3 gp9_3 vss 3.7f
-cw_gn9_3 gn9_3 vss 3.7f
+cw_gp9_3 gp9_3 vss 35f
+cw_gn9_3 gn9_3 vss 35f
 xdp9_4 lp9 gp9_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn9_4 ln9 gn9_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw9_4  gp9_4 gn9_4 s9 outp outn vbp viso vdda switch_pair units=64
-cw_gp9_4 gp9_4 vss 3.7f
-cw_gn9_4 gn9_4 vss 3.7f
+cw_gp9_4 gp9_4 vss 35f
+cw_gn9_4 gn9_4 vss 35f
 xdp9_5 lp9 gp9_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn9_5 ln9 gn9_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw9_5  gp9_5 gn9_5 s9 outp outn vbp viso vdda switch_pair units=64
-cw_gp9_5 gp9_5 vss 3.7f
-cw_gn9_5 gn9_5 vss 3.7f
+cw_gp9_5 gp9_5 vss 35f
+cw_gn9_5 gn9_5 vss 35f
 xdp9_6 lp9 gp9_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn9_6 ln9 gn9_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw9_6  gp9_6 gn9_6 s9 outp outn vbp viso vdda switch_pair units=64
-cw_gp9_6 gp9_6 vss 3.7f
-cw_gn9_6 gn9_6 vss 3.7f
+cw_gp9_6 gp9_6 vss 35f
+cw_gn9_6 gn9_6 vss 35f
 xdp9_7 lp9 gp9_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn9_7 ln9 gn9_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xsw9_7  gp9_7 gn9_7 s9 outp outn vbp viso vdda switch_pair units=64
-cw_gp9_7 gp9_7 vss 3.7f
-cw_gn9_7 gn9_7 vss 3.7f
+cw_gp9_7 gp9_7 vss 35f
+cw_gn9_7 gn9_7 vss 35f
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
