@@ -15,18 +15,29 @@ file mkdir $out_dir
 # Sizes per bit
 # ----------------------------------------------------------------------------
 # Each phase has its own delay resistor of unit gates, in series or in
-# parallel. The driver's first inverter (wp, wn, lp, ln) sets the bit's lead.
-# Its last stage falls through wo and rises through wr, then through the two
+# parallel. Every bit has bit 6's driver: first inverter (wp, wn, lp, ln),
+# last stage falling through wo and rising through wr, then through the two
 # ws devices once a slow replica of the first inverter (lslow) has fallen.
-#                  units  chain     wp    wn    lp    ln    wo    wr    ws    lslow  switch units
+# Each gate line carries a dummy gate (gate) and each stage line dummy
+# inputs (input_p, input_n), widths per phase.
+#                  units  chain     wp   wn   lp   ln    wo   wr   ws   lslow  switch  gate   input_p  input_n
 set bit_sizes {
-    0 {            4      series    0.3   0.15  0.4   0.45  0.15  0.15  0.15  0.45    1 }
-    1 {            2      series    0.3   0.15  1.36  1.53  0.15  0.15  0.15  1.53    2 }
-    2 {            1      series    0.3   0.15  1.44  1.62  0.3   0.15  0.3   1.62    4 }
-    3 {            2      parallel  0.3   0.15  1.55  1.74  0.3   0.15  0.3   1.74    8 }
-    4 {            4      parallel  0.5   0.25  1.95  2.19  0.5   0.2   0.5   2.19    16 }
-    5 {            8      parallel  1.0   0.5   2.35  2.64  1.0   0.3   1.0   2.64    32 }
+    0 {            4      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    1       18.9   0        0    }
+    1 {            2      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    2       18.6   7.0      3.5  }
+    2 {            1      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    4       18.0   10.5     5.25 }
+    3 {            2      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    8       16.8   12.25    6.12 }
+    4 {            4      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    16      14.4   13.12    6.56 }
+    5 {            8      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    32      9.6    13.56    6.78 }
 }
+
+# Dummies keep a fixed place at the driver rows' ends and a fixed count of
+# fingers, so that a new width changes their finger width only. The rows
+# keep room for fingers up to the reserve.
+#                  fingers  length  kind
+set dummy_gate    {6        0.4     p}
+set dummy_input_p {5        1.2     p}
+set dummy_input_n {3        1.35    n}
+set dummy_reserve 3.2
 
 # ----------------------------------------------------------------------------
 # Leaf devices
@@ -423,8 +434,24 @@ proc cascode_strip {side fingers} {
     return $spec
 }
 
+# Dummy of one kind, its fingers on the gate nets in turn and every node on
+# the rail. The finger width is rounded to 10 nm, so that its half stays on
+# the drawing grid.
+proc dummy_strip {form width gates} {
+    lassign $form fingers l kind
+    if {$width <= 0} { return {} }
+    set rail [expr {$kind eq "p" ? "vdda" : "vss"}]
+    set w    [expr {round(100.0 * $width / $fingers) / 100.0}]
+    set spec [list $w $rail]
+    foreach gate $gates {
+        for {set i 0} {$i < $fingers} {incr i} { lappend spec $l $gate $rail }
+    }
+    return [list $spec]
+}
+
 proc bit_rows {k} {
-    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln wo wr ws lslow sw
+    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln wo wr ws lslow sw \
+                                        gate input_p input_n
     set sizes [dict create wp $wp wn $wn lp $lp ln $ln wo $wo wr $wr ws $ws lslow $lslow]
     set ends_p [dummy p {*}[lrange $::unit_p 0 1]]
     set ends_n [dummy n {*}[lrange $::unit_n 0 1]]
@@ -440,8 +467,11 @@ proc bit_rows {k} {
         ff.n  [list n [concat $::retime_ff_n $delay_n]] \
         stage.n [list n $::stage_n] \
         stage.p [list p $::stage_p] \
-        drive.p [list p [sized $::driver_p $sizes]] \
-        drive.n [list n [sized $::driver_n $sizes]] \
+        drive.p [list p [concat [dummy_strip $::dummy_input_p $input_p {ln lp}] \
+                                [sized $::driver_p $sizes] \
+                                [dummy_strip $::dummy_gate $gate {gn gp}]]] \
+        drive.n [list n [concat [dummy_strip $::dummy_input_n $input_n {ln lp}] \
+                                [sized $::driver_n $sizes]]] \
         sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
                             [dummy p $::switch_w $::switch_l]]] \
         ca    [list p [list [dummy p $::cascode_w $::cascode_l] {*}$cascodes \
@@ -548,7 +578,7 @@ set inward_rows  {stage.n stage.p drive.p drive.n}
 # measures the row heights, the tracks of each channel and the width.
 proc bit {k x0} {
     global Y need
-    set units [lindex [dict get $::bit_sizes $k] end]
+    set units [lindex [dict get $::bit_sizes $k] 10]
     set ::landings {}
     array unset ::column_use
     set width 0
@@ -558,7 +588,9 @@ proc bit {k x0} {
         set ::inward [expr {$name in $::inward_rows}]
         lassign [row $kind [expr {$x0 + 0.5}] $Y($name) $strips] x2 pins($name)
         set width [expr {max($width, $x2 - $x0 + 0.5)}]
-        set need(half,$name) [expr {max($need(half,$name), [row_half $strips])}]
+        set half [row_half $strips]
+        if {$name in {drive.p drive.n}} { set half [expr {max($half, $::dummy_reserve / 2.0)}] }
+        set need(half,$name) [expr {max($need(half,$name), $half)}]
     }
     set ::pin_count [dict create]
     foreach name [array names pins] {
