@@ -90,18 +90,19 @@ set stage_n {
     {            2.0   ln    0.45 an   vss   0.45 mp  lp}
 }
 
-# Drivers of both phases, sizes from the bit's row
+# Driver of the n phase, sizes from the bit's row. The p phase is its
+# mirror image, so that each phase keeps its nets to its own half of the
+# rows. Stage line l@, inner node first_@, gate line g@.
 set driver_p {
-    {            $wp   first_n  $lp  ln       vdda    $lp  lp      first_p}
-    {            $wr   gn       0.4  first_n  vdda    0.4  first_p gp}
-    {            $ws   gn       0.4  slow_n   pull_n  0.4  first_n vdda
-                                0.4  first_p  pull_p  0.4  slow_p  gp}
-    {            0.3   slow_n   0.4  ln       vdda    0.4  lp      slow_p}
+    {            $wp   vdda     $lp     l@       first_@}
+    {            0.3   vdda     0.4     l@       slow_@}
+    {            $ws   vdda     0.4     first_@  pull_@   0.4  slow_@  g@}
+    {            $wr   g@       0.4     first_@  vdda}
 }
 set driver_n {
-    {            $wn   first_n  $ln  ln       vss     $ln  lp      first_p}
-    {            $wo   gn       0.45 first_n  vss     0.45 first_p gp}
-    {            0.15  slow_n   $lslow ln     vss     $lslow lp    slow_p}
+    {            $wn   vss      $ln     l@       first_@}
+    {            0.15  vss      $lslow  l@       slow_@}
+    {            $wo   vss      0.45    first_@  g@}
 }
 
 # Switch pair unit and dummies
@@ -127,6 +128,7 @@ set rail_half   0.25
 # Primitives
 # ----------------------------------------------------------------------------
 set drawing 0
+set inward  0
 
 proc grid {v} { return [expr {int(round($v * 200.0))}] }
 
@@ -199,7 +201,10 @@ proc strip {kind x y spec} {
 # Half height of a row of strips
 proc row_half {strips} {
     set h 0.15
-    foreach s $strips { set h [expr {max($h, [lindex $s 0] / 2.0)}] }
+    foreach s $strips {
+        if {[lindex $s 0] eq "spacer"} continue
+        set h [expr {max($h, [lindex $s 0] / 2.0)}]
+    }
     return $h
 }
 
@@ -207,6 +212,10 @@ proc row_half {strips} {
 proc row {kind x y strips} {
     set pins {}
     foreach s $strips {
+        if {[lindex $s 0] eq "spacer"} {
+            set x [expr {$x + [lindex $s 1] + $::strip_gap}]
+            continue
+        }
         lassign [strip $kind $x $y $s] x2 found
         set pins [concat $pins $found]
         set x [expr {$x2 + $::strip_gap}]
@@ -407,12 +416,40 @@ proc delay_strip {kind units chain from to tag} {
     return $spec
 }
 
-# Strips with the bit's driver sizes put in
-proc sized {strips sizes} {
+# Strips with the bit's driver sizes and the phase put in
+proc sized {strips sizes phase} {
     dict with sizes {}
     set out {}
-    foreach s $strips { lappend out [subst $s] }
+    foreach s $strips { lappend out [string map [list @ $phase] [subst $s]] }
     return $out
+}
+
+# A strip drawn right to left
+proc mirror {spec} {
+    set items [lrange $spec 1 end]
+    set out [list [lindex $spec 0] [lindex $items end]]
+    for {set i [expr {[llength $items] - 3}]} {$i >= 1} {incr i -3} {
+        lappend out [lindex $items $i] [lindex $items [expr {$i + 1}]] [lindex $items [expr {$i - 1}]]
+    }
+    return $out
+}
+
+# Row of both phases: the n phase from the left, the p phase mirrored so
+# that it ends at span. A spacer fills the middle.
+proc phases {kind half_n half_p span} {
+    lassign [measure $kind $half_n] width_n
+    lassign [measure $kind $half_p] width_p
+    set gap [expr {$span - $width_n - $width_p - 2 * $::strip_gap}]
+    return [concat $half_n [list [list spacer $gap]] [lreverse [lmap s $half_p {mirror $s}]]]
+}
+
+# Width of a row of strips of an inward row, drawing nothing
+proc measure {kind strips} {
+    lassign [list $::drawing $::inward] drawing inward
+    lassign {0 1} ::drawing ::inward
+    lassign [row $kind 0 0 $strips] width
+    lassign [list $drawing $inward] ::drawing ::inward
+    return $width
 }
 
 # Switches of one bit on one diffusion, gates in the order gp gn gn gp
@@ -459,6 +496,14 @@ proc bit_rows {k} {
                               [delay_strip p $units $chain ap mp p] $ends_p]
     set delay_n [list $ends_n [delay_strip n $units $chain q mn n] \
                               [delay_strip n $units $chain ap mp p] $ends_n]
+    foreach phase {n p} {
+        lappend drive_p [concat [dummy_strip $::dummy_input_p $input_p l$phase] \
+                                [sized $::driver_p $sizes $phase] \
+                                [dummy_strip $::dummy_gate $gate g$phase]]
+        lappend drive_n [concat [dummy_strip $::dummy_input_n $input_n l$phase] \
+                                [sized $::driver_n $sizes $phase]]
+    }
+    set span [expr {2 * max([measure p [lindex $drive_p 0]], [measure n [lindex $drive_n 0]]) + $::strip_gap}]
     set cascodes [expr {$sw == 1
         ? [list [cascode_strip p 1] [cascode_strip n 1]]
         : [list [cascode_strip p [expr {$sw / 2}]] [cascode_strip n $sw] [cascode_strip p [expr {$sw / 2}]]]}]
@@ -467,11 +512,8 @@ proc bit_rows {k} {
         ff.n  [list n [concat $::retime_ff_n $delay_n]] \
         stage.n [list n $::stage_n] \
         stage.p [list p $::stage_p] \
-        drive.p [list p [concat [dummy_strip $::dummy_input_p $input_p {ln lp}] \
-                                [sized $::driver_p $sizes] \
-                                [dummy_strip $::dummy_gate $gate {gn gp}]]] \
-        drive.n [list n [concat [dummy_strip $::dummy_input_n $input_n {ln lp}] \
-                                [sized $::driver_n $sizes]]] \
+        drive.p [list p [phases p {*}$drive_p $span]] \
+        drive.n [list n [phases n {*}$drive_n $span]] \
         sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
                             [dummy p $::switch_w $::switch_l]]] \
         ca    [list p [list [dummy p $::cascode_w $::cascode_l] {*}$cascodes \
