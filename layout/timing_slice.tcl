@@ -182,7 +182,7 @@ proc strip {kind x y spec} {
     foreach {l gate node} [lrange $items 1 end] {
         set gl [expr {$cx + $gc}]
         rect poly $gl [expr {$y - $ext}] [expr {$gl + $l}] [expr {$y + $ext}]
-        lappend pins [list gate $gate [expr {$gl + $l / 2.0}] $l]
+        lappend pins [list gate $gate [expr {$gl + $l / 2.0}] $l [expr {max($hw, 0.15)}]]
         set cx [expr {$gl + $l + $gc}]
         lappend nodes $cx
         lappend pins [list node $node $cx]
@@ -268,7 +268,7 @@ proc channel {pins side rail rail_y edge dir axis inward} {
         incr i
     }
     foreach p $pins {
-        lassign $p what net x l
+        lassign $p what net x l half
         if {$net eq $rail && $what eq "node" && $side eq "diff"} {
             rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $rail_y
             continue
@@ -282,6 +282,14 @@ proc channel {pins side rail rail_y edge dir axis inward} {
         set yt $y($net)
         if {$what eq "node"} {
             rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $yt
+        } elseif {$l >= 1.0} {
+            # Contact a long gate beside its diffusion and go on in Metal1,
+            # since its wide poly over field would load the net several times
+            # more than a Metal1 stub.
+            set yc [expr {$axis + $dir * ($half + 0.25)}]
+            rect poly [expr {$x - $l / 2.0}] $axis [expr {$x + $l / 2.0}] [expr {$yc + $dir * 0.15}]
+            square pc $x $yc 0.08
+            rect m1 [expr {$x - 0.15}] [expr {$yc - $dir * 0.15}] [expr {$x + 0.15}] $yt
         } else {
             rect poly [expr {$x - $l / 2.0}] $axis [expr {$x + $l / 2.0}] $yt
             square poly $x $yt 0.15
