@@ -451,12 +451,12 @@ proc phases {kind half_n half_p span} {
     return [concat $half_n [list [list spacer $gap]] [lreverse [lmap s $half_p {mirror $s}]]]
 }
 
-# Width of a row of strips of an inward row, drawing nothing
-proc measure {kind strips} {
-    lassign [list $::drawing $::inward] drawing inward
-    lassign {0 1} ::drawing ::inward
+# Width of a row of strips, drawing nothing
+proc measure {kind strips {inward 1}} {
+    lassign [list $::drawing $::inward] drawing saved
+    lassign [list 0 $inward] ::drawing ::inward
     lassign [row $kind 0 0 $strips] width
-    lassign [list $drawing $inward] ::drawing ::inward
+    lassign [list $drawing $saved] ::drawing ::inward
     return $width
 }
 
@@ -623,6 +623,9 @@ set top_buses    {clk clkb en enb vctrl}
 set bottom_buses {outp outn viso vbp}
 set outer_nets   [concat $top_buses $bottom_buses d s]
 set inward_rows  {stage.n stage.p drive.p drive.n}
+set centred_rows {sw ca}
+# The switch and cascode rows sit centred under the two drivers, so that the
+# gate lines of both phases reach them alike.
 
 # Draws bit k from x0 and returns its width. With drawing off it only
 # measures the row heights, the tracks of each channel and the width.
@@ -633,10 +636,16 @@ proc bit {k x0} {
     array unset ::column_use
     set width 0
 
-    dict for {name row} [bit_rows $k] {
+    set rows [bit_rows $k]
+    set drive [expr {max([measure {*}[dict get $rows drive.p]], [measure {*}[dict get $rows drive.n]])}]
+    dict for {name row} $rows {
         lassign $row kind strips
         set ::inward [expr {$name in $::inward_rows}]
-        lassign [row $kind [expr {$x0 + 0.5}] $Y($name) $strips] x2 pins($name)
+        set shift 0.0
+        if {$name in $::centred_rows} {
+            set shift [expr {max(0.0, round(100.0 * ($drive - [measure $kind $strips 0]) / 2.0) / 100.0)}]
+        }
+        lassign [row $kind [expr {$x0 + 0.5 + $shift}] $Y($name) $strips] x2 pins($name)
         set width [expr {max($width, $x2 - $x0 + 0.5)}]
         set half [row_half $strips]
         if {$name in {drive.p drive.n}} { set half [expr {max($half, $::dummy_reserve / 2.0)}] }
