@@ -236,7 +236,9 @@ proc takes {what net side inward} {
 }
 
 # The nets that span least get the tracks nearest the row, so that the
-# longest stubs belong to the few nets that cross the row.
+# longest stubs belong to the few nets that cross the row. Where both gate
+# lines share a channel with vdda, vdda moves between them, so that it
+# shields the two lines, which switch in opposite directions.
 proc channel_nets {pins side rail inward} {
     set nets {}
     foreach p $pins {
@@ -253,7 +255,13 @@ proc channel_nets {pins side rail inward} {
     }
     set spans {}
     foreach net $nets { lappend spans [list $net [expr {$hi($net) - $lo($net)}]] }
-    return [lmap item [lsort -real -index 1 $spans] {lindex $item 0}]
+    set order [lmap item [lsort -real -index 1 $spans] {lindex $item 0}]
+    if {[llength [lsearch -all -inline -regexp $order {^(gn|gp|vdda)$}]] == 3} {
+        set order [lsearch -all -inline -not -exact $order vdda]
+        set first [lindex [lsort -integer [list [lsearch $order gn] [lsearch $order gp]]] 0]
+        set order [linsert $order [expr {$first + 1}] vdda]
+    }
+    return $order
 }
 
 # Draws the stubs, poly and tracks of one channel. edge is the row edge and
