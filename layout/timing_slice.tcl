@@ -487,18 +487,17 @@ proc cascode_strip {side fingers} {
     return $spec
 }
 
-# Dummy of one kind, its fingers on the gate nets in turn and every node on
-# the rail. The finger width is rounded to 10 nm, so that its half stays on
-# the drawing grid.
-proc dummy_strip {form width gates} {
+# Dummy of one kind, its fingers on the gate net and every node on the rail.
+# The finger width is rounded to 10 nm, so that its half stays on the
+# drawing grid. A dummy of no width leaves its place empty, so that the
+# driver stays where the other bits have it.
+proc dummy_strip {form width gate} {
     lassign $form fingers l kind
-    if {$width <= 0} { return {} }
     set rail [expr {$kind eq "p" ? "vdda" : "vss"}]
-    set w    [expr {round(100.0 * $width / $fingers) / 100.0}]
+    set w    [expr {max(0.3, round(100.0 * $width / $fingers) / 100.0)}]
     set spec [list $w $rail]
-    foreach gate $gates {
-        for {set i 0} {$i < $fingers} {incr i} { lappend spec $l $gate $rail }
-    }
+    for {set i 0} {$i < $fingers} {incr i} { lappend spec $l $gate $rail }
+    if {$width <= 0} { return [list [list spacer [measure $kind [list $spec]]]] }
     return [list $spec]
 }
 
