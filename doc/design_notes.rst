@@ -358,3 +358,71 @@ switched only 0.29 ns later and bits 0 to 5 still trailed it by 702 to 723
 ps. The wiring inside the drivers of bits 6 to 9 and the longer path through
 the drawn stages remain, so bits 6 to 9 need drawn wiring, or the
 slice's stages need to be faster, before the glitch can meet its row.
+
+2.28 Slice layout for drivers of bit 6's size
+---------------------------------------------
+
+Figures in this note come from the extracted slice of each drawing
+(``signoff extract signoff/timing_slice.toml``). The first drawing of the
+new drivers kept both phases in shared strips and
+put the dummy inputs of both stage lines in one strip. The ln and lp tracks
+then ran side by side over the whole driver rows, with 8.4 fF between them
+on bit 1, and these two lines switch in opposite directions. The stage lines
+carried 30 to 35 fF on bits 1 to 5. Each phase now has its own half of the
+driver rows, with the p phase drawn as the mirror image of the n phase, and
+the stage lines fell to 23 to 25 fF.
+
+The dummy inputs and the first inverters have gates of 1.2 and 1.35 µm,
+whose poly ran as wide as the gate over the field to its track. Such a gate
+is now contacted beside its diffusion and goes on in Metal1, which took
+4.3 to 5.4 fF off each stage line of bits 1 to 5.
+
+With the switch row at the left of each column, gp reached its switches over
+a longer path than gn, and on bit 5 the two gate lines ran on adjacent
+tracks along the 64 switch gates with 9.9 fF between them. The switch and
+cascode rows now sit centred under the two drivers, and the vdda track of
+the row's end dummies runs between gn and gp. The coupling between them fell
+to 1.4 fF on bit 5. gn and gp now agree within 1.4 fF on bits 1 to 4, and
+differ by 3.2 fF on bit 0 and by 5.7 fF on bit 5.
+
+The dummies keep fixed places and fixed finger counts, and a new width only
+changes their finger width. Within the rows' reserve of 3.2 µm fingers, a
+changed width of bit 3's dummies moved only bit 3's diffusion, contacts,
+poly and Metal1 and no track or riser. Bit 0 keeps an empty place for its
+dummy inputs, so that its driver sits where the other bits have theirs.
+
+The extracted wiring of each net of the drive chain is given in the table
+below, in fF, from ``signoff extract signoff/timing_slice.toml`` and
+``python3 -m measure.wiring build/extracted/timing_slice.spice``. Each
+figure sums every capacitor on the net, to ground and to other nets.
+Device capacitance is not included. xdn_a and xdp_a are the inner nodes
+of the two drivers.
+
+=======  =====  =====  =====  =====  =====  =====
+Net      Bit 0  Bit 1  Bit 2  Bit 3  Bit 4  Bit 5
+=======  =====  =====  =====  =====  =====  =====
+q         20.7   18.4   17.1   19.7   21.9   31.7
+qb        20.7   20.3   20.4   20.9   19.6   23.1
+an        15.7   15.7   15.6   15.7   15.8   15.7
+ap        23.0   19.2   18.8   18.4   21.6   29.9
+mn        20.3   19.2   18.2   16.9   17.8   21.3
+mp        19.8   17.8   14.5   15.4   16.6   24.6
+ln        12.9   17.0   20.6   18.2   18.4   19.3
+lp        12.2   18.8   19.5   20.0   20.2   20.7
+xdn_a      5.8    5.5    5.5    5.5    5.5    5.7
+xdp_a      5.6    5.6    5.6    5.6    5.6    5.7
+gn        12.4   11.2   12.0   13.7   18.0   24.7
+gp         9.2    9.8   11.1   13.6   19.2   30.4
+=======  =====  =====  =====  =====  =====  =====
+
+The slice bench on this extracted slice at tt (``signoff sim
+signoff/timing_slice.toml slice --corner tt``) gives a spread of 707.6 ps
+with the buffers in. The gates cross at 7.953, 7.479, 7.297, 7.247, 7.245
+and 7.386 ns for bits 0 to 5. With the buffers bypassed (``--at
+delay_on=0``) the spread is 270.1 ps, with crossings at 7.127, 7.195,
+7.177, 7.218, 7.246 and 7.397 ns. Bits 0 to 4 then lead bit 5 by 270, 202,
+220, 179 and 151 ps, far from the profile D/2^k that the buffers remove,
+so the widths of the dummy inputs remain to be set on this extracted slice.
+The other corners were not run. The slice bench now names the extracted
+slice's inner nodes in its nodeset, and ngspice stops on the schematic,
+where those nodes do not exist, so there is no schematic figure.
