@@ -68,17 +68,17 @@ ran is met on the schematic with the first drive path. The worst glitch is
 1.47 pV·s with slow transistors against fast passives, and the crossings
 document gives each result with the run that made it.
 
-The timing slice is drawn in Magic (`doc/timing_slice_layout.png`), 175 by
-103 µm. In `signoff run signoff/timing_slice.toml` it has no DRC error in the
-kit's deck and matches its schematic in LVS, and the planted layout fault is
-caught by LVS. That run took 5 minutes on one core. Its own row, the spread
-of the switching times of bits 0 to 5 at the 63 to 0 step with the buffers
-in, measured 20.7 ps at tt, 211 ps at ss_hot, 156 ps at ss_cold and 105 ps
-at ff_cold on the extracted slice, in `signoff sim
-signoff/timing_slice.toml slice` at each corner. The driver lengths of bits
-1 to 5 were set on the extracted slice at tt. Over the corners the buffers'
-delay and the drivers' delay change by different amounts, so the row stands
-in `signoff/pending`.
+The timing slice is drawn in Magic (`doc/timing_slice_layout.png`), 311 by
+107 µm, with every bit driven by a driver of bit 6's size and loaded by
+dummy gates and dummy inputs. `signoff run signoff/timing_slice.toml --only
+drc,lvs,pex,faults` finds no DRC error in the kit's deck and an LVS match,
+and the planted layout fault is caught by LVS. Its own row, the spread of
+the switching times of bits 0 to 5 at the 63 to 0 step with the buffers in,
+measured 707.6 ps at tt on the extracted slice in `signoff sim
+signoff/timing_slice.toml slice --corner tt`, far over its 60 ps, since the
+widths of the dummy inputs are not yet set on the extracted slice. The other
+corners were not run with these drivers. The row stands in
+`signoff/pending`.
 
 The full 1024-code ramp of `make typical`, run once on the schematic at tt
 without mismatch and before the level shifter was resized for the crossings, gave a largest level error of 0.0029 LSB in the high range
