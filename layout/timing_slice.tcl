@@ -15,11 +15,11 @@ file mkdir $out_dir
 # Sizes per bit
 # ----------------------------------------------------------------------------
 # Each phase has its own delay resistor of unit gates, in series or in
-# parallel. Every bit has bit 6's driver: first inverter (wp, wn, lp, ln),
-# last stage falling through wo and rising through wr, then through the two
-# ws devices once a slow replica of the first inverter (lslow) has fallen.
-# Each gate line carries a dummy gate (gate) and each stage line dummy
-# inputs (input_p, input_n), widths per phase.
+# parallel. Every bit has bit 6's driver. Its first inverter is wp, wn, lp
+# and ln. Its last stage falls through wo and rises through wr, then through
+# the two ws devices once a slow replica of the first inverter (lslow) has
+# fallen. Each gate line carries a dummy gate (gate) and each stage line
+# dummy inputs (input_p, input_n), widths per phase.
 #                  units  chain     wp   wn   lp   ln    wo   wr   ws   lslow  switch  gate   input_p  input_n
 set bit_sizes {
     0 {            4      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    1       18.9   0        0    }
@@ -30,9 +30,10 @@ set bit_sizes {
     5 {            8      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    32      9.6    13.56    6.78 }
 }
 
-# Dummies keep a fixed place at the driver rows' ends and a fixed count of
-# fingers, so that a new width changes their finger width only. The rows
-# keep room for fingers up to the reserve.
+# Dummy inputs sit at the outer ends of the driver rows and dummy gates in
+# the middle. Each keeps its place and its count of fingers, so that a new
+# width changes only the finger width. The driver rows keep room for
+# fingers up to the reserve.
 #                  fingers  length  kind
 set dummy_gate    {6        0.4     p}
 set dummy_input_p {5        1.2     p}
@@ -450,7 +451,7 @@ proc mirror {spec} {
     return $out
 }
 
-# Row of both phases: the n phase from the left, the p phase mirrored so
+# Row of both phases, the n phase from the left and the p phase mirrored so
 # that it ends at span. A spacer fills the middle.
 proc phases {kind half_n half_p span} {
     lassign [measure $kind $half_n] width_n
