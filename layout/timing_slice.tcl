@@ -15,18 +15,30 @@ file mkdir $out_dir
 # Sizes per bit
 # ----------------------------------------------------------------------------
 # Each phase has its own delay resistor of unit gates, in series or in
-# parallel. The driver's first inverter (wp, wn, lp, ln) sets the bit's lead.
-# Its last stage falls through wo and rises through wr, then through the two
-# ws devices once a slow replica of the first inverter (lslow) has fallen.
-#                  units  chain     wp    wn    lp    ln    wo    wr    ws    lslow  switch units
+# parallel. Every bit has bit 6's driver. Its first inverter is wp, wn, lp
+# and ln. Its last stage falls through wo and rises through wr, then through
+# the two ws devices once a slow replica of the first inverter (lslow) has
+# fallen. Each gate line carries a dummy gate (gate) and each stage line
+# dummy inputs (input_p, input_n), widths per phase.
+#                  units  chain     wp   wn   lp   ln    wo   wr   ws   lslow  switch  gate   input_p  input_n
 set bit_sizes {
-    0 {            4      series    0.3   0.15  0.4   0.45  0.15  0.15  0.15  0.45    1 }
-    1 {            2      series    0.3   0.15  1.36  1.53  0.15  0.15  0.15  1.53    2 }
-    2 {            1      series    0.3   0.15  1.44  1.62  0.3   0.15  0.3   1.62    4 }
-    3 {            2      parallel  0.3   0.15  1.55  1.74  0.3   0.15  0.3   1.74    8 }
-    4 {            4      parallel  0.5   0.25  1.95  2.19  0.5   0.2   0.5   2.19    16 }
-    5 {            8      parallel  1.0   0.5   2.35  2.64  1.0   0.3   1.0   2.64    32 }
+    0 {            4      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    1       18.9   0        0    }
+    1 {            2      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    2       18.6   7.0      3.5  }
+    2 {            1      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    4       18.0   10.5     5.25 }
+    3 {            2      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    8       16.8   12.25    6.12 }
+    4 {            4      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    16      14.4   13.12    6.56 }
+    5 {            8      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    32      9.6    13.56    6.78 }
 }
+
+# Dummy inputs sit at the outer ends of the driver rows and dummy gates in
+# the middle. Each keeps its place and its count of fingers, so that a new
+# width changes only the finger width. The driver rows keep room for
+# fingers up to the reserve.
+#                  fingers  length  kind
+set dummy_gate    {6        0.4     p}
+set dummy_input_p {5        1.2     p}
+set dummy_input_n {3        1.35    n}
+set dummy_reserve 3.2
 
 # ----------------------------------------------------------------------------
 # Leaf devices
@@ -79,18 +91,19 @@ set stage_n {
     {            2.0   ln    0.45 an   vss   0.45 mp  lp}
 }
 
-# Drivers of both phases, sizes from the bit's row
+# Driver of the n phase, sizes from the bit's row. The p phase is its
+# mirror image, so that each phase keeps its nets to its own half of the
+# rows. Stage line l@, inner node first_@, gate line g@.
 set driver_p {
-    {            $wp   first_n  $lp  ln       vdda    $lp  lp      first_p}
-    {            $wr   gn       0.4  first_n  vdda    0.4  first_p gp}
-    {            $ws   gn       0.4  slow_n   pull_n  0.4  first_n vdda
-                                0.4  first_p  pull_p  0.4  slow_p  gp}
-    {            0.3   slow_n   0.4  ln       vdda    0.4  lp      slow_p}
+    {            $wp   vdda     $lp     l@       first_@}
+    {            0.3   vdda     0.4     l@       slow_@}
+    {            $ws   vdda     0.4     first_@  pull_@   0.4  slow_@  g@}
+    {            $wr   g@       0.4     first_@  vdda}
 }
 set driver_n {
-    {            $wn   first_n  $ln  ln       vss     $ln  lp      first_p}
-    {            $wo   gn       0.45 first_n  vss     0.45 first_p gp}
-    {            0.15  slow_n   $lslow ln     vss     $lslow lp    slow_p}
+    {            $wn   vss      $ln     l@       first_@}
+    {            0.15  vss      $lslow  l@       slow_@}
+    {            $wo   vss      0.45    first_@  g@}
 }
 
 # Switch pair unit and dummies
@@ -116,6 +129,7 @@ set rail_half   0.25
 # Primitives
 # ----------------------------------------------------------------------------
 set drawing 0
+set inward  0
 
 proc grid {v} { return [expr {int(round($v * 200.0))}] }
 
@@ -169,7 +183,7 @@ proc strip {kind x y spec} {
     foreach {l gate node} [lrange $items 1 end] {
         set gl [expr {$cx + $gc}]
         rect poly $gl [expr {$y - $ext}] [expr {$gl + $l}] [expr {$y + $ext}]
-        lappend pins [list gate $gate [expr {$gl + $l / 2.0}] $l]
+        lappend pins [list gate $gate [expr {$gl + $l / 2.0}] $l [expr {max($hw, 0.15)}]]
         set cx [expr {$gl + $l + $gc}]
         lappend nodes $cx
         lappend pins [list node $node $cx]
@@ -188,7 +202,10 @@ proc strip {kind x y spec} {
 # Half height of a row of strips
 proc row_half {strips} {
     set h 0.15
-    foreach s $strips { set h [expr {max($h, [lindex $s 0] / 2.0)}] }
+    foreach s $strips {
+        if {[lindex $s 0] eq "spacer"} continue
+        set h [expr {max($h, [lindex $s 0] / 2.0)}]
+    }
     return $h
 }
 
@@ -196,6 +213,10 @@ proc row_half {strips} {
 proc row {kind x y strips} {
     set pins {}
     foreach s $strips {
+        if {[lindex $s 0] eq "spacer"} {
+            set x [expr {$x + [lindex $s 1] + $::strip_gap}]
+            continue
+        }
         lassign [strip $kind $x $y $s] x2 found
         set pins [concat $pins $found]
         set x [expr {$x2 + $::strip_gap}]
@@ -216,7 +237,9 @@ proc takes {what net side inward} {
 }
 
 # The nets that span least get the tracks nearest the row, so that the
-# longest stubs belong to the few nets that cross the row.
+# longest stubs belong to the few nets that cross the row. Where both gate
+# lines share a channel with vdda, vdda moves between them, so that it
+# shields the two lines, which switch in opposite directions.
 proc channel_nets {pins side rail inward} {
     set nets {}
     foreach p $pins {
@@ -233,7 +256,13 @@ proc channel_nets {pins side rail inward} {
     }
     set spans {}
     foreach net $nets { lappend spans [list $net [expr {$hi($net) - $lo($net)}]] }
-    return [lmap item [lsort -real -index 1 $spans] {lindex $item 0}]
+    set order [lmap item [lsort -real -index 1 $spans] {lindex $item 0}]
+    if {[llength [lsearch -all -inline -regexp $order {^(gn|gp|vdda)$}]] == 3} {
+        set order [lsearch -all -inline -not -exact $order vdda]
+        set first [lindex [lsort -integer [list [lsearch $order gn] [lsearch $order gp]]] 0]
+        set order [linsert $order [expr {$first + 1}] vdda]
+    }
+    return $order
 }
 
 # Draws the stubs, poly and tracks of one channel. edge is the row edge and
@@ -248,7 +277,7 @@ proc channel {pins side rail rail_y edge dir axis inward} {
         incr i
     }
     foreach p $pins {
-        lassign $p what net x l
+        lassign $p what net x l half
         if {$net eq $rail && $what eq "node" && $side eq "diff"} {
             rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $rail_y
             continue
@@ -262,6 +291,14 @@ proc channel {pins side rail rail_y edge dir axis inward} {
         set yt $y($net)
         if {$what eq "node"} {
             rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $yt
+        } elseif {$l >= 1.0} {
+            # Contact a long gate beside its diffusion and go on in Metal1,
+            # since its wide poly over field would load the net several times
+            # more than a Metal1 stub.
+            set yc [expr {$axis + $dir * ($half + 0.25)}]
+            rect poly [expr {$x - $l / 2.0}] $axis [expr {$x + $l / 2.0}] [expr {$yc + $dir * 0.15}]
+            square pc $x $yc 0.08
+            rect m1 [expr {$x - 0.15}] [expr {$yc - $dir * 0.15}] [expr {$x + 0.15}] $yt
         } else {
             rect poly [expr {$x - $l / 2.0}] $axis [expr {$x + $l / 2.0}] $yt
             square poly $x $yt 0.15
@@ -396,12 +433,40 @@ proc delay_strip {kind units chain from to tag} {
     return $spec
 }
 
-# Strips with the bit's driver sizes put in
-proc sized {strips sizes} {
+# Strips with the bit's driver sizes and the phase put in
+proc sized {strips sizes phase} {
     dict with sizes {}
     set out {}
-    foreach s $strips { lappend out [subst $s] }
+    foreach s $strips { lappend out [string map [list @ $phase] [subst $s]] }
     return $out
+}
+
+# A strip drawn right to left
+proc mirror {spec} {
+    set items [lrange $spec 1 end]
+    set out [list [lindex $spec 0] [lindex $items end]]
+    for {set i [expr {[llength $items] - 3}]} {$i >= 1} {incr i -3} {
+        lappend out [lindex $items $i] [lindex $items [expr {$i + 1}]] [lindex $items [expr {$i - 1}]]
+    }
+    return $out
+}
+
+# Row of both phases, the n phase from the left and the p phase mirrored so
+# that it ends at span. A spacer fills the middle.
+proc phases {kind half_n half_p span} {
+    lassign [measure $kind $half_n] width_n
+    lassign [measure $kind $half_p] width_p
+    set gap [expr {$span - $width_n - $width_p - 2 * $::strip_gap}]
+    return [concat $half_n [list [list spacer $gap]] [lreverse [lmap s $half_p {mirror $s}]]]
+}
+
+# Width of a row of strips, drawing nothing
+proc measure {kind strips {inward 1}} {
+    lassign [list $::drawing $::inward] drawing saved
+    lassign [list 0 $inward] ::drawing ::inward
+    lassign [row $kind 0 0 $strips] width
+    lassign [list $drawing $saved] ::drawing ::inward
+    return $width
 }
 
 # Switches of one bit on one diffusion, gates in the order gp gn gn gp
@@ -423,8 +488,23 @@ proc cascode_strip {side fingers} {
     return $spec
 }
 
+# Dummy of one kind, its fingers on the gate net and every node on the rail.
+# The finger width is rounded to 10 nm, so that its half stays on the
+# drawing grid. A dummy of no width leaves its place empty, so that the
+# driver stays where the other bits have it.
+proc dummy_strip {form width gate} {
+    lassign $form fingers l kind
+    set rail [expr {$kind eq "p" ? "vdda" : "vss"}]
+    set w    [expr {max(0.3, round(100.0 * $width / $fingers) / 100.0)}]
+    set spec [list $w $rail]
+    for {set i 0} {$i < $fingers} {incr i} { lappend spec $l $gate $rail }
+    if {$width <= 0} { return [list [list spacer [measure $kind [list $spec]]]] }
+    return [list $spec]
+}
+
 proc bit_rows {k} {
-    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln wo wr ws lslow sw
+    lassign [dict get $::bit_sizes $k] units chain wp wn lp ln wo wr ws lslow sw \
+                                        gate input_p input_n
     set sizes [dict create wp $wp wn $wn lp $lp ln $ln wo $wo wr $wr ws $ws lslow $lslow]
     set ends_p [dummy p {*}[lrange $::unit_p 0 1]]
     set ends_n [dummy n {*}[lrange $::unit_n 0 1]]
@@ -432,6 +512,14 @@ proc bit_rows {k} {
                               [delay_strip p $units $chain ap mp p] $ends_p]
     set delay_n [list $ends_n [delay_strip n $units $chain q mn n] \
                               [delay_strip n $units $chain ap mp p] $ends_n]
+    foreach phase {n p} {
+        lappend drive_p [concat [dummy_strip $::dummy_input_p $input_p l$phase] \
+                                [sized $::driver_p $sizes $phase] \
+                                [dummy_strip $::dummy_gate $gate g$phase]]
+        lappend drive_n [concat [dummy_strip $::dummy_input_n $input_n l$phase] \
+                                [sized $::driver_n $sizes $phase]]
+    }
+    set span [expr {2 * max([measure p [lindex $drive_p 0]], [measure n [lindex $drive_n 0]]) + $::strip_gap}]
     set cascodes [expr {$sw == 1
         ? [list [cascode_strip p 1] [cascode_strip n 1]]
         : [list [cascode_strip p [expr {$sw / 2}]] [cascode_strip n $sw] [cascode_strip p [expr {$sw / 2}]]]}]
@@ -440,8 +528,8 @@ proc bit_rows {k} {
         ff.n  [list n [concat $::retime_ff_n $delay_n]] \
         stage.n [list n $::stage_n] \
         stage.p [list p $::stage_p] \
-        drive.p [list p [sized $::driver_p $sizes]] \
-        drive.n [list n [sized $::driver_n $sizes]] \
+        drive.p [list p [phases p {*}$drive_p $span]] \
+        drive.n [list n [phases n {*}$drive_n $span]] \
         sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
                             [dummy p $::switch_w $::switch_l]]] \
         ca    [list p [list [dummy p $::cascode_w $::cascode_l] {*}$cascodes \
@@ -543,22 +631,33 @@ set top_buses    {clk clkb en enb vctrl}
 set bottom_buses {outp outn viso vbp}
 set outer_nets   [concat $top_buses $bottom_buses d s]
 set inward_rows  {stage.n stage.p drive.p drive.n}
+set centred_rows {sw ca}
+# The switch and cascode rows sit centred under the two drivers, so that the
+# gate lines of both phases reach them alike.
 
 # Draws bit k from x0 and returns its width. With drawing off it only
 # measures the row heights, the tracks of each channel and the width.
 proc bit {k x0} {
     global Y need
-    set units [lindex [dict get $::bit_sizes $k] end]
+    set units [lindex [dict get $::bit_sizes $k] 10]
     set ::landings {}
     array unset ::column_use
     set width 0
 
-    dict for {name row} [bit_rows $k] {
+    set rows [bit_rows $k]
+    set drive [expr {max([measure {*}[dict get $rows drive.p]], [measure {*}[dict get $rows drive.n]])}]
+    dict for {name row} $rows {
         lassign $row kind strips
         set ::inward [expr {$name in $::inward_rows}]
-        lassign [row $kind [expr {$x0 + 0.5}] $Y($name) $strips] x2 pins($name)
+        set shift 0.0
+        if {$name in $::centred_rows} {
+            set shift [expr {max(0.0, round(100.0 * ($drive - [measure $kind $strips 0]) / 2.0) / 100.0)}]
+        }
+        lassign [row $kind [expr {$x0 + 0.5 + $shift}] $Y($name) $strips] x2 pins($name)
         set width [expr {max($width, $x2 - $x0 + 0.5)}]
-        set need(half,$name) [expr {max($need(half,$name), [row_half $strips])}]
+        set half [row_half $strips]
+        if {$name in {drive.p drive.n}} { set half [expr {max($half, $::dummy_reserve / 2.0)}] }
+        set need(half,$name) [expr {max($need(half,$name), $half)}]
     }
     set ::pin_count [dict create]
     foreach name [array names pins] {
