@@ -23,11 +23,11 @@ file mkdir $out_dir
 #                  units  chain     wp   wn   lp   ln    wo   wr   ws   lslow  switch  gate   input_p  input_n
 set bit_sizes {
     0 {            4      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    1       18.9   0        0    }
-    1 {            2      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    2       18.6   7.0      3.5  }
-    2 {            1      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    4       18.0   10.5     5.25 }
-    3 {            2      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    8       16.8   12.25    6.12 }
-    4 {            4      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    16      14.4   13.12    6.56 }
-    5 {            8      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    32      9.6    13.56    6.78 }
+    1 {            2      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    2       18.6   18.6     9.3  }
+    2 {            1      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    4       18.0   29.4     14.7 }
+    3 {            2      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    8       16.8   33.2     16.6 }
+    4 {            4      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    16      14.4   34.6     17.3 }
+    5 {            8      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    32      9.6    33.6     16.8 }
 }
 
 # Dummy inputs sit at the outer ends of the driver rows and dummy gates in
@@ -36,9 +36,9 @@ set bit_sizes {
 # fingers up to the reserve.
 #                  fingers  length  kind
 set dummy_gate    {6        0.4     p}
-set dummy_input_p {5        1.2     p}
-set dummy_input_n {3        1.35    n}
-set dummy_reserve 3.2
+set dummy_input_p {10       1.2     p}
+set dummy_input_n {6        1.35    n}
+set dummy_reserve 3.6
 
 # ----------------------------------------------------------------------------
 # Leaf devices
