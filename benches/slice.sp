@@ -6,8 +6,8 @@
 * the clock buffers and the bias generator, and switch cascoded kit sources
 * into the loaded outputs. Codes 0, 63 and 0 are applied half a nanosecond
 * after the rising clock edges, as the control logic would, and the buffers
-* are in for the last step only. The figure is the spread of the six
-* switching times, which one vctrl brings near zero.
+* are in for the last step only. The figure is the skew of bits 0 to 4
+* against bit 5 at their half transfer, weighted by their units.
 .include $ROOT/benches/operating_point.inc
 .include $ROOT/build/netlist/level_shifter.spice
 .include $ROOT/build/netlist/clock_buffer.spice
@@ -95,7 +95,10 @@ Cloadn outn vss {load_farad}
 + v(xslice.xff5_m)=0 v(xslice.xff5_mb)={vdd}
 
 .control
-save outp outn s0 s5 xslice.gp0 xslice.gn0 xslice.gp1 xslice.gn1 xslice.gp2 xslice.gn2 xslice.gp3 xslice.gn3 xslice.gp4 xslice.gn4 xslice.gp5 xslice.gn5
+save outp outn s0 s5
++ xslice.xsw0_xp xslice.xsw0_xn xslice.xsw1_xp xslice.xsw1_xn xslice.xsw2_xp xslice.xsw2_xn
++ xslice.xsw3_xp xslice.xsw3_xn xslice.xsw4_xp xslice.xsw4_xn xslice.xsw5_xp xslice.xsw5_xn
++ xslice.gp0 xslice.gn0 xslice.gp1 xslice.gn1 xslice.gp2 xslice.gn2 xslice.gp3 xslice.gn3 xslice.gp4 xslice.gn4 xslice.gp5 xslice.gn5
 tran 10p $&stop_time 0 20p
 meas tran gate_bit0 when v(xslice.gp0)=v(xslice.gn0) td=$&carry_edge
 meas tran volts_bit0 find v(xslice.gp0) when v(xslice.gp0)=v(xslice.gn0) td=$&carry_edge
@@ -128,41 +131,31 @@ let time_bit5 = (gate_bit5 - $&carry_edge) * 1e9
 echo "gate_time_bit5_ns = $&time_bit5"
 echo "gate_volts_bit5 = $&volts_bit5"
 
-* spread of the six switching times
-let first = gate_bit0
-let last = gate_bit0
-if gate_bit1 < first
-  let first = gate_bit1
-end
-if gate_bit1 > last
-  let last = gate_bit1
-end
-if gate_bit2 < first
-  let first = gate_bit2
-end
-if gate_bit2 > last
-  let last = gate_bit2
-end
-if gate_bit3 < first
-  let first = gate_bit3
-end
-if gate_bit3 > last
-  let last = gate_bit3
-end
-if gate_bit4 < first
-  let first = gate_bit4
-end
-if gate_bit4 > last
-  let last = gate_bit4
-end
-if gate_bit5 < first
-  let first = gate_bit5
-end
-if gate_bit5 > last
-  let last = gate_bit5
-end
-let spread = (last - first) * 1e12
-echo "spread_ps = $&spread"
+* half transfer of each bit
+meas tran split_bit0 when v(xslice.xsw0_xp)=v(xslice.xsw0_xn) td=$&carry_edge
+meas tran split_bit1 when v(xslice.xsw1_xp)=v(xslice.xsw1_xn) td=$&carry_edge
+meas tran split_bit2 when v(xslice.xsw2_xp)=v(xslice.xsw2_xn) td=$&carry_edge
+meas tran split_bit3 when v(xslice.xsw3_xp)=v(xslice.xsw3_xn) td=$&carry_edge
+meas tran split_bit4 when v(xslice.xsw4_xp)=v(xslice.xsw4_xn) td=$&carry_edge
+meas tran split_bit5 when v(xslice.xsw5_xp)=v(xslice.xsw5_xn) td=$&carry_edge
+let skew0 = (split_bit0 - split_bit5) * 1e12
+let skew1 = (split_bit1 - split_bit5) * 1e12
+let skew2 = (split_bit2 - split_bit5) * 1e12
+let skew3 = (split_bit3 - split_bit5) * 1e12
+let skew4 = (split_bit4 - split_bit5) * 1e12
+echo "skew_bit0_ps = $&skew0"
+echo "skew_bit1_ps = $&skew1"
+echo "skew_bit2_ps = $&skew2"
+echo "skew_bit3_ps = $&skew3"
+echo "skew_bit4_ps = $&skew4"
+
+* skew area against bit 5
+* Each unit that switches t late leaves t times the 0.4 mV step of one unit
+* in the high range, so the skews weighted by units give the glitch area
+* that the slice alone adds at the carry.
+let unit_ps = skew0 + 2 * skew1 + 4 * skew2 + 8 * skew3 + 16 * skew4
+let skew_area = abs(unit_ps) * 0.4e-3
+echo "skew_area_pvs = $&skew_area"
 
 * source-node rise
 meas tran base0 find v(s0) at=$&carry_edge

@@ -58,36 +58,18 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb en enb vctrl
 * loads its outputs with a switch pair whose every other pin sits on vdda, so
 * that every line and every driver sees one load.
 xff6    d6 clkhv clkhvb q6 qb6 vdda vss retime_ff
-xbn6a   q6  mn6 an6 vss  vdda vdda vss vdb
+xbn6a   q6  q6  an6 vss  vdda vdda vss vdb
 xbn6b   an6 an6 ln6 vss  vdda vdda vss vdb
 xbp6a   qb6 qb6 ap6 vss  vdda vdda vss vdb
-xbp6b   ap6 mp6 lp6 vss  vdda vdda vss vdb
-xrn6a q6  mn6 vctrl vdda vss vdb_unit
-xrn6b q6  mn6 vctrl vdda vss vdb_unit
-xrn6c q6  mn6 vctrl vdda vss vdb_unit
-xrn6d q6  mn6 vctrl vdda vss vdb_unit
-xrn6e q6  mn6 vctrl vdda vss vdb_unit
-xrn6f q6  mn6 vctrl vdda vss vdb_unit
-xrn6g q6  mn6 vctrl vdda vss vdb_unit
-xrn6h q6  mn6 vctrl vdda vss vdb_unit
-xrp6a ap6 mp6 vctrl vdda vss vdb_unit
-xrp6b ap6 mp6 vctrl vdda vss vdb_unit
-xrp6c ap6 mp6 vctrl vdda vss vdb_unit
-xrp6d ap6 mp6 vctrl vdda vss vdb_unit
-xrp6e ap6 mp6 vctrl vdda vss vdb_unit
-xrp6f ap6 mp6 vctrl vdda vss vdb_unit
-xrp6g ap6 mp6 vctrl vdda vss vdb_unit
-xrp6h ap6 mp6 vctrl vdda vss vdb_unit
+xbp6b   ap6 ap6 lp6 vss  vdda vdda vss vdb
 xln6p vdda ln6 vdda vdda sg13_hv_pmos w=5u l=1.2u  ng=1 m=1
 xln6n vss  ln6 vss  vss  sg13_hv_nmos w=2.5u l=1.35u ng=1 m=1
 xlp6p vdda lp6 vdda vdda sg13_hv_pmos w=5u l=1.2u  ng=1 m=1
 xlp6n vss  lp6 vss  vss  sg13_hv_nmos w=2.5u l=1.35u ng=1 m=1
-cw_q6  q6  vss 32f
+cw_q6  q6  vss 23f
 cw_qb6 qb6 vss 23f
 cw_an6 an6 vss 16f
-cw_ap6 ap6 vss 30f
-cw_mn6 mn6 vss 21f
-cw_mp6 mp6 vss 25f
+cw_ap6 ap6 vss 16f
 cw_ln6 ln6 vss 40f
 cw_lp6 lp6 vss 40f
 xdp6_0 lp6 gp6_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
@@ -131,36 +113,18 @@ xsd6_7  spp6_7 spn6_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp6_7 spp6_7 vss 35f
 cw_spn6_7 spn6_7 vss 35f
 xff7    d7 clkhv clkhvb q7 qb7 vdda vss retime_ff
-xbn7a   q7  mn7 an7 vss  vdda vdda vss vdb
+xbn7a   q7  q7  an7 vss  vdda vdda vss vdb
 xbn7b   an7 an7 ln7 vss  vdda vdda vss vdb
 xbp7a   qb7 qb7 ap7 vss  vdda vdda vss vdb
-xbp7b   ap7 mp7 lp7 vss  vdda vdda vss vdb
-xrn7a q7  mn7 vctrl vdda vss vdb_unit
-xrn7b q7  mn7 vctrl vdda vss vdb_unit
-xrn7c q7  mn7 vctrl vdda vss vdb_unit
-xrn7d q7  mn7 vctrl vdda vss vdb_unit
-xrn7e q7  mn7 vctrl vdda vss vdb_unit
-xrn7f q7  mn7 vctrl vdda vss vdb_unit
-xrn7g q7  mn7 vctrl vdda vss vdb_unit
-xrn7h q7  mn7 vctrl vdda vss vdb_unit
-xrp7a ap7 mp7 vctrl vdda vss vdb_unit
-xrp7b ap7 mp7 vctrl vdda vss vdb_unit
-xrp7c ap7 mp7 vctrl vdda vss vdb_unit
-xrp7d ap7 mp7 vctrl vdda vss vdb_unit
-xrp7e ap7 mp7 vctrl vdda vss vdb_unit
-xrp7f ap7 mp7 vctrl vdda vss vdb_unit
-xrp7g ap7 mp7 vctrl vdda vss vdb_unit
-xrp7h ap7 mp7 vctrl vdda vss vdb_unit
+xbp7b   ap7 ap7 lp7 vss  vdda vdda vss vdb
 xln7p vdda ln7 vdda vdda sg13_hv_pmos w=5u l=1.2u  ng=1 m=1
 xln7n vss  ln7 vss  vss  sg13_hv_nmos w=2.5u l=1.35u ng=1 m=1
 xlp7p vdda lp7 vdda vdda sg13_hv_pmos w=5u l=1.2u  ng=1 m=1
 xlp7n vss  lp7 vss  vss  sg13_hv_nmos w=2.5u l=1.35u ng=1 m=1
-cw_q7  q7  vss 32f
+cw_q7  q7  vss 23f
 cw_qb7 qb7 vss 23f
 cw_an7 an7 vss 16f
-cw_ap7 ap7 vss 30f
-cw_mn7 mn7 vss 21f
-cw_mp7 mp7 vss 25f
+cw_ap7 ap7 vss 16f
 cw_ln7 ln7 vss 40f
 cw_lp7 lp7 vss 40f
 xdp7_0 lp7 gp7_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
@@ -204,36 +168,18 @@ xsd7_7  spp7_7 spn7_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp7_7 spp7_7 vss 35f
 cw_spn7_7 spn7_7 vss 35f
 xff8    d8 clkhv clkhvb q8 qb8 vdda vss retime_ff
-xbn8a   q8  mn8 an8 vss  vdda vdda vss vdb
+xbn8a   q8  q8  an8 vss  vdda vdda vss vdb
 xbn8b   an8 an8 ln8 vss  vdda vdda vss vdb
 xbp8a   qb8 qb8 ap8 vss  vdda vdda vss vdb
-xbp8b   ap8 mp8 lp8 vss  vdda vdda vss vdb
-xrn8a q8  mn8 vctrl vdda vss vdb_unit
-xrn8b q8  mn8 vctrl vdda vss vdb_unit
-xrn8c q8  mn8 vctrl vdda vss vdb_unit
-xrn8d q8  mn8 vctrl vdda vss vdb_unit
-xrn8e q8  mn8 vctrl vdda vss vdb_unit
-xrn8f q8  mn8 vctrl vdda vss vdb_unit
-xrn8g q8  mn8 vctrl vdda vss vdb_unit
-xrn8h q8  mn8 vctrl vdda vss vdb_unit
-xrp8a ap8 mp8 vctrl vdda vss vdb_unit
-xrp8b ap8 mp8 vctrl vdda vss vdb_unit
-xrp8c ap8 mp8 vctrl vdda vss vdb_unit
-xrp8d ap8 mp8 vctrl vdda vss vdb_unit
-xrp8e ap8 mp8 vctrl vdda vss vdb_unit
-xrp8f ap8 mp8 vctrl vdda vss vdb_unit
-xrp8g ap8 mp8 vctrl vdda vss vdb_unit
-xrp8h ap8 mp8 vctrl vdda vss vdb_unit
+xbp8b   ap8 ap8 lp8 vss  vdda vdda vss vdb
 xln8p vdda ln8 vdda vdda sg13_hv_pmos w=5u l=1.2u  ng=1 m=1
 xln8n vss  ln8 vss  vss  sg13_hv_nmos w=2.5u l=1.35u ng=1 m=1
 xlp8p vdda lp8 vdda vdda sg13_hv_pmos w=5u l=1.2u  ng=1 m=1
 xlp8n vss  lp8 vss  vss  sg13_hv_nmos w=2.5u l=1.35u ng=1 m=1
-cw_q8  q8  vss 32f
+cw_q8  q8  vss 23f
 cw_qb8 qb8 vss 23f
 cw_an8 an8 vss 16f
-cw_ap8 ap8 vss 30f
-cw_mn8 mn8 vss 21f
-cw_mp8 mp8 vss 25f
+cw_ap8 ap8 vss 16f
 cw_ln8 ln8 vss 40f
 cw_lp8 lp8 vss 40f
 xdp8_0 lp8 gp8_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
@@ -277,36 +223,18 @@ xsd8_7  spp8_7 spn8_7 vdda vdda vdda vdda vdda vdda switch_pair units=64
 cw_spp8_7 spp8_7 vss 35f
 cw_spn8_7 spn8_7 vss 35f
 xff9    d9 clkhv clkhvb q9 qb9 vdda vss retime_ff
-xbn9a   q9  mn9 an9 vss  vdda vdda vss vdb
+xbn9a   q9  q9  an9 vss  vdda vdda vss vdb
 xbn9b   an9 an9 ln9 vss  vdda vdda vss vdb
 xbp9a   qb9 qb9 ap9 vss  vdda vdda vss vdb
-xbp9b   ap9 mp9 lp9 vss  vdda vdda vss vdb
-xrn9a q9  mn9 vctrl vdda vss vdb_unit
-xrn9b q9  mn9 vctrl vdda vss vdb_unit
-xrn9c q9  mn9 vctrl vdda vss vdb_unit
-xrn9d q9  mn9 vctrl vdda vss vdb_unit
-xrn9e q9  mn9 vctrl vdda vss vdb_unit
-xrn9f q9  mn9 vctrl vdda vss vdb_unit
-xrn9g q9  mn9 vctrl vdda vss vdb_unit
-xrn9h q9  mn9 vctrl vdda vss vdb_unit
-xrp9a ap9 mp9 vctrl vdda vss vdb_unit
-xrp9b ap9 mp9 vctrl vdda vss vdb_unit
-xrp9c ap9 mp9 vctrl vdda vss vdb_unit
-xrp9d ap9 mp9 vctrl vdda vss vdb_unit
-xrp9e ap9 mp9 vctrl vdda vss vdb_unit
-xrp9f ap9 mp9 vctrl vdda vss vdb_unit
-xrp9g ap9 mp9 vctrl vdda vss vdb_unit
-xrp9h ap9 mp9 vctrl vdda vss vdb_unit
+xbp9b   ap9 ap9 lp9 vss  vdda vdda vss vdb
 xln9p vdda ln9 vdda vdda sg13_hv_pmos w=5u l=1.2u  ng=1 m=1
 xln9n vss  ln9 vss  vss  sg13_hv_nmos w=2.5u l=1.35u ng=1 m=1
 xlp9p vdda lp9 vdda vdda sg13_hv_pmos w=5u l=1.2u  ng=1 m=1
 xlp9n vss  lp9 vss  vss  sg13_hv_nmos w=2.5u l=1.35u ng=1 m=1
-cw_q9  q9  vss 32f
+cw_q9  q9  vss 23f
 cw_qb9 qb9 vss 23f
 cw_an9 an9 vss 16f
-cw_ap9 ap9 vss 30f
-cw_mn9 mn9 vss 21f
-cw_mp9 mp9 vss 25f
+cw_ap9 ap9 vss 16f
 cw_ln9 ln9 vss 40f
 cw_lp9 lp9 vss 40f
 xdp9_0 lp9 gp9_0 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
