@@ -98,3 +98,11 @@ Cloadn outn vss {load_farad}
 + v(xdac.xdn9_5.a)={vdd}      v(xdac.xdn9_5.fb)={vdd}      v(xdac.xdp9_5.a)=0       v(xdac.xdp9_5.fb)=0
 + v(xdac.xdn9_6.a)={vdd}      v(xdac.xdn9_6.fb)={vdd}      v(xdac.xdp9_6.a)=0       v(xdac.xdp9_6.fb)=0
 + v(xdac.xdn9_7.a)={vdd}      v(xdac.xdn9_7.fb)={vdd}      v(xdac.xdp9_7.a)=0       v(xdac.xdp9_7.fb)=0
+
+* The delay resistors' nodes follow their inputs, which sit low in reset.
+.nodeset
++ v(xdac.xslice.mn0)=0   v(xdac.xslice.mp0)=0   v(xdac.xslice.mn1)=0   v(xdac.xslice.mp1)=0
++ v(xdac.xslice.mn2)=0   v(xdac.xslice.mp2)=0   v(xdac.xslice.mn3)=0   v(xdac.xslice.mp3)=0
++ v(xdac.xslice.mn4)=0   v(xdac.xslice.mp4)=0   v(xdac.xslice.mn5)=0   v(xdac.xslice.mp5)=0
++ v(xdac.xslice.rn0a)=0  v(xdac.xslice.rn0b)=0  v(xdac.xslice.rn0c)=0  v(xdac.xslice.rn1a)=0
++ v(xdac.xslice.rp0a)=0  v(xdac.xslice.rp0b)=0  v(xdac.xslice.rp0c)=0  v(xdac.xslice.rp1a)=0
