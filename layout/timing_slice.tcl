@@ -539,53 +539,68 @@ proc bit_rows {k} {
 # ----------------------------------------------------------------------------
 # Bleeds
 # ----------------------------------------------------------------------------
-# Each bleed strip stands upright: xp on top, vdda in the middle, xn below,
-# under two poly bars on vbp. The end strips are dummies tied to vbp.
-proc bleed_block {x0 width top units} {
+# Each bleed strip stands upright with its node X on top and vdda below,
+# under one poly bar on vbp. The strips of xp and xn alternate under the
+# switches, so that X and Y reach them on short tracks, xp level with the
+# top contacts and xn one track higher. The end strips are dummies tied to
+# vbp. Returns the right edge.
+proc bleed_block {centre left top units} {
     set pitch 0.80
     set w     $::bleed_w
     set l     $::bleed_l
-    set yt [expr {$top - 0.45}]
-    set ym [expr {$yt - 2 * 0.19 - $l}]
-    set yb [expr {$ym - 2 * 0.19 - $l}]
-    set bars [list [expr {$yt - 0.19 - $l / 2.0}] [expr {$ym - 0.19 - $l / 2.0}]]
-    set first [expr {$x0 + 0.9}]
-    set last  [expr {$first + ($units + 1) * $pitch}]
+    set yn [expr {$top - 0.45}]
+    set yt [expr {$yn - $::track_pitch}]
+    set yb [expr {$yt - 2 * 0.19 - $l}]
+    set yc [expr {$yt - 0.19 - $l / 2.0}]
+    set rail_y [expr {$yb - 0.45 - 0.5}]
+    set strips [expr {2 * $units + 2}]
+    set first [expr {max($left + 0.9, $centre - ($strips * $pitch - $pitch + $w) / 2.0)}]
+    set last  [expr {$first + ($strips - 1) * $pitch}]
 
-    foreach yc $bars {
-        rect poly [expr {$first - 0.52}] [expr {$yc - $l / 2.0}] [expr {$last + $w + 0.52}] [expr {$yc + $l / 2.0}]
-        foreach xc [list [expr {$first - 0.37}] [expr {$last + $w + 0.37}]] {
-            square pc $xc $yc 0.08
-            square m1 $xc $yc 0.15
-        }
-        rect m1 [expr {$first - 0.37}] [expr {$yc - 0.15}] [expr {$first + 0.2}] [expr {$yc + 0.15}]
-        rect m1 [expr {$last + $w - 0.2}] [expr {$yc - 0.15}] [expr {$last + $w + 0.37}] [expr {$yc + 0.15}]
+    rect poly [expr {$first - 0.52}] [expr {$yc - $l / 2.0}] [expr {$last + $w + 0.52}] [expr {$yc + $l / 2.0}]
+    foreach xc [list [expr {$first - 0.37}] [expr {$last + $w + 0.37}]] {
+        square pc $xc $yc 0.08
+        square m1 $xc $yc 0.15
     }
-    for {set i 0} {$i <= $units + 1} {incr i} {
+    rect m1 [expr {$first - 0.37}] [expr {$yc - 0.15}] [expr {$first + 0.2}] [expr {$yc + 0.15}]
+    rect m1 [expr {$last + $w - 0.2}] [expr {$yc - 0.15}] [expr {$last + $w + 0.37}] [expr {$yc + 0.15}]
+
+    foreach net {xp xn} {
+        set lo($net) 1e9
+        set hi($net) -1e9
+    }
+    for {set i 0} {$i < $strips} {incr i} {
         set xs [expr {$first + $i * $pitch}]
         set xc [expr {$xs + $w / 2.0}]
         rect hvpdiff $xs [expr {$yb - 0.15}] [expr {$xs + $w}] [expr {$yt + 0.15}]
-        foreach yc [list $yt $ym $yb] {
-            rect hvpdc [expr {$xs + 0.07}] [expr {$yc - 0.08}] [expr {$xs + $w - 0.07}] [expr {$yc + 0.08}]
-            rect m1    [expr {$xs + 0.02}] [expr {$yc - 0.13}] [expr {$xs + $w - 0.02}] [expr {$yc + 0.13}]
-            if {$i > 0 && $i <= $units} { via1 $xc $yc }
+        foreach y [list $yt $yb] {
+            rect hvpdc [expr {$xs + 0.07}] [expr {$y - 0.08}] [expr {$xs + $w - 0.07}] [expr {$y + 0.08}]
+            rect m1    [expr {$xs + 0.02}] [expr {$y - 0.13}] [expr {$xs + $w - 0.02}] [expr {$y + 0.13}]
         }
-        if {$i == 0 || $i > $units} {
+        if {$i == 0 || $i == $strips - 1} {
             rect m1 [expr {$xs + 0.02}] [expr {$yb - 0.13}] [expr {$xs + $w - 0.02}] [expr {$yt + 0.13}]
+            continue
         }
+        rect m1 [expr {$xc - 0.15}] $rail_y [expr {$xc + 0.15}] $yb
+        set net [expr {$i % 2 ? "xp" : "xn"}]
+        set y   [expr {$net eq "xp" ? $yt : $yn}]
+        rect m1 [expr {$xc - 0.15}] $yt [expr {$xc + 0.15}] $y
+        via1 $xc $y
+        set lo($net) [expr {min($lo($net), $xc)}]
+        set hi($net) [expr {max($hi($net), $xc)}]
+        set at($net) $y
     }
-    set x1 [expr {$x0 + $width}]
-    land xp   $yt $x0 $x1
-    land vdda $ym $x0 $x1
-    land xn   $yb $x0 $x1
+    foreach net {xp xn} {
+        land $net $at($net) $lo($net) $hi($net)
+    }
     set xv [expr {$first - 0.37}]
-    via1 $xv [lindex $bars 0]
-    land vbp [lindex $bars 0] $xv $xv
+    via1 $xv $yc
+    land vbp $yc $xv $xv
     return [expr {$last + $w + 0.9}]
 }
 
 proc bleed_height {} {
-    return [expr {2 * $::bleed_l + 4 * 0.19 + 0.9}]
+    return [expr {$::bleed_l + 2 * 0.19 + 0.9 + $::track_pitch}]
 }
 
 # ----------------------------------------------------------------------------
@@ -654,6 +669,7 @@ proc bit {k x0} {
             set shift [expr {max(0.0, round(100.0 * ($drive - [measure $kind $strips 0]) / 2.0) / 100.0)}]
         }
         lassign [row $kind [expr {$x0 + 0.5 + $shift}] $Y($name) $strips] x2 pins($name)
+        if {$name eq "sw"} { set centre [expr {($x0 + 0.5 + $shift + $x2) / 2.0}] }
         set width [expr {max($width, $x2 - $x0 + 0.5)}]
         set half [row_half $strips]
         if {$name in {drive.p drive.n}} { set half [expr {max($half, $::dummy_reserve / 2.0)}] }
@@ -678,8 +694,7 @@ proc bit {k x0} {
                 set need(tracks,$name,$side) [expr {max($need(tracks,$name,$side), $n)}]
             }
             bleed {
-                set span [expr {[info exists ::width($k)] ? $::width($k) : $width}]
-                set x2 [bleed_block $x0 $span $Y(bleed) $units]
+                set x2 [bleed_block $centre $x0 $Y(bleed) $units]
                 set width [expr {max($width, $x2 - $x0)}]
             }
         }
