@@ -540,10 +540,12 @@ proc bit_rows {k} {
 # Bleeds
 # ----------------------------------------------------------------------------
 # Each bleed strip stands upright with its node X on top and vdda below,
-# under one poly bar on vbp. The strips of xp and xn alternate under the
-# switches, so that X and Y reach them on short tracks, xp level with the
-# top contacts and xn one track higher. The end strips are dummies tied to
-# vbp. Returns the right edge.
+# under one poly bar on vbp. The block sits under the switches, the strips
+# of xp in its left half and those of xn in its right half, so that the
+# tracks of X and Y stay short and do not run side by side. The xp track is
+# level with the top contacts and the xn track one pitch higher, so that a
+# riser may cross the other half. The end strips are dummies tied to vbp.
+# Returns the right edge.
 proc bleed_block {centre left top units} {
     set pitch 0.80
     set w     $::bleed_w
@@ -582,7 +584,7 @@ proc bleed_block {centre left top units} {
             continue
         }
         rect m1 [expr {$xc - 0.15}] $rail_y [expr {$xc + 0.15}] $yb
-        set net [expr {$i % 2 ? "xp" : "xn"}]
+        set net [expr {$i <= $units ? "xp" : "xn"}]
         set y   [expr {$net eq "xp" ? $yt : $yn}]
         rect m1 [expr {$xc - 0.15}] $yt [expr {$xc + 0.15}] $y
         via1 $xc $y
