@@ -257,6 +257,9 @@ proc channel_nets {pins side rail inward} {
     set spans {}
     foreach net $nets { lappend spans [list $net [expr {$hi($net) - $lo($net)}]] }
     set order [lmap item [lsort -real -index 1 $spans] {lindex $item 0}]
+    if {"xp" in $order} {
+        set order [concat xp [lsearch -all -inline -not -regexp $order {^x[pn]$}] xn]
+    }
     if {[llength [lsearch -all -inline -regexp $order {^(gn|gp|vdda)$}]] == 3} {
         set order [lsearch -all -inline -not -exact $order vdda]
         set first [lindex [lsort -integer [list [lsearch $order gn] [lsearch $order gp]]] 0]
