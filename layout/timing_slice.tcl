@@ -338,7 +338,9 @@ proc track {y x1 x2} {
 }
 
 # Each net's riser goes to the free Metal3 column nearest the middle of its
-# pins, so that its tracks stay short. Returns {net x lo hi} for each riser.
+# pins, so that its tracks stay short. The risers of X and Y go first and
+# keep the columns beside them free, since every fF on those nodes slows
+# their settling through the bleeds. Returns {net x lo hi} for each riser.
 proc risers {x0} {
     set order {}
     foreach l $::landings {
@@ -346,6 +348,8 @@ proc risers {x0} {
         if {$net ni $order} { lappend order $net }
         lappend at($net) $l
     }
+    set order [concat [lsearch -all -inline -regexp $order {^x[pn]$}] \
+                      [lsearch -all -inline -not -regexp $order {^x[pn]$}]]
     set base [expr {$x0 + 0.5}]
     set placed {}
     set ::riser_end $base
@@ -369,7 +373,13 @@ proc risers {x0} {
             }
         }
         set want [expr {$count ? round(($sum / $count - $base) / $::riser_pitch) : 0}]
-        set x [expr {$base + [free_column $want $lo $hi] * $::riser_pitch}]
+        set column [free_column $want $lo $hi]
+        if {$net in {xp xn}} {
+            foreach i [list [expr {$column - 1}] [expr {$column + 1}]] {
+                lappend ::column_use($i) [list [expr {$lo - 0.6}] [expr {$hi + 0.6}]]
+            }
+        }
+        set x [expr {$base + $column * $::riser_pitch}]
         foreach l $at($net) {
             lassign $l - y x1 x2
             switch $x1 {
