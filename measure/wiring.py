@@ -1,14 +1,15 @@
 # ============================================================================
-# wiring.py   drawn capacitance of the slice's drive-chain nets
+# wiring.py   drawn capacitance of the slice's drive and switch nets
 # ============================================================================
-"""Wiring capacitance of each drive-chain net of the extracted slice.
+"""Wiring capacitance of each drive-chain and switch net of the extracted slice.
 
     python3 -m measure.wiring NETLIST [--bits 6]
 
 Each net's figure is the sum of every capacitor of the netlist that has the
 net on one end, to ground or to any other net, in fF. A capacitor between
 two listed nets counts on both. The driver's inner node is xdnK_a for the
-gn phase and xdpK_a for the gp phase. Figures are named NET_bitK_fF.
+gn phase and xdpK_a for the gp phase. The switch nodes are xswK_xp and
+xswK_xn, the common source sK. Figures are named NET_bitK_fF.
 """
 import argparse
 import re
@@ -32,6 +33,9 @@ NETS = (
     ("first_p", "xdp{k}_a"),
     ("gn",      "gn{k}"),
     ("gp",      "gp{k}"),
+    ("xp",      "xsw{k}_xp"),
+    ("xn",      "xsw{k}_xn"),
+    ("s",       "s{k}"),
 )
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,

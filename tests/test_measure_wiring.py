@@ -5,8 +5,10 @@ import pytest
 
 from measure_helpers import fails, figures, run_measure
 
-NETS = ["q", "qb", "an", "ap", "mn", "mp", "ln", "lp", "xdn{k}_a", "xdp{k}_a", "gn", "gp"]
-NAMES = ["q", "qb", "an", "ap", "mn", "mp", "ln", "lp", "first_n", "first_p", "gn", "gp"]
+NETS = ["q", "qb", "an", "ap", "mn", "mp", "ln", "lp", "xdn{k}_a", "xdp{k}_a", "gn", "gp",
+        "xsw{k}_xp", "xsw{k}_xn", "s"]
+NAMES = ["q", "qb", "an", "ap", "mn", "mp", "ln", "lp", "first_n", "first_p", "gn", "gp",
+         "xp", "xn", "s"]
 
 
 # ----------------------------------------------------------------------------
@@ -18,15 +20,15 @@ def net(pattern, k):
 
 
 def netlist(bits=2, extra=(), drop=None):
-    """Net i of bit k has (i + 1 + 10 k) fF to vss, written in both forms."""
+    """Net i of bit k has (i + 1 + 20 k) fF to vss, written in both forms."""
     lines = ["* slice, extracted", ".subckt slice d0 vdda vss"]
     for k in range(bits):
         for i, pattern in enumerate(NETS):
             name = net(pattern, k)
             if name == drop:
                 continue
-            value = (i + 1 + 10 * k) * 1e-15
-            text = f"{value:.6e}" if i % 2 else f"{i + 1 + 10 * k}f"
+            value = (i + 1 + 20 * k) * 1e-15
+            text = f"{value:.6e}" if i % 2 else f"{i + 1 + 20 * k}f"
             lines.append(f"Cw{k}_{i} {name} vss {text}")
     lines += list(extra)
     lines.append("X0 vdda gn0 vdda vdda sg13_hv_pmos w=3.15u l=0.4u")
@@ -46,19 +48,29 @@ def measure(tmp_path, text, *args):
 
 def test_sums_per_net(tmp_path):
     found = figures(measure(tmp_path, netlist(), "--bits", 2))
-    assert len(found) == 24
+    assert len(found) == 30
     for k in range(2):
         for i, name in enumerate(NAMES):
-            assert found[f"{name}_bit{k}_fF"] == pytest.approx(i + 1 + 10 * k, abs=1e-9)
+            assert found[f"{name}_bit{k}_fF"] == pytest.approx(i + 1 + 20 * k, abs=1e-9)
 
 
 def test_coupling_counts_on_both_nets(tmp_path):
     extra = ["Cw90 gn1 gp1 3.0f", "Cw91 ln0 vdda 0.5e-15", "Cw92 gn1 gn1 7f"]
     found = figures(measure(tmp_path, netlist(extra=extra), "--bits", 2))
-    assert found["gn_bit1_fF"] == pytest.approx(21 + 3.0)
-    assert found["gp_bit1_fF"] == pytest.approx(22 + 3.0)
+    assert found["gn_bit1_fF"] == pytest.approx(31 + 3.0)
+    assert found["gp_bit1_fF"] == pytest.approx(32 + 3.0)
     assert found["ln_bit0_fF"] == pytest.approx(7 + 0.5)
     assert found["lp_bit0_fF"] == pytest.approx(8)
+
+
+def test_switch_nodes_take_their_coupling(tmp_path):
+    extra = ["Cw93 xsw1_xp xsw1_xn 2.0f", "Cw94 s0 xsw0_xn 0.25f"]
+    found = figures(measure(tmp_path, netlist(extra=extra), "--bits", 2))
+    assert found["xp_bit1_fF"] == pytest.approx(33 + 2.0)
+    assert found["xn_bit1_fF"] == pytest.approx(34 + 2.0)
+    assert found["xn_bit0_fF"] == pytest.approx(14 + 0.25)
+    assert found["s_bit0_fF"] == pytest.approx(15 + 0.25)
+    assert found["xp_bit0_fF"] == pytest.approx(13)
 
 
 def test_scale_suffixes(tmp_path):
@@ -75,6 +87,10 @@ def test_scale_suffixes(tmp_path):
 
 def test_missing_net_fails(tmp_path):
     fails(measure(tmp_path, netlist(drop="xdp1_a"), "--bits", 2), "xdp1_a")
+
+
+def test_missing_switch_node_fails(tmp_path):
+    fails(measure(tmp_path, netlist(drop="xsw0_xn"), "--bits", 2), "xsw0_xn")
 
 
 def test_bit_beyond_netlist_fails(tmp_path):
