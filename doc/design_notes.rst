@@ -426,3 +426,48 @@ so the widths of the dummy inputs remain to be set on this extracted slice.
 The other corners were not run. The slice bench now names the extracted
 slice's inner nodes in its nodeset, and ngspice stops on the schematic,
 where those nodes do not exist, so there is no schematic figure.
+
+2.29 Slow settling of the switch nodes
+--------------------------------------
+
+The whole-DAC settling bench on the extracted slice in the low range took
+6.4 ns at tt, with a tail of 1 to 2 LSB that decayed by about 1.5 ns per
+e-fold, against about 4.4 ns on the schematic slice. When a switch turns
+off, its node X settles to the off-state voltage through the bleed alone,
+1/8 of a unit's current, so each fF on X or Y slows the low range. The
+bleeds sat at the left of each column and the switch rows in its middle,
+and each of xp and xn ran on a Metal2 track across the whole column and on
+a Metal3 riser beside the riser of s.
+
+The bleeds now stand under the switches, one device a strip with X on top
+and vdda below, whose Metal1 runs straight to the rail. The strips of xp
+fill the left half of the block and those of xn the right half, so that
+their tracks stay short and do not run side by side. In the channels of
+the switch and cascode rows, xp takes the track nearest the row and xn the
+farthest, so that another net lies between them. The risers of xp and xn
+are placed first and keep the Metal3 columns beside them free. Device
+sizes are unchanged and the slice is 7.8 µm lower.
+
+The table below gives the wiring of the switch nodes and the common source
+of each bit before and after, in fF, on the extracted slice (``signoff
+extract signoff/timing_slice.toml`` and ``python3 -m measure.wiring
+build/extracted/timing_slice.spice``). Each figure sums every capacitor on
+the net, device capacitance not included.
+
+===========  =====  =====  =====  =====  =====  =====
+Net          Bit 0  Bit 1  Bit 2  Bit 3  Bit 4  Bit 5
+===========  =====  =====  =====  =====  =====  =====
+xp before      9.3   12.5   16.8   22.7   34.8   58.7
+xp after       2.1    4.4    6.8   10.9   19.2   35.9
+xn before     16.3   15.5   17.4   21.5   29.8   46.2
+xn after       3.1    4.1    6.3   10.7   19.3   36.8
+s before       8.4   11.0   12.7   16.1   23.0   36.7
+s after        4.8    6.1    7.2    8.7   20.0   33.5
+===========  =====  =====  =====  =====  =====  =====
+
+Bit 0 now carries 2.1 and 3.1 fF, and bits 2 to 5 1.1 to 1.7 fF a unit.
+Bit 1 stays at 2.2 and 2.0 fF a unit, just above the aim of 2 fF. The
+wiring of the drive-chain nets moved by 0.3 fF or less, except gn of bit 5,
+which fell from 28.1 to 25.7 fF. DRC, LVS and the planted fault of a
+missing gate contact were run on the new drawing (``signoff run
+signoff/timing_slice.toml --only drc,lvs,pex,faults``) and pass.
