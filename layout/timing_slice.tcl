@@ -239,7 +239,9 @@ proc takes {what net side inward} {
 # The nets that span least get the tracks nearest the row, so that the
 # longest stubs belong to the few nets that cross the row. Where both gate
 # lines share a channel with vdda, vdda moves between them, so that it
-# shields the two lines, which switch in opposite directions.
+# shields the two lines, which switch in opposite directions. Where X and Y
+# share a channel, xp takes the nearest track and xn the farthest, so that
+# the two nodes stay short and apart.
 proc channel_nets {pins side rail inward} {
     set nets {}
     foreach p $pins {
