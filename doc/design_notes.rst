@@ -471,3 +471,11 @@ wiring of the drive-chain nets moved by 0.3 fF or less, except gn of bit 5,
 which fell from 28.1 to 25.7 fF. DRC, LVS and the planted fault of a
 missing gate contact were run on the new drawing (``signoff run
 signoff/timing_slice.toml --only drc,lvs,pex,faults``) and pass.
+
+The whole-DAC settling bench on the new extracted slice in the low range
+at tt (``signoff sim signoff/ratiosteer.toml settling --corner tt --samples
+0 --at range_hi=0``) now settles in 4.35 ns on the rising step and 3.47 ns
+on the falling step, against the limit of 5 ns. signoff names the run
+schematic, since the leaves of bits 6 to 9 have no layout, but its cells
+hold the extracted slice. The other corners and the high range were not
+run on the new drawing.
