@@ -6,7 +6,7 @@
 * Operating point
 * ----------------------------------------------------------------------------
 * vctrl keeps this one value at every corner.
-.param vctrl_volts = 3.0
+.param vctrl_volts = 2.0
 .param iref_amps   = 16u
 .param period      = 10n
 .param edge        = 100p

@@ -23,11 +23,11 @@ file mkdir $out_dir
 #                  units  chain     wp   wn   lp   ln    wo   wr   ws   lslow  switch  gate   input_p  input_n
 set bit_sizes {
     0 {            4      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    1       18.9   0        0    }
-    1 {            2      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    2       18.6   21.6     10.8 }
-    2 {            1      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    4       18.0   38.6     19.3 }
-    3 {            2      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    8       16.8   43.2     21.6 }
-    4 {            4      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    16      14.4   43.4     21.7 }
-    5 {            8      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    32      9.6    36.4     18.2 }
+    1 {            2      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    2       18.6   0        0    }
+    2 {            1      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    4       18.0   3.6      1.8  }
+    3 {            2      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    8       16.8   11       5.5  }
+    4 {            4      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    16      14.4   15       7.5  }
+    5 {            8      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    32      9.6    9        4.5  }
 }
 
 # Dummy inputs sit at the outer ends of the driver rows and dummy gates in
