@@ -120,22 +120,22 @@ xdp5 lp5 gp5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws
 * Each stage line of bits 6 to 9 drives eight drivers. Bit k's line carries
 * its own driver and the inputs of 7 - x/2^k more, which leaves it a lead of
 * D/2^k on bit 9 for its delay buffer to remove.
-xlpn2 vdda ln2 vdda vdda sg13_hv_pmos w=3.6u l=1.2u  ng=1 m=1
-xlnn2 vss  ln2 vss  vss  sg13_hv_nmos w=1.8u l=1.35u ng=1 m=1
-xlpp2 vdda lp2 vdda vdda sg13_hv_pmos w=3.6u l=1.2u  ng=1 m=1
-xlnp2 vss  lp2 vss  vss  sg13_hv_nmos w=1.8u l=1.35u ng=1 m=1
-xlpn3 vdda ln3 vdda vdda sg13_hv_pmos w=11u l=1.2u  ng=1 m=1
-xlnn3 vss  ln3 vss  vss  sg13_hv_nmos w=5.5u l=1.35u ng=1 m=1
-xlpp3 vdda lp3 vdda vdda sg13_hv_pmos w=11u l=1.2u  ng=1 m=1
-xlnp3 vss  lp3 vss  vss  sg13_hv_nmos w=5.5u l=1.35u ng=1 m=1
-xlpn4 vdda ln4 vdda vdda sg13_hv_pmos w=15u l=1.2u  ng=1 m=1
-xlnn4 vss  ln4 vss  vss  sg13_hv_nmos w=7.5u l=1.35u ng=1 m=1
-xlpp4 vdda lp4 vdda vdda sg13_hv_pmos w=15u l=1.2u  ng=1 m=1
-xlnp4 vss  lp4 vss  vss  sg13_hv_nmos w=7.5u l=1.35u ng=1 m=1
-xlpn5 vdda ln5 vdda vdda sg13_hv_pmos w=9u l=1.2u  ng=1 m=1
-xlnn5 vss  ln5 vss  vss  sg13_hv_nmos w=4.5u l=1.35u ng=1 m=1
-xlpp5 vdda lp5 vdda vdda sg13_hv_pmos w=9u l=1.2u  ng=1 m=1
-xlnp5 vss  lp5 vss  vss  sg13_hv_nmos w=4.5u l=1.35u ng=1 m=1
+xlpn2 vdda ln2 vdda vdda sg13_hv_pmos w=7u l=1.2u  ng=1 m=1
+xlnn2 vss  ln2 vss  vss  sg13_hv_nmos w=3.5u l=1.35u ng=1 m=1
+xlpp2 vdda lp2 vdda vdda sg13_hv_pmos w=7u l=1.2u  ng=1 m=1
+xlnp2 vss  lp2 vss  vss  sg13_hv_nmos w=3.5u l=1.35u ng=1 m=1
+xlpn3 vdda ln3 vdda vdda sg13_hv_pmos w=14.4u l=1.2u  ng=1 m=1
+xlnn3 vss  ln3 vss  vss  sg13_hv_nmos w=7.2u l=1.35u ng=1 m=1
+xlpp3 vdda lp3 vdda vdda sg13_hv_pmos w=14.4u l=1.2u  ng=1 m=1
+xlnp3 vss  lp3 vss  vss  sg13_hv_nmos w=7.2u l=1.35u ng=1 m=1
+xlpn4 vdda ln4 vdda vdda sg13_hv_pmos w=18.4u l=1.2u  ng=1 m=1
+xlnn4 vss  ln4 vss  vss  sg13_hv_nmos w=9.2u l=1.35u ng=1 m=1
+xlpp4 vdda lp4 vdda vdda sg13_hv_pmos w=18.4u l=1.2u  ng=1 m=1
+xlnp4 vss  lp4 vss  vss  sg13_hv_nmos w=9.2u l=1.35u ng=1 m=1
+xlpn5 vdda ln5 vdda vdda sg13_hv_pmos w=12.4u l=1.2u  ng=1 m=1
+xlnn5 vss  ln5 vss  vss  sg13_hv_nmos w=6.2u l=1.35u ng=1 m=1
+xlpp5 vdda lp5 vdda vdda sg13_hv_pmos w=12.4u l=1.2u  ng=1 m=1
+xlnp5 vss  lp5 vss  vss  sg13_hv_nmos w=6.2u l=1.35u ng=1 m=1
 xgdn0 vdda gn0 vdda vdda sg13_hv_pmos w=18.9u l=0.4u ng=1 m=1
 xgdp0 vdda gp0 vdda vdda sg13_hv_pmos w=18.9u l=0.4u ng=1 m=1
 xgdn1 vdda gn1 vdda vdda sg13_hv_pmos w=18.6u l=0.4u ng=1 m=1
