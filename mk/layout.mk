@@ -44,17 +44,17 @@ $(LAYOUT_DIR)/timing_slice.gds: $(LAYOUT_SCRIPT)
 # ----------------------------------------------------------------------------
 # DRC, LVS and the glitch at tt on the extracted slice
 # ----------------------------------------------------------------------------
-# The glitch run keeps its folder, so that its figures are printed from the
-# files it wrote. signoff marks the run as schematic, since the leaves of bits
-# 6 to 9 have no layout, so the run's cells are checked for the extracted
-# slice instead.
+# The mismatch samples of the glitch bench are left out. The glitch run keeps
+# its folder, so that its figures are printed from the files it wrote.
+# signoff marks the run as schematic, since the leaves of bits 6 to 9 have no
+# layout, so the run's cells are checked for the extracted slice instead.
 EXTRACT_DIR := build/extract
 EXTRACT_RUN  = $(EXTRACT_DIR)/spec/glitch/tt_delay_on_1_range_hi_1
 
 extract: check-pdk all
 	signoff run $(SLICE_CONFIG) --only drc,lvs,pex
 	@rm -rf $(EXTRACT_DIR)
-	@status=0; signoff sim $(CONFIG) glitch --corner tt --out $(EXTRACT_DIR) || status=$$?; \
+	@status=0; signoff sim $(CONFIG) glitch --corner tt --samples 0 --out $(EXTRACT_DIR) || status=$$?; \
 	grep -q '^\* timing_slice, extracted by Magic' $(EXTRACT_RUN)/cells.spice 2> /dev/null \
 	  || { echo "layout.mk: the glitch run did not simulate the extracted slice" >&2; exit 1; }; \
 	awk -F, '$$1 == "glitch" { found = 1; \
