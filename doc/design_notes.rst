@@ -137,45 +137,7 @@ sees 3.6 V. The pull-downs went to 4/0.45 µm and the latch PMOS to 0.3/0.5
 µm, which keeps the flip faster than the latch's hold. The worst delay of
 the crossings is now 1.20 ns, at ss, 3.6 V and 105 °C.
 
-2.14 Drive path that makes before it breaks, not yet in the product
--------------------------------------------------------------------
-
-The first drive path breaks before it makes at the major carry, so the two
-switches of every bit are off together and the switch source nodes rise
-0.6 V. A drive path in which each switch has its own phase from the latch, an
-NMOS-clocked SR slave that pulls its falling output down directly, two delay
-stages and a driver whose last stage rises weakly at first was built and run
-on the schematic. At tt it crossed the gates near 0.1 V and held the
-source-node rise to 0.025 V. It was kept out of the product for three
-reasons.
-
-* The net glitch grew to 2.23 pV·s at tt, all of it a positive lobe. A run
-  with a probe in each switch pair traced the whole lobe to bits 0 to 5,
-  whose long-channel drivers raise the off-going gate slowly, so their
-  current moves 50 to 110 ps after their switch nodes meet. Shortening
-  their first stages to 0.85 times their length brought the net area to
-  0.04 pV·s at tt in a design copy, which has not run at the other
-  corners.
-* At -40 °C the DC point failed until every stage of both phases had a
-  nodeset, and the glitch transient at ss_cold then took 21.8 minutes, past
-  the bench's 20-minute limit.
-* The drawn slice of that drive path was DRC-clean and matched LVS, but the
-  drivers of bits 0 to 5, as narrow as 0.15 µm and up to 2.5 µm long, met
-  5 to 35 fF of wiring on each node. Bits 0 to 5 then switched 0.72 to
-  1.91 ns after bit 9, and the glitch at tt on the extracted slice was
-  26.7 pV·s. First-inverter lengths set on the extracted slice brought the
-  spread of bits 0 to 5 to 21 ps at tt, but 105 to 211 ps at the other
-  corners, since bit 0 takes its delay from the buffer at the fixed vctrl
-  and bits 1 to 5 from long inverters. Bits 0 to 5 still switched about
-  1 ns after bit 9, whose undrawn wiring is estimated at 1 to 3.7 fF against
-  the 5 to 34 fF drawn in the slice, and the extracted glitch at tt was
-  28.0 pV·s. The lead profile must come from drivers whose own load
-  outweighs their wiring, and bits 6 to 9 need drawn wiring as well.
-
-The work stays in the history beside the product, and the pending list names
-what is open.
-
-2.13 Slave data gate on the held master node
+2.14 Slave data gate on the held master node
 --------------------------------------------
 
 In the first NMOS-clocked slave the data device sat next to the output and
@@ -187,7 +149,7 @@ tt. With the clocked device next to the output and the data device at the
 foot, the two directions agree within 1 ps, and skew_bit6 to skew_bit8 read
 0.8 ps in the glitch bench at tt.
 
-2.14 Weak pull-up of the last driver stage
+2.15 Weak pull-up of the last driver stage
 ------------------------------------------
 
 With a 0.5 µm weak pull-up for 64 units, bit 9's off-going gate took 528 ps
@@ -196,7 +158,7 @@ from the gate crossing to reach 1.35 V, where the switch holds less than
 need not be that weak. A 0.6 µm weak pull-up and a 2 µm strong pair bring it
 to about 160 ps and keep the crossing near 0.1 V.
 
-2.15 Output feedback in the driver broke the DC point
+2.16 Output feedback in the driver broke the DC point
 -----------------------------------------------------
 
 The strong pull-up of the last stage was first switched by a low-threshold
@@ -207,7 +169,7 @@ strong half is now switched by a slow replica of the first inverter, which
 has no loop, and the DC point converges by gmin stepping alone again. The
 strong pull-up now engages after a fixed delay rather than at a voltage.
 
-2.16 Feedthrough dummies slowed low-range settling
+2.17 Feedthrough dummies slowed low-range settling
 --------------------------------------------------
 
 Half-size dummies on each switch node, driven by the other gate, cut the
@@ -219,7 +181,7 @@ the new drive path. These figures come from the settling deck at tt on the
 schematic, the second from a design copy of that run with the dummies
 deleted. The dummies were removed.
 
-2.17 Lead profile with one line per phase
+2.18 Lead profile with one line per phase
 -----------------------------------------
 
 Each phase line of bits 6 to 9 carries eight drivers, which makes those bits
@@ -231,7 +193,7 @@ set so that every bit switched within 16 ps of bit 9 at vctrl 2.3 V in the
 glitch bench at tt with the feedthrough dummies of 2.16 in place. After the
 dummies were removed the same bench gave skews of -16 to 29 ps.
 
-2.18 DC point at ss_cold with the new drive path
+2.19 DC point at ss_cold with the new drive path
 ------------------------------------------------
 
 With the new latch and drivers the glitch bench at ss_cold stops before its
@@ -241,7 +203,11 @@ converges by dynamic gmin stepping at tt, as does the slice bench. The cause
 is not found yet, so no figure at ss_cold, ss_hot or ff_cold is given here
 for the glitch bench.
 
-2.19 Slice layout: floating gates of narrow strips
+The DC point at ss_cold converges since every stage of both phases, each
+driver's inner nodes and the delay resistors' nodes have a nodeset in the
+whole-DAC benches, and with KLU a shunt on every node as well (2.36).
+
+2.20 Slice layout: floating gates of narrow strips
 --------------------------------------------------
 
 The first drawing of the timing slice extracted 264 nets against the
@@ -250,7 +216,7 @@ a strip narrower than the widest one in its row ends its gate short of that
 edge, so those gates floated. The poly now runs from the strip's axis to the
 track.
 
-2.20 Slice layout: nets without a track
+2.21 Slice layout: nets without a track
 ---------------------------------------
 
 The bypass lines en and enb each reach one gate in a bit, and the script
@@ -259,14 +225,14 @@ buses. Every bus and port net now gets a track. The delay chain's inner
 nodes were named like the flip-flop's, which shorted them. They now carry
 their own names.
 
-2.21 Slice layout: minimum metal area
+2.22 Slice layout: minimum metal area
 -------------------------------------
 
 The kit's deck found 12 Metal1 and 4 Metal2 pieces under the minimum area at
 contacts and tracks that serve a single pin. Contact pads are now at least
 0.32 µm tall and every track at least 0.8 µm long.
 
-2.22 Extraction stalled on an infinite capacitance
+2.23 Extraction stalled on an infinite capacitance
 --------------------------------------------------
 
 Magic wrote the first drawing's netlist at a few capacitors a second and
@@ -275,7 +241,7 @@ each between poly nodes of zero area in the delay units of bit 5. With the
 gates drawn whole (2.19) no such value appears, and extraction takes
 seconds.
 
-2.23 Nodeset names after extraction
+2.24 Nodeset names after extraction
 -----------------------------------
 
 The whole-DAC benches set the master latches of bits 0 to 5 by a nodeset on
@@ -288,7 +254,7 @@ the extracted nodes, since every bench simulates the extracted slice. Any
 other probe of a node inside a slice leaf from a whole-DAC deck needs the
 same form (xdac.xslice.xsw0_xp).
 
-2.24 Extracted slice switches late and spread
+2.25 Extracted slice switches late and spread
 ---------------------------------------------
 
 On the slice bench at tt with the buffers in, the schematic switched bits 0
@@ -301,7 +267,7 @@ bits 0 to 3 from about 20 fF to 8 to 19 fF, and the spread fell to 801 ps,
 still far over the row's 60 ps. The remedy lies in the drivers, which must
 be sized with the extracted loads.
 
-2.25 Driver lengths set on the extracted slice
+2.26 Driver lengths set on the extracted slice
 ----------------------------------------------
 
 The first inverter of each driver drives 6 to 9 fF of wiring, several times
@@ -331,7 +297,7 @@ These figures come from ``signoff sim signoff/timing_slice.toml slice`` on
 the extracted slice at each corner, with delay_on set to 0 for the bypassed
 profile.
 
-2.26 Switch-node probes after extraction
+2.27 Switch-node probes after extraction
 ----------------------------------------
 
 ``make extract`` stopped because the glitch bench probed the switch nodes of
@@ -340,7 +306,7 @@ slice names xsw0_xp. The probes now use the extracted names, as the nodesets
 of 2.23 do. Both forms cannot be met without making the switch nodes ports of
 the switch pair, so the whole-DAC benches run on the extracted slice only.
 
-2.27 Extracted slice against bit 9
+2.28 Extracted slice against bit 9
 ----------------------------------
 
 With the driver lengths of 2.25, ``make extract`` gives a glitch of 28.0
@@ -359,7 +325,45 @@ ps. The wiring inside the drivers of bits 6 to 9 and the longer path through
 the drawn stages remain, so bits 6 to 9 need drawn wiring, or the
 slice's stages need to be faster, before the glitch can meet its row.
 
-2.28 Slice layout for drivers of bit 6's size
+2.29 Long-channel drivers of bits 0 to 5
+----------------------------------------
+
+The first drive path breaks before it makes at the major carry, so the two
+switches of every bit are off together and the switch source nodes rise
+0.6 V. A drive path in which each switch has its own phase from the latch, an
+NMOS-clocked SR slave that pulls its falling output down directly, two delay
+stages and a driver whose last stage rises weakly at first was built and run
+on the schematic. At tt it crossed the gates near 0.1 V and held the
+source-node rise to 0.025 V. Its first drivers of bits 0 to 5 failed in
+three ways.
+
+* The net glitch grew to 2.23 pV·s at tt, all of it a positive lobe. A run
+  with a probe in each switch pair traced the whole lobe to bits 0 to 5,
+  whose long-channel drivers raise the off-going gate slowly, so their
+  current moves 50 to 110 ps after their switch nodes meet. Shortening
+  their first stages to 0.85 times their length brought the net area to
+  0.04 pV·s at tt in a design copy, which has not run at the other
+  corners.
+* At -40 °C the DC point failed until every stage of both phases had a
+  nodeset, and the glitch transient at ss_cold then took 21.8 minutes, past
+  the bench's 20-minute limit.
+* The drawn slice of that drive path was DRC-clean and matched LVS, but the
+  drivers of bits 0 to 5, as narrow as 0.15 µm and up to 2.5 µm long, met
+  5 to 35 fF of wiring on each node. Bits 0 to 5 then switched 0.72 to
+  1.91 ns after bit 9, and the glitch at tt on the extracted slice was
+  26.7 pV·s. First-inverter lengths set on the extracted slice brought the
+  spread of bits 0 to 5 to 21 ps at tt, but 105 to 211 ps at the other
+  corners, since bit 0 takes its delay from the buffer at the fixed vctrl
+  and bits 1 to 5 from long inverters. Bits 0 to 5 still switched about
+  1 ns after bit 9, whose undrawn wiring is estimated at 1 to 3.7 fF against
+  the 5 to 34 fF drawn in the slice, and the extracted glitch at tt was
+  28.0 pV·s. The lead profile must come from drivers whose own load
+  outweighs their wiring, and bits 6 to 9 need drawn wiring as well.
+
+Every bit now has bit 6's driver, and the lead comes from dummy inputs on
+the stage lines (the notes that follow).
+
+2.30 Slice layout for drivers of bit 6's size
 ---------------------------------------------
 
 Figures in this note come from the extracted slice of each drawing
@@ -427,7 +431,7 @@ The other corners were not run. The slice bench now names the extracted
 slice's inner nodes in its nodeset, and ngspice stops on the schematic,
 where those nodes do not exist, so there is no schematic figure.
 
-2.29 Slow settling of the switch nodes
+2.31 Slow settling of the switch nodes
 --------------------------------------
 
 The whole-DAC settling bench on the extracted slice in the low range took
@@ -479,3 +483,92 @@ on the falling step, against the limit of 5 ns. signoff names the run
 schematic, since the leaves of bits 6 to 9 have no layout, but its cells
 hold the extracted slice. The other corners and the high range were not
 run on the new drawing.
+
+2.32 Bits 6 to 9 behind a resistor held in
+------------------------------------------
+
+Bits 6 to 9 were first given bit 5's delay resistor of eight units with the
+bypass gate held off, so that their stages load their latch as bit 5's do.
+On the extracted slice at tt with the buffers bypassed, bit 9 then switched
+335 ps after bits 6 to 8. At the major carry bit 9 rises, and its resistor
+passes a rising edge, which the NMOS on vctrl loses near the top and the
+always-on PMOS of 0.15 µm carries slowly. The bypass gate was then held on,
+and bit 9 still switched 52 ps after bits 6 to 8, because q carries the
+resistor and qb only an inverter, so the rising and the falling latch
+output see different loads. Bits 6 to 9 now have plain stages as before,
+and bits 6 to 8 switch within 1 ps of bit 9.
+
+2.33 Dummy inputs on the stage lines
+------------------------------------
+
+Each stage line of bits 6 to 9 carries eight drivers. Bits 0 to 5 carry one
+driver and MOS dummies in the size of a driver's input, and the count of
+dummies sets each bit's lead. On the extracted slice at tt one dummy input
+more delays a bit by 34 to 36 ps, in bits 0 to 5 and on the lines of bits 6
+to 9 alike, and three more on every bit moved bits 1 to 5 by 101 to 109 ps.
+A dummy weighs less than a driver's input, whose two devices conduct in
+turn and whose output swings against its gate, so the first count taken
+from the schematic left bits 3 to 5 up to 490 ps late. Bits 6 to 9 carry
+dummy inputs of their own as well, so that bit 0, with none, can lead.
+
+The lines drive every dummy at each code change. With the dummy counts
+first set for vctrl 3.0 V, about 320 dummy inputs in all, the power bench at
+tt gave 20.5 mW against 18 mW, together with a bleed of a quarter unit
+(2.35). The lines now carry about 100 dummy inputs, and power is XXX mW.
+
+2.34 Delay buffers on the extracted slice and the choice of vctrl
+-----------------------------------------------------------------
+
+The delay each buffer adds on the extracted slice at tt, taken as the shift
+of the bit's half transfer between buffers in and bypassed, is given in
+the table below. Each unit's resistor drives 15 to 25 fF of wiring on mn
+and mp, so the delays are about 1.6 times the schematic's. The parallel
+units of bits 3 to 5 beat the bypass gate by little, so their delays fall
+short of the D/2^k profile.
+
+=====  =====  =====  =====  =====  =====  =====
+vctrl  Bit 0  Bit 1  Bit 2  Bit 3  Bit 4  Bit 5
+=====  =====  =====  =====  =====  =====  =====
+2.0 V  1013   436    194    85     22     4
+2.6 V  657    305    93     4      0      0
+3.0 V  467    220    45     0      0      0
+=====  =====  =====  =====  =====  =====  =====
+
+Figures are in ps. The 2.6 V and 3.0 V rows are taken against the bypassed
+run of 2.0 V. The delay-on row holds the net area with the buffers in to
+half the area with them bypassed, and the two differ by about 0.4 mV times
+the unit-weighted sum of these delays. At 3.0 V that sum is 1.1 ns·unit,
+0.44 pV·s, and the glitch at tt was 1.53 pV·s with the buffers in and
+1.10 pV·s bypassed, a ratio of 1.39. At 2.0 V the sum is 3.8 ns·unit, and
+vctrl is now 2.0 V.
+
+The lead of bit 0 adds to the settling of the rising full-scale step, where
+the buffers are bypassed and settling is counted from the first 0.5 LSB
+move. Bits 0 and 1 are therefore led by less than their buffers' delay. With
+the buffers in they switch about 750 and 120 ps after bit 9 at tt, which
+adds 0.40 pV·s, and bits 2 to 5 switch about 60 ps early to meet it. A lead
+of 1 ns on bit 0 would have needed stage lines twice as heavy.
+
+2.35 Glitch left by the switch-node tails
+-----------------------------------------
+
+Before the switch nodes were redrawn (2.31), the net glitch on the extracted
+slice exceeded the area that the half-transfer skews account for by 0.9 to
+2.5 pV·s at tt, always positive. Bits 0 to 5 then carried 2 to 16 fF of
+wiring a unit on X and Y, and their current tails, set by the bleed,
+outlasted the half transfer. After the redraw the excess fell to 0.3 pV·s.
+A stronger bleed of a quarter unit in every switch pair brought the
+low-range settling at ss_hot from 7.3 to 4.8 ns before the redraw, but cost
+1.7 mW, so the bleed stays at an eighth.
+
+2.36 Solver of the whole-DAC transients
+---------------------------------------
+
+With the extracted slice and the new drive path a whole-DAC glitch run
+took 16.6 minutes at tt with the default solver. KLU gave the same glitch
+figure within 0.01% in 10.3 minutes, and every configuration now sets it.
+With KLU the operating point at ss_cold failed in dynamic gmin stepping,
+true gmin stepping and source stepping, where the default solver converged.
+KLU has no absolute pivot tolerance, so nodes that only leak at -40 °C
+leave the matrix near singular. A shunt of 1 Tohm from every node to
+ground, 3.3 pA at most, made the operating point converge at ss_cold.
