@@ -205,7 +205,7 @@ for the glitch bench.
 
 The DC point at ss_cold converges since every stage of both phases, each
 driver's inner nodes and the delay resistors' nodes have a nodeset in the
-whole-DAC benches, and with KLU a shunt on every node as well (2.36).
+whole-DAC benches (2.36).
 
 2.20 Slice layout: floating gates of narrow strips
 --------------------------------------------------
@@ -564,11 +564,16 @@ low-range settling at ss_hot from 7.3 to 4.8 ns before the redraw, but cost
 2.36 Solver of the whole-DAC transients
 ---------------------------------------
 
-With the extracted slice and the new drive path a whole-DAC glitch run
-took 16.6 minutes at tt with the default solver. KLU gave the same glitch
-figure within 0.01% in 10.3 minutes, and every configuration now sets it.
-With KLU the operating point at ss_cold failed in dynamic gmin stepping,
-true gmin stepping and source stepping, where the default solver converged.
-KLU has no absolute pivot tolerance, so nodes that only leak at -40 °C
-leave the matrix near singular. A shunt of 1 Tohm from every node to
-ground, 3.3 pA at most, made the operating point converge at ss_cold.
+With the extracted slice and the new drive path a whole-DAC glitch run took
+16.6 minutes at tt with the default solver when three runs shared the
+machine. KLU gave the same glitch figure within 0.01% in 10.3 minutes, but
+its operating point failed at ss_cold and on two of the four mismatch
+samples at tt in dynamic gmin stepping, true gmin stepping and source
+stepping, where the default solver converged. KLU has no absolute pivot
+tolerance, and the DAC holds nodes that only leak at DC. The spare switch
+pairs of bits 6 to 8 left their switch nodes floating behind an off switch,
+and they now tie them to vdda through their cascodes. The middle node of
+each driver's strong pull-up floats while the output is low, and it now
+has a nodeset. A shunt of 1 Tohm or 1 Gohm on every node cured some runs
+and not others. The default solver stays, and the figures in the README
+come from it.

@@ -172,19 +172,19 @@ the test or run that covers it.
        through its own buffer and two inverters, the last one falling fast
        and rising weakly at first, so that the pair makes before it breaks
        on both edges. Bit 9 is no longer complemented.
-     - Not met yet. The new drive path runs at tt with gates crossing near
-       0.1 V and a source-node rise of 0.025 V, but is not tuned at the
-       corners, so the product keeps the first one. The own row
-       ``source_rise`` (0.2 V at 511 to 512 and 512 to 511, every corner)
-       comes with it. Both stand in the pending list.
+     - The own row ``source_rise`` (0.2 V at 511 to 512 and 512 to 511,
+       every corner) in CI on the extracted slice, {SRISE}. The glitch
+       bench prints both lobes of each output alone.
    * - 14
      - Low-range settling had 0.54 ns of margin before layout, 4.46 ns at
        ss_hot. A wrong-way kick of about 330 LSB from the 3.3 V gate swing
        took its first 1.5 ns.
      - medium
      - The kick is cut at its cause in the drive path, not by slower edges.
-     - Not met yet, listed as pending. The ``settling`` row holds both
-       ranges at every corner on the schematic.
+     - The new drive path leaves a kick of {KICK} LSB. The ``settling`` row
+       in CI on the extracted slice, {SETTLE}. The 0.5 ns to spare after
+       extraction is not reached in the low range at ss_hot, which stands in
+       the pending list.
    * - 15
      - The glitch measure refused a carry step outside 0.5 to 1.5 LSB, while
        a die that meets the DNL limit steps by 0 to 2 LSB.
@@ -219,16 +219,18 @@ the test or run that covers it.
      - In the phase that turns off at the carry the resistor follows the
        buffer's first inverter, so both phases pass a falling edge that
        vctrl sets, with equal stage counts.
-     - Glitch bench at tt with vctrl 10% above and below its value. Not run
-       yet, it comes with the new drive path.
+     - Glitch bench at tt on the extracted slice with vctrl at 1.8 V, 10%
+       below its value, gave 1.29 pV·s against 0.00 pV·s at 2.0 V. At
+       2.2 V the operating point did not converge with the shunt of
+       1 Tohm, so that figure is missing (design notes).
    * - 19
      - Phases whose resistors passed different edges would part by about a
        third of D at sf with vdda 3.6 V, and bit 0's source node would rise
        by 0.1 to 0.2 V where no CI corner looks.
      - medium
      - The fix of finding 18 puts both phases on the same device and edge.
-     - The ``source_rise`` row covers bit 0 and ``make crossings`` runs it
-       at sf and fs, both with the new drive path. Not run yet.
+     - The ``source_rise`` row covers bit 0 at the CI corners, and
+       ``make crossings`` runs it at sf and fs ({XSRISE}).
    * - 20
      - A cross-coupled slave drives one output directly and the other a
        regeneration stage later. A slave that raises its rising output first
@@ -238,8 +240,9 @@ the test or run that covers it.
        directly, as the re-timing latch of "A low-glitch binary-weighted DAC
        with delay compensation scheme", section 3.3, does.
      - The glitch bench prints the half-swing times of both latch outputs
-       and each bit's crossing voltage at 511 to 512 and 512 to 511, at
-       every corner. Not built yet, it comes with the new drive path.
+       and each bit's crossing voltage at every corner. At tt on the
+       extracted slice the falling output of every latch leads the rising
+       one by 0.37 to 0.47 ns, and the gates cross at {GVOLTS}.
    * - 21
      - A slowly rising last stage lowers the crossing but ends every
        transfer late. Bit 9's off-going switch holds less than 0.5 LSB only
@@ -248,7 +251,7 @@ the test or run that covers it.
      - The last inverter rises weakly only over its first volt or so and
        strongly above it.
      - The settling bench prints the time that bit 9's off-going gate
-       passes 1.35 V beside the settling time and the kick. Not built yet.
+       passes 1.35 V beside the settling time and the kick, {GOFF} in CI.
 
 4. Checked and sound
 ====================

@@ -8,15 +8,17 @@
 EVENTS gives ``codes`` (the sequence), ``first_edge`` (launch edge of the
 first code), ``period`` and, optionally, ``latency``. Each level is the mean
 of vd over 1 ns that ends 2 ns before the next code's output crosses 50%.
+Without a latency, it is taken from the sequence's full-scale step, whose
+output may cross 50% up to two periods after its edge.
 """
 import argparse
 import sys
 
 import numpy as np
 
-from measure.glitch import latency
-from measure.record import (NANOSECOND, MeasureError, number, read_events,
-                            read_record, run, window_mean)
+from measure.record import (NANOSECOND, MeasureError, crossing, level_before,
+                            number, read_events, read_record, run, segment,
+                            window_mean)
 
 EVENTS     = ("codes", "first_edge", "period")
 GUARD      = 2 * NANOSECOND
@@ -45,6 +47,27 @@ def full_scale_step(codes):
         if {codes[i - 1], codes[i]} == {0, FULL_SCALE}:
             return i
     raise MeasureError("no latency given and no full-scale step in codes")
+
+
+def step_latency(time, value, edge, period):
+    """Time from edge to the 50% crossing of a full-scale step held one period.
+
+    The step's far level is the extreme of the two periods after its edge,
+    so that a latency near one period, where the next code follows before
+    the step has settled in its own period, is still found.
+    """
+    start = level_before(time, value, edge, "level before the step")
+    ts, vs = segment(time, value, edge, edge + 2 * period, "step window")
+    far = vs[np.argmax(np.abs(vs - start))]
+    if far == start:
+        raise MeasureError("the full-scale step does not move the output")
+    middle    = (start + far) / 2
+    direction = np.sign(far - start)
+    past = direction * (vs - middle) >= 0
+    if past[0]:
+        raise MeasureError("the output is past 50% of the step at its edge")
+    k = int(np.argmax(past))
+    return crossing(ts[k - 1], vs[k - 1], ts[k], vs[k], middle) - edge
 
 
 # ----------------------------------------------------------------------------
@@ -86,7 +109,7 @@ def levels(record_path, events_path, column):
         delay = number(events, "latency")
     else:
         edge  = first_edge + full_scale_step(codes) * period
-        delay = latency(time, vd, edge, edge + period)
+        delay = step_latency(time, vd, edge, period)
     if delay < 0:
         raise MeasureError("latency must not be negative")
 

@@ -18,11 +18,11 @@ CODES      = [0, 1023, 511, 512, 0]
 # Signals
 # ----------------------------------------------------------------------------
 
-def staircase(codes=CODES, lsb=LSB, offsets=None):
+def staircase(codes=CODES, lsb=LSB, offsets=None, latency=LATENCY):
     """Each code from its edge + latency, settling as 1 - exp(-t / tau)."""
     offsets = offsets or {}
-    stop = FIRST_EDGE + len(codes) * PERIOD + LATENCY + 2e-9
-    moves = FIRST_EDGE + np.arange(len(codes)) * PERIOD + LATENCY
+    stop = FIRST_EDGE + len(codes) * PERIOD + latency + 2e-9
+    moves = FIRST_EDGE + np.arange(len(codes)) * PERIOD + latency
     steps = 2e-12 + 18e-12 * np.random.default_rng(5).random(10000)
     t = np.union1d(np.cumsum(steps), moves)
     t = np.concatenate(([0.0], t[t < stop]))
@@ -113,6 +113,24 @@ def test_repeated_code_error_is_against_the_mean_end_point(tmp_path):
 def test_staircase_without_latency_gives_zero(tmp_path):
     found = figures(run(tmp_path, *staircase(), events(latency=None)))
     assert found["max_error_lsb"] == pytest.approx(0, abs=1e-2)
+
+
+@pytest.mark.parametrize("latency", [3.0e-9, 9.5e-9, 12.0e-9])
+def test_latency_near_a_period_is_found(tmp_path, latency):
+    t, vd = staircase(latency=latency)
+    found = figures(run(tmp_path, t, vd, events(latency=None)))
+    assert found["max_error_lsb"] == pytest.approx(0, abs=1e-2)
+
+
+def test_one_code_off_at_a_long_latency_gives_its_error(tmp_path):
+    t, vd = staircase(offsets={3: 0.3}, latency=9.5e-9)
+    found = figures(run(tmp_path, t, vd, events(latency=None)))
+    assert found["max_error_lsb"] == pytest.approx(0.3, abs=2e-2)
+
+
+def test_flat_record_without_latency_fails(tmp_path):
+    t, vd = staircase()
+    fails(run(tmp_path, t, np.zeros_like(vd), events(latency=None)), "does not move")
 
 
 # ----------------------------------------------------------------------------
