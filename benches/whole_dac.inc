@@ -106,26 +106,3 @@ Cloadn outn vss {load_farad}
 + v(xdac.xslice.mn4)=0   v(xdac.xslice.mp4)=0   v(xdac.xslice.mn5)=0   v(xdac.xslice.mp5)=0
 + v(xdac.xslice.rn0a)=0  v(xdac.xslice.rn0b)=0  v(xdac.xslice.rn0c)=0  v(xdac.xslice.rn1a)=0
 + v(xdac.xslice.rp0a)=0  v(xdac.xslice.rp0b)=0  v(xdac.xslice.rp0c)=0  v(xdac.xslice.rp1a)=0
-
-* The strong pull-up of a driver whose output is low is a stack of two off
-* devices, so its middle node is set to the rail it leaks to.
-.nodeset
-+ v(xdac.xslice.xdn0_ps)={vdd}  v(xdac.xslice.xdp0_ps)={vdd}  v(xdac.xslice.xdn1_ps)={vdd}  v(xdac.xslice.xdp1_ps)={vdd}
-+ v(xdac.xslice.xdn2_ps)={vdd}  v(xdac.xslice.xdp2_ps)={vdd}  v(xdac.xslice.xdn3_ps)={vdd}  v(xdac.xslice.xdp3_ps)={vdd}
-+ v(xdac.xslice.xdn4_ps)={vdd}  v(xdac.xslice.xdp4_ps)={vdd}  v(xdac.xslice.xdn5_ps)={vdd}  v(xdac.xslice.xdp5_ps)={vdd}
-+ v(xdac.xdn6_0.ps)={vdd}  v(xdac.xdp6_0.ps)={vdd}  v(xdac.xdn6_1.ps)={vdd}  v(xdac.xdp6_1.ps)={vdd}
-+ v(xdac.xdn6_2.ps)={vdd}  v(xdac.xdp6_2.ps)={vdd}  v(xdac.xdn6_3.ps)={vdd}  v(xdac.xdp6_3.ps)={vdd}
-+ v(xdac.xdn6_4.ps)={vdd}  v(xdac.xdp6_4.ps)={vdd}  v(xdac.xdn6_5.ps)={vdd}  v(xdac.xdp6_5.ps)={vdd}
-+ v(xdac.xdn6_6.ps)={vdd}  v(xdac.xdp6_6.ps)={vdd}  v(xdac.xdn6_7.ps)={vdd}  v(xdac.xdp6_7.ps)={vdd}
-+ v(xdac.xdn7_0.ps)={vdd}  v(xdac.xdp7_0.ps)={vdd}  v(xdac.xdn7_1.ps)={vdd}  v(xdac.xdp7_1.ps)={vdd}
-+ v(xdac.xdn7_2.ps)={vdd}  v(xdac.xdp7_2.ps)={vdd}  v(xdac.xdn7_3.ps)={vdd}  v(xdac.xdp7_3.ps)={vdd}
-+ v(xdac.xdn7_4.ps)={vdd}  v(xdac.xdp7_4.ps)={vdd}  v(xdac.xdn7_5.ps)={vdd}  v(xdac.xdp7_5.ps)={vdd}
-+ v(xdac.xdn7_6.ps)={vdd}  v(xdac.xdp7_6.ps)={vdd}  v(xdac.xdn7_7.ps)={vdd}  v(xdac.xdp7_7.ps)={vdd}
-+ v(xdac.xdn8_0.ps)={vdd}  v(xdac.xdp8_0.ps)={vdd}  v(xdac.xdn8_1.ps)={vdd}  v(xdac.xdp8_1.ps)={vdd}
-+ v(xdac.xdn8_2.ps)={vdd}  v(xdac.xdp8_2.ps)={vdd}  v(xdac.xdn8_3.ps)={vdd}  v(xdac.xdp8_3.ps)={vdd}
-+ v(xdac.xdn8_4.ps)={vdd}  v(xdac.xdp8_4.ps)={vdd}  v(xdac.xdn8_5.ps)={vdd}  v(xdac.xdp8_5.ps)={vdd}
-+ v(xdac.xdn8_6.ps)={vdd}  v(xdac.xdp8_6.ps)={vdd}  v(xdac.xdn8_7.ps)={vdd}  v(xdac.xdp8_7.ps)={vdd}
-+ v(xdac.xdn9_0.ps)={vdd}  v(xdac.xdp9_0.ps)={vdd}  v(xdac.xdn9_1.ps)={vdd}  v(xdac.xdp9_1.ps)={vdd}
-+ v(xdac.xdn9_2.ps)={vdd}  v(xdac.xdp9_2.ps)={vdd}  v(xdac.xdn9_3.ps)={vdd}  v(xdac.xdp9_3.ps)={vdd}
-+ v(xdac.xdn9_4.ps)={vdd}  v(xdac.xdp9_4.ps)={vdd}  v(xdac.xdn9_5.ps)={vdd}  v(xdac.xdp9_5.ps)={vdd}
-+ v(xdac.xdn9_6.ps)={vdd}  v(xdac.xdp9_6.ps)={vdd}  v(xdac.xdn9_7.ps)={vdd}  v(xdac.xdp9_7.ps)={vdd}

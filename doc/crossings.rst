@@ -104,6 +104,12 @@ included, where ``<run>`` is ``all`` or the benches joined by ``+``.
 Every figure below comes from the schematic, with the leaf cells as
 transistors and the control logic as kit standard cells. None comes from an
 extracted layout. Each section names the command that made its figures.
+The configuration now simulates the extracted slice, and the level
+shifters, the clock path, the bias, the array and the switches' DC
+behaviour are the same circuits as when their sections ran, apart from the
+switch nodes of the spare switch pairs, which only the whole-DAC benches
+reach. The whole-DAC sections, function and glitch, ran with the first
+drive path only.
 
 3. Level shifters and clock path
 ================================
@@ -379,8 +385,10 @@ at ff_slow_passives.
 5.2 Drive path that makes before it breaks
 ------------------------------------------
 
-The drive path that makes before it breaks is not part of the product yet,
-so the function bench has not run at the crossings with it.
+The drive path that makes before it breaks, with drivers of bit 6's size,
+dummy inputs and the drawn slice, is now the product, but the function
+bench has not run at the crossings with it yet. The table above holds for
+the first drive path only.
 
 6. Whole DAC, glitch at the major carry
 =======================================
@@ -484,8 +492,9 @@ and the largest skew of bits 0 to 5 is bit 0's 380 ps at sf_3v6_hot, which
 its weight of one unit keeps small in area. These figures hold for the first
 drive path only. Its glitch bench prints neither both outputs alone nor the
 rise of the switch source nodes, which the source-node row asks for, so that
-row gave no value at any crossing and stays open with the drive path that
-makes before it breaks.
+row gave no value at any crossing. The drive path that makes before it
+breaks, which is now the product and whose glitch bench prints both
+outputs alone and the source-node rise, has not run at the crossings yet.
 
 7. Run time
 ===========

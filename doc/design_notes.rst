@@ -566,14 +566,17 @@ low-range settling at ss_hot from 7.3 to 4.8 ns before the redraw, but cost
 
 With the extracted slice and the new drive path a whole-DAC glitch run took
 16.6 minutes at tt with the default solver when three runs shared the
-machine. KLU gave the same glitch figure within 0.01% in 10.3 minutes, but
-its operating point failed at ss_cold and on two of the four mismatch
-samples at tt in dynamic gmin stepping, true gmin stepping and source
-stepping, where the default solver converged. KLU has no absolute pivot
-tolerance, and the DAC holds nodes that only leak at DC. The spare switch
-pairs of bits 6 to 8 left their switch nodes floating behind an off switch,
-and they now tie them to vdda through their cascodes. The middle node of
-each driver's strong pull-up floats while the output is low, and it now
-has a nodeset. A shunt of 1 Tohm or 1 Gohm on every node cured some runs
-and not others. The default solver stays, and the figures in the README
-come from it.
+machine. KLU gave the same glitch figure within 0.01% in 10.3 minutes, and
+the configurations set it. With KLU the operating point at ss_cold failed
+in dynamic gmin stepping, true gmin stepping and source stepping, where the
+default solver converged. KLU has no absolute pivot tolerance, and the DAC
+holds nodes that only leak at DC, such as the middle node of each driver's
+strong pull-up while its output is low and the switch nodes of the spare
+switch pairs behind their off switches. A shunt of 1 Tohm on every node,
+3.3 pA at most, made every corner and bench of the sign-off configuration
+converge in the clean-clone run of the release candidate, except the
+second mismatch sample of the glitch row at tt, whose operating point still
+failed. A shunt of 1 Gohm, the default solver, a cascode tie of the spare
+pairs' switch nodes and nodesets on the pull-up stacks each cured some
+runs and broke others, so none of them is kept. The operating point of the
+whole DAC is open.

@@ -173,7 +173,7 @@ the test or run that covers it.
        and rising weakly at first, so that the pair makes before it breaks
        on both edges. Bit 9 is no longer complemented.
      - The own row ``source_rise`` (0.2 V at 511 to 512 and 512 to 511,
-       every corner) in CI on the extracted slice, {SRISE}. The glitch
+       every corner) in CI on the extracted slice, 0.025 to 0.041 V. The glitch
        bench prints both lobes of each output alone.
    * - 14
      - Low-range settling had 0.54 ns of margin before layout, 4.46 ns at
@@ -181,8 +181,8 @@ the test or run that covers it.
        took its first 1.5 ns.
      - medium
      - The kick is cut at its cause in the drive path, not by slower edges.
-     - The new drive path leaves a kick of {KICK} LSB. The ``settling`` row
-       in CI on the extracted slice, {SETTLE}. The 0.5 ns to spare after
+     - The new drive path leaves a kick of 0.16 to 0.90 LSB at tt, ss_hot and ss_cold and 13 LSB in the low range at ff_cold LSB. The ``settling`` row
+       in CI on the extracted slice, 2.44 to 4.63 ns. The 0.5 ns to spare after
        extraction is not reached in the low range at ss_hot, which stands in
        the pending list.
    * - 15
@@ -230,7 +230,7 @@ the test or run that covers it.
      - medium
      - The fix of finding 18 puts both phases on the same device and edge.
      - The ``source_rise`` row covers bit 0 at the CI corners, and
-       ``make crossings`` runs it at sf and fs ({XSRISE}).
+       ``make crossings`` runs it at sf and fs (not run yet with the new drive path).
    * - 20
      - A cross-coupled slave drives one output directly and the other a
        regeneration stage later. A slave that raises its rising output first
@@ -242,7 +242,7 @@ the test or run that covers it.
      - The glitch bench prints the half-swing times of both latch outputs
        and each bit's crossing voltage at every corner. At tt on the
        extracted slice the falling output of every latch leads the rising
-       one by 0.37 to 0.47 ns, and the gates cross at {GVOLTS}.
+       one by 0.37 to 0.47 ns, and the gates cross at 0.02 to 0.06 V.
    * - 21
      - A slowly rising last stage lowers the crossing but ends every
        transfer late. Bit 9's off-going switch holds less than 0.5 LSB only
@@ -251,7 +251,7 @@ the test or run that covers it.
      - The last inverter rises weakly only over its first volt or so and
        strongly above it.
      - The settling bench prints the time that bit 9's off-going gate
-       passes 1.35 V beside the settling time and the kick, {GOFF} in CI.
+       passes 1.35 V beside the settling time and the kick, 146 to 152 ps at tt in CI.
 
 4. Checked and sound
 ====================

@@ -16,9 +16,12 @@ ones at that carry.
 
 The input word and the delay decision are registered at 1.2 V, level-shifted
 to the 3.3 V domain and re-timed by one master latch and clock-gated SR latch
-per bit. Each data line then passes its delay buffer (bits 0 to 5) or an equal
-plain buffer (bits 6 to 9) and a two-inverter driver that makes both switch
-phases. The switches steer cascoded HV PMOS unit currents into the outputs.
+per bit. Each switch of a pair has its own phase from one of the two latch
+outputs, through the delay buffer (bits 0 to 5) or plain stages (bits 6 to
+9) and a driver of bit 6's size, so that the pair makes before it breaks.
+Dummy inputs on the stage lines give bits 0 to 5 the lead that their
+buffers remove at the major carry. The switches steer cascoded HV PMOS unit
+currents into the outputs.
 
 ```
  din[9:0] ─►┌──────────┐ code[9:0] ┌──────┐   ┌────────────┐  ┌─────┐  ┌────────┐  ┌──────────┐
@@ -33,62 +36,68 @@ phases. The switches steer cascoded HV PMOS unit currents into the outputs.
 ## 2. Results
 
 The table below gives each row of the specification with its figure at the
-typical corner (3.3 V, 1.2 V, 27 °C). Every figure comes from the schematic,
-with the leaf cells as transistors and the control logic as kit standard
-cells, in the run named beside it.
+typical corner (3.3 V, 1.2 V, 27 °C) and its range over the four CI corners.
+Every figure comes from the clean-clone run of `.ci/run` at the release
+candidate, whose `signoff run signoff/ratiosteer.toml` ended with two
+errors. The function bench gave no value at ss_hot in the high range,
+because the latency there is close to one clock period, and the measure now
+takes it from a step up to two periods late (not yet rerun). The second
+mismatch sample of the glitch row gave no value, because its operating
+point did not converge (design notes). The whole-DAC benches
+simulate the extracted timing slice (capacitance only) with bits 6 to 9,
+the bias, the array and the level shifters as schematic transistors and the
+control logic as kit standard cells, so those figures are marked extracted
+slice. The DC benches (DNL, range) hold no slice and come from the
+schematic.
 
-| Row | Limit | Figure at tt | Corners | Run |
+| Row | Limit | Figure at tt | Corners | Source |
 |---|---|---|---|---|
-| Worst DNL, high range, 16 seeds | at most 1.0 LSB | 0.41 LSB | tt | CI `signoff run` |
-| Glitch at the major carry, delay on | at most 5 pV·s | 0.47 pV·s | 0.10 to 1.47 pV·s | CI `signoff run` |
-| Glitch, delay on over delay off | at most 0.5 | 0.34 | tt | CI `signoff run` |
-| Full-scale step settling to 0.5 LSB | at most 5 ns | 4.14 ns low, 2.33 ns high | 2.23 to 4.45 ns | CI `signoff run` |
-| Low over high full scale | 0.245 to 0.255 | 0.2501 | 0.2500 to 0.2501 | CI `signoff run` |
-| Supply power, every bit toggling | at most 18 mW | 11.67 mW | tt | CI `signoff run` |
-| Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.0012 LSB | tt | CI `signoff run` |
-| Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.0020 LSB high, 0.0012 LSB low | up to 0.0065 LSB | CI `signoff run` |
+| Worst DNL, high range, 16 seeds | at most 1.0 LSB | 0.41 LSB | tt | schematic, CI |
+| Glitch at the major carry, delay on | at most 5 pV·s | 0.003 pV·s | 0.94 to 1.30 pV·s | extracted slice, CI |
+| Glitch, delay on over delay off | at most 0.5 | 0.002 (0.003 over 2.06 pV·s) | tt | extracted slice, CI |
+| Full-scale step settling to 0.5 LSB | at most 5 ns | 3.87 ns low, 2.81 ns high | 2.44 to 4.63 ns | extracted slice, CI |
+| Low over high full scale | 0.245 to 0.255 | 0.25005 | 0.25004 to 0.25008 | schematic, CI |
+| Supply power, every bit toggling | at most 18 mW | 16.81 mW | tt | extracted slice, CI |
+| Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.036 LSB | tt | extracted slice, CI |
+| Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.029 LSB high, 0.018 LSB low | up to 0.050 LSB, no value at ss_hot high range | extracted slice, CI |
 | SFDR near 10 MHz, high and low range | at least 52 and 48 dB | not built | | the model comes later |
 | Model against transistors | at most 25% | not built | | the model comes later |
 | Logic bench, reset test, flow and slack | 0 failures, 0 ns slack | not built | | later work |
 
-The project's own rows hold bits 6, 7 and 8 within 5 ps of bit 9 at the
-major carry. They measured 0.5, 0.8 and 1.3 ps at tt and at most 1.8 ps at
-ss_cold. The own row `glitch_mismatch` holds the major-carry glitch at tt,
-high range, delay on, to 5 pV·s over four fixed mismatch seeds. Its four
-seeds gave 0.80, 0.85, 0.60 and 0.95 pV·s on the schematic in CI
-`signoff run`, with bits 6 to 8 within 18 ps of bit 9 on every seed. Rows
-not met or not built are listed in `signoff/pending`, which CI prints. The glitch rows are
-judged on the schematic of the timing slice, since the slice is not drawn
-yet.
+The project's own rows are given in the next table, from the same run.
+
+| Own row | Limit | Figure | Source |
+|---|---|---|---|
+| Skew of bits 6, 7 and 8 against bit 9 at the carry | within 5 ps | 0.6 ps at most | extracted slice, CI |
+| Largest switch source-node rise of bits 0, 5 and 9 | at most 0.2 V | 0.041 V at most | extracted slice, CI |
+| Glitch over four mismatch seeds at tt | at most 5 pV·s | 0.61, no value, 0.10 and 0.19 pV·s | extracted slice, CI |
+| Unit-weighted skew area of bits 0 to 4 against bit 5, slice alone | at most 0.8 pV·s | 0.008 at tt, 0.68 at most pV·s | extracted slice, CI `signoff run signoff/timing_slice.toml` |
+
+With the buffers in, the glitch at tt has lobes of +0.98 and -0.97 pV·s on the
+differential output. Rows not met or not built are listed in
+`signoff/pending`, which CI prints. The low range settles within the limit
+at every corner, but with 0.37 ns to spare at its worst corner, less
+than the 0.5 ns that the review of the first build asks for after
+extraction, so that margin stays in the pending list.
+
+The timing slice is drawn in Magic (`doc/timing_slice_layout.png`). CI's
+`signoff run signoff/timing_slice.toml` finds no DRC error in the kit's
+deck and an LVS match, and the planted layout fault (a switch gate without
+its contact) is caught by LVS. `make extract` draws the slice, runs the
+checks and the major-carry glitch at tt on the extracted slice.
 
 `make crossings` runs the glitch bench, the function bench in both ranges
 and the shortest bench of every other block at nine crossings of process,
-supplies, temperature and passives that CI does not reach. Every row that
-ran is met on the schematic with the first drive path. The worst glitch is
-1.47 pV·s with slow transistors against fast passives, and the crossings
-document gives each result with the run that made it.
+supplies, temperature and passives that CI does not reach. It has run with
+the first drive path only, and every row met there. The drive path of this
+release has not run at the crossings yet, which the crossings document
+states with each section.
 
-The timing slice is drawn in Magic (`doc/timing_slice_layout.png`), 311 by
-107 µm, with every bit driven by a driver of bit 6's size and loaded by
-dummy gates and dummy inputs. `signoff run signoff/timing_slice.toml --only
-drc,lvs,pex,faults` finds no DRC error in the kit's deck and an LVS match,
-and the planted layout fault is caught by LVS. Its own row, the spread of
-the switching times of bits 0 to 5 at the 63 to 0 step with the buffers in,
-measured 707.6 ps at tt on the extracted slice in `signoff sim
-signoff/timing_slice.toml slice --corner tt`, far over its 60 ps, since the
-widths of the dummy inputs are not yet set on the extracted slice. The other
-corners were not run with these drivers. The row stands in
-`signoff/pending`.
+vctrl is 2.0 V at every corner. The glitch bench at tt on the extracted
+slice with vctrl at 1.8 V gave 1.29 pV·s. At 2.2 V its operating point did
+not converge with the solver that was tried then (design notes).
 
-The full 1024-code ramp of `make typical`, run once on the schematic at tt
-without mismatch and before the level shifter was resized for the crossings, gave a largest level error of 0.0029 LSB in the high range
-and 0.0014 LSB in the low range against the end-point line. The low-range
-glitch at the major carry, from `make glitch RANGE=lo` at tt, is 0.24 pV·s.
-
-One 10 ns clock cycle of the whole DAC at tt took 18 s of one core with the
-20 ps step limit of the glitch benches and 8 s with the 100 ps limit of the
-other benches (glitch and settling benches at tt, two runs at once on 8
-cores). The whole of `.ci/run` on a clean clone took 22 minutes on 8 cores.
+The whole of `.ci/run` on a clean clone took 19 minutes on 8 cores.
 
 ## 3. Set-up and commands
 
