@@ -37,13 +37,11 @@ currents into the outputs.
 
 The table below gives each row of the specification with its figure at the
 typical corner (3.3 V, 1.2 V, 27 °C) and its range over the four CI corners.
-Every figure comes from the clean-clone run of `.ci/run` at the release
-candidate, whose `signoff run signoff/ratiosteer.toml` ended with two
-errors. The function bench gave no value at ss_hot in the high range,
-because the latency there is close to one clock period, and the measure now
-takes it from a step up to two periods late (not yet rerun). The second
-mismatch sample of the glitch row gave no value, because its operating
-point did not converge (design notes). The whole-DAC benches
+Every figure comes from the clean-clone run of `.ci/run` at commit
+4383429, whose `signoff run signoff/ratiosteer.toml` ended open with every
+failing item in the pending list. The second mismatch sample of the glitch
+row gave no value there, because its operating point did not converge
+(design notes), and that row stands in the pending list. The whole-DAC benches
 simulate the extracted timing slice (capacitance only) with bits 6 to 9,
 the bias, the array and the level shifters as schematic transistors and the
 control logic as kit standard cells, so those figures are marked extracted
@@ -59,7 +57,7 @@ schematic.
 | Low over high full scale | 0.245 to 0.255 | 0.25005 | 0.25004 to 0.25008 | schematic, CI |
 | Supply power, every bit toggling | at most 18 mW | 16.81 mW | tt | extracted slice, CI |
 | Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.036 LSB | tt | extracted slice, CI |
-| Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.029 LSB high, 0.018 LSB low | up to 0.050 LSB, no value at ss_hot high range | extracted slice, CI |
+| Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.029 LSB high, 0.018 LSB low | 0.012 to 0.043 LSB | extracted slice, CI |
 | SFDR near 10 MHz, high and low range | at least 52 and 48 dB | not built | | the model comes later |
 | Model against transistors | at most 25% | not built | | the model comes later |
 | Logic bench, reset test, flow and slack | 0 failures, 0 ns slack | not built | | later work |
