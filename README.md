@@ -76,10 +76,10 @@ differential output. Each output alone carries a doublet of 13 to 18 pV·s
 a lobe at tt and at the slow corners, and 8 to 10 pV·s at ff_cold, with a
 net area of 0.02 to 1.4 pV·s. These come from `python3 -m measure.glitch
 ... --also outp --also outn` on the records of the same run, since the
-sign-off bench prints the differential lobes only. The doublet is the gate
+sign-off bench prints the differential lobes only. Its size fits the gate
 charge of the switches, coupled into both outputs by gates that move about
-0.4 ns apart because the turn-on gate leads, and the differential output
-cancels it. Rows not met or not built are listed in
+0.4 ns apart because the turn-on gate leads, which the differential output
+cancels, but no run has traced it yet. Rows not met or not built are listed in
 `signoff/pending`, which CI prints. The low range settles within the limit
 at every corner, but with 0.37 ns to spare at its worst corner, less
 than the 0.5 ns that the review of the first build asks for after
