@@ -54,23 +54,21 @@ def test_sums_per_net(tmp_path):
             assert found[f"{name}_bit{k}_fF"] == pytest.approx(i + 1 + 20 * k, abs=1e-9)
 
 
-def test_coupling_counts_on_both_nets(tmp_path):
-    extra = ["Cw90 gn1 gp1 3.0f", "Cw91 ln0 vdda 0.5e-15", "Cw92 gn1 gn1 7f"]
-    found = figures(measure(tmp_path, netlist(extra=extra), "--bits", 2))
-    assert found["gn_bit1_fF"] == pytest.approx(31 + 3.0)
-    assert found["gp_bit1_fF"] == pytest.approx(32 + 3.0)
-    assert found["ln_bit0_fF"] == pytest.approx(7 + 0.5)
-    assert found["lp_bit0_fF"] == pytest.approx(8)
+COUPLING = {
+    "drive chain": (["Cw90 gn1 gp1 3.0f", "Cw91 ln0 vdda 0.5e-15", "Cw92 gn1 gn1 7f"],
+                    {"gn_bit1_fF": 31 + 3.0, "gp_bit1_fF": 32 + 3.0, "ln_bit0_fF": 7 + 0.5, "lp_bit0_fF": 8}),
+    "switch nodes": (["Cw93 xsw1_xp xsw1_xn 2.0f", "Cw94 s0 xsw0_xn 0.25f"],
+                     {"xp_bit1_fF": 33 + 2.0, "xn_bit1_fF": 34 + 2.0, "xn_bit0_fF": 14 + 0.25,
+                      "s_bit0_fF": 15 + 0.25, "xp_bit0_fF": 13}),
+}
 
 
-def test_switch_nodes_take_their_coupling(tmp_path):
-    extra = ["Cw93 xsw1_xp xsw1_xn 2.0f", "Cw94 s0 xsw0_xn 0.25f"]
+@pytest.mark.parametrize("case", sorted(COUPLING))
+def test_coupling_counts_on_both_nets(tmp_path, case):
+    extra, expected = COUPLING[case]
     found = figures(measure(tmp_path, netlist(extra=extra), "--bits", 2))
-    assert found["xp_bit1_fF"] == pytest.approx(33 + 2.0)
-    assert found["xn_bit1_fF"] == pytest.approx(34 + 2.0)
-    assert found["xn_bit0_fF"] == pytest.approx(14 + 0.25)
-    assert found["s_bit0_fF"] == pytest.approx(15 + 0.25)
-    assert found["xp_bit0_fF"] == pytest.approx(13)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value)
 
 
 def test_scale_suffixes(tmp_path):
