@@ -57,6 +57,12 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb en enb vctrl
 * phase. Each phase line carries eight drivers, and a spare pair of drivers
 * loads its outputs with a switch pair whose every other pin sits on vdda, so
 * that every line and every driver sees one load.
+*
+* Each stage line also carries dummy inputs of six driver inputs' worth, so
+* that bit 0, whose line has no dummies, leads bit 9 by about its delay
+* buffer's delay. The wire loads are those of bit 5 on the extracted slice
+* (q, qb, an, ap) and about twice its stage lines and gate lines, since each
+* line of bits 6 to 9 spans eight drivers.
 xff6    d6 clkhv clkhvb q6 qb6 vdda vss retime_ff
 xbn6a   q6  q6  an6 vss  vdda vdda vss vdb
 xbn6b   an6 an6 ln6 vss  vdda vdda vss vdb
