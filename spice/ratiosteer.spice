@@ -61,8 +61,8 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb en enb vctrl
 * Each stage line also carries dummy inputs of six driver inputs' worth, so
 * that bit 0, whose line has no dummies, leads bit 9 by about its delay
 * buffer's delay. The wire loads are those of bit 5 on the extracted slice
-* (q, qb, an, ap) and about twice its stage lines and gate lines, since each
-* line of bits 6 to 9 spans eight drivers.
+* (q, qb, an, ap), about twice its stage lines, since each line of bits 6
+* to 9 spans eight drivers, and a little more than its gate lines.
 xff6    d6 clkhv clkhvb q6 qb6 vdda vss retime_ff
 xbn6a   q6  q6  an6 vss  vdda vdda vss vdb
 xbn6b   an6 an6 ln6 vss  vdda vdda vss vdb
