@@ -108,8 +108,9 @@ The configuration now simulates the extracted slice, and the level
 shifters, the clock path, the bias, the array and the switches' DC
 behaviour are the same circuits as when their sections ran, apart from the
 switch nodes of the spare switch pairs, which only the whole-DAC benches
-reach. The whole-DAC sections, function and glitch, ran with the first
-drive path only.
+reach. The whole-DAC sections, function and glitch, ran first with the drive
+path of the first build and again with the drive path that makes before it
+breaks on the extracted slice (sections 5.2 and 6.1).
 
 3. Level shifters and clock path
 ================================
@@ -385,10 +386,54 @@ at ff_slow_passives.
 5.2 Drive path that makes before it breaks
 ------------------------------------------
 
-The drive path that makes before it breaks, with drivers of bit 6's size,
-dummy inputs and the drawn slice, is now the product, but the function
-bench has not run at the crossings with it yet. The table above holds for
-the first drive path only.
+The table below gives the largest level error in each range with the drive
+path that makes before it breaks and the extracted slice, from
+``make crossings BENCHES="glitch function" CORES=7`` on commit 10ec83c
+(both benches together, 22 minutes on seven cores). Five of the eighteen
+runs stopped at the operating point, where ngspice reported that the
+transient operating point failed with a time step too small, so they give
+no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20
+
+   * - Crossing
+     - High range (LSB)
+     - Low range (LSB)
+   * - ss_3v6_cold
+     - 0.044
+     - 0.020
+   * - ss_3v6_hot
+     - no operating point
+     - no operating point
+   * - sf_3v6_cold
+     - no operating point
+     - no operating point
+   * - sf_3v6_hot
+     - 0.022
+     - 0.028
+   * - fs_3v6_cold
+     - 0.046
+     - no operating point
+   * - fs_3v6_hot
+     - 0.024
+     - 0.034
+   * - ff_3v0_hot
+     - 0.016
+     - 0.026
+   * - ff_slow_passives
+     - 0.041
+     - 0.016
+   * - ss_fast_passives
+     - 0.034
+     - 0.016
+
+Every run that reached its transient meets the row, the worst being 0.046
+LSB in the high range at fs_3v6_cold. The five runs without an operating
+point are failures of the row at those crossings, not passes. The row
+function_corners of the crossings' configuration reports them as not
+measured, and signoff/pending keeps the crossings open.
 
 6. Whole DAC, glitch at the major carry
 =======================================
@@ -492,9 +537,94 @@ and the largest skew of bits 0 to 5 is bit 0's 380 ps at sf_3v6_hot, which
 its weight of one unit keeps small in area. These figures hold for the first
 drive path only. Its glitch bench prints neither both outputs alone nor the
 rise of the switch source nodes, which the source-node row asks for, so that
-row gave no value at any crossing. The drive path that makes before it
-breaks, which is now the product and whose glitch bench prints both
-outputs alone and the source-node rise, has not run at the crossings yet.
+row gave no value at any crossing.
+
+6.1 Drive path that makes before it breaks
+------------------------------------------
+
+The table below gives each crossing with the drive path that makes before it
+breaks on the extracted slice, from the same run as section 5.2. Glitch is
+the signed net area of the differential output with its two lobes, then the
+two lobes of each output alone. Source rise is the largest rise of the
+switch source nodes of bits 0, 5 and 9 at the major carry and at 512 to 511.
+Skew is that of bits 6, 7 and 8 against bit 9, and bit 0's lead is listed
+last. Two runs stopped at the operating point in the same way as in 5.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 22 12 14 12
+
+   * - Crossing
+     - Glitch, lobes (pV·s)
+     - outp, outn lobes (pV·s)
+     - Source rise (V)
+     - Skew 6, 7, 8 (ps)
+     - Bit 0 (ps)
+   * - ss_3v6_cold
+     - -0.36 (+0.74/-1.10)
+     - 15.4/16.4, 14.8/15.4
+     - 0.043
+     - -0.1
+     - 685
+   * - ss_3v6_hot
+     - no operating point
+     -
+     -
+     -
+     -
+   * - sf_3v6_cold
+     - no operating point
+     -
+     -
+     -
+     -
+   * - sf_3v6_hot
+     - +1.99 (+2.40/-0.41)
+     - 11.9/11.7, 9.7/11.6
+     - 0.040
+     - 0.9
+     - 1268
+   * - fs_3v6_cold
+     - -0.64 (+0.64/-1.28)
+     - 13.5/14.7, 13.0/13.5
+     - 0.043
+     - -0.2
+     - 588
+   * - fs_3v6_hot
+     - +1.48 (+1.85/-0.38)
+     - 16.0/16.1, 14.2/15.8
+     - 0.039
+     - 0.5
+     - 1080
+   * - ff_3v0_hot
+     - +0.07 (+1.09/-1.02)
+     - 12.8/13.5, 11.8/12.5
+     - 0.033
+     - 0.8
+     - 764
+   * - ff_slow_passives
+     - -1.07 (+0.51/-1.58)
+     - 8.2/9.6, 7.8/8.2
+     - 0.041
+     - -0.1
+     - 594
+   * - ss_fast_passives
+     - -1.31 (+0.44/-1.74)
+     - 16.8/18.1, 16.7/16.7
+     - 0.036
+     - -0.3
+     - 432
+
+Each of the seven runs that reached its transient meets the glitch row, the
+skew rows and the source-node row. The worst net area is +1.99 pV·s at
+sf_3v6_hot, just inside the 2 pV·s stretch, where bit 0 leads bit 9 by
+1268 ps, its largest lead. Bits 6, 7 and 8 printed the same skew at each
+crossing. The source nodes rise 0.043 V at most. Each output alone carries
+lobes of 8 to 18 pV·s, as at the sign-off corners. The runs at ss_3v6_hot
+and sf_3v6_cold gave no figure, so the glitch, skew and source-node rows
+are not met there, and signoff/pending keeps the crossings open.
+
+
 
 7. Run time
 ===========
@@ -526,4 +656,6 @@ glitch bench) while the rest of the machine was busy.
      - 9
      - 1560
 
-These parts add up to 82 minutes.
+These parts add up to 82 minutes. With the drive path that makes before it
+breaks, the glitch and function benches together (27 runs) took 1299 s on
+seven cores of an otherwise idle machine.

@@ -580,3 +580,57 @@ failed. A shunt of 1 Gohm, the default solver, a cascode tie of the spare
 pairs' switch nodes and nodesets on the pull-up stacks each cured some
 runs and broke others, so none of them is kept. The operating point of the
 whole DAC is open.
+
+2.37 Low-range settling tail on the extracted slice
+---------------------------------------------------
+
+The low range settles in 4.57 ns at ss_hot and 4.63 ns at ss_cold on the
+extracted slice, inside the 5 ns limit but short of the 0.5 ns margin that
+the review of the first build asks for after extraction. At ss_hot the
+falling full-scale step leaves its band at about 83.4 ns, falls to 3 LSB
+with a time constant near 0.4 ns, and then decays with one near 1 ns, so
+its last 1 LSB alone takes about 0.5 ns. The kick is 0.5 to 0.6 LSB, so
+the tail, not the kick, sets the margin.
+
+Three changes were tried on the settling bench at ss_hot, low range, on the
+extracted netlist of the release candidate with the device widths edited
+in place, not redrawn. The table lists the settling of both steps.
+
+=========================  ==========  ============  ============
+Change                     Rise (ns)   Fall (ns)     Kick (LSB)
+=========================  ==========  ============  ============
+None                       3.84        4.57          0.59
+Weak pull-up 2 um          4.60        5.12          0.59
+Bleed 1/6 unit (L 6 um)    4.88        4.29          0.83
+Bleed 1/4 unit (L 4 um)    5.23        5.08          5.61
+=========================  ==========  ============  ============
+
+A 2 um weak pull-up brings bit 9's off-going gate to 1.35 V 330 ps after
+the crossing instead of 467 ps, yet its tail stands higher (1.9 LSB against
+1.1 LSB at 3.6 ns after the step leaves its band), so the faster gate
+couples more charge into the switch nodes after the switch has turned off.
+On the schematic slice the same change had helped (5.34 to 3.83 ns),
+which the extracted slice does not repeat. A stronger
+bleed speeds the falling step but slows the rising one, and a quarter unit
+costs 1.7 mW (2.35). None of the three is kept. The tail points at the
+charge that the off-going gate leaves on the switch nodes X and Y, which
+the isolation cascode returns at the bleed's current. Charge cancellation
+on X and Y from the opposite gate, or a gate swing that stops short of
+vdda, are the changes left to try. The row settling_margin stays pending.
+
+2.38 Operating point with a keeper on the pull-up stack
+-------------------------------------------------------
+
+The operating point of every whole-DAC deck of the release candidate's
+clean-clone run was solved alone (op only) with the same netlists and
+options. With KLU and no shunt the second mismatch sample of the glitch
+row converged, but the ss_cold decks failed in dynamic gmin stepping, as
+2.36 found. A PMOS keeper of 0.3/0.4 um from vdda to the middle node of
+each driver's strong pull-up, gated by the driver's output, ties that node
+while the output is low and costs about 1 fF on the gate line. With the
+keeper and the 1 Tohm shunt the second mismatch sample converged in direct
+iteration, and so did the ss_cold decks of the high range, but the two
+low-range ss_cold decks (function and settling) fell back to gmin stepping.
+All these op-only runs used an init file of their own, without some of
+the sign-off's output settings, and some were stopped before they ended,
+so they show a direction and not a result. The keeper is not drawn, and the operating point stays open.
