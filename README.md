@@ -93,10 +93,13 @@ checks and the major-carry glitch at tt on the extracted slice.
 
 `make crossings` runs the glitch bench, the function bench in both ranges
 and the shortest bench of every other block at nine crossings of process,
-supplies, temperature and passives that CI does not reach. It has run with
-the first drive path only, and every row met there. The drive path of this
-release has not run at the crossings yet, which the crossings document
-states with each section.
+supplies, temperature and passives that CI does not reach. With the first
+drive path every row met there. With the drive path of this release on the
+extracted slice, the glitch and function benches stop at the operating
+point in 7 of 27 runs (glitch at ss_3v6_hot and sf_3v6_cold). The runs that
+reached their transient meet every row, the worst glitch being +1.99 pV·s
+at sf_3v6_hot and the worst function error 0.046 LSB. The crossings
+document gives each run.
 
 vctrl is 2.0 V at every corner. The glitch bench at tt on the extracted
 slice with vctrl at 1.8 V gave 1.29 pV·s. At 2.2 V its operating point did
