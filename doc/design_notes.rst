@@ -621,16 +621,36 @@ vdda, are the changes left to try. The row settling_margin stays pending.
 2.38 Operating point with a keeper on the pull-up stack
 -------------------------------------------------------
 
-The operating point of every whole-DAC deck of the release candidate's
-clean-clone run was solved alone (op only) with the same netlists and
-options. With KLU and no shunt the second mismatch sample of the glitch
-row converged, but the ss_cold decks failed in dynamic gmin stepping, as
-2.36 found. A PMOS keeper of 0.3/0.4 um from vdda to the middle node of
-each driver's strong pull-up, gated by the driver's output, ties that node
-while the output is low and costs about 1 fF on the gate line. With the
-keeper and the 1 Tohm shunt the second mismatch sample converged in direct
-iteration, and so did the ss_cold decks of the high range, but the two
-low-range ss_cold decks (function and settling) fell back to gmin stepping.
-All these op-only runs used an init file of their own, without some of
-the sign-off's output settings, and some were stopped before they ended,
-so they show a direction and not a result. The keeper is not drawn, and the operating point stays open.
+The operating point of every whole-DAC deck was solved alone (op only)
+with the netlists and options of the release candidate's clean-clone run
+and of its crossings run, and with the sign-off's own init settings. A PMOS
+keeper of 0.3/0.4 um from vdda to the middle node of each driver's strong
+pull-up, gated by the driver's output, ties that node while the output is
+low and adds about 1 fF to the gate line. The table below gives the decks
+whose outcome the keeper changes, with KLU and the 1 Tohm shunt.
+
+==========================================  ==============  ==============
+Deck                                        Without keeper  With keeper
+==========================================  ==============  ==============
+glitch, tt, mismatch sample 2               fails           converges
+glitch, ss_3v6_hot and sf_3v6_cold          fails           converges
+function, ss_3v6_hot and sf_3v6_cold        fails           converges
+function, fs_3v6_cold, low range            fails           converges
+function, ss_cold and ff_cold, low range    converges       fails
+==========================================  ==============  ==============
+
+Every other deck of the clean-clone run converges either way. An earlier
+op-only trial without the shunt, with an init file of its own, let the
+second mismatch sample converge but not the ss_cold decks, as 2.36 found. The keeper thus cures the seven crossings and the mismatch
+sample, but breaks two low-range decks that converge today. It is drawn
+on its own branch (DRC 0 errors, LVS match) and not carried into the
+product until the low-range decks converge with it too.
+
+2.39 Glitch with vctrl 10% off its value
+----------------------------------------
+
+The glitch bench of the release candidate's clean-clone run was rerun at tt
+with vctrl 10% below and above its 2.0 V. At 1.8 V the net area is +1.29
+pV·s (lobes +1.66/-0.37), inside the 2 pV·s stretch. At 2.2 V the operating
+point failed, so that case has no figure and stays open with the operating
+point of 2.38.
