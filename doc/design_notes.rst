@@ -639,7 +639,9 @@ function, fs_3v6_cold, low range            fails           converges
 function, ss_cold and ff_cold, low range    converges       fails
 ==========================================  ==============  ==============
 
-Every other deck of the clean-clone run converges either way. An earlier
+The other glitch, function, power and ramp decks of the clean-clone run
+converge either way. The eight settling decks were stopped before their
+operating point with the keeper was known. An earlier
 op-only trial without the shunt, with an init file of its own, let the
 second mismatch sample converge but not the ss_cold decks, as 2.36 found. The keeper thus cures the seven crossings and the mismatch
 sample, but breaks two low-range decks that converge today. It is drawn
