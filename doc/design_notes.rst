@@ -605,18 +605,18 @@ Bleed 1/6 unit (L 6 um)    4.88        4.29          0.83
 Bleed 1/4 unit (L 4 um)    5.23        5.08          5.61
 =========================  ==========  ============  ============
 
-A 2 um weak pull-up brings bit 9's off-going gate to 1.35 V 330 ps after
-the crossing instead of 467 ps, yet its tail stands higher (1.9 LSB against
-1.1 LSB at 3.6 ns after the step leaves its band), so the faster gate
-couples more charge into the switch nodes after the switch has turned off.
-On the schematic slice the same change had helped (5.34 to 3.83 ns),
-which the extracted slice does not repeat. A stronger
-bleed speeds the falling step but slows the rising one, and a quarter unit
-costs 1.7 mW (2.35). None of the three is kept. The tail points at the
-charge that the off-going gate leaves on the switch nodes X and Y, which
-the isolation cascode returns at the bleed's current. Charge cancellation
-on X and Y from the opposite gate, or a gate swing that stops short of
-vdda, are the changes left to try. The row settling_margin stays pending.
+A 2 um weak pull-up brings bit 9's off-going gate to 1.35 V 330 ps after the
+crossing instead of 467 ps, yet its tail stands higher (1.9 LSB against 1.1
+LSB at 3.6 ns after the step leaves its band), which suggests that the
+faster gate couples more charge into the switch nodes after the switch has
+turned off. On the schematic slice the same change had helped (5.34 to 3.83
+ns), which the extracted slice does not repeat. A stronger bleed speeds the
+falling step but slows the rising one, and a quarter unit costs 1.7 mW
+(2.35). None of the three is kept. The tail seems to come from the charge
+that the off-going gate leaves on the switch nodes X and Y, which the
+isolation cascode returns at the bleed's current. Charge cancellation on X
+and Y from the opposite gate, or a gate swing that stops short of vdda, are
+the changes left to try. The row settling_margin stays pending.
 
 2.38 Operating point with a keeper on the pull-up stack
 -------------------------------------------------------
@@ -641,12 +641,12 @@ function, ss_cold and ff_cold, low range    converges       fails
 
 The other glitch, function, power and ramp decks of the clean-clone run
 converge either way. The eight settling decks were stopped before their
-operating point with the keeper was known. An earlier
-op-only trial without the shunt, with an init file of its own, let the
-second mismatch sample converge but not the ss_cold decks, as 2.36 found. The keeper thus cures the seven crossings and the mismatch
-sample, but breaks two low-range decks that converge today. It is drawn
-on its own branch (DRC 0 errors, LVS match) and not carried into the
-product until the low-range decks converge with it too.
+operating point with the keeper was known. An earlier op-only trial without
+the shunt, with an init file of its own, let the second mismatch sample
+converge but not the ss_cold decks, as 2.36 found. The keeper thus cures the
+seven crossings and the mismatch sample, but breaks two low-range decks that
+converge today. It is drawn on its own branch (DRC 0 errors, LVS match) and
+not carried into the product until the low-range decks converge with it too.
 
 2.39 Glitch with vctrl 10% off its value
 ----------------------------------------
