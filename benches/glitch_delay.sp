@@ -4,28 +4,37 @@
 * ============================================================================
 .include $ROOT/benches/operating_point.inc
 .include $ROOT/benches/whole_dac.inc
-.include $ROOT/benches/stimulus/glitch.inc
+.include $ROOT/benches/stimulus/glitch_delay.inc
 
-Vdly   dly_source   vss {vddd}
-Rdly   dly_source   dly_on {source_ohm}
 Vrange range_source vss {vddd*range_hi}
 Rrange range_source range  {source_ohm}
 
 * ----------------------------------------------------------------------------
-* Switch timing at the carry
+* Both carries in one run
 * ----------------------------------------------------------------------------
-* A bit switches where its two gate lines cross and its current splits
-* evenly, whichever way it moves.
-
+* The carry with the buffers in comes first, then the step back to 511 and
+* the carry again with dly_on low, which the stimulus drops while 512 is
+* held. One transient of 160 ns takes the place of two of 140 ns.
 
 .control
 save outp outn xdac.vbp
 + xdac.xslice.gp0 xdac.xslice.gp1 xdac.xslice.gp2 xdac.xslice.gp3 xdac.xslice.gp4 xdac.xslice.gp5
 + xdac.xslice.gn0 xdac.xslice.gn1 xdac.xslice.gn2 xdac.xslice.gn3 xdac.xslice.gn4 xdac.xslice.gn5
 + xdac.gp6_0 xdac.gp7_0 xdac.gp8_0 xdac.gp9_0 xdac.gn6_0 xdac.gn7_0 xdac.gn8_0 xdac.gn9_0
-* delay on
 * Steps stay at 20 ps, since a 100 ps limit moved the glitch area by 9%.
 tran 20p $&stop_time
+meas tran vbp_start find v(xdac.vbp) at=$&window_start
+meas tran vbp_stop find v(xdac.vbp) at=$&drift_stop
+
+* bias drift
+let drift_uv = abs(vbp_stop - vbp_start) * 1e6
+if drift_uv > 20
+  echo "error: source gate line drifted $&drift_uv uV over the measured window"
+  quit 1
+end
+echo "bias_drift_uv = $&drift_uv"
+
+* delay on
 meas tran gate_on_bit0 when v(xdac.xslice.gp0)=v(xdac.xslice.gn0) td=$&carry_edge
 meas tran gate_on_bit1 when v(xdac.xslice.gp1)=v(xdac.xslice.gn1) td=$&carry_edge
 meas tran gate_on_bit2 when v(xdac.xslice.gp2)=v(xdac.xslice.gn2) td=$&carry_edge
@@ -36,16 +45,6 @@ meas tran gate_on_bit6 when v(xdac.gp6_0)=v(xdac.gn6_0) td=$&carry_edge
 meas tran gate_on_bit7 when v(xdac.gp7_0)=v(xdac.gn7_0) td=$&carry_edge
 meas tran gate_on_bit8 when v(xdac.gp8_0)=v(xdac.gn8_0) td=$&carry_edge
 meas tran gate_on_bit9 when v(xdac.gp9_0)=v(xdac.gn9_0) td=$&carry_edge
-meas tran vbp_start_on find v(xdac.vbp) at=$&window_start
-meas tran vbp_stop_on find v(xdac.vbp) at=$&drift_stop
-
-* bias drift
-let drift_on_uv = abs(vbp_stop_on - vbp_start_on) * 1e6
-if drift_on_uv > 20
-  echo "error: source gate line drifted $&drift_on_uv uV over the measured window"
-  quit 1
-end
-echo "bias_drift_on_uv = $&drift_on_uv"
 
 * skew against bit 9
 let skew_on_0 = (gate_on_bit0 - gate_on_bit9) * 1e12
@@ -67,34 +66,17 @@ echo "skew_on_bit7_ps = $&skew_on_7"
 let skew_on_8 = (gate_on_bit8 - gate_on_bit9) * 1e12
 echo "skew_on_bit8_ps = $&skew_on_8"
 
-let vd = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata glitch_on.txt vd
-
 * delay off
-alter vdly = 0
-tran 20p $&stop_time
-meas tran gate_off_bit0 when v(xdac.xslice.gp0)=v(xdac.xslice.gn0) td=$&carry_edge
-meas tran gate_off_bit1 when v(xdac.xslice.gp1)=v(xdac.xslice.gn1) td=$&carry_edge
-meas tran gate_off_bit2 when v(xdac.xslice.gp2)=v(xdac.xslice.gn2) td=$&carry_edge
-meas tran gate_off_bit3 when v(xdac.xslice.gp3)=v(xdac.xslice.gn3) td=$&carry_edge
-meas tran gate_off_bit4 when v(xdac.xslice.gp4)=v(xdac.xslice.gn4) td=$&carry_edge
-meas tran gate_off_bit5 when v(xdac.xslice.gp5)=v(xdac.xslice.gn5) td=$&carry_edge
-meas tran gate_off_bit6 when v(xdac.gp6_0)=v(xdac.gn6_0) td=$&carry_edge
-meas tran gate_off_bit7 when v(xdac.gp7_0)=v(xdac.gn7_0) td=$&carry_edge
-meas tran gate_off_bit8 when v(xdac.gp8_0)=v(xdac.gn8_0) td=$&carry_edge
-meas tran gate_off_bit9 when v(xdac.gp9_0)=v(xdac.gn9_0) td=$&carry_edge
-meas tran vbp_start_off find v(xdac.vbp) at=$&window_start
-meas tran vbp_stop_off find v(xdac.vbp) at=$&drift_stop
-
-* bias drift
-let drift_off_uv = abs(vbp_stop_off - vbp_start_off) * 1e6
-if drift_off_uv > 20
-  echo "error: source gate line drifted $&drift_off_uv uV over the measured window"
-  quit 1
-end
-echo "bias_drift_off_uv = $&drift_off_uv"
+meas tran gate_off_bit0 when v(xdac.xslice.gp0)=v(xdac.xslice.gn0) td=$&off_edge
+meas tran gate_off_bit1 when v(xdac.xslice.gp1)=v(xdac.xslice.gn1) td=$&off_edge
+meas tran gate_off_bit2 when v(xdac.xslice.gp2)=v(xdac.xslice.gn2) td=$&off_edge
+meas tran gate_off_bit3 when v(xdac.xslice.gp3)=v(xdac.xslice.gn3) td=$&off_edge
+meas tran gate_off_bit4 when v(xdac.xslice.gp4)=v(xdac.xslice.gn4) td=$&off_edge
+meas tran gate_off_bit5 when v(xdac.xslice.gp5)=v(xdac.xslice.gn5) td=$&off_edge
+meas tran gate_off_bit6 when v(xdac.gp6_0)=v(xdac.gn6_0) td=$&off_edge
+meas tran gate_off_bit7 when v(xdac.gp7_0)=v(xdac.gn7_0) td=$&off_edge
+meas tran gate_off_bit8 when v(xdac.gp8_0)=v(xdac.gn8_0) td=$&off_edge
+meas tran gate_off_bit9 when v(xdac.gp9_0)=v(xdac.gn9_0) td=$&off_edge
 
 * skew against bit 9
 let skew_off_0 = (gate_off_bit0 - gate_off_bit9) * 1e12
@@ -119,6 +101,6 @@ echo "skew_off_bit8_ps = $&skew_off_8"
 let vd = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata glitch_off.txt vd
+wrdata glitch_delay.txt vd
 .endc
 .end

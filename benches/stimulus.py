@@ -30,6 +30,9 @@ FULL     = 2 ** BITS - 1
 # The carry is followed by the step back to 511, where the source-node row
 # looks as well.
 CARRY    = [FULL, FULL, 511, 511, 512, 512, 511, 511]
+# The delay-on carry, the step back and the delay-off carry in one run,
+# dly_on falling while 512 is held so that no carry decision sees it move.
+CARRY_ON_OFF = CARRY + [512, 512]
 STEPS    = [FULL, FULL, 0, 0]
 FUNCTION = [0, FULL, 511, 512, 85, 938, 0]
 RAMP     = list(range(0, FULL + 1, 33)) + [0]
@@ -48,6 +51,17 @@ def glitch_events():
             "back_edge":  edge(WARM_UP + 6),
             "back_end":   edge(WARM_UP + 6) + SETTLED,
             "period":     PERIOD}
+
+
+def glitch_delay_events():
+    return {"step_edge":      edge(WARM_UP),
+            "step_end":       edge(WARM_UP) + SETTLED,
+            "carry_edge":     edge(WARM_UP + 4),
+            "carry_end":      edge(WARM_UP + 4) + SETTLED,
+            "off_edge":       edge(WARM_UP + 8),
+            "off_end":        edge(WARM_UP + 8) + SETTLED,
+            "delay_off_time": (WARM_UP + 5) * PERIOD,
+            "period":         PERIOD}
 
 
 def settling_events():
@@ -78,6 +92,7 @@ def typical_segment(segment):
 
 BENCHES = {
     "glitch":   ([0] * WARM_UP + CARRY,         glitch_events),
+    "glitch_delay": ([0] * WARM_UP + CARRY_ON_OFF, glitch_delay_events),
     "settling": ([0] * WARM_UP + STEPS,         settling_events),
     "function": ([0] * (WARM_UP - 1) + FUNCTION, lambda: levels_events(FUNCTION)),
     "ramp":     ([0] * (WARM_UP - 1) + RAMP,     lambda: levels_events(RAMP)),
@@ -139,6 +154,11 @@ def deck_lines(name, codes, events):
         f"Vrst rst_source vss pwl(0 0 {seconds(RESET)} 0 {seconds(RESET + EDGE)} {{vddd}})",
         "Rrst rst_source rst_n {source_ohm}",
     ]
+    if "delay_off_time" in events:
+        fall = events["delay_off_time"]
+        lines += [f"Vdly dly_source vss pwl(0 {{vddd}} {seconds(fall)} {{vddd}} "
+                  f"{seconds(fall + EDGE)} 0)",
+                  "Rdly dly_source dly_on {source_ohm}"]
     for bit in range(BITS):
         lines.append(f"Vdin{bit} din{bit}_source vss pwl({pwl(bit_points(codes, bit))})")
         lines.append(f"Rdin{bit} din{bit}_source din{bit} {{source_ohm}}")

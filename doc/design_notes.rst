@@ -656,3 +656,17 @@ with vctrl 10% below and above its 2.0 V. At 1.8 V the net area is +1.29
 pV·s (lobes +1.66/-0.37), inside the 2 pV·s stretch. At 2.2 V the operating
 point failed, so that case has no figure and stays open with the operating
 point of 2.38.
+
+2.40 Glitch-delay deck in one transient
+---------------------------------------
+
+The glitch-delay deck ran two transients of 140 ns one after the other, the
+carry with the buffers in and then again with them bypassed, and at 14.4
+minutes it set the wall time of CI. Its stimulus now holds both carries in
+one run of 160 ns. The carry with dly_on high comes first, then the step
+back to 511, and then the carry again after dly_on has fallen while 512 was
+held, so that no carry decision sees dly_on move. Both carries take the
+latency of the one full-scale step. At tt on the extracted slice the deck
+took 7.8 minutes with one core and gave 0.0026 pV·s with the buffers in and
+-2.061 pV·s bypassed (`signoff sim signoff/ratiosteer.toml glitch_delay
+--corner tt`), against 0.003 and -2.056 pV·s from the two separate runs.
