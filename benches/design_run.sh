@@ -6,8 +6,8 @@
 set -u -o pipefail
 
 kind=$1 corner=$2 temp=$3 range=$4 delay=$5 seeds=$6
-config=signoff/ratiosteer.toml
-results=build/results
+config=${DESIGN_CONFIG:-signoff/ratiosteer.toml}
+results=${DESIGN_RESULTS:-build/results}
 
 fail() { echo "error: $*" >&2; exit 2; }
 
@@ -47,19 +47,24 @@ esac
 # Run
 # ----------------------------------------------------------------------------
 # A failed run leaves its log in build/results/failed and no figure file.
+# Each run prints a line as it starts and one with its figure as it ends,
+# and LOG=1 prints its whole log after that.
 run() {
-  local bench=$1 tag=$2; shift 2
-  local log=$results/$bench.$tag.txt
+  local bench=$1 tag=$2 figure=$3; shift 3
+  local log=$results/$bench.$tag.txt start=$SECONDS
   mkdir -p $results/failed
   rm -f "$log"
-  echo "signoff sim $config $bench $*"
+  echo "$(date +%T) start $bench $tag: signoff sim $config $bench $*"
   if signoff sim $config "$bench" --out build/signoff/design.$bench.$tag "$@" > "$log.tmp" 2>&1 \
      && ! grep -q -E "not measured|gave no value|ERROR" "$log.tmp"; then
     mv "$log.tmp" "$log"
-    cat "$log"
+    echo "$(date +%T) end   $bench $tag after $((SECONDS - start)) s:" \
+         "$(grep -o -E "\b$figure=[^,]*" "$log" | head -n 1)"
+    [ "${LOG:-0}" = 1 ] && cat "$log"
+    return 0
   else
     mv "$log.tmp" "$results/failed/$bench.$tag.txt"
-    echo "error: $bench failed, see $results/failed/$bench.$tag.txt" >&2
+    echo "$(date +%T) end   $bench $tag after $((SECONDS - start)) s: failed, see $results/failed/$bench.$tag.txt" >&2
     return 1
   fi
 }
@@ -67,22 +72,22 @@ run() {
 case $kind in
   glitch)
     tag=$corner${temp:+_$temp}_$range\_$delay
-    run glitch "$tag" --corner $name "${at[@]}" ;;
+    LOG=1 run glitch "$tag" glitch_pvs --corner $name "${at[@]}" ;;
   linearity)
-    run linearity "$range"_$seeds --corner tt --samples "$seeds" "${at[@]}" ;;
+    LOG=1 run linearity "$range"_$seeds dnl_max_lsb --corner tt --samples "$seeds" "${at[@]}" ;;
   typical)
     status=0
     # One range at a time, since a second run of a bench empties its folder.
     for r in 1 0; do
       pids=()
       for segment in 0 1 2 3 4 5 6 7; do
-        run typical_ramp$segment "range_hi_$r" --corner tt --at range_hi=$r > /dev/null &
+        run typical_ramp$segment "range_hi_$r" max_error_lsb --corner tt --at range_hi=$r &
         pids+=($!)
       done
       for pid in "${pids[@]}"; do wait $pid || status=1; done
     done
     for r in 1 0; do
-      run glitch "typical_range_hi_$r" --corner tt --at range_hi=$r --at delay_on=1 || status=1
+      run glitch "typical_range_hi_$r" glitch_pvs --corner tt --at range_hi=$r --at delay_on=1 || status=1
     done
     grep -h "max_error_lsb" $results/typical_ramp*.txt 2>/dev/null
     exit $status ;;

@@ -8,7 +8,8 @@
 # The configuration lives outside signoff/, so CI does not run it. The
 # figures, the table and the log go to build/results/crossings/<run>, where
 # <run> is all or the benches joined by +, failures included. CORES limits
-# the simultaneous ngspice runs.
+# the simultaneous ngspice runs. A line is printed as each run starts and as
+# it ends with its figures, and signoff's own output follows at the end.
 
 CROSSINGS_CONFIG  := crossings/crossings.toml
 CROSSINGS_BENCHES := level_shifter clock_path linearity range glitch function
@@ -36,7 +37,10 @@ crossings: check-pdk all
 	    signoff run $(CROSSINGS_CONFIG) -j $(CORES) --out $(CROSSINGS_OUT); \
 	  else \
 	    signoff sim $(CROSSINGS_CONFIG) $(BENCHES) -j $(CORES) --out $(CROSSINGS_OUT); \
-	  fi 2>&1 | tee $(CROSSINGS_RESULTS)/log.txt || status=1; } ; } 2> $(CROSSINGS_RESULTS)/time.txt; \
+	  fi > $(CROSSINGS_RESULTS)/log.txt 2>&1 & run=$$!; \
+	  python3 benches/progress.py $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) --while $$run; \
+	  wait $$run || status=1; \
+	  cat $(CROSSINGS_RESULTS)/log.txt; } ; } 2> $(CROSSINGS_RESULTS)/time.txt; \
 	cat $(CROSSINGS_RESULTS)/time.txt; \
 	for file in table.md values.csv; do \
 	  cp $(CROSSINGS_OUT)/spec/$$file $(CROSSINGS_RESULTS)/ 2> /dev/null \

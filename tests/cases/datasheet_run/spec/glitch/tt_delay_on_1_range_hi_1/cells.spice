@@ -1,0 +1,3 @@
+* timing_slice, extracted by Magic
+.subckt timing_slice a b
+.ends

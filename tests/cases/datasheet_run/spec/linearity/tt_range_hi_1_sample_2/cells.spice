@@ -1,0 +1,2 @@
+.subckt cs_array a b
+.ends

@@ -1,0 +1,152 @@
+# ============================================================================
+# test_datasheet.py   tables and plots of the datasheet generator
+# ============================================================================
+import json
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+from measure_helpers import write_record
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "doc")]
+
+import datasheet
+from datasheet_run import Row, RunError, read_report, read_values
+
+CASE    = ROOT / "tests/cases/datasheet_run"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+BENCHES = ["glitch", "linearity"]
+
+
+def entry(name, figure, report=None, **limits):
+    report = report or read_report(CASE / "report.json")
+    items = {i["name"]: (i["status"], i["text"]) for i in report["checks"]["spec"]["items"]}
+    pending = datasheet.open_items(report)
+    row = Row({"name": name, "figure": figure, "unit": "pV*s", **limits}, "case")
+    return datasheet.row_entry(row, CASE, read_values(CASE / "spec/values.csv"),
+                               items, pending, BENCHES, CORNERS)
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+def test_row_known_answer():
+    assert entry("glitch", "glitch.glitch_pvs", max=5.0) == [
+        "at most 5 pV*s", "1.3 pV*s", "ss_hot delay_on=1 range_hi=1", "extracted slice", "met"]
+
+
+def test_two_sided_row_takes_the_negative_worst():
+    found = entry("skew_bit6", "glitch.skew_bit6_ps", min=-5.0, max=5.0)
+    assert found[1] == "-6.5 pV*s"
+    assert found[4] == "missed, open in the pending list"
+
+
+def test_row_whose_bench_is_not_built():
+    found = entry("sfdr_hi", "model.sfdr_hi_db", min=52.0)
+    assert found[1] == "not built yet"
+
+
+def test_row_without_value_gives_the_reason():
+    found = entry("glitch_mismatch", "glitch.glitch_pvs", max=5.0)
+    assert found[1] == "no value"
+    assert found[4] == "1 of 4 runs gave no value: at tt sample 2, no operating point"
+
+
+def test_report_and_values_that_disagree_fail():
+    report = read_report(CASE / "report.json")
+    for item in report["checks"]["spec"]["items"]:
+        item["status"] = "fail" if item["name"] == "glitch" else "pass"
+    with pytest.raises(RunError, match="the report says fail"):
+        entry("glitch", "glitch.glitch_pvs", report, max=5.0)
+    with pytest.raises(RunError, match="passed in the report but has no value"):
+        entry("glitch_mismatch", "glitch.glitch_pvs", report, max=5.0)
+
+
+# ----------------------------------------------------------------------------
+# Corners and timing
+# ----------------------------------------------------------------------------
+
+def test_glitch_at_each_corner():
+    text = datasheet.glitch_corners(CASE, read_values(CASE / "spec/values.csv"), CORNERS)
+    lines = text.splitlines()
+    tt = lines.index("   * - tt")
+    assert lines[tt + 1:tt + 6] == ["     - 0.003", "     - 0.98", "     - 0.97", "     - 17.5", "     - not run"]
+    hot = lines.index("   * - ss_hot")
+    assert lines[hot + 4] == "     - 18.4"
+
+
+def test_timing_at_each_corner():
+    lines = datasheet.timing(CASE, read_values(CASE / "spec/values.csv"), CORNERS).splitlines()
+    latency = lines.index("   * - Latency (ns)")
+    assert lines[latency + 1:latency + 3] == ["     - 6.52", "     - 7.9"]
+    bit0 = lines.index("   * - Bit 0 (ps)")
+    assert lines[bit0 + 1:bit0 + 3] == ["     - 12.5", "     - -98.0"]
+
+
+def test_timing_with_a_missing_skew_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE, run)
+    log = run / "spec/glitch/ss_hot_delay_on_1_range_hi_1/run.log"
+    log.write_text(log.read_text().replace("skew_bit8_ps", "skew_bit_ps"))
+    with pytest.raises(RunError, match="no figure skew_bit8_ps"):
+        datasheet.timing(run, read_values(run / "spec/values.csv"), CORNERS)
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def write_currents(folder, scale):
+    folder.mkdir(parents=True)
+    lines = ["i_off = 5e-08"] + [f"i_bit{k} = {5e-8 + scale * 2e-6 * 2 ** k:.9g}" for k in range(10)]
+    (folder / "currents.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_linearity_plot_needs_sixteen_seeds(tmp_path):
+    for sample in range(1, 17):
+        write_currents(tmp_path / f"spec/linearity/tt_range_hi_1_sample_{sample}", 1 + sample * 1e-3)
+    datasheet.plot_linearity(tmp_path, tmp_path / "plot.png")
+    assert (tmp_path / "plot.png").stat().st_size > 1000
+    shutil.rmtree(tmp_path / "spec/linearity/tt_range_hi_1_sample_16")
+    with pytest.raises(RunError, match="15 records currents.txt, expected 16"):
+        datasheet.plot_linearity(tmp_path, tmp_path / "plot.png")
+
+
+def test_carry_error_known_answer(tmp_path):
+    """A 1 LSB carry step of 0.4 mV, 6.5 ns late, with a 1 mV by 1 ns lobe."""
+    events = datasheet.read_events(ROOT / "benches/stimulus/glitch.events", ())
+    lsb, late = 4e-4, 6.5e-9
+    t = np.linspace(0, 130e-9, 130001)
+    step = np.where(t > events["step_edge"] + late, 1023 * lsb, 0.0)
+    back = np.where(t > events["step_end"] + late, -512 * lsb, 0.0)
+    carry = np.where(t > events["carry_edge"] + late, lsb, 0.0)
+    lobe = np.where((t > events["carry_edge"] + 5e-9) & (t < events["carry_edge"] + 6e-9), 1e-3, 0.0)
+    write_record(tmp_path / "glitch_on.txt", t, {"vd": step + back + carry + lobe})
+    time, error = datasheet.carry_error(tmp_path / "glitch_on.txt", events)
+    area = np.sum(np.diff(time) * (error[1:] + error[:-1]) / 2)
+    assert area == pytest.approx(1e-12, rel=0.02)
+    assert time[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_missing_glitch_record_fails(tmp_path):
+    (tmp_path / "spec/glitch_delay/tt_range_hi_1").mkdir(parents=True)
+    with pytest.raises(RunError, match="no record glitch_off.txt"):
+        datasheet.plot_glitch(tmp_path, tmp_path / "plot.png")
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(RunError, match="no spectrum of the model"):
+        datasheet.copy_spectrum(tmp_path / "spectrum_hi_tt.png", tmp_path / "copy.png")
+
+
+def test_write_leaves_nothing_when_a_record_is_missing(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASE, run)
+    with pytest.raises(RunError):
+        datasheet.write(run, tmp_path / "hi.png", tmp_path / "lo.png", out=tmp_path)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["run"]
