@@ -131,12 +131,24 @@ run that fails leaves no figure file behind.
     make crossings CORES=4
     make signoff
 
-The timing slice is drawn by `make layout`, which `make all` includes. The
-command below checks its DRC and LVS, extracts it and runs the major-carry
-glitch at tt on the extracted slice. `make layout-plot` redraws the picture
-of the layout in `doc/`.
+`make typical`, `make glitch`, `make linearity` and `make crossings` print a
+line as each run starts and as it ends with its figure.
+
+The timing slice is drawn by `make layout`, which `make all` includes.
+`make extract` is there for the extracted slice. It checks the slice's DRC
+and LVS, extracts it and runs the major-carry glitch at tt on the extracted
+slice. `make layout-plot` redraws the picture of the layout in `doc/`.
 
     make extract
+
+The first command below runs the Python model in one range at one corner and
+writes its spectrum to `build/model/spectrum_hi_tt.png`. The second writes
+`doc/datasheet.rst` and its plots from the whole run of `signoff run
+signoff/ratiosteer.toml` in `build/signoff/ratiosteer`, and makes that run
+first when it is missing, not whole or older than its inputs.
+
+    make model-sfdr RANGE=hi CORNER=tt
+    make datasheet
 
 CI runs `.ci/run`, which installs what it uses, builds from source, runs the
 tests, runs `signoff run` on each configuration in `signoff/` and prints
@@ -156,7 +168,7 @@ The project is laid out as follows.
 | `signoff/` | sign-off configuration, the copy of the limits, the part shared with the crossings and the pending list |
 | `layout/` | Magic script of the timing slice and its plot script |
 | `crossings/` | configuration of the crossings outside CI |
-| `doc/` | design review, design notes, crossings and the slice layout picture |
+| `doc/` | design review, design notes, crossings, the slice layout picture and the datasheet generator |
 | `tests/` | pytest tests and their cases |
 
 ## 5. References
