@@ -65,8 +65,15 @@ class Row:
             found = min(found, value - self.least)
         return found
 
+    @property
+    def unit_text(self):
+        """The unit as printed after a number, with none for a ratio or a count."""
+        if self.unit in ("", "ratio", "count"):
+            return ""
+        return self.unit.replace("*", "·") if self.unit == "%" else " " + self.unit.replace("*", "·")
+
     def limit_text(self):
-        unit = f" {self.unit}" if self.unit not in ("", "ratio", "count") else ""
+        unit = self.unit_text
         if self.least is not None and self.most is not None:
             return f"{self.least:g} to {self.most:g}{unit}"
         if self.most is not None:

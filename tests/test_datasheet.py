@@ -37,12 +37,12 @@ def entry(name, figure, report=None, **limits):
 
 def test_row_known_answer():
     assert entry("glitch", "glitch.glitch_pvs", max=5.0) == [
-        "at most 5 pV*s", "1.3 pV*s", "ss_hot delay_on=1 range_hi=1", "extracted slice", "met"]
+        "at most 5 pV·s", "1.3 pV·s", "ss_hot delay_on=1 range_hi=1", "extracted slice", "met"]
 
 
 def test_two_sided_row_takes_the_negative_worst():
     found = entry("skew_bit6", "glitch.skew_bit6_ps", min=-5.0, max=5.0)
-    assert found[1] == "-6.5 pV*s"
+    assert found[1] == "-6.5 pV·s"
     assert found[4] == "missed, open in the pending list"
 
 
@@ -131,6 +131,18 @@ def test_carry_error_known_answer(tmp_path):
     area = np.sum(np.diff(time) * (error[1:] + error[:-1]) / 2)
     assert area == pytest.approx(1e-12, rel=0.02)
     assert time[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_glitch_records_are_found_by_name_at_any_depth(tmp_path):
+    for corner in ("tt", "ss_hot"):
+        folder = tmp_path / f"spec/glitch_delay/{corner}_range_hi_1/decks/on"
+        folder.mkdir(parents=True)
+        (folder / "glitch_on.txt").write_text("time vd\n")
+    found = datasheet.tt_record(tmp_path, "glitch_delay", "glitch_on.txt")
+    assert found == tmp_path / "spec/glitch_delay/tt_range_hi_1/decks/on/glitch_on.txt"
+    (tmp_path / "spec/glitch_delay/tt_range_hi_1/glitch_on.txt").write_text("time vd\n")
+    with pytest.raises(RunError, match="2 records glitch_on.txt at tt, expected one"):
+        datasheet.tt_record(tmp_path, "glitch_delay", "glitch_on.txt")
 
 
 def test_missing_glitch_record_fails(tmp_path):

@@ -37,7 +37,8 @@ def test_config_holds_locked_own_and_shared_rows():
 
 
 def test_limit_text():
-    assert row(max=5.0).limit_text() == "at most 5 pV*s"
+    assert row(max=5.0).limit_text() == "at most 5 pV·s"
+    assert row(max=25.0, unit="%").limit_text() == "at most 25%"
     assert row(min=52.0, unit="dB").limit_text() == "at least 52 dB"
     assert row(min=0.245, max=0.255, unit="ratio").limit_text() == "0.245 to 0.255"
 
