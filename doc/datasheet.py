@@ -6,8 +6,9 @@
     python3 doc/datasheet.py check RUN
     python3 doc/datasheet.py write RUN --spectrum-hi PNG --spectrum-lo PNG
 
-check exits 0 when RUN holds a whole run whose inputs are unchanged. write
-makes doc/datasheet.rst and its plots in doc/ from the template beside it.
+check exits 0 when RUN holds a whole run and the inputs that its report
+lists are unchanged. write makes doc/datasheet.rst and its plots in doc/
+from the template beside it.
 """
 import argparse
 import pathlib
@@ -322,6 +323,7 @@ def datasheet(run, report, values):
 
 def check(run):
     report = read_report(pathlib.Path(run) / "report.json")
+    read_values(pathlib.Path(run) / "spec" / "values.csv")
     stale = stale_inputs(report, ROOT)
     if stale:
         raise RunError(f"{run}: {len(stale)} inputs changed since the run, "

@@ -3,6 +3,7 @@
 # ============================================================================
 import json
 import pathlib
+import shutil
 import sys
 
 import pytest
@@ -187,3 +188,15 @@ def test_places_and_records():
     assert len(find_records(CASE, "glitch", "post.log")) == 2
     with pytest.raises(RunError, match="no record"):
         find_records(CASE, "glitch", "glitch_on.txt")
+
+
+def test_check_of_a_run(tmp_path):
+    import datasheet
+    shutil.copytree(CASE, tmp_path / "run")
+    assert datasheet.main(["check", str(tmp_path / "run")]) == 0
+    report = json.loads((CASE / "report.json").read_text())
+    report["inputs"] = {"benches/glitch.sp": "0" * 64}
+    (tmp_path / "run/report.json").write_text(json.dumps(report))
+    assert datasheet.main(["check", str(tmp_path / "run")]) == 1
+    (tmp_path / "run/report.json").unlink()
+    assert datasheet.main(["check", str(tmp_path / "run")]) == 1
