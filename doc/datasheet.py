@@ -80,7 +80,7 @@ def row_entry(row, run, values, items, pending, benches, corners):
         if not status and not row.stretch:
             raise RunError(f"row {row.name} has neither a value nor an item in the report")
         reason = text.split("; see ")[0] or "the run gave no value"
-        return [row.limit_text(), "no value", "", "", reason]
+        return [row.limit_text(), "no value" + sample_values(row, run), "", "", reason]
     value, where, _ = worst(row, found)
     corner_of(where, corners)
     source = source_of(row, run, folder_name(where))
@@ -94,6 +94,23 @@ def row_entry(row, run, values, items, pending, benches, corners):
     elif row.name in pending:
         state += ", open in the pending list"
     return [row.limit_text(), f"{number_text(value)}{row.unit_text}", where, source, state]
+
+
+def sample_values(row, run):
+    """The samples of a row that gave no value as a whole, each on its own."""
+    if not row.samples:
+        return ""
+    folders = sorted((pathlib.Path(run) / "spec" / row.bench).glob("*_sample_*"),
+                     key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    found = []
+    for folder in folders:
+        try:
+            found.append(number_text(figure(folder, row.quantity)))
+        except RunError:
+            found.append("none")
+    if not found:
+        return ""
+    return f", samples {', '.join(found)}{row.unit_text}"
 
 
 def characteristics(rows, run, values, report, benches, corners, own):

@@ -54,6 +54,8 @@ def test_row_whose_bench_is_not_built():
 def test_row_without_value_gives_the_reason():
     found = entry("glitch_mismatch", "glitch.glitch_pvs", max=5.0)
     assert found[1] == "no value"
+    found = entry("glitch_mismatch", "glitch.glitch_pvs", max=5.0, samples=4)
+    assert found[1] == "no value, samples 0.61, none, 0.19 pV·s"
     assert found[4] == "1 of 4 runs gave no value: at tt sample 2, no operating point"
 
 

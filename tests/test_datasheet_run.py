@@ -185,7 +185,7 @@ def test_places_and_records():
     assert corner_of("ss_hot delay_on=1 range_hi=1", CORNERS) == "ss_hot"
     with pytest.raises(RunError, match="names no corner"):
         corner_of("nokit range_hi=1", CORNERS)
-    assert len(find_records(CASE, "glitch", "post.log")) == 2
+    assert len(find_records(CASE, "glitch", "post.log")) == 4
     with pytest.raises(RunError, match="no record"):
         find_records(CASE, "glitch", "glitch_on.txt")
 
