@@ -184,23 +184,27 @@ def tt_record(run, bench, name):
     return found[0]
 
 
-def carry_error(path, events):
+def carry_error(path, events, edge="carry_edge", end="carry_end"):
     """Time from the carry edge and vd less the ideal step, in volts."""
     record = read_record(path)
     time, vd = record.time, record.column("vd")
     step_edge, step_end, carry_edge, carry_end = (
-        number(events, name) for name in ("step_edge", "step_end", "carry_edge", "carry_end"))
+        number(events, name) for name in ("step_edge", "step_end", edge, end))
     delay = glitch_measure.latency(time, vd, step_edge, step_end)
     t, error, _ = glitch_measure.carry_error(time, vd, carry_edge, carry_end, carry_edge + delay)
     return t - carry_edge, error
 
 
 def plot_glitch(run, out):
-    events = read_events(ROOT / "benches/stimulus/glitch.events", glitch_measure.EVENTS)
+    events = read_events(ROOT / "benches/stimulus/glitch_delay.events",
+                         glitch_measure.EVENTS + ("off_edge", "off_end"))
+    record = tt_record(run, "glitch_delay", "glitch_delay.txt")
     plt = pyplot()
     figure_, axis = plt.subplots(figsize=PLOT_SIZE)
-    for name, label in (("glitch_off.txt", "buffers bypassed"), ("glitch_on.txt", "buffers in")):
-        t, error = carry_error(tt_record(run, "glitch_delay", name), events)
+    # One record holds the carry with the buffers in and, later, bypassed.
+    for edge, end, label in (("off_edge", "off_end", "buffers bypassed"),
+                             ("carry_edge", "carry_end", "buffers in")):
+        t, error = carry_error(record, events, edge, end)
         area = glitch_measure.trapezoid(t, error) / PICOSECOND
         axis.plot(t / NANOSECOND, error * 1e3, label=f"{label}, net {area:+.3f} pV·s")
     axis.set_xlabel("time after the carry clock edge (ns)")

@@ -128,28 +128,46 @@ def test_carry_error_known_answer(tmp_path):
     back = np.where(t > events["step_end"] + late, -512 * lsb, 0.0)
     carry = np.where(t > events["carry_edge"] + late, lsb, 0.0)
     lobe = np.where((t > events["carry_edge"] + 5e-9) & (t < events["carry_edge"] + 6e-9), 1e-3, 0.0)
-    write_record(tmp_path / "glitch_on.txt", t, {"vd": step + back + carry + lobe})
-    time, error = datasheet.carry_error(tmp_path / "glitch_on.txt", events)
+    write_record(tmp_path / "glitch_delay.txt", t, {"vd": step + back + carry + lobe})
+    time, error = datasheet.carry_error(tmp_path / "glitch_delay.txt", events)
     area = np.sum(np.diff(time) * (error[1:] + error[:-1]) / 2)
     assert area == pytest.approx(1e-12, rel=0.02)
     assert time[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_carry_error_of_the_later_carry(tmp_path):
+    """The delay-off window of the same record, with a -2 mV by 1 ns lobe."""
+    events = datasheet.read_events(ROOT / "benches/stimulus/glitch_delay.events", ())
+    lsb, late = 4e-4, 6.5e-9
+    t = np.linspace(0, 160e-9, 160001)
+    vd = (np.where(t > events["step_edge"] + late, 1023 * lsb, 0.0)
+          + np.where(t > events["step_end"] + late, -512 * lsb, 0.0)
+          + np.where(t > events["carry_edge"] + late, lsb, 0.0)
+          + np.where(t > events["carry_end"] + late, -lsb, 0.0)
+          + np.where(t > events["off_edge"] + late, lsb, 0.0)
+          + np.where((t > events["off_edge"] + 5e-9) & (t < events["off_edge"] + 6e-9), -2e-3, 0.0))
+    write_record(tmp_path / "glitch_delay.txt", t, {"vd": vd})
+    for edge, end, expected in (("carry_edge", "carry_end", 0.0), ("off_edge", "off_end", -2e-12)):
+        time, error = datasheet.carry_error(tmp_path / "glitch_delay.txt", events, edge, end)
+        area = np.sum(np.diff(time) * (error[1:] + error[:-1]) / 2)
+        assert area == pytest.approx(expected, abs=0.04e-12)
 
 
 def test_glitch_records_are_found_by_name_at_any_depth(tmp_path):
     for corner in ("tt", "ss_hot"):
         folder = tmp_path / f"spec/glitch_delay/{corner}_range_hi_1/decks/on"
         folder.mkdir(parents=True)
-        (folder / "glitch_on.txt").write_text("time vd\n")
-    found = datasheet.tt_record(tmp_path, "glitch_delay", "glitch_on.txt")
-    assert found == tmp_path / "spec/glitch_delay/tt_range_hi_1/decks/on/glitch_on.txt"
-    (tmp_path / "spec/glitch_delay/tt_range_hi_1/glitch_on.txt").write_text("time vd\n")
-    with pytest.raises(RunError, match="2 records glitch_on.txt at tt, expected one"):
-        datasheet.tt_record(tmp_path, "glitch_delay", "glitch_on.txt")
+        (folder / "glitch_delay.txt").write_text("time vd\n")
+    found = datasheet.tt_record(tmp_path, "glitch_delay", "glitch_delay.txt")
+    assert found == tmp_path / "spec/glitch_delay/tt_range_hi_1/decks/on/glitch_delay.txt"
+    (tmp_path / "spec/glitch_delay/tt_range_hi_1/glitch_delay.txt").write_text("time vd\n")
+    with pytest.raises(RunError, match="2 records glitch_delay.txt at tt, expected one"):
+        datasheet.tt_record(tmp_path, "glitch_delay", "glitch_delay.txt")
 
 
 def test_missing_glitch_record_fails(tmp_path):
     (tmp_path / "spec/glitch_delay/tt_range_hi_1").mkdir(parents=True)
-    with pytest.raises(RunError, match="no record glitch_off.txt"):
+    with pytest.raises(RunError, match="no record glitch_delay.txt"):
         datasheet.plot_glitch(tmp_path, tmp_path / "plot.png")
 
 
@@ -177,13 +195,17 @@ def settling_record(path, events):
     write_record(path, t, {"vd": np.where(t < down, vd, vd[0])})
 
 
-def carry_record(path, events, lobe_volts):
+def carry_record(path, events, on_volts, off_volts):
+    """Both carries of the glitch-delay record, each with a 1 ns lobe."""
     lsb, late = 4e-4, 6.5e-9
-    t = np.linspace(0, 130e-9, 130001)
+    t = np.linspace(0, 160e-9, 160001)
     vd = (np.where(t > events["step_edge"] + late, 1023 * lsb, 0.0)
           + np.where(t > events["step_end"] + late, -512 * lsb, 0.0)
           + np.where(t > events["carry_edge"] + late, lsb, 0.0)
-          + np.where((t > events["carry_edge"] + 5e-9) & (t < events["carry_edge"] + 6e-9), lobe_volts, 0.0))
+          + np.where(t > events["carry_end"] + late, -lsb, 0.0)
+          + np.where(t > events["off_edge"] + late, lsb, 0.0))
+    for edge, volts in (("carry_edge", on_volts), ("off_edge", off_volts)):
+        vd += np.where((t > events[edge] + 5e-9) & (t < events[edge] + 6e-9), volts, 0.0)
     write_record(path, t, {"vd": vd})
 
 
@@ -193,11 +215,10 @@ def whole_run(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "LIMITS", "tests/cases/datasheet_limits.toml")
     run = tmp_path / "run"
     shutil.copytree(CASE, run)
-    glitch = datasheet.read_events(ROOT / "benches/stimulus/glitch.events", ())
+    glitch = datasheet.read_events(ROOT / "benches/stimulus/glitch_delay.events", ())
     settling = datasheet.read_events(ROOT / "benches/stimulus/settling.events", ())
     (run / "spec/glitch_delay/tt_range_hi_1").mkdir(parents=True)
-    carry_record(run / "spec/glitch_delay/tt_range_hi_1/glitch_on.txt", glitch, 1e-4)
-    carry_record(run / "spec/glitch_delay/tt_range_hi_1/glitch_off.txt", glitch, -2e-3)
+    carry_record(run / "spec/glitch_delay/tt_range_hi_1/glitch_delay.txt", glitch, 1e-4, -2e-3)
     for range_hi in (0, 1):
         (run / f"spec/settling/tt_range_hi_{range_hi}").mkdir(parents=True)
         settling_record(run / f"spec/settling/tt_range_hi_{range_hi}/settling.txt", settling)

@@ -187,7 +187,7 @@ def test_places_and_records():
         corner_of("nokit range_hi=1", CORNERS)
     assert len(find_records(CASE, "glitch", "post.log")) == 4
     with pytest.raises(RunError, match="no record"):
-        find_records(CASE, "glitch", "glitch_on.txt")
+        find_records(CASE, "glitch", "glitch_delay.txt")
 
 
 def test_check_of_a_run(tmp_path):
