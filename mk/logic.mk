@@ -1,16 +1,31 @@
 # ============================================================================
-# logic.mk   delay-control logic from RTL to SPICE
+# logic.mk   netlist, benches and flow of the delay-control logic
 # ============================================================================
 LOGIC_DIR     := build/ctrl
 LOGIC_RTL     := rtl/ratiosteer_ctrl.sv
 LOGIC_LIBERTY  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LOGIC_KIT      = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+# The sign-off benches logic, logic_reset and logic_flow run these commands.
+LOGIC_BENCH    := python3 -m logic.bench
+LOGIC_RESET    := python3 -m logic.reset
+LOGIC_FLOW     := python3 -m logic.run_flow
+
 # ----------------------------------------------------------------------------
 # Targets
 # ----------------------------------------------------------------------------
-.PHONY: logic-netlist
+.PHONY: logic-netlist logic-bench logic-reset logic-flow
 logic-netlist: $(LOGIC_DIR)/ratiosteer_ctrl.spice
+
+logic-bench: $(LOGIC_DIR)/ratiosteer_ctrl.v
+	$(LOGIC_BENCH)
+
+logic-reset: $(LOGIC_DIR)/ratiosteer_ctrl.v
+	$(LOGIC_RESET)
+
+# The flow runs in build/ctrl_flow on two cores, in about 75 s.
+logic-flow: $(LOGIC_DIR)/ratiosteer_ctrl.v
+	$(LOGIC_FLOW)
 
 # ----------------------------------------------------------------------------
 # Gate netlist

@@ -110,7 +110,8 @@ The whole of `.ci/run` on a clean clone took 19 minutes on 8 cores.
 ## 3. Set-up and commands
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem,
-Yosys, Magic, netgen, KLayout, Python 3 with numpy and pytest, and the
+Yosys, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow scripts
+under `FLOW_HOME`, Python 3 with numpy and pytest, and the
 sign-off tool `signoff`. Only
 `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 
@@ -138,6 +139,18 @@ of the layout in `doc/`.
 
     make extract
 
+The delay-control logic has three commands of its own, the same that the
+sign-off benches run. The first checks the RTL and the gate netlist against
+a reference model on each of 8176 cycles, the second counts unknown outputs
+after reset, and the third places and routes the logic in the stock
+OpenROAD flow under `FLOW_HOME` on its ihp-sg13g2 platform and prints its
+routing violations and its worst setup and hold slack over the slow and
+fast corners.
+
+    make logic-bench
+    make logic-reset
+    make logic-flow
+
 CI runs `.ci/run`, which installs what it uses, builds from source, runs the
 tests, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
@@ -149,6 +162,7 @@ The project is laid out as follows.
 | Folder | Contents |
 |---|---|
 | `rtl/` | delay-control logic in SystemVerilog and its synthesis to kit cells |
+| `logic/` | bench, reset test and reference model of the delay-control logic, and its OpenROAD flow settings |
 | `xschem/` | leaf cells, one schematic a cell |
 | `spice/` | hand-written levels: `timing_slice` and the top `ratiosteer` |
 | `benches/` | ngspice decks, the operating-point include and the stimulus generator |
