@@ -17,6 +17,7 @@ import time
 
 from logic import icarus
 
+# the bench and the checks it makes
 BENCH  = "logic/reset_tb.sv"
 CHECKS = 19
 
