@@ -670,3 +670,30 @@ latency of the one full-scale step. At tt on the extracted slice the deck
 took 7.8 minutes with one core and gave 0.0026 pV·s with the buffers in and
 -2.061 pV·s bypassed (`signoff sim signoff/ratiosteer.toml glitch_delay
 --corner tt`), against 0.003 and -2.056 pV·s from the two separate runs.
+
+2.41 Power grid of the logic core
+---------------------------------
+
+With a core of 36 µm the stock flow stopped at the power grid (PDN-0185),
+because the platform's TopMetal1 straps need 40 µm and a 13.6 µm offset.
+The core was made 60 µm square, so the 11 flip-flops and six gates fill
+about a sixth of it. The area is of no concern beside the analog macro, and
+it is cheaper than a grid of the project's own.
+
+2.42 Ring and edge pins in the logic flow
+-----------------------------------------
+
+With the platform's 17.5 µm margin between core and die, the detailed router
+left Metal3 spacing errors between the VDD ring and pins on the die's edge
+(din[7], clk, dly_on), where the ring's via stacks come close to the edge.
+They cleared only at iteration 27 with the platform's tracks, and one error
+stayed after 60 iterations with tracks on the cells' grid. A margin of 21
+µm gives a clean route in 5 s.
+
+2.43 Routing tracks of the logic flow
+-------------------------------------
+
+The platform's tracks miss the cells' pin grid, which slowed routing. The
+tracks are set to 0.48 µm across and 0.42 µm upright on Metal1 to Metal5
+with a global-route adjustment of 0.3. With the wider margin of 2.42 the
+whole flow takes about 70 s on two cores instead of 3 minutes.
