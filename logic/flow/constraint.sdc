@@ -8,7 +8,7 @@ current_design ratiosteer_ctrl
 # ----------------------------------------------------------------------------
 set clock_period  10.0
 set input_delay   2.0
-set output_delay  6.0
+set output_delay  7.0
 
 create_clock -name clk -period $clock_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
@@ -16,8 +16,9 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-# The outputs get 6 ns of output delay, since the level shifters must pass
-# them before the master latch closes on the falling edge.
+# The master latches close on the falling edge, 5 ns after the launch, and
+# the level shifters take up to 1.5 ns, so the outputs must settle within
+# 3 ns of the rising edge. That is 7 ns of output delay.
 set data_inputs [list [get_ports rst_n] [get_ports dly_on] [get_ports din*]]
 set_input_delay  $input_delay  -clock clk $data_inputs
 set_output_delay $output_delay -clock clk [all_outputs]
