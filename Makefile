@@ -9,6 +9,7 @@ include mk/logic.mk
 include mk/netlist.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/model.mk
 
 .PHONY: all test stimulus signoff typical glitch linearity check-pdk
 all: logic-netlist netlist build/netlist/timing_slice.spice layout stimulus

@@ -1,0 +1,118 @@
+# ============================================================================
+# moves.py   bit delays, edges and feedthrough from the transients
+# ============================================================================
+"""Each bit's moves from the records of the slice and of bits 6 to 9.
+
+The delay of a move is the time from its clock edge to the bit's half
+transfer, where its two switch nodes meet. The edge is the 10 to 90% time
+of the bit's current into outp. The feedthrough charge of a move is the
+area of each output's current less the ideal step at the half transfer.
+"""
+import numpy as np
+
+from measure.record import MeasureError, level_before, read_events, segment, trapezoid
+from model.decks import MOVE_START, MOVE_STOP, SMALL_BITS, UPPER_BITS
+from model.ratiosteer_model import BITS, Moves, edge_width
+
+
+# ----------------------------------------------------------------------------
+# Delays
+# ----------------------------------------------------------------------------
+
+def delays(path, bits, moves):
+    """Delay of each bit for each move, in s, by kind of move."""
+    events = read_events(path, [f"delay_{kind}_{k}_{round(edge * 1e9)}"
+                                for kind, edge in moves for k in bits])
+    found = {}
+    for kind, edge in moves:
+        found[kind] = np.array([events[f"delay_{kind}_{k}_{round(edge * 1e9)}"] for k in bits])
+        if not np.all((found[kind] > MOVE_START) & (found[kind] < MOVE_STOP)):
+            raise MeasureError(f"{path}: a {kind} delay outside the move window")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Currents
+# ----------------------------------------------------------------------------
+
+def window(time, current, edge):
+    """Samples of one move's window with the levels before and after it."""
+    start, stop = edge + MOVE_START, edge + MOVE_STOP
+    before = level_before(time, current, start, "level before the move")
+    after = level_before(time, current, stop, "level after the move")
+    t, i = segment(time, current, start, stop, "move window")
+    return t, i, before, after
+
+
+def charge(time, current, edge, switch):
+    """Area of the current less the ideal step at switch, in C."""
+    t, i, before, after = window(time, current, edge)
+    if not t[0] < switch < t[-1]:
+        raise MeasureError(f"the half transfer at {switch * 1e9:.2f} ns lies outside its move window")
+    at = np.interp(switch, t, i)
+    early, late = t < switch, t > switch
+    # The ideal step is a jump, so switch appears twice, once on each level.
+    return trapezoid(np.concatenate((t[early], [switch, switch], t[late])),
+                     np.concatenate((i[early] - before, [at - before, at - after], i[late] - after)))
+
+
+def transfer_time(time, current, edge):
+    """10 to 90% time of the current's move towards its new level."""
+    t, i, before, after = window(time, current, edge)
+    if abs(after - before) <= 0:
+        raise MeasureError(f"the move at {edge * 1e9:.1f} ns does not move the current")
+    share = (i - before) / (after - before)
+    marks = []
+    for target in (0.1, 0.9):
+        past = np.flatnonzero(share >= target)
+        if past.size == 0 or past[0] == 0:
+            raise MeasureError(f"the move at {edge * 1e9:.1f} ns never passes {target:.0%}")
+        k = past[0]
+        marks.append(t[k - 1] + (target - share[k - 1]) * (t[k] - t[k - 1]) / (share[k] - share[k - 1]))
+    return marks[1] - marks[0]
+
+
+# ----------------------------------------------------------------------------
+# Moves of the ten bits
+# ----------------------------------------------------------------------------
+
+def bit_moves(slice_delays, slice_record, slice_moves, upper_delays, upper_record, upper_moves):
+    """Moves of every kind for bits 0 to 9.
+
+    Bits 6 to 9 have their own outputs in their deck. Bits 0 to 5 share the
+    slice's outputs, so they take bit 6's edge, which their drivers and
+    loads copy, and share the slice's feedthrough charge by their units.
+    """
+    units = 2.0 ** np.arange(SMALL_BITS)
+    found = {}
+    for kind in ("rise", "fall"):
+        upper_edge = dict((k, e) for k, e in upper_moves)[kind]
+        width, charge_p, charge_n = [], [], []
+        for column, k in enumerate(UPPER_BITS):
+            switch = upper_edge + upper_delays[kind][column]
+            outp, outn = upper_record.column(f"i(vop{k})"), upper_record.column(f"i(von{k})")
+            width.append(edge_width(transfer_time(upper_record.time, outp, upper_edge)))
+            charge_p.append(charge(upper_record.time, outp, upper_edge, switch))
+            charge_n.append(charge(upper_record.time, outn, upper_edge, switch))
+        found[kind] = (np.array(width), np.array(charge_p), np.array(charge_n))
+    moves = {}
+    for kind in ("rise", "fall", "fall_delay"):
+        upper_kind = "fall" if kind == "fall_delay" else kind
+        width, upper_p, upper_n = found[upper_kind]
+        slice_edge = dict((k, e) for k, e in slice_moves)[kind]
+        share_p, share_n = slice_charges(slice_record, slice_edge, slice_delays[kind], units)
+        delay = np.concatenate((slice_delays[kind], upper_delays[upper_kind]))
+        moves[kind] = Moves(delay, np.concatenate((np.full(SMALL_BITS, width[0]), width)),
+                            np.concatenate((share_p, upper_p)), np.concatenate((share_n, upper_n)))
+    return moves
+
+
+def slice_charges(record, edge, delays, units):
+    """The slice's feedthrough charge of one move, shared by units."""
+    found = []
+    for column in ("i(vop)", "i(von)"):
+        t, i, before, after = window(record.time, record.column(column), edge)
+        ideal = before + (after - before) * (
+            (t[:, None] >= edge + delays[None, :]) @ units) / units.sum()
+        found.append(trapezoid(t, i - ideal) * units / units.sum())
+    return found
