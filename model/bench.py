@@ -62,17 +62,13 @@ def nominal_currents(bench, clock):
 
 
 def range_moves(bench, clock, name):
-    level = decks.RANGES[name]
-    clock.run(bench, f"slice_{name}", decks.slice_body(bench, level))
-    slice_record = read_record((bench.folder / "slice_currents.txt").rename(bench.folder / f"slice_currents_{name}.txt"))
-    slice_delays = moves.delays((bench.folder / "slice_delays.txt").rename(bench.folder / f"slice_delays_{name}.txt"),
-                                range(decks.SMALL_BITS), decks.SLICE_MOVES)
-    clock.run(bench, f"upper_{name}", decks.upper_body(bench, level))
-    upper_record = read_record((bench.folder / "upper_currents.txt").rename(bench.folder / f"upper_currents_{name}.txt"))
-    upper_delays = moves.delays((bench.folder / "upper_delays.txt").rename(bench.folder / f"upper_delays_{name}.txt"),
-                                decks.UPPER_BITS, decks.UPPER_MOVES)
-    return moves.bit_moves(slice_delays, slice_record, decks.SLICE_MOVES,
-                           upper_delays, upper_record, decks.UPPER_MOVES)
+    clock.run(bench, f"transient_{name}", decks.transient_body(bench, decks.RANGES[name]))
+    found = {}
+    for part, bits in (("slice", range(decks.SMALL_BITS)), ("upper", decks.UPPER_BITS)):
+        record = (bench.folder / f"{part}_currents.txt").rename(bench.folder / f"{part}_currents_{name}.txt")
+        delays = (bench.folder / f"{part}_delays.txt").rename(bench.folder / f"{part}_delays_{name}.txt")
+        found[part] = (moves.delays(delays, bits, decks.MOVES), read_record(record))
+    return moves.bit_moves(*found["slice"], *found["upper"], decks.MOVES)
 
 
 # ----------------------------------------------------------------------------

@@ -233,18 +233,18 @@ def resistor_noise(log):
 
 
 # ----------------------------------------------------------------------------
-# Transients of the slice and of bits 6 to 9
+# Transient of the slice and bits 6 to 9
 # ----------------------------------------------------------------------------
-# Words reach the level shifters half a nanosecond after a rising clock
-# edge, as the control logic's would, and that edge is the time origin of
-# each move. The outputs are held at mid-scale, so each ammeter carries its
-# bits' current with the feedthrough charge. Both clock lines load ten
-# flip-flops, as in the DAC, through dummies for the bits that a deck lacks.
+# The DAC without its control logic: the slice as the slice bench feeds it,
+# and bits 6 to 9 from the top level, so that the clock lines carry every
+# flip-flop and the slice's drawn wiring. Words reach the level shifters
+# half a nanosecond after a rising clock edge, as the control logic's would,
+# and that edge is the time origin of each move. Every output is held at
+# mid-scale, so its ammeter carries the bits' current and feedthrough.
 
-SLICE_MOVES  = (("rise", 15e-9), ("fall", 25e-9), ("rise", 35e-9), ("fall_delay", 45e-9))
-UPPER_MOVES  = (("rise", 15e-9), ("fall", 25e-9))
-MOVE_START   = 2.5e-9
-MOVE_STOP    = 12e-9
+MOVES      = (("rise", 15e-9), ("fall", 25e-9), ("rise", 35e-9), ("fall_delay", 45e-9))
+MOVE_START = 2.5e-9
+MOVE_STOP  = 12e-9
 
 
 def stop_time(moves):
@@ -252,33 +252,15 @@ def stop_time(moves):
 
 
 def word_source(name, moves, delayed=False):
-    """PWL of a 1.2 V line that follows the moves, high after rises."""
+    """PWL of a 1.2 V line: the word's bits after each move, or the bypass for delayed moves."""
     points, level = ["0 0"], 0
     for kind, edge in moves:
-        new = 1 if kind == "rise" else 0
-        if delayed:
-            new = 1 if kind == "fall_delay" else level
+        new = (kind == "fall_delay") if delayed else (kind == "rise")
         if new != level:
             start = edge + 0.5e-9
-            points += [f"{start:.4e} {{vddd*{level}}}", f"{start + 100e-12:.4e} {{vddd*{new}}}"]
+            points += [f"{start:.4e} {{vddd*{int(level)}}}", f"{start + 100e-12:.4e} {{vddd*{int(new)}}}"]
             level = new
     return f"V{name} {name}_source vss pwl({' '.join(points)})\nR{name} {name}_source {name} {{source_ohm}}"
-
-
-def common_sources(bench, level):
-    return "\n".join([
-        bench.source("benches/operating_point.inc"),
-        f".param middle = {middle_volts(level)}",
-        "Vclk clk_source vss pulse(0 {vddd} 4.95n 0.1n 0.1n 4.9n 10n)",
-        "Rclk clk_source clk {source_ohm}",
-        f"Vrange range_source vss {{vddd*{level}}}",
-        "Rrange range_source range {source_ohm}"])
-
-
-def dummy_flops(count):
-    lines = [f"xdummy{j} vss clkhv clkhvb dummy_q{j} dummy_qb{j} vdda vss retime_ff" for j in range(count)]
-    sets = " ".join(f"v(xdummy{j}.m)=0 v(xdummy{j}.mb)={{vdd}}" for j in range(count))
-    return "\n".join(lines + ([f".nodeset {sets}"] if count else []))
 
 
 def crossing_lines(bits, probe, moves, record):
@@ -287,7 +269,7 @@ def crossing_lines(bits, probe, moves, record):
     for kind, edge in moves:
         for k in bits:
             xp, xn = probe(k)
-            name = f"{kind}_{k}_{int(round(edge * 1e9))}"
+            name = f"{kind}_{k}_{round(edge * 1e9)}"
             # A failed measure keeps an old value, so each has its own name.
             lines.append(f"meas tran split_{name} when v({xp})=v({xn}) td={edge:.4e}\n"
                          f"let delay = split_{name} - {edge:.4e}\n"
@@ -296,35 +278,26 @@ def crossing_lines(bits, probe, moves, record):
     return "\n".join(lines)
 
 
-def slice_body(bench, level):
+def slice_probe(k):
+    return f"xslice.xsw{k}_xp", f"xslice.xsw{k}_xn"
+
+
+def upper_probe(k):
+    return f"xsw{k}_0.xp", f"xsw{k}_0.xn"
+
+
+def slice_part():
+    """The slice bench's level shifters, clock, bias, sources, slice and nodesets, loads left out."""
     text = (ROOT / "benches/slice.sp").read_text()
-    start = text.index("* Level shifters, clock buffers and bias")
-    stop = text.index(".control")
-    middle = "\n".join(line for line in text[start:stop].splitlines()
-                       if not re.match(r"^(Rload|Cload)", line))
-    probe = lambda k: (f"xslice.xsw{k}_xp", f"xslice.xsw{k}_xn")
-    return "\n".join([
-        common_sources(bench, level),
-        word_source("code", SLICE_MOVES), word_source("dly", SLICE_MOVES, delayed=True),
-        middle,
-        "Vop outp vss {middle}", "Von outn vss {middle}",
-        dummy_flops(CLOCK_FLOPS - SMALL_BITS),
-        ".control",
-        "save i(vop) i(von) " + " ".join(" ".join(probe(k)) for k in range(SMALL_BITS)),
-        f"tran 10p {stop_time(SLICE_MOVES):.4e} 0 20p",
-        crossing_lines(range(SMALL_BITS), probe, SLICE_MOVES, "slice_delays.txt"),
-        "set wr_singlescale\nset wr_vecnames",
-        "wrdata slice_currents.txt i(vop) i(von)",
-        ".endc"])
+    middle = text[text.index("* Level shifters, clock buffers and bias"):text.index(".control")]
+    return "\n".join(line for line in middle.splitlines() if not re.match(r"^(Rload|Cload)", line))
 
 
 def upper_chain():
     """Bits 6 to 9 of the top level, each bit's switch pairs on its own outputs."""
     text = (ROOT / "spice/ratiosteer.spice").read_text()
-    start = text.index("* Bits 6 to 9")
-    stop = text.index("* Estimated wire loads")
     lines = []
-    for line in text[start:stop].splitlines():
+    for line in text[text.index("* Bits 6 to 9"):text.index("* Estimated wire loads")].splitlines():
         pair = re.match(r"^(xsw(\d)_\d+(\s+\S+){3}\s+)outp\s+outn\b(.*)$", line)
         if pair:
             line = f"{pair.group(1)}outp{pair.group(2)} outn{pair.group(2)}{pair.group(4)}"
@@ -346,33 +319,33 @@ def upper_nodesets():
     return ".nodeset\n" + "\n".join(f"+ {line}" for line in sets)
 
 
-def upper_body(bench, level):
-    probe = lambda k: (f"xsw{k}_0.xp", f"xsw{k}_0.xn")
-    ammeters = [f"Vop{k} outp{k} vss {{middle}}\nVon{k} outn{k} vss {{middle}}" for k in UPPER_BITS]
+def transient_body(bench, level):
     # One kit instance of 2^k units a source and cascode, as the slice bench does.
     sources = [f"xsource{k} c{k} vbp vdda vdda sg13_hv_pmos w=2u l=4u m={2 ** k}\n"
                f"xcascode{k} s{k} vcas c{k} vdda sg13_hv_pmos w=1u l=0.5u m={2 ** k}" for k in UPPER_BITS]
-    currents = " ".join(f"i(vop{k}) i(von{k})" for k in UPPER_BITS)
+    upper = " ".join(f"i(vop{k}) i(von{k})" for k in UPPER_BITS)
+    probes = [slice_probe(k) for k in range(SMALL_BITS)] + [upper_probe(k) for k in UPPER_BITS]
     return "\n".join([
-        common_sources(bench, level),
-        word_source("code", UPPER_MOVES),
-        *[f"xls{k} code d{k} db{k} vddd vdda vss level_shifter" for k in UPPER_BITS],
-        "xlsclk clk clkls clklsb vddd vdda vss level_shifter",
-        "xlsrng range range_h rangeb_h vddd vdda vss level_shifter",
-        "xclk1 clkls clkm vdda vss clock_buffer", "xclk2 clkm clkhv vdda vss clock_buffer",
-        "xclk3 clklsb clkbm vdda vss clock_buffer", "xclk4 clkbm clkhvb vdda vss clock_buffer",
-        "xbias iref range_h rangeb_h vbp vcas viso vdda vss bias_gen",
+        bench.source("benches/operating_point.inc"),
+        f".param middle = {middle_volts(level)}",
+        "Vclk clk_source vss pulse(0 {vddd} 4.95n 0.1n 0.1n 4.9n 10n)",
+        "Rclk clk_source clk {source_ohm}",
+        f"Vrange range_source vss {{vddd*{level}}}",
+        "Rrange range_source range {source_ohm}",
+        word_source("code", MOVES), word_source("dly", MOVES, delayed=True),
+        slice_part(),
+        *[f"xls{k} code d{k} db{k} vddd vdda vss level_shifter\ncw_d{k} d{k} vss 10f" for k in UPPER_BITS],
         *sources,
         upper_chain(),
-        "cw_clk clkhv vss 30f", "cw_clkb clkhvb vss 30f",
-        *[f"cw_d{k} d{k} vss 10f" for k in UPPER_BITS],
-        *ammeters,
-        dummy_flops(CLOCK_FLOPS - len(UPPER_BITS)),
+        "Vop outp vss {middle}", "Von outn vss {middle}",
+        *[f"Vop{k} outp{k} vss {{middle}}\nVon{k} outn{k} vss {{middle}}" for k in UPPER_BITS],
         upper_nodesets(),
         ".control",
-        f"save {currents} " + " ".join(" ".join(probe(k)) for k in UPPER_BITS),
-        f"tran 10p {stop_time(UPPER_MOVES):.4e} 0 20p",
-        crossing_lines(UPPER_BITS, probe, UPPER_MOVES, "upper_delays.txt"),
+        "save i(vop) i(von) " + upper + " " + " ".join(" ".join(pair) for pair in probes),
+        f"tran 10p {stop_time(MOVES):.4e} 0 20p",
+        crossing_lines(range(SMALL_BITS), slice_probe, MOVES, "slice_delays.txt"),
+        crossing_lines(UPPER_BITS, upper_probe, MOVES, "upper_delays.txt"),
         "set wr_singlescale\nset wr_vecnames",
-        f"wrdata upper_currents.txt {currents}",
+        "wrdata slice_currents.txt i(vop) i(von)",
+        f"wrdata upper_currents.txt {upper}",
         ".endc"])

@@ -3,10 +3,14 @@
 # ============================================================================
 """Each bit's moves from the records of the slice and of bits 6 to 9.
 
-The delay of a move is the time from its clock edge to the bit's half
-transfer, where its two switch nodes meet. The edge is the 10 to 90% time
-of the bit's current into outp. The feedthrough charge of a move is the
-area of each output's current less the ideal step at the half transfer.
+The half transfer of a move is where the bit's two switch nodes meet. The
+area of each output's current less the ideal step there has a part of
+opposite sign on the two outputs, a current that moves before or after the
+half transfer, and a common part, the feedthrough charge. The delay of a
+move is the half transfer corrected by the first part, so that the model's
+edge carries the current's whole area, and the charge on each output is the
+common part. The edge is the 10 to 90% time of the bit's differential
+current, outp less outn, which the common dip of both outputs leaves alone.
 """
 import numpy as np
 
@@ -76,43 +80,51 @@ def transfer_time(time, current, edge):
 # Moves of the ten bits
 # ----------------------------------------------------------------------------
 
-def bit_moves(slice_delays, slice_record, slice_moves, upper_delays, upper_record, upper_moves):
+def bit_moves(slice_delays, slice_record, upper_delays, upper_record, move_list):
     """Moves of every kind for bits 0 to 9.
 
-    Bits 6 to 9 have their own outputs in their deck. Bits 0 to 5 share the
+    Bits 6 to 9 have their own outputs in the deck. Bits 0 to 5 share the
     slice's outputs, so they take bit 6's edge, which their drivers and
     loads copy, and share the slice's feedthrough charge by their units.
+    Bits 6 to 9 have no delay buffer, so their delayed fall is a fall.
     """
     units = 2.0 ** np.arange(SMALL_BITS)
+    edges = dict(move_list)
     found = {}
     for kind in ("rise", "fall"):
-        upper_edge = dict((k, e) for k, e in upper_moves)[kind]
-        width, charge_p, charge_n = [], [], []
+        width, charge_p, charge_n, step = [], [], [], []
         for column, k in enumerate(UPPER_BITS):
-            switch = upper_edge + upper_delays[kind][column]
+            switch = edges[kind] + upper_delays[kind][column]
             outp, outn = upper_record.column(f"i(vop{k})"), upper_record.column(f"i(von{k})")
-            width.append(edge_width(transfer_time(upper_record.time, outp, upper_edge)))
-            charge_p.append(charge(upper_record.time, outp, upper_edge, switch))
-            charge_n.append(charge(upper_record.time, outn, upper_edge, switch))
-        found[kind] = (np.array(width), np.array(charge_p), np.array(charge_n))
-    moves = {}
+            width.append(edge_width(transfer_time(upper_record.time, outp - outn, edges[kind])))
+            charge_p.append(charge(upper_record.time, outp, edges[kind], switch))
+            charge_n.append(charge(upper_record.time, outn, edges[kind], switch))
+            _, _, before, after = window(upper_record.time, outp, edges[kind])
+            step.append(abs(after - before))
+        found[kind] = [np.array(each) for each in (width, charge_p, charge_n, step)]
+    bits = {}
     for kind in ("rise", "fall", "fall_delay"):
         upper_kind = "fall" if kind == "fall_delay" else kind
-        width, upper_p, upper_n = found[upper_kind]
-        slice_edge = dict((k, e) for k, e in slice_moves)[kind]
-        share_p, share_n = slice_charges(slice_record, slice_edge, slice_delays[kind], units)
+        width, upper_p, upper_n, upper_step = found[upper_kind]
+        share_p, share_n, share_step = slice_charges(slice_record, edges[kind], slice_delays[kind], units)
         delay = np.concatenate((slice_delays[kind], upper_delays[upper_kind]))
-        moves[kind] = Moves(delay, np.concatenate((np.full(SMALL_BITS, width[0]), width)),
-                            np.concatenate((share_p, upper_p)), np.concatenate((share_n, upper_n)))
-    return moves
+        charge_p = np.concatenate((share_p, upper_p))
+        charge_n = np.concatenate((share_n, upper_n))
+        sign = 1 if kind == "rise" else -1
+        early = sign * (charge_p - charge_n) / (2 * np.concatenate((share_step, upper_step)))
+        common = (charge_p + charge_n) / 2
+        bits[kind] = Moves(delay - early, np.concatenate((np.full(SMALL_BITS, width[0]), width)),
+                           common, common)
+    return bits
 
 
 def slice_charges(record, edge, delays, units):
-    """The slice's feedthrough charge of one move, shared by units."""
+    """The slice's area on each output and its current step, shared by units."""
     found = []
     for column in ("i(vop)", "i(von)"):
         t, i, before, after = window(record.time, record.column(column), edge)
         ideal = before + (after - before) * (
             (t[:, None] >= edge + delays[None, :]) @ units) / units.sum()
         found.append(trapezoid(t, i - ideal) * units / units.sum())
+    found.append(abs(after - before) * units / units.sum())
     return found

@@ -110,9 +110,9 @@ The whole of `.ci/run` on a clean clone took 19 minutes on 8 cores.
 ## 3. Set-up and commands
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem,
-Yosys, Magic, netgen, KLayout, Python 3 with numpy and pytest, and the
-sign-off tool `signoff`. Only
-`SIGNOFF PASS`, the last line of `signoff run`, is signed off.
+Yosys, Magic, netgen, KLayout, Python 3 with numpy, scipy, matplotlib and
+pytest, and the sign-off tool `signoff`. Only `SIGNOFF PASS`, the last line
+of `signoff run`, is signed off.
 
 Two commands do all the set-up. The first runs the whole DAC at the typical
 corner over the full 1024-code ramp and the major carry in both ranges, and
@@ -138,6 +138,12 @@ of the layout in `doc/`.
 
     make extract
 
+The model bench runs its block decks at one corner through `signoff sim`,
+prints the SFDR figures of the chosen range and draws its spectrum in
+`build/model/spectrum_<range>_<corner>.png`.
+
+    make model-sfdr RANGE=hi CORNER=tt
+
 CI runs `.ci/run`, which installs what it uses, builds from source, runs the
 tests, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`.
@@ -153,6 +159,7 @@ The project is laid out as follows.
 | `spice/` | hand-written levels: `timing_slice` and the top `ratiosteer` |
 | `benches/` | ngspice decks, the operating-point include and the stimulus generator |
 | `measure/` | measurements of glitch, settling, levels and linearity |
+| `model/` | error and noise model of the output, its SFDR and agreement benches and the spectrum plot |
 | `signoff/` | sign-off configuration, the copy of the limits, the part shared with the crossings and the pending list |
 | `layout/` | Magic script of the timing slice and its plot script |
 | `crossings/` | configuration of the crossings outside CI |
