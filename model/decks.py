@@ -13,7 +13,7 @@ import subprocess
 
 import numpy as np
 
-from measure.record import MeasureError, read_events, read_record
+from measure.record import MeasureError, read_events
 
 ROOT         = pathlib.Path(__file__).resolve().parent.parent
 BITS         = 10
@@ -21,7 +21,6 @@ SMALL_BITS   = 6
 UPPER_BITS   = (6, 7, 8, 9)
 SEEDS        = (1, 2, 3, 4)
 PERIOD       = 10e-9
-CLOCK_FLOPS  = 10
 RANGES       = {"hi": 1, "lo": 0}
 UPPER_COPIES = {6: 1, 7: 2, 8: 4, 9: 8}
 

@@ -36,7 +36,8 @@ def plot(data, name, png):
     axes.set_xlim(0, frequency[-1])
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("dBc")
-    axes.set_title(f"Model, {name} range, {data['corner']}: SFDR {figures['sfdr_db']:.1f} dB, "
+    words = {"hi": "high", "lo": "low"}[name]
+    axes.set_title(f"Model, {words} range, {data['corner']}: SFDR {figures['sfdr_db']:.1f} dB, "
                    f"{cycles} cycles in {samples} samples", fontsize=9)
     axes.grid(linewidth=0.3)
     figure.tight_layout()

@@ -11,13 +11,14 @@ their buffers in). Each move puts the charge q_k into each output as the
 pulse q_k * s'(t - t_k). Each output sees the load R_L in parallel with the
 array's conductance g_u * n, n the units steered to it, and a single pole
 tau_L. The part of the array's conductance that no code moves only scales
-the output, so it is left out. The differential output is v_p - v_n.
+the output, so it is left out. The differential output is v_p - v_n. The
+noise is the output noise of .noise, which gives the SNR as an estimate.
 
     i_p(t) = I_bleed + sum_k I_k * w_k(t) + sum_moves q_p * s'(t - t_move)
     i_n(t) = I_bleed + sum_k I_k * (1 - w_k(t)) + sum_moves q_n * s'(t - t_move)
     v_p    = R_L * i_p / (1 + R_L * g_u * n_p),  n_p = sum_k 2^k w_k
 """
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import signal
@@ -35,7 +36,7 @@ LOG_NINE   = np.log(9.0)
 
 @dataclass
 class Moves:
-    """Delay and logistic width of each bit for one kind of move, in s."""
+    """Delay, logistic width (s) and charge into each output (C) of each bit for one kind of move."""
     delay: np.ndarray
     width: np.ndarray
     charge_p: np.ndarray = None
@@ -64,7 +65,7 @@ class Dac:
     load_tau:   float = 0.0
     g_unit:     float = 0.0
     period:     float = 10e-9
-    noise_vrms: float = field(default=0.0)
+    noise_vrms: float = 0.0
 
     def __post_init__(self):
         self.currents = np.asarray(self.currents, float)
@@ -72,10 +73,6 @@ class Dac:
             raise ValueError(f"currents needs {BITS} values, one a bit")
         if self.fall_delay is None:
             self.fall_delay = self.fall
-
-    @property
-    def lsb(self):
-        return float(np.sum(self.currents)) / FULL_SCALE
 
 
 def ideal_dac(lsb=2e-6, delay=1.5e-9, width=20e-12, **extra):
