@@ -10,6 +10,7 @@ include mk/netlist.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/datasheet.mk
+include mk/model.mk
 
 .PHONY: all test stimulus signoff typical glitch linearity check-pdk
 all: logic-netlist netlist build/netlist/timing_slice.spice layout stimulus

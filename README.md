@@ -111,9 +111,9 @@ The whole of `.ci/run` on a clean clone took 19 minutes on 8 cores.
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem,
 Yosys, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow scripts
-under `FLOW_HOME`, Python 3 with numpy and pytest, and the
-sign-off tool `signoff`. Only
-`SIGNOFF PASS`, the last line of `signoff run`, is signed off.
+under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest, and
+the sign-off tool `signoff`. Only `SIGNOFF PASS`, the last line of
+`signoff run`, is signed off.
 
 Two commands do all the set-up. The first runs the whole DAC at the typical
 corner over the full 1024-code ramp and the major carry in both ranges, and
@@ -142,8 +142,9 @@ slice. `make layout-plot` redraws the picture of the layout in `doc/`.
 
     make extract
 
-The first command below runs the Python model in one range at one corner and
-writes its spectrum to `build/model/spectrum_hi_tt.png`. The second writes
+The first command below runs the model bench's block decks at one corner
+through `signoff sim`, prints the SFDR figures of the chosen range and draws
+its spectrum in `build/model/spectrum_<range>_<corner>.png`. The second writes
 `doc/datasheet.rst` and its plots from the whole run of `signoff run
 signoff/ratiosteer.toml` in `build/signoff/ratiosteer`, and makes that run
 first when it is missing, not whole or older than its inputs.
@@ -179,6 +180,7 @@ The project is laid out as follows.
 | `spice/` | hand-written levels: `timing_slice` and the top `ratiosteer` |
 | `benches/` | ngspice decks, the operating-point include and the stimulus generator |
 | `measure/` | measurements of glitch, settling, levels and linearity |
+| `model/` | error and noise model of the output, its SFDR and agreement benches and the spectrum plot |
 | `signoff/` | sign-off configuration, the copy of the limits, the part shared with the crossings and the pending list |
 | `layout/` | Magic script of the timing slice and its plot script |
 | `crossings/` | configuration of the crossings outside CI |
