@@ -697,3 +697,51 @@ The platform's tracks miss the cells' pin grid, which slowed routing. The
 tracks are set to 0.48 µm across and 0.42 µm upright on Metal1 to Metal5
 with a global-route adjustment of 0.3. With the wider margin of 2.42 the
 whole flow takes about 70 s on two cores instead of 3 minutes.
+
+2.44 Timing of bits 6 to 9 for the model
+----------------------------------------
+
+A deck of bits 6 to 9 alone, its clock lines loaded by schematic dummy
+flip-flops, put their half transfer 280 ps earlier than the whole DAC does
+(7.466 against 7.745 ns), while the slice deck matched the whole DAC within
+20 ps. The model's delay-off glitch then came out at +2.82 against -2.06
+pV·s on the transistors, an error of 237%. Moving the data edge, or holding
+or loading the outputs otherwise, moved it by less than 1 ps. The model now
+takes every bit from one deck of the DAC without its control logic, with
+the drawn slice and all ten flip-flops on the clock lines, which gives
+7.744 ns. The skews then agree with the whole DAC within 30 ps, and the
+agreement row reads 15.8% at tt. The cause is read from the decks and not
+traced further.
+
+2.45 First clock edge of the model decks
+----------------------------------------
+
+A word sent half a nanosecond after the first rising clock edge switched one
+period late in the model's block decks. Every model deck now starts its
+moves at the edge at 15 ns, as the slice bench does.
+
+2.46 Edge width from one output
+-------------------------------
+
+One output's current falls with a common dip and a rebound, so its 10 to 90%
+time read 960 ps falling against 285 ps rising. The model then showed false
+lobes of 16 to 18 pV·s. The edge is now taken from the differential current,
+528 ps both ways at tt, and the model's lobes follow the transistors'.
+
+2.47 Half transfer and the centroid of the current
+--------------------------------------------------
+
+Bit 9's current moves about 34 ps before its switch nodes meet, so each
+output took about 34 fC of opposite sign at each move when the delay was
+taken at the half transfer. The opposite-sign part is now folded into the
+move's delay, and only the part common to both outputs stays as
+feedthrough charge.
+
+2.48 Noise deck of the model
+----------------------------
+
+KLU breaks .noise, so the noise deck of the model bench takes KLU out of the
+options that the sign-off header sets. The kit's poly resistor names its
+noise vector with a trailing space, which no expression can reach, so the
+deck prints every noise total and the bench reads the resistor's share from
+the log. The bench fails when that share reads zero.
