@@ -104,11 +104,14 @@ def predict(dac, stimulus, events):
 
 def agreement_bench(bench):
     clock = model_bench.Clock()
-    small = model_bench.small_signal(bench, clock)
-    currents = model_bench.nominal_currents(bench, clock)
-    bit_moves = model_bench.range_moves(bench, clock, "hi")
-    dac = model_bench.build_dac(currents["hi"], small["hi"], bit_moves)
-    clock.run(bench, "whole_dac", whole_dac_body(bench))
+
+    def blocks():
+        small = model_bench.small_signal(bench, clock)
+        currents = model_bench.nominal_currents(bench, clock)
+        bit_moves = model_bench.range_moves(bench, clock, "hi")
+        return model_bench.build_dac(currents["hi"], small["hi"], bit_moves)
+
+    dac, _ = model_bench.side_by_side(blocks, lambda: clock.run(bench, "whole_dac", whole_dac_body(bench)))
     events = read_events(decks.ROOT / TIMES, EVENTS + ("back_end",))
     stimulus = (decks.ROOT / STIMULUS).read_text()
     record = read_record(bench.folder / "whole_dac_record.txt")

@@ -13,6 +13,7 @@ the worst seed's, and writes model.json for the spectrum plot.
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -62,13 +63,20 @@ def nominal_currents(bench, clock):
 
 
 def range_moves(bench, clock, name):
-    clock.run(bench, f"transient_{name}", decks.transient_body(bench, decks.RANGES[name]))
+    clock.run(bench, f"transient_{name}", decks.transient_body(bench, decks.RANGES[name], name))
     found = {}
     for part, bits in (("slice", range(decks.SMALL_BITS)), ("upper", decks.UPPER_BITS)):
-        record = (bench.folder / f"{part}_currents.txt").rename(bench.folder / f"{part}_currents_{name}.txt")
-        delays = (bench.folder / f"{part}_delays.txt").rename(bench.folder / f"{part}_delays_{name}.txt")
+        record = bench.folder / f"{part}_currents_{name}.txt"
+        delays = bench.folder / f"{part}_delays_{name}.txt"
         found[part] = (moves.delays(delays, bits, decks.MOVES), read_record(record))
     return moves.bit_moves(*found["slice"], *found["upper"], decks.MOVES)
+
+
+def side_by_side(*jobs):
+    """Results of the jobs, run at once, since each transient takes minutes on one core."""
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+    return [future.result() for future in futures]
 
 
 # ----------------------------------------------------------------------------
@@ -115,11 +123,16 @@ def from_json(data):
 
 def model_bench(bench):
     clock = Clock()
-    small = small_signal(bench, clock)
-    seeds = {seed: seed_currents(bench, clock, seed) for seed in decks.SEEDS}
+
+    def direct_current():
+        return small_signal(bench, clock), {seed: seed_currents(bench, clock, seed) for seed in decks.SEEDS}
+
+    (small, seeds), *each = side_by_side(direct_current, *(
+        lambda name=name: range_moves(bench, clock, name) for name in decks.RANGES))
+    ranges = dict(zip(decks.RANGES, each))
     figures, saved = {}, {"corner": bench.corner, "cycles": CYCLES, "samples": SAMPLES}
     for name in decks.RANGES:
-        bit_moves = range_moves(bench, clock, name)
+        bit_moves = ranges[name]
         results, dacs = {}, {}
         for seed, currents in seeds.items():
             dacs[seed] = build_dac(currents[name], small[name], bit_moves)

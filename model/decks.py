@@ -318,7 +318,7 @@ def upper_nodesets():
     return ".nodeset\n" + "\n".join(f"+ {line}" for line in sets)
 
 
-def transient_body(bench, level):
+def transient_body(bench, level, tag):
     # One kit instance of 2^k units a source and cascode, as the slice bench does.
     sources = [f"xsource{k} c{k} vbp vdda vdda sg13_hv_pmos w=2u l=4u m={2 ** k}\n"
                f"xcascode{k} s{k} vcas c{k} vdda sg13_hv_pmos w=1u l=0.5u m={2 ** k}" for k in UPPER_BITS]
@@ -342,9 +342,9 @@ def transient_body(bench, level):
         ".control",
         "save i(vop) i(von) " + upper + " " + " ".join(" ".join(pair) for pair in probes),
         f"tran 10p {stop_time(MOVES):.4e} 0 20p",
-        crossing_lines(range(SMALL_BITS), slice_probe, MOVES, "slice_delays.txt"),
-        crossing_lines(UPPER_BITS, upper_probe, MOVES, "upper_delays.txt"),
+        crossing_lines(range(SMALL_BITS), slice_probe, MOVES, f"slice_delays_{tag}.txt"),
+        crossing_lines(UPPER_BITS, upper_probe, MOVES, f"upper_delays_{tag}.txt"),
         "set wr_singlescale\nset wr_vecnames",
-        "wrdata slice_currents.txt i(vop) i(von)",
-        f"wrdata upper_currents.txt {upper}",
+        f"wrdata slice_currents_{tag}.txt i(vop) i(von)",
+        f"wrdata upper_currents_{tag}.txt {upper}",
         ".endc"])
