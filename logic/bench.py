@@ -12,9 +12,7 @@ netlist with the kit's cell models. The figure ``failures`` counts the
 failed checks of both. The exit status is 1 when a run fails or does not
 check every vector.
 """
-import argparse
 import sys
-import time
 
 from logic import icarus, reference
 
@@ -39,19 +37,7 @@ def run(rtl, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--rtl", default=str(icarus.RTL))
-    parser.add_argument("--netlist", default=str(icarus.NETLIST))
-    options = parser.parse_args(argv)
-    start = time.monotonic()
-    try:
-        failures = run(options.rtl, options.netlist)
-    except icarus.SimulationError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        return 1
-    print(f"logic bench took {time.monotonic() - start:.1f} s")
-    print(f"failures = {failures}")
-    return 0
+    return icarus.command(__doc__, run, "logic bench", "failures", argv)
 
 
 if __name__ == "__main__":

@@ -7,11 +7,14 @@ A bench ends by printing one line ``summary NAME N NAME N``. A run whose
 compiler or simulator fails, or whose summary is missing, repeated or
 unreadable, raises SimulationError.
 """
+import argparse
 import os
 import pathlib
 import re
 import shutil
 import subprocess
+import sys
+import time
 
 KIT_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 KIT_MODELS  = ("sg13g2_stdcell.v", "sg13g2_udp.v")
@@ -108,3 +111,20 @@ def summary(text, names):
 def reports(text, word, limit=10):
     """The bench's first lines that start with word."""
     return [line for line in text.splitlines() if line.startswith(word)][:limit]
+
+
+def command(description, run, program, figure, argv=None):
+    """Run one Icarus check on the RTL and the gate netlist and print its figure."""
+    parser = argparse.ArgumentParser(description=description.splitlines()[0])
+    parser.add_argument("--rtl", default=str(RTL))
+    parser.add_argument("--netlist", default=str(NETLIST))
+    options = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        count = run(options.rtl, options.netlist)
+    except SimulationError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    print(f"{program} took {time.monotonic() - start:.1f} s")
+    print(f"{figure} = {count}")
+    return 0

@@ -11,9 +11,7 @@ and on the gate netlist with the kit's cell models. The figure
 ``unknown_outputs`` is the sum of both. The exit status is 1 when a run
 fails or makes fewer checks than the bench holds.
 """
-import argparse
 import sys
-import time
 
 from logic import icarus
 
@@ -38,19 +36,7 @@ def run(rtl, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--rtl", default=str(icarus.RTL))
-    parser.add_argument("--netlist", default=str(icarus.NETLIST))
-    options = parser.parse_args(argv)
-    start = time.monotonic()
-    try:
-        unknown = run(options.rtl, options.netlist)
-    except icarus.SimulationError as error:
-        print(f"reset test: {error}", file=sys.stderr)
-        return 1
-    print(f"reset test took {time.monotonic() - start:.1f} s")
-    print(f"unknown_outputs = {unknown}")
-    return 0
+    return icarus.command(__doc__, run, "reset test", "unknown_outputs", argv)
 
 
 if __name__ == "__main__":

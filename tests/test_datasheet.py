@@ -135,22 +135,14 @@ def test_carry_error_known_answer(tmp_path):
     assert time[0] == pytest.approx(0.0, abs=1e-15)
 
 
-def test_carry_error_of_the_later_carry(tmp_path):
-    """The delay-off window of the same record, with a -2 mV by 1 ns lobe."""
+def test_carry_error_of_the_later_carry_in_both_orders(tmp_path):
+    """Each window of the one record sees only its own lobe."""
     events = datasheet.read_events(ROOT / "benches/stimulus/glitch_delay.events", ())
-    lsb, late = 4e-4, 6.5e-9
-    t = np.linspace(0, 160e-9, 160001)
-    vd = (np.where(t > events["step_edge"] + late, 1023 * lsb, 0.0)
-          + np.where(t > events["step_end"] + late, -512 * lsb, 0.0)
-          + np.where(t > events["carry_edge"] + late, lsb, 0.0)
-          + np.where(t > events["carry_end"] + late, -lsb, 0.0)
-          + np.where(t > events["off_edge"] + late, lsb, 0.0)
-          + np.where((t > events["off_edge"] + 5e-9) & (t < events["off_edge"] + 6e-9), -2e-3, 0.0))
-    write_record(tmp_path / "glitch_delay.txt", t, {"vd": vd})
-    for edge, end, expected in (("carry_edge", "carry_end", 0.0), ("off_edge", "off_end", -2e-12)):
+    carry_record(tmp_path / "glitch_delay.txt", events, 1e-3, -2e-3)
+    for edge, end, expected in (("carry_edge", "carry_end", 1e-12), ("off_edge", "off_end", -2e-12)):
         time, error = datasheet.carry_error(tmp_path / "glitch_delay.txt", events, edge, end)
         area = np.sum(np.diff(time) * (error[1:] + error[:-1]) / 2)
-        assert area == pytest.approx(expected, abs=0.04e-12)
+        assert area == pytest.approx(expected, rel=0.04)
 
 
 def test_glitch_records_are_found_by_name_at_any_depth(tmp_path):
