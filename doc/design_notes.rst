@@ -745,3 +745,19 @@ options that the sign-off header sets. The kit's poly resistor names its
 noise vector with a trailing space, which no expression can reach, so the
 deck prints every noise total and the bench reads the resistor's share from
 the log. The bench fails when that share reads zero.
+
+2.49 CI wall time with every row built
+--------------------------------------
+
+With the model, agreement and logic benches and their faults added, a
+clean-clone run of `.ci/run` took 46 minutes on 8 cores, against the 30
+that the verification plan allows. The sign-off rows took 29 minutes, since
+their runs hold about 200 core-minutes, and the three planted faults took
+15 more, because each fault's run gets two cores and the model fault runs
+the model bench at four corners. The model and agreement benches now run
+their decks side by side (3.2 instead of 7.4 minutes a corner for the model
+bench), and the two sign-off configurations run side by side. The next
+clean-clone run took 38 minutes, 30 for the rows and 7 for the faults. The
+glitch runs at four corners and four mismatch samples, the function runs in
+both ranges and the settling runs still hold most of the core-minutes, and
+CI stays over its time until those decks are shortened.

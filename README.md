@@ -38,29 +38,41 @@ currents into the outputs.
 The table below gives each row of the specification with its figure at the
 typical corner (3.3 V, 1.2 V, 27 °C) and its range over the four CI corners.
 Every figure comes from the clean-clone run of `.ci/run` at commit
-4383429, whose `signoff run signoff/ratiosteer.toml` ended open with every
-failing item in the pending list. The second mismatch sample of the glitch
-row gave no value there, because its operating point did not converge
-(design notes), and that row stands in the pending list. The whole-DAC benches
-simulate the extracted timing slice (capacitance only) with bits 6 to 9,
-the bias, the array and the level shifters as schematic transistors and the
-control logic as kit standard cells, so those figures are marked extracted
-slice. The DC benches (DNL, range) hold no slice and come from the
-schematic.
+7d2f023, whose `signoff run signoff/ratiosteer.toml` ended open with every
+failing item in the pending list. The whole-DAC benches simulate the
+extracted timing slice (capacitance only) with bits 6 to 9, the bias, the
+array and the level shifters as schematic transistors and the control logic
+as kit standard cells, so those figures are marked extracted slice. The DC
+benches (DNL, range) hold no slice and come from the schematic. The model
+rows come from the Python model, which takes its parameters from block runs
+of the extracted slice and the schematic at the same corner.
 
 | Row | Limit | Figure at tt | Corners | Source |
 |---|---|---|---|---|
 | Worst DNL, high range, 16 seeds | at most 1.0 LSB | 0.41 LSB | tt | schematic, CI |
 | Glitch at the major carry, delay on | at most 5 pV·s | 0.003 pV·s | 0.94 to 1.30 pV·s | extracted slice, CI |
-| Glitch, delay on over delay off | at most 0.5 | 0.002 (0.003 over 2.06 pV·s) | tt | extracted slice, CI |
+| Glitch, delay on over delay off | at most 0.5 | 0.0013 (0.0026 over 2.06 pV·s) | tt | extracted slice, CI |
 | Full-scale step settling to 0.5 LSB | at most 5 ns | 3.87 ns low, 2.81 ns high | 2.44 to 4.63 ns | extracted slice, CI |
+| SFDR near 10 MHz, high range, worst of 4 seeds | at least 52 dB | 73.6 dB | 68.7 to 75.2 dB | model, CI |
+| SFDR near 10 MHz, low range, worst of 4 seeds | at least 48 dB | 66.7 dB | 59.9 to 72.6 dB | model, CI |
 | Low over high full scale | 0.245 to 0.255 | 0.25005 | 0.25004 to 0.25008 | schematic, CI |
 | Supply power, every bit toggling | at most 18 mW | 16.81 mW | tt | extracted slice, CI |
 | Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.036 LSB | tt | extracted slice, CI |
 | Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.029 LSB high, 0.018 LSB low | 0.012 to 0.043 LSB | extracted slice, CI |
-| SFDR near 10 MHz, high and low range | at least 52 and 48 dB | not built | | the model comes later |
-| Model against transistors | at most 25% | not built | | the model comes later |
-| Logic bench, reset test, flow and slack | 0 failures, 0 ns slack | not built | | later work |
+| Model against transistors, glitch with the buffers bypassed | at most 25% | 15.8% (-2.38 against -2.06 pV·s) | tt | model and extracted slice, CI |
+| Logic bench, failed checks | 0 | 0 of 8176 cycles, RTL and gates | tt | Icarus, CI |
+| Logic reset test, unknown outputs | 0 | 0 | tt | Icarus, CI |
+| Logic flow, routing violations | 0 | 0 | slow and fast | OpenROAD, CI |
+| Logic flow, worst setup and hold slack, 5% derate | at least 0 ns | 2.12 ns setup, 0.32 ns hold | slow and fast | OpenROAD, CI |
+
+Both stretch rows are met in the same run. The worst glitch is 1.30 pV·s
+against 2 pV·s, and the worst model SFDR is 68.7 dB in the high range and
+59.9 dB in the low range against 58 dB, both at ff_cold. The SFDR rows are
+taken on the differential output. One output alone gives 64.9 to 71.0 dB in
+the high range and 42.1 to 59.7 dB in the low range, the lowest at ss_hot,
+which a user who takes one output single-ended must allow for. The model's
+noise figure is an estimate from .noise (14.0 µV rms high and 12.8 µV rms low
+at tt), since devices are silent in a transient.
 
 The project's own rows are given in the next table, from the same run.
 
@@ -68,28 +80,32 @@ The project's own rows are given in the next table, from the same run.
 |---|---|---|---|
 | Skew of bits 6, 7 and 8 against bit 9 at the carry | within 5 ps | 0.6 ps at most | extracted slice, CI |
 | Largest switch source-node rise of bits 0, 5 and 9 | at most 0.2 V | 0.041 V at most | extracted slice, CI |
-| Glitch over four mismatch seeds at tt | at most 5 pV·s | 0.61, no value, 0.10 and 0.19 pV·s | extracted slice, CI |
+| Glitch over four mismatch seeds at tt | at most 5 pV·s | -0.61, no value, -0.10 and -0.19 pV·s | extracted slice, CI |
 | Unit-weighted skew area of bits 0 to 4 against bit 5, slice alone | at most 0.8 pV·s | 0.008 at tt, 0.68 at most pV·s | extracted slice, CI `signoff run signoff/timing_slice.toml` |
 
-With the buffers in, the glitch at tt has lobes of +0.98 and -0.97 pV·s on the
-differential output. Each output alone carries a doublet of 13 to 18 pV·s
-a lobe at tt and at the slow corners, and 8 to 10 pV·s at ff_cold, with a
-net area of 0.02 to 1.4 pV·s. These come from `python3 -m measure.glitch
-... --also outp --also outn` on the records of the same run, since the
-sign-off bench prints the differential lobes only. Its size fits the gate
-charge of the switches, coupled into both outputs by gates that move about
-0.4 ns apart because the turn-on gate leads, which the differential output
-cancels, but no run has traced it yet. Rows not met or not built are listed in
-`signoff/pending`, which CI prints. The low range settles within the limit
-at every corner, but with 0.37 ns to spare at its worst corner, less
-than the 0.5 ns that the review of the first build asks for after
-extraction, so that margin stays in the pending list.
+The second mismatch sample of the glitch row gives no value, because its
+operating point does not converge (design notes), so that row stands in the
+pending list. With the buffers in, the glitch at tt has lobes of +0.98 and
+-0.97 pV·s on the differential output. Each output alone carries a doublet
+of 13 to 18 pV·s a lobe at tt and at the slow corners, and 8 to 10 pV·s at
+ff_cold, which the glitch bench prints beside the differential lobes. Its
+size fits the gate charge of the switches, coupled into both outputs by
+gates that move about 0.4 ns apart because the turn-on gate leads, which
+the differential output cancels. The low range settles within the limit at
+every corner, but with 0.37 ns to spare at its worst corner, less than the
+0.5 ns that the review of the first build asks for after extraction, so
+that margin stays in the pending list.
+
+The four planted faults are caught in the same run: the low-range cascode
+gate on the wrong line by the range row, one 4-unit source of bit 7 left
+out by the model's SFDR row, dly_en taken from bits 0 to 4 only by the logic
+bench, and a switch gate without its contact in the slice by LVS.
 
 The timing slice is drawn in Magic (`doc/timing_slice_layout.png`). CI's
 `signoff run signoff/timing_slice.toml` finds no DRC error in the kit's
-deck and an LVS match, and the planted layout fault (a switch gate without
-its contact) is caught by LVS. `make extract` draws the slice, runs the
-checks and the major-carry glitch at tt on the extracted slice.
+deck and an LVS match. `make extract` draws the slice, runs the checks and
+the major-carry glitch at tt on the extracted slice. The datasheet
+(`doc/datasheet.rst`) gives every row at every corner with its plots.
 
 `make crossings` runs the glitch bench, the function bench in both ranges
 and the shortest bench of every other block at nine crossings of process,
@@ -105,7 +121,9 @@ vctrl is 2.0 V at every corner. The glitch bench at tt on the extracted
 slice with vctrl at 1.8 V gave 1.29 pV·s. At 2.2 V its operating point did
 not converge with the solver that was tried then (design notes).
 
-The whole of `.ci/run` on a clean clone took 19 minutes on 8 cores.
+The whole of `.ci/run` on a clean clone took 38 minutes on 8 cores, over
+the 30 minutes that the verification plan allows. The sign-off rows take
+30 minutes of it and the planted faults 7 (design notes).
 
 ## 3. Set-up and commands
 
