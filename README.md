@@ -68,11 +68,11 @@ of the extracted slice and the schematic at the same corner.
 The three stretch rows are met in the same run. The worst glitch is 1.30
 pV·s at ss_cold against 2 pV·s, and the worst model SFDR is 68.7 dB in the
 high range and 59.9 dB in the low range against 58 dB, both at ff_cold. The
-SFDR rows are taken on the differential output. One output alone gives 64.9 to 71.0 dB in
-the high range and 42.1 to 59.7 dB in the low range, the lowest at ss_hot,
-which a user who takes one output single-ended must allow for. The model's
-noise figure is an estimate from .noise (14.0 µV rms high and 12.8 µV rms low
-at tt), since devices are silent in a transient.
+SFDR rows are taken on the differential output. One output alone gives 64.9
+to 71.0 dB in the high range and 42.1 to 59.7 dB in the low range, the
+lowest at ss_hot, which a user who takes one output single-ended must allow
+for. The model's noise figure is an estimate from .noise (14.0 µV rms high
+and 12.8 µV rms low at tt), since devices are silent in a transient.
 
 The project's own rows are given in the next table, from the same run.
 
