@@ -514,7 +514,8 @@ dummy inputs of their own as well, so that bit 0, with none, can lead.
 The lines drive every dummy at each code change. With the dummy counts
 first set for vctrl 3.0 V, about 320 dummy inputs in all, the power bench at
 tt gave 20.5 mW against 18 mW, together with a bleed of a quarter unit
-(2.35). The lines now carry about 100 dummy inputs, and power is XXX mW.
+(2.35). The lines now carry about 100 dummy inputs, and the power bench gives
+16.81 mW at tt on the extracted slice in the clean-clone CI run at 7d2f023.
 
 2.34 Delay buffers on the extracted slice and the choice of vctrl
 -----------------------------------------------------------------
