@@ -750,15 +750,24 @@ the log. The bench fails when that share reads zero.
 2.49 CI wall time with every row built
 --------------------------------------
 
-With the model, agreement and logic benches and their faults added, a
-clean-clone run of `.ci/run` took 46 minutes on 8 cores, against the 30
-that the verification plan allows. The sign-off rows took 29 minutes, since
-their runs hold about 200 core-minutes, and the three planted faults took
-15 more, because each fault's run gets two cores and the model fault runs
-the model bench at four corners. The model and agreement benches now run
-their decks side by side (3.2 instead of 7.4 minutes a corner for the model
-bench), and the two sign-off configurations run side by side. The next
-clean-clone run took 38 minutes, 30 for the rows and 7 for the faults. The
-glitch runs at four corners and four mismatch samples, the function runs in
-both ranges and the settling runs still hold most of the core-minutes, and
-CI stays over its time until those decks are shortened.
+Three changes were tried on the wall time of `.ci/run` on a clean clone,
+against the 30 minutes that the verification plan allows. The table lists
+the clean-clone runs that followed them on 8 cores, the last one repeating
+the second with no change to the benches.
+
+=================================================  ==========  ==========
+Change                                             Commit      Wall time
+=================================================  ==========  ==========
+Glitch-delay deck in one transient (2.40)          b7b353f     46 min
+Model decks and configurations side by side        7d2f023     38 min
+Repeat of the run above                            6f81e78     36 min
+=================================================  ==========  ==========
+
+In the first run the sign-off rows took 29 minutes, since their runs hold
+about 200 core-minutes, and the three planted faults 15 more, because each
+fault's run gets two cores and the model fault runs the model bench at four
+corners. Running the model's decks side by side took the model bench from
+7.4 to 3.2 minutes a corner and the faults to 7 minutes. The glitch runs at
+four corners and four mismatch samples, the function runs in both ranges
+and the settling runs still hold most of the core-minutes, so CI stays over
+its time until those decks are shortened.
