@@ -41,16 +41,16 @@ cw_clkb    clkhvb vss {wire_farad}
 cw_slice   clkhv  vss {slice_farad}
 cw_sliceb  clkhvb vss {slice_farad}
 Rdata vss data {source_ohm}
-xff0 data clkhv clkhvb q0 qb0 vdda vss retime_ff
-xff1 data clkhv clkhvb q1 qb1 vdda vss retime_ff
-xff2 data clkhv clkhvb q2 qb2 vdda vss retime_ff
-xff3 data clkhv clkhvb q3 qb3 vdda vss retime_ff
-xff4 data clkhv clkhvb q4 qb4 vdda vss retime_ff
-xff5 data clkhv clkhvb q5 qb5 vdda vss retime_ff
-xff6 data clkhv clkhvb q6 qb6 vdda vss retime_ff
-xff7 data clkhv clkhvb q7 qb7 vdda vss retime_ff
-xff8 data clkhv clkhvb q8 qb8 vdda vss retime_ff
-xff9 data clkhv clkhvb q9 qb9 vdda vss retime_ff
+xff0 data clkhv clkhvb vdda q0 qb0 vdda vss retime_ff
+xff1 data clkhv clkhvb vdda q1 qb1 vdda vss retime_ff
+xff2 data clkhv clkhvb vdda q2 qb2 vdda vss retime_ff
+xff3 data clkhv clkhvb vdda q3 qb3 vdda vss retime_ff
+xff4 data clkhv clkhvb vdda q4 qb4 vdda vss retime_ff
+xff5 data clkhv clkhvb vdda q5 qb5 vdda vss retime_ff
+xff6 data clkhv clkhvb vdda q6 qb6 vdda vss retime_ff
+xff7 data clkhv clkhvb vdda q7 qb7 vdda vss retime_ff
+xff8 data clkhv clkhvb vdda q8 qb8 vdda vss retime_ff
+xff9 data clkhv clkhvb vdda q9 qb9 vdda vss retime_ff
 
 .csparam half_vdda = {vdd/2}
 .csparam half_vddd = {vddd/2}

@@ -42,7 +42,7 @@ Cwire out vss {wire_farad}
 Vhold hold_source vss {vdd}
 Rhold hold_source clkhv {source_ohm}
 Rlow  clkhvb vss {source_ohm}
-xload out clkhv clkhvb q qb vdda vss retime_ff
+xload out clkhv clkhvb vdda q qb vdda vss retime_ff
 
 .csparam half_vdda = {vdd/2}
 .csparam half_vddd = {vddd/2}

@@ -25,6 +25,8 @@
 .csparam stop_time  = 48n
 Vclk  clk_source  vss pulse(0 {vddd} 4.95n 0.1n 0.1n 4.9n 10n)
 Rclk  clk_source  clk {source_ohm}
+Vrst  rst_source  vss pwl(0 0 2n 0 2.1n {vddd})
+Rrst  rst_source  rst_n {source_ohm}
 Vcode code_source vss pwl(0 0 {data_up} 0 {data_up+edge} {vddd} {data_down} {vddd} {data_down+edge} 0)
 Rcode code_source code {source_ohm}
 Vdly  dly_source  vss pwl(0 0 {data_down} 0 {data_down+edge} {vddd*delay_on})
@@ -44,6 +46,7 @@ xls5   code  d5  db5   vddd vdda vss level_shifter
 xlsen  dly   en  enb   vddd vdda vss level_shifter
 xlsclk clk   clkls clklsb vddd vdda vss level_shifter
 xlsrng range range_h rangeb_h vddd vdda vss level_shifter
+xlsrst rst_n rstn_h  rst_h  vddd vdda vss level_shifter
 xclk1 clkls  clkm   vdda vss clock_buffer
 xclk2 clkm   clkhv  vdda vss clock_buffer
 xclk3 clklsb clkbm  vdda vss clock_buffer
@@ -70,11 +73,12 @@ xcascode5 s5 vcas c5  vdda sg13_hv_pmos w=1u l=0.5u m=32
 * ----------------------------------------------------------------------------
 * Slice and loads
 * ----------------------------------------------------------------------------
-xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb en enb vctrl
+xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb rstn_h en enb vctrl
 + s0 s1 s2 s3 s4 s5 outp outn vbp viso vdda vss timing_slice
 * clock nets to ten flip-flops and level-shifter outputs, as in the DAC
 cw_clk  clkhv  vss 30f
 cw_clkb clkhvb vss 30f
+cw_rstn rstn_h vss 30f
 cw_d0 d0 vss 10f
 cw_d1 d1 vss 10f
 cw_d2 d2 vss 10f
@@ -85,14 +89,6 @@ Rloadp outp vss {load_ohm}
 Cloadp outp vss {load_farad}
 Rloadn outn vss {load_ohm}
 Cloadn outn vss {load_farad}
-
-.nodeset
-+ v(xslice.xff0_m)=0 v(xslice.xff0_mb)={vdd}
-+ v(xslice.xff1_m)=0 v(xslice.xff1_mb)={vdd}
-+ v(xslice.xff2_m)=0 v(xslice.xff2_mb)={vdd}
-+ v(xslice.xff3_m)=0 v(xslice.xff3_mb)={vdd}
-+ v(xslice.xff4_m)=0 v(xslice.xff4_mb)={vdd}
-+ v(xslice.xff5_m)=0 v(xslice.xff5_mb)={vdd}
 
 .control
 save outp outn s0 s5

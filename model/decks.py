@@ -286,7 +286,7 @@ def upper_probe(k):
 
 
 def slice_part():
-    """The slice bench's level shifters, clock, bias, sources, slice and nodesets, loads left out."""
+    """The slice bench's level shifters, clock, bias, sources and slice, loads left out."""
     text = (ROOT / "benches/slice.sp").read_text()
     middle = text[text.index("* Level shifters, clock buffers and bias"):text.index(".control")]
     return "\n".join(line for line in middle.splitlines() if not re.match(r"^(Rload|Cload)", line))
@@ -308,16 +308,6 @@ def upper_chain():
     return chain
 
 
-def upper_nodesets():
-    sets = []
-    for k in UPPER_BITS:
-        sets.append(f"v(xff{k}.m)=0 v(xff{k}.mb)={{vdd}} v(q{k})=0 v(qb{k})={{vdd}} "
-                    f"v(an{k})={{vdd}} v(ln{k})=0 v(ap{k})=0 v(lp{k})={{vdd}}")
-        sets += [f"v(xdn{k}_{j}.a)={{vdd}} v(xdn{k}_{j}.fb)={{vdd}} v(xdp{k}_{j}.a)=0 v(xdp{k}_{j}.fb)=0"
-                 for j in range(8)]
-    return ".nodeset\n" + "\n".join(f"+ {line}" for line in sets)
-
-
 def transient_body(bench, level, tag):
     # One kit instance of 2^k units a source and cascode, as the slice bench does.
     sources = [f"xsource{k} c{k} vbp vdda vdda sg13_hv_pmos w=2u l=4u m={2 ** k}\n"
@@ -329,6 +319,8 @@ def transient_body(bench, level, tag):
         f".param middle = {middle_volts(level)}",
         "Vclk clk_source vss pulse(0 {vddd} 4.95n 0.1n 0.1n 4.9n 10n)",
         "Rclk clk_source clk {source_ohm}",
+        "Vrst rst_source vss pwl(0 0 2n 0 2.1n {vddd})",
+        "Rrst rst_source rst_n {source_ohm}",
         f"Vrange range_source vss {{vddd*{level}}}",
         "Rrange range_source range {source_ohm}",
         word_source("code", MOVES), word_source("dly", MOVES, delayed=True),
@@ -338,7 +330,6 @@ def transient_body(bench, level, tag):
         upper_chain(),
         "Vop outp vss {middle}", "Von outn vss {middle}",
         *[f"Vop{k} outp{k} vss {{middle}}\nVon{k} outn{k} vss {{middle}}" for k in UPPER_BITS],
-        upper_nodesets(),
         ".control",
         "save i(vop) i(von) " + upper + " " + " ".join(" ".join(pair) for pair in probes),
         f"tran 10p {stop_time(MOVES):.4e} 0 20p",

@@ -4,18 +4,18 @@
 * Leaf cells (retime_ff, vdb_unit, vdb, driver, switch_pair) are appended by
 * make from their xschem netlists.
 
-.subckt timing_slice d0 d1 d2 d3 d4 d5 clk clkb en enb vctrl
+.subckt timing_slice d0 d1 d2 d3 d4 d5 clk clkb rstn en enb vctrl
 + s0 s1 s2 s3 s4 s5 outp outn vbp viso vdda vss
 
 * ----------------------------------------------------------------------------
 * Re-timing
 * ----------------------------------------------------------------------------
-xff0 d0 clk clkb q0 qb0 vdda vss retime_ff
-xff1 d1 clk clkb q1 qb1 vdda vss retime_ff
-xff2 d2 clk clkb q2 qb2 vdda vss retime_ff
-xff3 d3 clk clkb q3 qb3 vdda vss retime_ff
-xff4 d4 clk clkb q4 qb4 vdda vss retime_ff
-xff5 d5 clk clkb q5 qb5 vdda vss retime_ff
+xff0 d0 clk clkb rstn q0 qb0 vdda vss retime_ff
+xff1 d1 clk clkb rstn q1 qb1 vdda vss retime_ff
+xff2 d2 clk clkb rstn q2 qb2 vdda vss retime_ff
+xff3 d3 clk clkb rstn q3 qb3 vdda vss retime_ff
+xff4 d4 clk clkb rstn q4 qb4 vdda vss retime_ff
+xff5 d5 clk clkb rstn q5 qb5 vdda vss retime_ff
 
 * ----------------------------------------------------------------------------
 * Delay resistors, 4R 2R R R/2 R/4 R/8 of unit gates, one set a phase

@@ -149,7 +149,7 @@ def built(cell):
 def test_reference_holds_the_small_cells():
     cells = reference()
     assert sorted(cells) == sorted(CELLS)
-    assert sum(len(cells[c]["devices"]) for c in SMALL) == 71
+    assert sum(len(cells[c]["devices"]) for c in SMALL) == 78
     assert cells["driver"]["params"] == PARAMS["driver"]
     assert cells["switch_pair"]["params"] == PARAMS["switch_pair"]
 
@@ -281,5 +281,5 @@ def test_built_device_counts_per_model():
         want.update(d["model"] for d in expected["devices"])
         have.update(d["model"] for d in parse(built(cell))[0][cell]["devices"])
     assert have == want
-    assert have == {"sg13_hv_pmos": 307, "sg13_hv_nmos": 25, "sg13_lv_pmos": 1,
+    assert have == {"sg13_hv_pmos": 313, "sg13_hv_nmos": 26, "sg13_lv_pmos": 1,
                     "sg13_lv_nmos": 1, "rppd": 1, "cap_cmim": 3}

@@ -21,6 +21,7 @@ T {strong pull-up, off at once} 840 72 0 0 0.3 0.3 {layer=4}
 T {strong pull-up, on late} 840 312 0 0 0.3 0.3 {layer=4}
 T {replica P, releases fast} 1260 72 0 0 0.3 0.3 {layer=4}
 T {slow replica N delays pull-up} 1260 312 0 0 0.3 0.3 {layer=4}
+T {holds ps at the rail} 1680 72 0 0 0.3 0.3 {layer=4}
 N 40 0 0 0 {lab=in}
 N 80 -30 80 -60 {lab=vdda}
 N 80 30 80 60 {lab=a}
@@ -53,6 +54,10 @@ N 1300 240 1260 240 {lab=in}
 N 1340 210 1340 180 {lab=fb}
 N 1340 270 1340 300 {lab=vss}
 N 1340 240 1430 240 {lab=vss}
+N 1720 0 1680 0 {lab=vss}
+N 1760 -30 1760 -60 {lab=vdda}
+N 1760 30 1760 60 {lab=ps}
+N 1760 0 1850 0 {lab=vdda}
 C {ipin.sym} -180 0 0 0 {name=p1 lab=in sim_pinnumber=1}
 C {opin.sym} -220 40 0 0 {name=p2 lab=out sim_pinnumber=2}
 C {iopin.sym} -220 80 0 0 {name=p3 lab=vdda sim_pinnumber=3}
@@ -97,3 +102,8 @@ C {lab_pin.sym} 1260 240 0 0 {name=l29 lab=in}
 C {lab_pin.sym} 1340 180 0 1 {name=l30 lab=fb}
 C {lab_pin.sym} 1340 300 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1430 240 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 0 0 0 {name=M9 l=1u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 0 0 0 {name=lk0a lab=vss}
+C {lab_pin.sym} 1760 -60 0 1 {name=lk0b lab=vdda}
+C {lab_pin.sym} 1760 60 0 1 {name=lk0c lab=ps}
+C {lab_pin.sym} 1850 0 0 1 {name=lk0d lab=vdda}

@@ -28,6 +28,12 @@ T {cross P raises q late} 2100 72 0 0 0.3 0.3 {layer=4}
 T {holds q low, weak} 2100 312 0 0 0.3 0.3 {layer=4}
 T {cross P raises qb late} 2520 72 0 0 0.3 0.3 {layer=4}
 T {holds qb low, weak} 2520 312 0 0 0.3 0.3 {layer=4}
+T {holds s1 while foot off} 2940 72 0 0 0.3 0.3 {layer=4}
+T {holds r1 while foot off} 2940 312 0 0 0.3 0.3 {layer=4}
+T {holds fp while keeper off} 2940 552 0 0 0.3 0.3 {layer=4}
+T {holds fn while keeper off} 2940 792 0 0 0.3 0.3 {layer=4}
+T {reset beats master N} 3360 72 0 0 0.3 0.3 {layer=4}
+T {reset beats slave N} 3360 312 0 0 0.3 0.3 {layer=4}
 N 40 0 0 0 {lab=clkb}
 N 80 -30 80 -60 {lab=m}
 N 80 30 80 60 {lab=d}
@@ -92,13 +98,38 @@ N 2560 240 2520 240 {lab=q}
 N 2600 210 2600 180 {lab=qb}
 N 2600 270 2600 300 {lab=vss}
 N 2600 240 2690 240 {lab=vss}
+N 2980 0 2940 0 {lab=mb}
+N 3020 -30 3020 -60 {lab=vdda}
+N 3020 30 3020 60 {lab=s1}
+N 3020 0 3110 0 {lab=vdda}
+N 2980 240 2940 240 {lab=m}
+N 3020 210 3020 180 {lab=vdda}
+N 3020 270 3020 300 {lab=r1}
+N 3020 240 3110 240 {lab=vdda}
+N 2980 480 2940 480 {lab=mb}
+N 3020 450 3020 420 {lab=fp}
+N 3020 510 3020 540 {lab=vss}
+N 3020 480 3110 480 {lab=vss}
+N 2980 720 2940 720 {lab=mb}
+N 3020 690 3020 660 {lab=vdda}
+N 3020 750 3020 780 {lab=fn}
+N 3020 720 3110 720 {lab=vdda}
+N 3400 0 3360 0 {lab=rstn}
+N 3440 -30 3440 -60 {lab=vdda}
+N 3440 30 3440 60 {lab=mb}
+N 3440 0 3530 0 {lab=vdda}
+N 3400 240 3360 240 {lab=rstn}
+N 3440 210 3440 180 {lab=vdda}
+N 3440 270 3440 300 {lab=qb}
+N 3440 240 3530 240 {lab=vdda}
 C {ipin.sym} -180 0 0 0 {name=p1 lab=d sim_pinnumber=1}
 C {ipin.sym} -180 40 0 0 {name=p2 lab=clk sim_pinnumber=2}
 C {ipin.sym} -180 80 0 0 {name=p3 lab=clkb sim_pinnumber=3}
-C {opin.sym} -220 120 0 0 {name=p4 lab=q sim_pinnumber=4}
-C {opin.sym} -220 160 0 0 {name=p5 lab=qb sim_pinnumber=5}
-C {iopin.sym} -220 200 0 0 {name=p6 lab=vdda sim_pinnumber=6}
-C {iopin.sym} -220 240 0 0 {name=p7 lab=vss sim_pinnumber=7}
+C {ipin.sym} -180 120 0 0 {name=p8 lab=rstn sim_pinnumber=4}
+C {opin.sym} -220 160 0 0 {name=p4 lab=q sim_pinnumber=5}
+C {opin.sym} -220 200 0 0 {name=p5 lab=qb sim_pinnumber=6}
+C {iopin.sym} -220 240 0 0 {name=p6 lab=vdda sim_pinnumber=7}
+C {iopin.sym} -220 280 0 0 {name=p7 lab=vss sim_pinnumber=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 0 0 0 {name=Mt2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 0 0 0 {name=l1 lab=clkb}
 C {lab_pin.sym} 80 -60 0 1 {name=l2 lab=m}
@@ -179,3 +210,33 @@ C {lab_pin.sym} 2520 240 0 0 {name=l61 lab=q}
 C {lab_pin.sym} 2600 180 0 1 {name=l62 lab=qb}
 C {lab_pin.sym} 2600 300 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2690 240 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=Mk1 l=1u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2940 0 0 0 {name=lk0a lab=mb}
+C {lab_pin.sym} 3020 -60 0 1 {name=lk0b lab=vdda}
+C {lab_pin.sym} 3020 60 0 1 {name=lk0c lab=s1}
+C {lab_pin.sym} 3110 0 0 1 {name=lk0d lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 240 0 0 {name=Mk2 l=1u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2940 240 0 0 {name=lk1a lab=m}
+C {lab_pin.sym} 3020 180 0 1 {name=lk1b lab=vdda}
+C {lab_pin.sym} 3020 300 0 1 {name=lk1c lab=r1}
+C {lab_pin.sym} 3110 240 0 1 {name=lk1d lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 480 0 0 {name=Mk3 l=1u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2940 480 0 0 {name=lk2a lab=mb}
+C {lab_pin.sym} 3020 420 0 1 {name=lk2b lab=fp}
+C {lab_pin.sym} 3020 540 0 1 {name=lk2c lab=vss}
+C {lab_pin.sym} 3110 480 0 1 {name=lk2d lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 720 0 0 {name=Mk4 l=1u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2940 720 0 0 {name=lk3a lab=mb}
+C {lab_pin.sym} 3020 660 0 1 {name=lk3b lab=vdda}
+C {lab_pin.sym} 3020 780 0 1 {name=lk3c lab=fn}
+C {lab_pin.sym} 3110 720 0 1 {name=lk3d lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3420 0 0 0 {name=Mrm l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3360 0 0 0 {name=lk4a lab=rstn}
+C {lab_pin.sym} 3440 -60 0 1 {name=lk4b lab=vdda}
+C {lab_pin.sym} 3440 60 0 1 {name=lk4c lab=mb}
+C {lab_pin.sym} 3530 0 0 1 {name=lk4d lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3420 240 0 0 {name=Mrq l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3360 240 0 0 {name=lk5a lab=rstn}
+C {lab_pin.sym} 3440 180 0 1 {name=lk5b lab=vdda}
+C {lab_pin.sym} 3440 300 0 1 {name=lk5c lab=qb}
+C {lab_pin.sym} 3530 240 0 1 {name=lk5d lab=vdda}

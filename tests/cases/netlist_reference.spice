@@ -25,7 +25,7 @@ XM3 out mid vss vss sg13_hv_nmos w=3u l=0.45u
 XM4 out mid vdda vdda sg13_hv_pmos w=6u l=0.4u
 .ends
 
-.subckt retime_ff d clk clkb q qb vdda vss
+.subckt retime_ff d clk clkb rstn q qb vdda vss
 XMt2 d clkb m vdda sg13_hv_pmos w=0.5u l=0.4u
 XMt1 d clk m vss sg13_hv_nmos w=0.5u l=0.45u
 XMi2 mb m vdda vdda sg13_hv_pmos w=1u l=0.4u
@@ -42,6 +42,12 @@ XMa2 q qb vdda vdda sg13_hv_pmos w=1.5u l=0.4u
 XMa1 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMb2 qb q vdda vdda sg13_hv_pmos w=1.5u l=0.4u
 XMb1 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMk1 s1 mb vdda vdda sg13_hv_pmos w=0.15u l=1u
+XMk2 r1 m vdda vdda sg13_hv_pmos w=0.15u l=1u
+XMk3 fp mb vss vss sg13_hv_nmos w=0.15u l=1u
+XMk4 fn mb vdda vdda sg13_hv_pmos w=0.15u l=1u
+XMrm mb rstn vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMrq qb rstn vdda vdda sg13_hv_pmos w=2u l=0.4u
 .ends
 
 .subckt vdb_unit a b vctrl vdda vss
@@ -65,6 +71,7 @@ XM6 ps a vdda vdda sg13_hv_pmos w={ws} l=0.4u
 XM5 out fb ps vdda sg13_hv_pmos w={ws} l=0.4u
 XM8 fb in vdda vdda sg13_hv_pmos w=0.3u l=0.4u
 XM7 fb in vss vss sg13_hv_nmos w=0.15u l={lslow}
+XM9 ps vss vdda vdda sg13_hv_pmos w=0.15u l=1u
 .ends
 
 .subckt switch_pair gp gn src outp outn vbp viso vdda units=1
