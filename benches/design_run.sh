@@ -46,6 +46,8 @@ esac
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
+# A glitch run gives the one record asked for, so --samples 0 leaves out the
+# mismatch samples that the glitch row adds at its corner.
 # A failed run leaves its log in build/results/failed and no figure file.
 # Each run prints a line as it starts and one with its figure as it ends,
 # and LOG=1 prints its whole log after that.
@@ -72,7 +74,7 @@ run() {
 case $kind in
   glitch)
     tag=$corner${temp:+_$temp}_$range\_$delay
-    LOG=1 run glitch "$tag" glitch_pvs --corner $name "${at[@]}" ;;
+    LOG=1 run glitch "$tag" glitch_pvs --corner $name --samples 0 "${at[@]}" ;;
   linearity)
     LOG=1 run linearity "$range"_$seeds dnl_max_lsb --corner tt --samples "$seeds" "${at[@]}" ;;
   typical)
@@ -87,7 +89,7 @@ case $kind in
       for pid in "${pids[@]}"; do wait $pid || status=1; done
     done
     for r in 1 0; do
-      run glitch "typical_range_hi_$r" glitch_pvs --corner tt --at range_hi=$r --at delay_on=1 || status=1
+      run glitch "typical_range_hi_$r" glitch_pvs --corner tt --samples 0 --at range_hi=$r --at delay_on=1 || status=1
     done
     grep -h "max_error_lsb" $results/typical_ramp*.txt 2>/dev/null
     exit $status ;;

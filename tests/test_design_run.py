@@ -47,3 +47,12 @@ def test_failed_typical_run_prints_every_run_and_leaves_no_figure_file(tmp_path)
     figures = [p.name for p in (tmp_path / "results").iterdir() if p.is_file()]
     assert figures == []
     assert len(list((tmp_path / "results" / "failed").iterdir())) == 18
+
+
+def test_glitch_run_asks_for_no_mismatch_samples(tmp_path):
+    result = design_run(tmp_path, "glitch", "slow", "105", "hi", "off", "0")
+    assert result.returncode != 0
+    start = [line for line in result.stdout.splitlines() if " start glitch " in line]
+    assert len(start) == 1
+    assert "--corner ss_hot --samples 0 --at temp=105 --at range_hi=1 --at delay_on=0" in start[0]
+
