@@ -771,3 +771,73 @@ corners. Running the model's decks side by side took the model bench from
 four corners and four mismatch samples, the function runs in both ranges
 and the settling runs still hold most of the core-minutes, so CI stays over
 its time until those decks are shortened.
+
+2.50 Weak paths on the nodes that only leakage held
+---------------------------------------------------
+
+The netlists of the project's own cells were read for nodes that, in the
+start state at -40 °C, only leakage, the 1 Tohm shunt or a starved pass
+device holds. The listing found three kinds and no others.
+
+==========================================  ======  =========================================
+Node                                        Count   Weak path
+==========================================  ======  =========================================
+Middle of each driver's strong pull-up      76      PMOS 0.15/1 um from the driver's vdda pin,
+                                                    gate on vss
+Switch nodes of the 17 spare pairs          34      isolation gates of the spare pairs on vss,
+                                                    which tie both nodes to vdda
+Slave stack nodes s1, r1 of each flip-flop  20      PMOS 0.15/1 um from vdda, gated as the
+                                                    complement of the stack's foot
+Keeper stack nodes fp, fn of each flip-flop 20      NMOS (fp) or PMOS (fn) 0.15/1 um, gated by
+                                                    mb, the complement of the stack's device
+==========================================  ======  =========================================
+
+Each flip-flop holds two of its four stack nodes starved in any one state,
+so all four get a path. Each path is the complement of the device that ties
+its node to the other rail, so no path carries current at DC. A 0.15/1 um
+device passes 21 uS (PMOS) and 78 uS (NMOS) at ss, -40 °C and 3.0 V, against
+the 1 nS asked for. The level shifters, clock buffers, bias generator,
+current array and delay stages hold every node through a conducting device
+at vctrl from 1.8 to 2.2 V. With vctrl near 0 V the delay units' inner
+nodes would pass a low level only through their always-on PMOS, which the
+datasheet's vctrl range excludes.
+
+2.51 Operating point by a reset of the re-timing flip-flops
+-----------------------------------------------------------
+
+The weak paths of 2.50 did not make the DC point independent of the line
+order. Op-only decks made from the glitch deck at tt on the schematic slice,
+with the latch nodesets, failed in the committed order and in four others
+(dynamic gmin, true gmin and source stepping). Without the nodesets the
+committed order converged in 13 s. Each flip-flop path alone converged, and
+the slave's two paths together failed. The DC point thus still sat at the
+edge of convergence.
+
+The cause is the master latch, which holds while the clock is low at time
+zero. Its two states are both solutions, a nodeset is not held through gmin
+stepping, and the state each latch takes follows the stepping path, which
+follows the node numbering. The table gives the trials that led to the fix,
+each on op-only decks of the glitch deck with the sources in five orders at
+tt and, for the last three, in the reordered deck at ss_cold, ff_cold and
+mismatch seeds 2 and 3.
+
+================================================  ===========  ==============
+Trial                                             tt, 5 orders Other 4 cases
+================================================  ===========  ==============
+Weak paths, latch nodesets                        0 of 5       not run
+NMOS reset on m and q, gate tied to vdda          5 of 5       4 of 4
+NMOS reset from rst_n through a level shifter     5 of 5       0 of 4
+Same through a ratioed shifter with no latch      not run      0 of 4
+PMOS reset of mb and qb, active low (kept)        5 of 5       4 of 4
+================================================  ===========  ==============
+
+gmin stepping pulls every node toward ground. An active-high reset line
+driven by transistors is low while gmin is large, so the latches settle on
+their own first and the reset flips some of them later, a fold that Newton
+does not cross. An active-low line is asserted from the start of stepping,
+so each latch follows one branch. Each re-timing flip-flop therefore takes
+rstn, the level-shifted rst_n, on two PMOS of 2/0.4 um that pull mb and qb
+high. Each beats the 0.5 um NMOS that holds its node low and adds about 2 fF
+to it. Every whole-DAC bench holds rst_n low at time zero, as it always
+did, and sets no nodeset. The block benches that hold flip-flops without a
+reset tie rstn to vdda.
