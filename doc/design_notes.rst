@@ -798,9 +798,9 @@ its node to the other rail, so no path carries current at DC. A 0.15/1 um
 device passes 21 uS (PMOS) and 78 uS (NMOS) at ss, -40 °C and 3.0 V, against
 the 1 nS asked for. The level shifters, clock buffers, bias generator,
 current array and delay stages hold every node through a conducting device
-at vctrl from 1.8 to 2.2 V. With vctrl near 0 V the delay units' inner
-nodes would pass a low level only through their always-on PMOS, which the
-datasheet's vctrl range excludes.
+with vctrl at its 2.0 V and 10% either side. With vctrl near 0 V the delay
+units' inner nodes would pass a low level only through their always-on
+PMOS, so vctrl is not to be left at ground.
 
 2.51 Operating point by a reset of the re-timing flip-flops
 -----------------------------------------------------------
