@@ -11,6 +11,7 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/datasheet.mk
 include mk/model.mk
+include mk/op_check.mk
 
 .PHONY: all test stimulus signoff typical glitch linearity check-pdk
 all: logic-netlist netlist build/netlist/timing_slice.spice layout stimulus

@@ -659,3 +659,90 @@ glitch bench) while the rest of the machine was busy.
 These parts add up to 82 minutes. With the drive path that makes before it
 breaks, the glitch and function benches together (27 runs) took 1299 s on
 seven cores of an otherwise idle machine.
+
+8. Operating point check
+========================
+
+A DC point at the edge of convergence is found in one order of a deck's
+lines and lost in another, since ngspice numbers the nodes in the order in
+which the lines name them and the path of gmin and source stepping follows
+that numbering. The operating point check solves the operating point alone
+of every whole-DAC deck, so that each case ends in seconds and a failure is
+seen as such, not as a transient that starts from a wrong state.
+
+8.1 Cases
+---------
+
+Each case is one deck at one parameter set, written as an op-only deck. It
+holds the corner's models and parameters, the cells, the deck's own lines
+with its includes written out, and a control block that runs ``op`` with
+the transient fallback of ngspice switched off. A case converges when ngspice
+prints the operating point directly or after dynamic gmin, true gmin or
+source stepping, and fails when gmin and source stepping both fail. The
+decks run at the parameter sets that their rows use, as the table below
+gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40
+
+   * - Deck
+     - Parameter sets
+   * - glitch
+     - range_hi 1 with delay_on 1
+   * - glitch_delay
+     - range_hi 1
+   * - settling
+     - range_hi 1 and 0
+   * - power
+     - range_hi 1
+   * - function
+     - range_hi 1 and 0
+   * - ramp
+     - range_hi 1
+
+At tt each deck also runs in three other fixed orders of its element lines,
+which are the sources, the stimulus, the output loads and the DAC instance.
+The first order reverses them, the second moves the stimulus behind every
+other element, and the third takes a source and a load in turn before the
+DAC instance and the stimulus. At tt the glitch deck also runs the four
+mismatch samples of the glitch row, seeds 1 to 4 with the kit's mismatch
+models. That gives 36 cases at tt and 8 at every other corner.
+
+8.2 Running
+-----------
+
+``make op-check`` runs three parts one after the other and prints each case
+as it ends, with its deck, parameters, order or sample, verdict, stepping
+and seconds. The first part is the four CI corners, the second the nine
+crossings of section 1, and the third the glitch deck at every combination
+of the specification's process, temperature, range and delay, mapped to
+corners as ``make glitch`` maps them. The table of every case and the total
+counts go to ``build/results/op_check``, and the command fails when a case
+fails or a run gives no counts.
+
+::
+
+    make op-check CORES=2
+    make op-check OP_PARTS=corners CORES=2
+
+``CORES`` sets the ngspice runs at once, and each run takes one thread.
+
+8.3 Results
+-----------
+
+The table below will give the counts of each part from the full run of
+``make op-check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 30
+
+   * - Part
+     - Cases
+     - Failures
+     - Stepping
+   * - The full run is pending.
+     -
+     -
+     -
