@@ -63,6 +63,18 @@ set retime_ff_n {
     {            0.5   q     0.45 qb   vss   0.45 q   qb}
 }
 
+# Holding and reset devices of the flip-flop. The 0.15 um devices hold the
+# stack nodes s1, r1, fp and fn, and the 2 um pair resets mb and qb while
+# rstn is low. They stand left of the flip-flop, qb nearest to it.
+set hold_ff_p {
+    {            0.15  fn    1.0  mb   vdda}
+    {            0.15  s1    1.0  mb   vdda  1.0 m    r1}
+    {            2.0   mb    0.4  rstn vdda  0.4 rstn qb}
+}
+set hold_ff_n {
+    {            0.15  fp    1.0  mb   vss}
+}
+
 # Delay unit: always-on PMOS beside an NMOS on vctrl
 set unit_p {0.15 1.0  vss}
 set unit_n {1.0  0.45 vctrl}
@@ -99,6 +111,13 @@ set driver_p {
     {            0.3   vdda     0.4     l@       slow_@}
     {            $ws   vdda     0.4     first_@  pull_@   0.4  slow_@  g@}
     {            $wr   g@       0.4     first_@  vdda}
+}
+
+# The 0.15 um PMOS holds pull_@ while both strong pull-up devices are off.
+# It stands at the outer end of its phase, and a spacer of its width at the
+# outer end of the n row, so that no older strip moves.
+set hold_driver {
+    {            0.15  pull_@   1.0     vss      vdda}
 }
 set driver_n {
     {            $wn   vss      $ln     l@       first_@}
@@ -204,12 +223,23 @@ proc row_half {strips} {
     set h 0.15
     foreach s $strips {
         if {[lindex $s 0] eq "spacer"} continue
-        set h [expr {max($h, [lindex $s 0] / 2.0)}]
+        set h [expr {max($h, [lindex [bare $s] 0] / 2.0)}]
     }
     return $h
 }
 
+# A held strip carries the word hold before its spec. Its pins move no
+# riser of an older net.
+proc held {strips} {
+    return [lmap s $strips {linsert $s 0 hold}]
+}
+
+proc bare {spec} {
+    return [expr {[lindex $spec 0] eq "hold" ? [lrange $spec 1 end] : $spec}]
+}
+
 # Places strips left to right from x; returns the right edge and all pins.
+# Records the pins of held strips.
 proc row {kind x y strips} {
     set pins {}
     foreach s $strips {
@@ -217,7 +247,10 @@ proc row {kind x y strips} {
             set x [expr {$x + [lindex $s 1] + $::strip_gap}]
             continue
         }
-        lassign [strip $kind $x $y $s] x2 found
+        lassign [strip $kind $x $y [bare $s]] x2 found
+        if {[lindex $s 0] eq "hold"} {
+            foreach p $found { set ::held_at([lindex $p 1],[lindex $p 2]) 1 }
+        }
         set pins [concat $pins $found]
         set x [expr {$x2 + $::strip_gap}]
     }
@@ -241,23 +274,35 @@ proc takes {what net side inward} {
 # lines share a channel with vdda, vdda moves between them, so that it
 # shields the two lines, which switch in opposite directions. Where X and Y
 # share a channel, xp takes the nearest track and xn the farthest, so that
-# the two nodes stay short and apart.
+# the two nodes stay short and apart. The held nets, and the nets that reach
+# only held strips in the channel, take the farthest tracks, and a span
+# leaves out the pins of held strips, so that the other nets keep the tracks
+# they had without them. Returns the signal nets and the held nets.
 proc channel_nets {pins side rail inward} {
     set nets {}
     foreach p $pins {
         lassign $p what net x
         if {![takes $what $net $side $inward] || $net eq $rail} continue
+        if {[in_row $what $net $side]} continue
         if {[dict get $::pin_count $net] < 2 && $net ni $::outer_nets} continue
         if {$net ni $nets} {
             lappend nets $net
-            set lo($net) $x
-            set hi($net) $x
+            set lo($net) 1e9
+            set hi($net) -1e9
         }
+        if {[info exists ::held_at($net,$x)] && $net ni $::held_nets} continue
         set lo($net) [expr {min($lo($net), $x)}]
         set hi($net) [expr {max($hi($net), $x)}]
     }
     set spans {}
-    foreach net $nets { lappend spans [list $net [expr {$hi($net) - $lo($net)}]] }
+    set held {}
+    foreach net $nets {
+        if {$net in $::held_nets || $hi($net) < $lo($net)} {
+            lappend held $net
+        } else {
+            lappend spans [list $net [expr {$hi($net) - $lo($net)}]]
+        }
+    }
     set order [lmap item [lsort -real -index 1 $spans] {lindex $item 0}]
     if {"xp" in $order} {
         set order [concat xp [lsearch -all -inline -not -regexp $order {^x[pn]$}] xn]
@@ -267,24 +312,42 @@ proc channel_nets {pins side rail inward} {
         set first [lindex [lsort -integer [list [lsearch $order gn] [lsearch $order gp]]] 0]
         set order [linsert $order [expr {$first + 1}] vdda]
     }
-    return $order
+    return [list $order $held]
 }
 
 # Draws the stubs, poly and tracks of one channel. edge is the row edge and
-# dir points away from the row. Records each track as a landing.
+# dir points away from the row. Records each track as a landing. One track
+# is left empty before each held net, so that the held nets load no signal
+# track and each other little. Held nets of an NMOS row land across the row
+# instead. Returns the count of tracks.
 proc channel {pins side rail rail_y edge dir axis inward} {
-    set nets [channel_nets $pins $side $rail $inward]
+    lassign [channel_nets $pins $side $rail $inward] signal held
+    set nets [concat $signal $held]
     set i 0
     foreach net $nets {
+        if {$net in $held && $i > 0} { incr i }
         set y($net) [expr {$edge + $dir * ($::track_edge + $i * $::track_pitch)}]
         set lo($net) 1e9
         set hi($net) -1e9
+        set own($net) {}
         incr i
     }
+    set across {}
     foreach p $pins {
         lassign $p what net x l half
         if {$net eq $rail && $what eq "node" && $side eq "diff"} {
             rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $rail_y
+            continue
+        }
+        if {[in_row $what $net $side]} {
+            via1 $x [expr {$axis + [dict get $::row_nets $net]}]
+            if {$net ni $across} {
+                lappend across $net
+                set lo($net) $x
+                set hi($net) $x
+            }
+            set lo($net) [expr {min($lo($net), $x)}]
+            set hi($net) [expr {max($hi($net), $x)}]
             continue
         }
         if {![takes $what $net $side $inward]} continue
@@ -312,11 +375,25 @@ proc channel {pins side rail rail_y edge dir axis inward} {
         via1 $x $yt
         set lo($net) [expr {min($lo($net), $x)}]
         set hi($net) [expr {max($hi($net), $x)}]
+        if {$net in $::held_nets || ![info exists ::held_at($net,$x)]} { lappend own($net) $x }
     }
     foreach net $nets {
-        land $net $y($net) $lo($net) $hi($net)
+        set centre none
+        if {[llength $own($net)]} {
+            set centre [expr {([tcl::mathfunc::min {*}$own($net)] + [tcl::mathfunc::max {*}$own($net)]) / 2.0}]
+        }
+        land $net $y($net) $lo($net) $hi($net) $centre
     }
-    return [llength $nets]
+    foreach net $across {
+        land $net [expr {$axis + [dict get $::row_nets $net]}] $lo($net) $hi($net)
+    }
+    return $i
+}
+
+# Held nets of an NMOS row that land on Metal2 across the row itself
+proc in_row {what net side} {
+    return [expr {$::row_kind eq "n" && $side eq "diff" && $what eq "node" \
+                  && [dict exists $::row_nets $net]}]
 }
 
 # Height that a channel of n tracks takes
@@ -327,10 +404,13 @@ proc channel_height {n} {
 # ----------------------------------------------------------------------------
 # Risers
 # ----------------------------------------------------------------------------
-# A landing is a Metal2 piece {net y x1 x2}, a rail {net y rail rail}, a bus
-# {net y bus bus} or the slice's edge {net y edge edge}.
-proc land {net y x1 x2} {
-    lappend ::landings [list $net $y $x1 $x2]
+# A landing is a Metal2 piece {net y x1 x2 centre}, a rail {net y rail rail},
+# a bus {net y bus bus} or the slice's edge {net y edge edge}. The centre of
+# a piece leaves out the pins of held strips, or is none where it has no
+# other pins.
+proc land {net y x1 x2 {centre {}}} {
+    if {$centre eq ""} { set centre [expr {[string is double $x1] ? ($x1 + $x2) / 2.0 : "none"}] }
+    lappend ::landings [list $net $y $x1 $x2 $centre]
 }
 
 # Metal2 from x1 to x2, at least long enough for the minimum area
@@ -342,8 +422,11 @@ proc track {y x1 x2} {
 # Each net's riser goes to the free Metal3 column nearest the middle of its
 # pins, so that its tracks stay short. The risers of X and Y go first and
 # keep the columns beside them free, since every fF on those nodes slows
-# their settling through the bleeds. Returns {net x lo hi} for each riser.
-proc risers {x0} {
+# their settling through the bleeds. The held nets go last, each with a free
+# column on either side, so that they neither move nor load the signal
+# risers, and may use the columns over the held strips left of x0. Returns
+# {net x lo hi} for each riser.
+proc risers {x0 indent} {
     set order {}
     foreach l $::landings {
         set net [lindex $l 0]
@@ -352,6 +435,8 @@ proc risers {x0} {
     }
     set order [concat [lsearch -all -inline -regexp $order {^x[pn]$}] \
                       [lsearch -all -inline -not -regexp $order {^x[pn]$}]]
+    set order [concat [lmap net $order {expr {$net in $::held_nets ? [continue] : $net}}] \
+                      [lmap net $order {expr {$net in $::held_nets ? $net : [continue]}}]]
     set base [expr {$x0 + 0.5}]
     set placed {}
     set ::riser_end $base
@@ -366,16 +451,20 @@ proc risers {x0} {
         set sum 0.0
         set count 0
         foreach l $at($net) {
-            lassign $l - y x1 x2
+            lassign $l - y x1 x2 centre
             set lo [expr {min($lo, $y)}]
             set hi [expr {max($hi, $y)}]
-            if {[string is double $x1]} {
-                set sum [expr {$sum + ($x1 + $x2) / 2.0}]
+            if {$centre ne "none"} {
+                set sum [expr {$sum + $centre}]
                 incr count
             }
         }
         set want [expr {$count ? round(($sum / $count - $base) / $::riser_pitch) : 0}]
-        set column [free_column $want $lo $hi]
+        if {$net in $::held_nets} {
+            set column [free_column $want $lo $hi 1 [expr {-int($indent / $::riser_pitch)}]]
+        } else {
+            set column [free_column $want $lo $hi]
+        }
         if {$net in {xp xn}} {
             foreach i [list [expr {$column - 1}] [expr {$column + 1}]] {
                 lappend ::column_use($i) [list [expr {$lo - 0.6}] [expr {$hi + 0.6}]]
@@ -405,17 +494,21 @@ proc risers {x0} {
     return $placed
 }
 
-# Nearest column to want whose Metal3 is free from lo to hi, then taken
-proc free_column {want lo hi} {
+# Nearest column to want whose Metal3 is free from lo to hi, then taken.
+# With guard set, the columns beside it must be free as well. Columns below
+# least are not used.
+proc free_column {want lo hi {guard 0} {least 0}} {
     set lo [expr {$lo - 0.6}]
     set hi [expr {$hi + 0.6}]
     for {set step 0} {1} {incr step} {
         foreach i [list [expr {$want + $step}] [expr {$want - $step}]] {
-            if {$i < 0} continue
+            if {$i < $least} continue
             set free 1
-            foreach span [expr {[info exists ::column_use($i)] ? $::column_use($i) : {}}] {
-                lassign $span a b
-                if {$a < $hi && $lo < $b} { set free 0; break }
+            for {set j [expr {$i - $guard}]} {$j <= $i + $guard} {incr j} {
+                foreach span [expr {[info exists ::column_use($j)] ? $::column_use($j) : {}}] {
+                    lassign $span a b
+                    if {$a < $hi && $lo < $b} { set free 0; break }
+                }
             }
             if {$free} {
                 lappend ::column_use($i) [list $lo $hi]
@@ -458,6 +551,7 @@ proc sized {strips sizes phase} {
 
 # A strip drawn right to left
 proc mirror {spec} {
+    if {[lindex $spec 0] eq "hold"} { return [linsert [mirror [lrange $spec 1 end]] 0 hold] }
     set items [lrange $spec 1 end]
     set out [list [lindex $spec 0] [lindex $items end]]
     for {set i [expr {[llength $items] - 3}]} {$i >= 1} {incr i -3} {
@@ -528,27 +622,35 @@ proc bit_rows {k} {
     set delay_n [list $ends_n [delay_strip n $units $chain q mn n] \
                               [delay_strip n $units $chain ap mp p] $ends_n]
     foreach phase {n p} {
-        lappend drive_p [concat [dummy_strip $::dummy_input_p $input_p l$phase] \
+        lappend drive_p [concat [held [sized $::hold_driver $sizes $phase]] \
+                                [dummy_strip $::dummy_input_p $input_p l$phase] \
                                 [sized $::driver_p $sizes $phase] \
                                 [dummy_strip $::dummy_gate $gate g$phase]]
-        lappend drive_n [concat [dummy_strip $::dummy_input_n $input_n l$phase] \
+        lappend drive_n [concat [list [list spacer [measure p [held [sized $::hold_driver $sizes $phase]]]]] \
+                                [dummy_strip $::dummy_input_n $input_n l$phase] \
                                 [sized $::driver_n $sizes $phase]]
     }
     set span [expr {2 * max([measure p [lindex $drive_p 0]], [measure n [lindex $drive_n 0]]) + $::strip_gap}]
+    # Each row ends in its lead, the width of the held strips before its older
+    # strips. The switch and cascode rows take the drivers' lead, since they
+    # sit centred under them.
+    set lead_ff_p  [expr {[measure p [held $::hold_ff_p] 0] + $::strip_gap}]
+    set lead_ff_n  [expr {[measure n [held $::hold_ff_n] 0] + $::strip_gap}]
+    set lead_drive [expr {[measure p [held [sized $::hold_driver $sizes n]]] + $::strip_gap}]
     set cascodes [expr {$sw == 1
         ? [list [cascode_strip p 1] [cascode_strip n 1]]
         : [list [cascode_strip p [expr {$sw / 2}]] [cascode_strip n $sw] [cascode_strip p [expr {$sw / 2}]]]}]
     return [dict create \
-        ff.p  [list p [concat $::retime_ff_p $delay_p]] \
-        ff.n  [list n [concat $::retime_ff_n $delay_n]] \
-        stage.n [list n $::stage_n] \
-        stage.p [list p $::stage_p] \
-        drive.p [list p [phases p {*}$drive_p $span]] \
-        drive.n [list n [phases n {*}$drive_n $span]] \
+        ff.p  [list p [concat [held $::hold_ff_p] $::retime_ff_p $delay_p] $lead_ff_p] \
+        ff.n  [list n [concat [held $::hold_ff_n] $::retime_ff_n $delay_n] $lead_ff_n] \
+        stage.n [list n $::stage_n 0] \
+        stage.p [list p $::stage_p 0] \
+        drive.p [list p [phases p {*}$drive_p $span] $lead_drive] \
+        drive.n [list n [phases n {*}$drive_n $span] $lead_drive] \
         sw    [list p [list [dummy p $::switch_w $::switch_l] [switch_strip $sw] \
-                            [dummy p $::switch_w $::switch_l]]] \
+                            [dummy p $::switch_w $::switch_l]] $lead_drive] \
         ca    [list p [list [dummy p $::cascode_w $::cascode_l] {*}$cascodes \
-                            [dummy p $::cascode_w $::cascode_l]]]]
+                            [dummy p $::cascode_w $::cascode_l]] $lead_drive]]
 }
 
 # ----------------------------------------------------------------------------
@@ -659,16 +761,24 @@ set stack {
     {bleed}
     {rail    vdda  bottom}
 }
-set top_buses    {clk clkb en enb vctrl}
+set top_buses    {clk clkb rstn en enb vctrl}
 set bottom_buses {outp outn viso vbp}
 set outer_nets   [concat $top_buses $bottom_buses d s]
+set held_nets    {rstn s1 r1 fp fn pull_n pull_p}
+# The stack nodes s1 and r1 and the keeper node fp reach the n flip-flop row
+# on Metal2 across the row, at these offsets from its axis, instead of on
+# channel tracks, since every track there lengthens the risers of q and qb,
+# which run side by side in bit 5.
+set row_nets     {s1 1.12 r1 -1.12 fp 0.0}
 set inward_rows  {stage.n stage.p drive.p drive.n}
 set centred_rows {sw ca}
 # The switch and cascode rows sit centred under the two drivers, so that the
 # gate lines of both phases reach them alike.
 
 # Draws bit k from x0 and returns its width. With drawing off it only
-# measures the row heights, the tracks of each channel and the width.
+# measures the row heights, the tracks of each channel and the width. Each
+# row starts left of the base by its lead, so that the older strips of every
+# row keep their places from the base and the risers their columns.
 proc bit {k x0} {
     global Y need
     set units [lindex [dict get $::bit_sizes $k] 10]
@@ -677,16 +787,20 @@ proc bit {k x0} {
     set width 0
 
     set rows [bit_rows $k]
-    set drive [expr {max([measure {*}[dict get $rows drive.p]], [measure {*}[dict get $rows drive.n]])}]
+    set drive [expr {max([measure {*}[lrange [dict get $rows drive.p] 0 1]], \
+                         [measure {*}[lrange [dict get $rows drive.n] 0 1]])}]
+    set indent [tcl::mathfunc::max {*}[lmap row [dict values $rows] {lindex $row 2}]]
+    array unset ::held_at
     dict for {name row} $rows {
-        lassign $row kind strips
+        lassign $row kind strips lead
         set ::inward [expr {$name in $::inward_rows}]
         set shift 0.0
         if {$name in $::centred_rows} {
             set shift [expr {max(0.0, round(100.0 * ($drive - [measure $kind $strips 0]) / 2.0) / 100.0)}]
         }
-        lassign [row $kind [expr {$x0 + 0.5 + $shift}] $Y($name) $strips] x2 pins($name)
-        if {$name eq "sw"} { set centre [expr {($x0 + 0.5 + $shift + $x2) / 2.0}] }
+        set start [expr {$x0 + 0.5 + $indent - $lead + $shift}]
+        lassign [row $kind $start $Y($name) $strips] x2 pins($name)
+        if {$name eq "sw"} { set centre [expr {($start + $x2) / 2.0}] }
         set width [expr {max($width, $x2 - $x0 + 0.5)}]
         set half [row_half $strips]
         if {$name in {drive.p drive.n}} { set half [expr {max($half, $::dummy_reserve / 2.0)}] }
@@ -706,12 +820,13 @@ proc bit {k x0} {
             channel {
                 set edge   [expr {$Y($name) + $dir * $Y(half,$name)}]
                 set rail_y [expr {$edge + $dir * ($Y(height,$name,$side) + 0.5)}]
+                set ::row_kind [lindex [dict get $rows $name] 0]
                 set n [channel $pins($name) $side $rail $rail_y $edge $dir $Y($name) \
                                [expr {$name in $::inward_rows}]]
                 set need(tracks,$name,$side) [expr {max($need(tracks,$name,$side), $n)}]
             }
             bleed {
-                set x2 [bleed_block $centre $x0 $Y(bleed) $units]
+                set x2 [bleed_block $centre [expr {$x0 + $indent}] $Y(bleed) $units]
                 set width [expr {max($width, $x2 - $x0)}]
             }
         }
@@ -723,7 +838,7 @@ proc bit {k x0} {
     land d $Y(top) edge edge
     land s $Y(bottom) edge edge
 
-    set placed [risers $x0]
+    set placed [risers [expr {$x0 + $indent}] $indent]
     set width [expr {max($width, $::riser_end - $x0)}]
     foreach {net x lo hi} $placed {
         if {$net eq "d"} { label_at d$k m3 $x $hi }
