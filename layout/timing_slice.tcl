@@ -112,17 +112,17 @@ set driver_p {
     {            $ws   vdda     0.4     first_@  pull_@   0.4  slow_@  g@}
     {            $wr   g@       0.4     first_@  vdda}
 }
+set driver_n {
+    {            $wn   vss      $ln     l@       first_@}
+    {            0.15  vss      $lslow  l@       slow_@}
+    {            $wo   vss      0.45    first_@  g@}
+}
 
 # The 0.15 um PMOS holds pull_@ while both strong pull-up devices are off.
 # It stands at the outer end of its phase, and a spacer of its width at the
 # outer end of the n row, so that no older strip moves.
 set hold_driver {
     {            0.15  pull_@   1.0     vss      vdda}
-}
-set driver_n {
-    {            $wn   vss      $ln     l@       first_@}
-    {            0.15  vss      $lslow  l@       slow_@}
-    {            $wo   vss      0.45    first_@  g@}
 }
 
 # Switch pair unit and dummies
@@ -764,6 +764,7 @@ set stack {
 set top_buses    {clk clkb rstn en enb vctrl}
 set bottom_buses {outp outn viso vbp}
 set outer_nets   [concat $top_buses $bottom_buses d s]
+# Nets of the holding and reset devices
 set held_nets    {rstn s1 r1 fp fn pull_n pull_p}
 # The stack nodes s1 and r1 and the keeper node fp reach the n flip-flop row
 # on Metal2 across the row, at these offsets from its axis, instead of on
