@@ -28,8 +28,8 @@ T {cross P raises q late} 2100 72 0 0 0.3 0.3 {layer=4}
 T {holds q low, weak} 2100 312 0 0 0.3 0.3 {layer=4}
 T {cross P raises qb late} 2520 72 0 0 0.3 0.3 {layer=4}
 T {holds qb low, weak} 2520 312 0 0 0.3 0.3 {layer=4}
-T {holds s1 while foot off} 2940 72 0 0 0.3 0.3 {layer=4}
-T {holds r1 while foot off} 2940 312 0 0 0.3 0.3 {layer=4}
+T {ties s1 to q, foot off} 2940 72 0 0 0.3 0.3 {layer=4}
+T {ties r1 to qb, foot off} 2940 312 0 0 0.3 0.3 {layer=4}
 T {holds fp while keeper off} 2940 552 0 0 0.3 0.3 {layer=4}
 T {holds fn while keeper off} 2940 792 0 0 0.3 0.3 {layer=4}
 T {reset beats master N} 3360 72 0 0 0.3 0.3 {layer=4}
@@ -99,11 +99,11 @@ N 2600 210 2600 180 {lab=qb}
 N 2600 270 2600 300 {lab=vss}
 N 2600 240 2690 240 {lab=vss}
 N 2980 0 2940 0 {lab=mb}
-N 3020 -30 3020 -60 {lab=vdda}
+N 3020 -30 3020 -60 {lab=q}
 N 3020 30 3020 60 {lab=s1}
 N 3020 0 3110 0 {lab=vdda}
 N 2980 240 2940 240 {lab=m}
-N 3020 210 3020 180 {lab=vdda}
+N 3020 210 3020 180 {lab=qb}
 N 3020 270 3020 300 {lab=r1}
 N 3020 240 3110 240 {lab=vdda}
 N 2980 480 2940 480 {lab=mb}
@@ -212,12 +212,12 @@ C {lab_pin.sym} 2600 300 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2690 240 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=Mk1 l=1u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 0 0 0 {name=lk0a lab=mb}
-C {lab_pin.sym} 3020 -60 0 1 {name=lk0b lab=vdda}
+C {lab_pin.sym} 3020 -60 0 1 {name=lk0b lab=q}
 C {lab_pin.sym} 3020 60 0 1 {name=lk0c lab=s1}
 C {lab_pin.sym} 3110 0 0 1 {name=lk0d lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 240 0 0 {name=Mk2 l=1u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 240 0 0 {name=lk1a lab=m}
-C {lab_pin.sym} 3020 180 0 1 {name=lk1b lab=vdda}
+C {lab_pin.sym} 3020 180 0 1 {name=lk1b lab=qb}
 C {lab_pin.sym} 3020 300 0 1 {name=lk1c lab=r1}
 C {lab_pin.sym} 3110 240 0 1 {name=lk1d lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 480 0 0 {name=Mk3 l=1u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 3360 0 0 0 {name=lk4a lab=rstn}
 C {lab_pin.sym} 3440 -60 0 1 {name=lk4b lab=vdda}
 C {lab_pin.sym} 3440 60 0 1 {name=lk4c lab=mb}
 C {lab_pin.sym} 3530 0 0 1 {name=lk4d lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3420 240 0 0 {name=Mrq l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3420 240 0 0 {name=Mrq l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3360 240 0 0 {name=lk5a lab=rstn}
 C {lab_pin.sym} 3440 180 0 1 {name=lk5b lab=vdda}
 C {lab_pin.sym} 3440 300 0 1 {name=lk5c lab=qb}

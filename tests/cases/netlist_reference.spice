@@ -42,12 +42,12 @@ XMa2 q qb vdda vdda sg13_hv_pmos w=1.5u l=0.4u
 XMa1 q qb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMb2 qb q vdda vdda sg13_hv_pmos w=1.5u l=0.4u
 XMb1 qb q vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMk1 s1 mb vdda vdda sg13_hv_pmos w=0.15u l=1u
-XMk2 r1 m vdda vdda sg13_hv_pmos w=0.15u l=1u
+XMk1 s1 mb q vdda sg13_hv_pmos w=0.15u l=1u
+XMk2 r1 m qb vdda sg13_hv_pmos w=0.15u l=1u
 XMk3 fp mb vss vss sg13_hv_nmos w=0.15u l=1u
 XMk4 fn mb vdda vdda sg13_hv_pmos w=0.15u l=1u
 XMrm mb rstn vdda vdda sg13_hv_pmos w=2u l=0.4u
-XMrq qb rstn vdda vdda sg13_hv_pmos w=2u l=0.4u
+XMrq qb rstn vdda vdda sg13_hv_pmos w=1u l=0.4u
 .ends
 
 .subckt vdb_unit a b vctrl vdda vss
