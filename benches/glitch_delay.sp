@@ -14,7 +14,7 @@ Rrange range_source range  {source_ohm}
 * ----------------------------------------------------------------------------
 * The carry with the buffers in comes first, then the step back to 511 and
 * the carry again with dly_on low, which the stimulus drops while 512 is
-* held. One transient of 160 ns takes the place of two of 140 ns.
+* held. One transient of 134 ns takes the place of two of 114 ns.
 
 .control
 save outp outn xdac.vbp

@@ -15,25 +15,33 @@ import sys
 
 PERIOD   = 10e-9
 EDGE     = 100e-12
-RESET    = 12e-9
-WARM_UP  = 5
+RESET    = 2e-9
+WARM_UP  = 4
 SETTLED  = 24e-9
+HELD_ONE = 15.5e-9
+LAST     = 18e-9
 BITS     = 10
 FULL     = 2 ** BITS - 1
 
 # ----------------------------------------------------------------------------
 # Sequences
 # ----------------------------------------------------------------------------
-# Five cycles of code 0 come first, so every figure is taken after reset
-# and four clock edges.
+# Reset ends before the first rising clock edge, and four cycles of code 0
+# follow, so every figure is taken after reset and four clock edges.
+
+# A code held two periods is read over the 1 ns before SETTLED. The
+# full-scale step of the glitch benches is held one period and read over
+# the 1 ns before HELD_ONE, after it has settled (latency 7.2 to 9.3 ns at
+# the corners) and before the next code moves the output. The last event of
+# a bench is followed by nothing, so its window closes at LAST.
 
 # The carry is followed by the step back to 511, where the source-node row
 # looks as well.
-CARRY    = [FULL, FULL, 511, 511, 512, 512, 511, 511]
+CARRY    = [FULL, 511, 511, 512, 512, 511]
 # The delay-on carry, the step back and the delay-off carry in one run,
 # dly_on falling while 512 is held so that no carry decision sees it move.
-CARRY_ON_OFF = CARRY + [512, 512]
-STEPS    = [FULL, FULL, 0, 0]
+CARRY_ON_OFF = CARRY + [511, 512]
+STEPS    = [FULL, FULL, 0]
 FUNCTION = [0, FULL, 511, 512, 85, 938, 0]
 RAMP     = list(range(0, FULL + 1, 33)) + [0]
 TOGGLE   = [341, 682] * 3
@@ -45,22 +53,22 @@ def edge(index):
 
 def glitch_events():
     return {"step_edge":  edge(WARM_UP),
-            "step_end":   edge(WARM_UP) + SETTLED,
-            "carry_edge": edge(WARM_UP + 4),
-            "carry_end":  edge(WARM_UP + 4) + SETTLED,
-            "back_edge":  edge(WARM_UP + 6),
-            "back_end":   edge(WARM_UP + 6) + SETTLED,
+            "step_end":   edge(WARM_UP) + HELD_ONE,
+            "carry_edge": edge(WARM_UP + 3),
+            "carry_end":  edge(WARM_UP + 3) + SETTLED,
+            "back_edge":  edge(WARM_UP + 5),
+            "back_end":   edge(WARM_UP + 5) + LAST,
             "period":     PERIOD}
 
 
 def glitch_delay_events():
     return {"step_edge":      edge(WARM_UP),
-            "step_end":       edge(WARM_UP) + SETTLED,
-            "carry_edge":     edge(WARM_UP + 4),
-            "carry_end":      edge(WARM_UP + 4) + SETTLED,
-            "off_edge":       edge(WARM_UP + 8),
-            "off_end":        edge(WARM_UP + 8) + SETTLED,
-            "delay_off_time": (WARM_UP + 5) * PERIOD,
+            "step_end":       edge(WARM_UP) + HELD_ONE,
+            "carry_edge":     edge(WARM_UP + 3),
+            "carry_end":      edge(WARM_UP + 3) + SETTLED,
+            "off_edge":       edge(WARM_UP + 7),
+            "off_end":        edge(WARM_UP + 7) + LAST,
+            "delay_off_time": (WARM_UP + 4) * PERIOD,
             "period":         PERIOD}
 
 
@@ -68,7 +76,7 @@ def settling_events():
     return {"up_edge":   edge(WARM_UP),
             "up_end":    edge(WARM_UP) + SETTLED,
             "down_edge": edge(WARM_UP + 2),
-            "down_end":  edge(WARM_UP + 2) + SETTLED}
+            "down_end":  edge(WARM_UP + 2) + LAST}
 
 
 def levels_events(codes):

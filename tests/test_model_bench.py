@@ -146,9 +146,9 @@ def test_upper_chain_keeps_each_bits_switch_pairs():
 
 def test_registered_codes_of_the_glitch_stimulus():
     stimulus = (ROOT / agreement.STIMULUS).read_text()
-    edges, codes = agreement.registered_codes(stimulus, 140e-9)
+    edges, codes = agreement.registered_codes(stimulus, 114e-9)
     at = dict(zip(np.round(edges * 1e9), codes))
-    assert (at[45], at[55], at[75], at[95], at[115]) == (0, 1023, 511, 512, 511)
+    assert (at[35], at[45], at[55], at[65], at[75], at[95]) == (0, 1023, 511, 511, 512, 511)
 
 
 def test_missing_environment_fails():

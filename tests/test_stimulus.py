@@ -99,3 +99,42 @@ def test_edges_are_one_hundred_picoseconds(folder):
 
 def test_wrong_arguments_fail(tmp_path):
     assert stimulus.main(["stimulus.py"]) == 2
+
+
+def events_of(folder, name):
+    return {key: float(value) for key, value in
+            (line.split(" = ") for line in (folder / f"{name}.events").read_text().splitlines())
+            if key != "codes"}
+
+
+@pytest.mark.parametrize("name", ["glitch", "glitch_delay"])
+def test_one_period_step_is_read_before_the_next_code_moves(folder, name):
+    codes, _ = stimulus.BENCHES[name]
+    events = events_of(folder, name)
+    step = round((events["step_edge"] - stimulus.PERIOD / 2) / stimulus.PERIOD)
+    assert (codes[step], codes[step + 1]) == (1023, 511)
+    # Level window after settling and before the next code moves
+    window = events["step_end"] - events["step_edge"]
+    assert window - 1e-9 >= 14.5e-9 - 1e-15
+    assert window <= 16.5e-9
+
+
+def test_delay_falls_while_the_carry_code_is_held(folder):
+    codes, _ = stimulus.BENCHES["glitch_delay"]
+    events = events_of(folder, "glitch_delay")
+    carry = round((events["carry_edge"] - stimulus.PERIOD / 2) / stimulus.PERIOD)
+    fall = events["delay_off_time"]
+    assert events["carry_edge"] < fall < events["carry_edge"] + stimulus.PERIOD
+    assert codes[carry] == codes[carry + 1] == 512
+    off = round((events["off_edge"] - stimulus.PERIOD / 2) / stimulus.PERIOD)
+    assert (codes[off - 2], codes[off - 1], codes[off]) == (511, 511, 512)
+    assert events["off_edge"] >= events["carry_end"]
+
+
+@pytest.mark.parametrize("name, stop", [("glitch", 114e-9), ("glitch_delay", 134e-9),
+                                        ("settling", 84e-9), ("power", 86e-9)])
+def test_stop_time_is_one_nanosecond_after_the_last_window(folder, name, stop):
+    text = (folder / f"{name}.inc").read_text()
+    found = seconds(re.search(r"^\.param stop_time = (\S+)$", text, re.M).group(1))
+    assert found == pytest.approx(stop, abs=1e-15)
+    assert found == pytest.approx(max(events_of(folder, name).values()) + 1e-9, abs=1e-15)
