@@ -34,7 +34,7 @@ TEST_HZ    = 10e6
 # ----------------------------------------------------------------------------
 
 class Clock:
-    """Seconds each run takes, printed with the figures."""
+    """Seconds and processor seconds of each run, printed with the figures."""
 
     def __init__(self):
         self.times = {}
@@ -42,7 +42,7 @@ class Clock:
     def run(self, bench, name, body, header=None):
         start = time.monotonic()
         text = bench.simulate(name, body, header)
-        self.times[name] = time.monotonic() - start
+        self.times[name] = (time.monotonic() - start, bench.processor_seconds[name])
         return text
 
 
@@ -63,13 +63,16 @@ def nominal_currents(bench, clock):
 
 
 def range_moves(bench, clock, name):
-    clock.run(bench, f"transient_{name}", decks.transient_body(bench, decks.RANGES[name], name))
-    found = {}
-    for part, bits in (("slice", range(decks.SMALL_BITS)), ("upper", decks.UPPER_BITS)):
-        record = bench.folder / f"{part}_currents_{name}.txt"
-        delays = bench.folder / f"{part}_delays_{name}.txt"
-        found[part] = (moves.delays(delays, bits, decks.MOVES), read_record(record))
-    return moves.bit_moves(*found["slice"], *found["upper"], decks.MOVES)
+    def transient(part):
+        tag, move_list = f"{name}_{part}", decks.TRANSIENTS[part]
+        clock.run(bench, f"transient_{tag}", decks.transient_body(bench, decks.RANGES[name], tag, move_list))
+        found = []
+        for side, bits in (("slice", range(decks.SMALL_BITS)), ("upper", decks.UPPER_BITS)):
+            found += [moves.delays(bench.folder / f"{side}_delays_{tag}.txt", bits, move_list),
+                      read_record(bench.folder / f"{side}_currents_{tag}.txt")]
+        return (*found, move_list)
+
+    return moves.bit_moves(side_by_side(*(lambda part=part: transient(part) for part in decks.TRANSIENTS)))
 
 
 def side_by_side(*jobs):
@@ -160,8 +163,9 @@ def print_figures(figures, times):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print("note: noise_estimate and snr_estimate are estimates from .noise, "
           "since devices are silent in a transient")
-    for name, seconds in times.items():
+    for name, (seconds, processor) in times.items():
         print(f"seconds_{name} = {seconds:.1f}")
+        print(f"processor_seconds_{name} = {processor:.1f}")
 
 
 def main(program, run):

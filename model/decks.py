@@ -44,6 +44,7 @@ class Bench:
         self.corner  = environ["SIGNOFF_CORNER"]
         self.vdd     = float(environ["SIGNOFF_VDD"])
         self.pdk     = environ["PDK_ROOT"]
+        self.processor_seconds = {}
 
     def source(self, path):
         """An include of the project, with $ROOT and $PDK_ROOT written out."""
@@ -60,10 +61,14 @@ class Bench:
         path = self.deck(name, body, header)
         log = self.folder / f"{name}.log"
         with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                  stdout=handle, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            # Wait through wait4, which gives the run's own processor time.
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.processor_seconds[name] = usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|fatal error", text, re.M):
+        if process.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|fatal error", text, re.M):
             raise MeasureError(f"{name}: ngspice failed, see {log}")
         return text
 
@@ -240,8 +245,13 @@ def resistor_noise(log):
 # half a nanosecond after a rising clock edge, as the control logic's would,
 # and that edge is the time origin of each move. Every output is held at
 # mid-scale, so its ammeter carries the bits' current and feedthrough.
+# The plain moves and the delayed fall run as two decks side by side, each
+# from reset, so that the bench waits for a run of three moves, not five. The
+# rise comes at the first clock edge after reset, and its delays lie within
+# 0.1 ps of a rise that follows a fall at tt.
 
-MOVES      = (("rise", 15e-9), ("fall", 25e-9), ("rise", 35e-9), ("fall_delay", 45e-9))
+TRANSIENTS = {"plain":   (("rise", 5e-9), ("fall", 15e-9)),
+              "delayed": (("rise", 5e-9), ("fall_delay", 15e-9))}
 MOVE_START = 2.5e-9
 MOVE_STOP  = 12e-9
 
@@ -308,7 +318,7 @@ def upper_chain():
     return chain
 
 
-def transient_body(bench, level, tag):
+def transient_body(bench, level, tag, moves):
     # One kit instance of 2^k units a source and cascode, as the slice bench does.
     sources = [f"xsource{k} c{k} vbp vdda vdda sg13_hv_pmos w=2u l=4u m={2 ** k}\n"
                f"xcascode{k} s{k} vcas c{k} vdda sg13_hv_pmos w=1u l=0.5u m={2 ** k}" for k in UPPER_BITS]
@@ -323,7 +333,7 @@ def transient_body(bench, level, tag):
         "Rrst rst_source rst_n {source_ohm}",
         f"Vrange range_source vss {{vddd*{level}}}",
         "Rrange range_source range {source_ohm}",
-        word_source("code", MOVES), word_source("dly", MOVES, delayed=True),
+        word_source("code", moves), word_source("dly", moves, delayed=True),
         slice_part(),
         *[f"xls{k} code d{k} db{k} vddd vdda vss level_shifter\ncw_d{k} d{k} vss 10f" for k in UPPER_BITS],
         *sources,
@@ -332,9 +342,10 @@ def transient_body(bench, level, tag):
         *[f"Vop{k} outp{k} vss {{middle}}\nVon{k} outn{k} vss {{middle}}" for k in UPPER_BITS],
         ".control",
         "save i(vop) i(von) " + upper + " " + " ".join(" ".join(pair) for pair in probes),
-        f"tran 10p {stop_time(MOVES):.4e} 0 20p",
-        crossing_lines(range(SMALL_BITS), slice_probe, MOVES, f"slice_delays_{tag}.txt"),
-        crossing_lines(UPPER_BITS, upper_probe, MOVES, f"upper_delays_{tag}.txt"),
+        # A tenth of a nanosecond past the last window keeps its end inside the record.
+        f"tran 10p {stop_time(moves) + 0.1e-9:.4e} 0 20p",
+        crossing_lines(range(SMALL_BITS), slice_probe, moves, f"slice_delays_{tag}.txt"),
+        crossing_lines(UPPER_BITS, upper_probe, moves, f"upper_delays_{tag}.txt"),
         "set wr_singlescale\nset wr_vecnames",
         f"wrdata slice_currents_{tag}.txt i(vop) i(von)",
         f"wrdata upper_currents_{tag}.txt {upper}",

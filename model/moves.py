@@ -80,34 +80,44 @@ def transfer_time(time, current, edge):
 # Moves of the ten bits
 # ----------------------------------------------------------------------------
 
-def bit_moves(slice_delays, slice_record, upper_delays, upper_record, move_list):
+def bit_moves(transients):
     """Moves of every kind for bits 0 to 9.
 
-    Bits 6 to 9 have their own outputs in the deck. Bits 0 to 5 share the
-    slice's outputs, so they take bit 6's edge, which their drivers and
-    loads copy, and share the slice's feedthrough charge by their units.
-    Bits 6 to 9 have no delay buffer, so their delayed fall is a fall.
+    Each transient gives its slice delays and record, its upper delays and
+    record and its list of moves, and each kind of move is taken from the
+    first transient that makes it. Bits 6 to 9 have their own outputs in
+    the deck. Bits 0 to 5 share the slice's outputs, so they take bit 6's
+    edge, which their drivers and loads copy, and share the slice's
+    feedthrough charge by their units. Bits 6 to 9 have no delay buffer, so
+    their delayed fall is a fall.
     """
     units = 2.0 ** np.arange(SMALL_BITS)
-    edges = dict(move_list)
+    source = {}
+    for transient in transients:
+        for kind, edge in dict(transient[4]).items():
+            source.setdefault(kind, (edge, *transient[:4]))
+    if missing := {"rise", "fall", "fall_delay"} - source.keys():
+        raise MeasureError(f"no transient makes the move {', '.join(sorted(missing))}")
     found = {}
     for kind in ("rise", "fall"):
+        edge, _, _, upper_delays, upper_record = source[kind]
         width, charge_p, charge_n, step = [], [], [], []
         for column, k in enumerate(UPPER_BITS):
-            switch = edges[kind] + upper_delays[kind][column]
+            switch = edge + upper_delays[kind][column]
             outp, outn = upper_record.column(f"i(vop{k})"), upper_record.column(f"i(von{k})")
-            width.append(edge_width(transfer_time(upper_record.time, outp - outn, edges[kind])))
-            charge_p.append(charge(upper_record.time, outp, edges[kind], switch))
-            charge_n.append(charge(upper_record.time, outn, edges[kind], switch))
-            _, _, before, after = window(upper_record.time, outp, edges[kind])
+            width.append(edge_width(transfer_time(upper_record.time, outp - outn, edge)))
+            charge_p.append(charge(upper_record.time, outp, edge, switch))
+            charge_n.append(charge(upper_record.time, outn, edge, switch))
+            _, _, before, after = window(upper_record.time, outp, edge)
             step.append(abs(after - before))
-        found[kind] = [np.array(each) for each in (width, charge_p, charge_n, step)]
+        found[kind] = [np.array(each) for each in (width, charge_p, charge_n, step)] + [upper_delays[kind]]
     bits = {}
     for kind in ("rise", "fall", "fall_delay"):
         upper_kind = "fall" if kind == "fall_delay" else kind
-        width, upper_p, upper_n, upper_step = found[upper_kind]
-        share_p, share_n, share_step = slice_charges(slice_record, edges[kind], slice_delays[kind], units)
-        delay = np.concatenate((slice_delays[kind], upper_delays[upper_kind]))
+        width, upper_p, upper_n, upper_step, upper_delay = found[upper_kind]
+        edge, slice_delays, slice_record, _, _ = source[kind]
+        share_p, share_n, share_step = slice_charges(slice_record, edge, slice_delays[kind], units)
+        delay = np.concatenate((slice_delays[kind], upper_delay))
         charge_p = np.concatenate((share_p, upper_p))
         charge_n = np.concatenate((share_n, upper_n))
         sign = 1 if kind == "rise" else -1

@@ -166,3 +166,9 @@ def test_a_deck_that_ngspice_refuses_fails(tmp_path):
                "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "PDK_ROOT": "/none"}
     with pytest.raises(MeasureError):
         decks.Bench(environ).simulate("broken", "xmissing a b no_such_cell\n.op")
+
+
+def test_a_move_that_no_transient_makes_fails():
+    plain = (None, None, None, None, (("rise", 5e-9), ("fall", 15e-9)))
+    with pytest.raises(MeasureError, match="fall_delay"):
+        moves.bit_moves([plain])
