@@ -246,9 +246,9 @@ def resistor_noise(log):
 # and that edge is the time origin of each move. Every output is held at
 # mid-scale, so its ammeter carries the bits' current and feedthrough.
 # The plain moves and the delayed fall run as two decks side by side, each
-# from reset, so that the bench waits for a run of three moves, not five. The
-# rise comes at the first clock edge after reset, and its delays lie within
-# 0.1 ps of a rise that follows a fall at tt.
+# from reset, so that the longest run of the bench holds two moves, not four.
+# The rise comes at the first clock edge after reset, and its delays lie
+# within 0.1 ps of those of a rise that follows a fall at tt.
 
 TRANSIENTS = {"plain":   (("rise", 5e-9), ("fall", 15e-9)),
               "delayed": (("rise", 5e-9), ("fall_delay", 15e-9))}
