@@ -146,9 +146,9 @@ def test_upper_chain_keeps_each_bits_switch_pairs():
 
 def test_registered_codes_of_the_glitch_stimulus():
     stimulus = (ROOT / agreement.STIMULUS).read_text()
-    edges, codes = agreement.registered_codes(stimulus, 140e-9)
+    edges, codes = agreement.registered_codes(stimulus, 114e-9)
     at = dict(zip(np.round(edges * 1e9), codes))
-    assert (at[45], at[55], at[75], at[95], at[115]) == (0, 1023, 511, 512, 511)
+    assert (at[35], at[45], at[55], at[65], at[75], at[95]) == (0, 1023, 511, 511, 512, 511)
 
 
 def test_missing_environment_fails():
@@ -166,3 +166,9 @@ def test_a_deck_that_ngspice_refuses_fails(tmp_path):
                "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "PDK_ROOT": "/none"}
     with pytest.raises(MeasureError):
         decks.Bench(environ).simulate("broken", "xmissing a b no_such_cell\n.op")
+
+
+def test_a_move_that_no_transient_makes_fails():
+    plain = (None, None, None, None, (("rise", 5e-9), ("fall", 15e-9)))
+    with pytest.raises(MeasureError, match="fall_delay"):
+        moves.bit_moves([plain])
