@@ -148,10 +148,22 @@ run that fails leaves no figure file behind.
     make glitch CORNER=slow TEMP=105 RANGE=hi DELAY=off
     make linearity RANGE=lo SEEDS=16
     make crossings CORES=4
+    make op-check CORES=4
     make signoff
 
 `make typical`, `make glitch`, `make linearity` and `make crossings` print a
-line as each run starts and as it ends with its figure.
+line as each run starts and as it ends with its figure. `make glitch` gives
+the one record asked for and no mismatch sample. `make op-check` solves the
+operating point alone of every whole-DAC deck at the four CI corners, the
+nine crossings and every combination of the specification's words, at tt
+also for the four mismatch samples of the glitch row and with the deck's
+lines in three other orders, and ends with its counts of cases and
+failures.
+
+A testbench of the whole DAC holds rst_n low at time zero. The reset clears
+the control logic and pulls the master and slave of every re-timing
+flip-flop to code 0, so the DC point has one solution with clk at either
+level, and no nodeset is needed. The benches of this project set none.
 
 The timing slice is drawn by `make layout`, which `make all` includes.
 `make extract` is there for the extracted slice. It checks the slice's DRC
