@@ -786,15 +786,18 @@ Middle of each driver's strong pull-up      76      PMOS 0.15/1 um from the driv
                                                     gate on vss
 Switch nodes of the 17 spare pairs          34      isolation gates of the spare pairs on vss,
                                                     which tie both nodes to vdda
-Slave stack nodes s1, r1 of each flip-flop  20      PMOS 0.15/1 um from vdda, gated as the
-                                                    complement of the stack's foot
+Slave stack nodes s1, r1 of each flip-flop  20      PMOS 0.15/1 um from the slave's own
+                                                    output q or qb, gated as the complement
+                                                    of the stack's foot
 Keeper stack nodes fp, fn of each flip-flop 20      NMOS (fp) or PMOS (fn) 0.15/1 um, gated by
                                                     mb, the complement of the stack's device
 ==========================================  ======  =========================================
 
 Each flip-flop holds two of its four stack nodes starved in any one state,
-so all four get a path. Each path is the complement of the device that ties
-its node to the other rail, so no path carries current at DC. A 0.15/1 um
+so all four get a path. Each path conducts only while the device that ties
+its node to the other rail is off, so no path carries current at DC. The
+slave's paths take their level from the slave's own output, not from vdda
+(2.52). A 0.15/1 um
 device passes 21 uS (PMOS) and 78 uS (NMOS) at ss, -40 °C and 3.0 V, against
 the 1 nS asked for. The level shifters, clock buffers, bias generator,
 current array and delay stages hold every node through a conducting device
@@ -841,3 +844,32 @@ high. Each beats the 0.5 um NMOS that holds its node low and adds about 2 fF
 to it. Every whole-DAC bench holds rst_n low at time zero, as it always
 did, and sets no nodeset. The block benches that hold flip-flops without a
 reset tie rstn to vdda.
+
+2.52 Slave stack nodes charged to vdda
+--------------------------------------
+
+The first weak paths on the slave's stack nodes s1 and r1 were PMOS from
+vdda. While its branch is idle each node then sat at vdda instead of near
+the level of its output, and when clkb rose that charge flowed into the
+output that was rising. On the schematic the rising outputs of bits 6 and 9
+moved 34 ps early. The first redraw of the slice gave s1 and r1 about 5.5
+fF of wire each, and the slice's own skew row rose to 0.93 pV·s at ss_hot
+and 1.04 at ss_cold against 0.8 (0.50 and 0.68 before). The paths now run
+from q to s1 and from qb to r1, gated by mb and m, so an idle node follows
+its own output. With the slave's reset device at 1 um instead of 2 um,
+every latch edge of bits 6 and 9 on the schematic lies within 5 ps of the
+design before the reset, and the operating point converged in the nine
+op-only cases of 2.51.
+
+2.53 Slice redraw moved the riser columns
+-----------------------------------------
+
+The first redraw inserted the new flip-flop strips inside the rows, which
+shifted every later strip and reassigned the riser columns. Bit 4's q and
+qb risers ended side by side, their coupling rose from 3.8 to 10.2 fF, the
+slice's skew area at tt rose from 0.008 to 1.80 pV·s and bit 0's gates
+crossed at 1.42 V. The new strips now stand at the row ends, each row starts
+left by their width, and the new nets take the outer tracks and late risers
+with a free column on each side, so the old nets keep their places and
+loads within 1 fF.
+
