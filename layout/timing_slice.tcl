@@ -64,12 +64,16 @@ set retime_ff_n {
 }
 
 # Holding and reset devices of the flip-flop. The 0.15 um devices hold the
-# stack nodes s1, r1, fp and fn, and the 2 um pair resets mb and qb while
-# rstn is low. They stand left of the flip-flop, qb nearest to it.
+# keeper nodes fp and fn and tie the stack nodes s1 and r1 to q and qb. The
+# reset devices pull mb (2 um) and qb (1 um) up while rstn is low. They
+# stand left of the flip-flop, the tie of s1 nearest to it and that of r1
+# next, so that the two stack nodes stay short.
 set hold_ff_p {
     {            0.15  fn    1.0  mb   vdda}
-    {            0.15  s1    1.0  mb   vdda  1.0 m    r1}
-    {            2.0   mb    0.4  rstn vdda  0.4 rstn qb}
+    {            2.0   vdda  0.4  rstn mb}
+    {            1.0   vdda  0.4  rstn qb}
+    {            0.15  qb    1.0  m    r1}
+    {            0.15  q     1.0  mb   s1}
 }
 set hold_ff_n {
     {            0.15  fp    1.0  mb   vss}
@@ -319,7 +323,8 @@ proc channel_nets {pins side rail inward} {
 # dir points away from the row. Records each track as a landing. One track
 # is left empty before each held net, so that the held nets load no signal
 # track and each other little. Held nets of an NMOS row land across the row
-# instead. Returns the count of tracks.
+# instead, and the stack nodes drop to that line from the PMOS row. Returns
+# the count of tracks.
 proc channel {pins side rail rail_y edge dir axis inward} {
     lassign [channel_nets $pins $side $rail $inward] signal held
     set nets [concat $signal $held]
@@ -333,8 +338,17 @@ proc channel {pins side rail rail_y edge dir axis inward} {
         incr i
     }
     set across {}
+    set dropped {}
     foreach p $pins {
         lassign $p what net x l half
+        if {[drops $what $net $side]} {
+            set yd [expr {$::Y(ff.n) + [dict get $::row_nets $net]}]
+            rect m1 [expr {$x - 0.15}] $yd [expr {$x + 0.15}] $axis
+            via1 $x $yd
+            lappend ::drop_at($net) $x
+            lappend dropped $net
+            continue
+        }
         if {$net eq $rail && $what eq "node" && $side eq "diff"} {
             rect m1 [expr {$x - 0.15}] $axis [expr {$x + 0.15}] $rail_y
             continue
@@ -378,6 +392,7 @@ proc channel {pins side rail rail_y edge dir axis inward} {
         if {$net in $::held_nets || ![info exists ::held_at($net,$x)]} { lappend own($net) $x }
     }
     foreach net $nets {
+        if {$net in $dropped} continue
         set centre none
         if {[llength $own($net)]} {
             set centre [expr {([tcl::mathfunc::min {*}$own($net)] + [tcl::mathfunc::max {*}$own($net)]) / 2.0}]
@@ -385,6 +400,10 @@ proc channel {pins side rail rail_y edge dir axis inward} {
         land $net $y($net) $lo($net) $hi($net) $centre
     }
     foreach net $across {
+        foreach x [expr {[info exists ::drop_at($net)] ? $::drop_at($net) : {}}] {
+            set lo($net) [expr {min($lo($net), $x)}]
+            set hi($net) [expr {max($hi($net), $x)}]
+        }
         land $net [expr {$axis + [dict get $::row_nets $net]}] $lo($net) $hi($net)
     }
     return $i
@@ -394,6 +413,13 @@ proc channel {pins side rail rail_y edge dir axis inward} {
 proc in_row {what net side} {
     return [expr {$::row_kind eq "n" && $side eq "diff" && $what eq "node" \
                   && [dict exists $::row_nets $net]}]
+}
+
+# Stack nodes of the PMOS flip-flop row that drop in Metal1 to their lines
+# across the n row
+proc drops {what net side} {
+    return [expr {$::row_kind eq "p" && $side eq "diff" && $what eq "node" \
+                  && $net in $::drop_nets}]
 }
 
 # Height that a channel of n tracks takes
@@ -771,6 +797,11 @@ set held_nets    {rstn s1 r1 fp fn pull_n pull_p}
 # channel tracks, since every track there lengthens the risers of q and qb,
 # which run side by side in bit 5.
 set row_nets     {s1 1.12 r1 -1.12 fp 0.0}
+# The stack nodes s1 and r1 drop from their holding devices straight down in
+# Metal1, across the gate channels, to those lines, and take no riser, since
+# their wire now loads q and qb. Their tracks above the p row stay empty, so
+# that no older track or row moves.
+set drop_nets    {s1 r1}
 set inward_rows  {stage.n stage.p drive.p drive.n}
 set centred_rows {sw ca}
 # The switch and cascode rows sit centred under the two drivers, so that the
@@ -792,6 +823,7 @@ proc bit {k x0} {
                          [measure {*}[lrange [dict get $rows drive.n] 0 1]])}]
     set indent [tcl::mathfunc::max {*}[lmap row [dict values $rows] {lindex $row 2}]]
     array unset ::held_at
+    array unset ::drop_at
     dict for {name row} $rows {
         lassign $row kind strips lead
         set ::inward [expr {$name in $::inward_rows}]
