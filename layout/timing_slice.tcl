@@ -27,7 +27,7 @@ set bit_sizes {
     2 {            1      series    2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    4       18.0   7        3.5  }
     3 {            2      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    8       16.8   14.4     7.2  }
     4 {            4      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    16      14.4   18.4     9.2  }
-    5 {            8      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    32      9.6    12.4     6.2  }
+    5 {            8      parallel  2.0  1.0  1.2  1.35  2.0  0.6  2.0  1.0    32      9.6    11.0     5.5  }
 }
 
 # Dummy inputs sit at the outer ends of the driver rows and dummy gates in

@@ -132,10 +132,10 @@ xlpn4 vdda ln4 vdda vdda sg13_hv_pmos w=18.4u l=1.2u  ng=1 m=1
 xlnn4 vss  ln4 vss  vss  sg13_hv_nmos w=9.2u l=1.35u ng=1 m=1
 xlpp4 vdda lp4 vdda vdda sg13_hv_pmos w=18.4u l=1.2u  ng=1 m=1
 xlnp4 vss  lp4 vss  vss  sg13_hv_nmos w=9.2u l=1.35u ng=1 m=1
-xlpn5 vdda ln5 vdda vdda sg13_hv_pmos w=12.4u l=1.2u  ng=1 m=1
-xlnn5 vss  ln5 vss  vss  sg13_hv_nmos w=6.2u l=1.35u ng=1 m=1
-xlpp5 vdda lp5 vdda vdda sg13_hv_pmos w=12.4u l=1.2u  ng=1 m=1
-xlnp5 vss  lp5 vss  vss  sg13_hv_nmos w=6.2u l=1.35u ng=1 m=1
+xlpn5 vdda ln5 vdda vdda sg13_hv_pmos w=11u l=1.2u  ng=1 m=1
+xlnn5 vss  ln5 vss  vss  sg13_hv_nmos w=5.5u l=1.35u ng=1 m=1
+xlpp5 vdda lp5 vdda vdda sg13_hv_pmos w=11u l=1.2u  ng=1 m=1
+xlnp5 vss  lp5 vss  vss  sg13_hv_nmos w=5.5u l=1.35u ng=1 m=1
 xgdn0 vdda gn0 vdda vdda sg13_hv_pmos w=18.9u l=0.4u ng=1 m=1
 xgdp0 vdda gp0 vdda vdda sg13_hv_pmos w=18.9u l=0.4u ng=1 m=1
 xgdn1 vdda gn1 vdda vdda sg13_hv_pmos w=18.6u l=0.4u ng=1 m=1
