@@ -61,7 +61,7 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb rstn_h en enb vctrl
 * gates sit on vss, so that its switch nodes stay tied to vdda behind an off
 * switch instead of floating.
 *
-* Each stage line also carries dummy inputs of eight driver inputs' worth, so
+* Each stage line also carries dummy inputs of 7.7 driver inputs' worth, so
 * that bit 0, whose line has no dummies, leads bit 9 by about its delay
 * buffer's delay. The wire loads are those of bit 5 on the extracted slice
 * (q, qb, an, ap), about twice its stage lines, since each line of bits 6
@@ -71,10 +71,10 @@ xbn6a   q6  q6  an6 vss  vdda vdda vss vdb
 xbn6b   an6 an6 ln6 vss  vdda vdda vss vdb
 xbp6a   qb6 qb6 ap6 vss  vdda vdda vss vdb
 xbp6b   ap6 ap6 lp6 vss  vdda vdda vss vdb
-xln6p vdda ln6 vdda vdda sg13_hv_pmos w=16u l=1.2u  ng=1 m=1
-xln6n vss  ln6 vss  vss  sg13_hv_nmos w=8u l=1.35u ng=1 m=1
-xlp6p vdda lp6 vdda vdda sg13_hv_pmos w=16u l=1.2u  ng=1 m=1
-xlp6n vss  lp6 vss  vss  sg13_hv_nmos w=8u l=1.35u ng=1 m=1
+xln6p vdda ln6 vdda vdda sg13_hv_pmos w=15.4u l=1.2u  ng=1 m=1
+xln6n vss  ln6 vss  vss  sg13_hv_nmos w=7.7u l=1.35u ng=1 m=1
+xlp6p vdda lp6 vdda vdda sg13_hv_pmos w=15.4u l=1.2u  ng=1 m=1
+xlp6n vss  lp6 vss  vss  sg13_hv_nmos w=7.7u l=1.35u ng=1 m=1
 cw_q6  q6  vss 23f
 cw_qb6 qb6 vss 23f
 cw_an6 an6 vss 16f
@@ -126,10 +126,10 @@ xbn7a   q7  q7  an7 vss  vdda vdda vss vdb
 xbn7b   an7 an7 ln7 vss  vdda vdda vss vdb
 xbp7a   qb7 qb7 ap7 vss  vdda vdda vss vdb
 xbp7b   ap7 ap7 lp7 vss  vdda vdda vss vdb
-xln7p vdda ln7 vdda vdda sg13_hv_pmos w=16u l=1.2u  ng=1 m=1
-xln7n vss  ln7 vss  vss  sg13_hv_nmos w=8u l=1.35u ng=1 m=1
-xlp7p vdda lp7 vdda vdda sg13_hv_pmos w=16u l=1.2u  ng=1 m=1
-xlp7n vss  lp7 vss  vss  sg13_hv_nmos w=8u l=1.35u ng=1 m=1
+xln7p vdda ln7 vdda vdda sg13_hv_pmos w=15.4u l=1.2u  ng=1 m=1
+xln7n vss  ln7 vss  vss  sg13_hv_nmos w=7.7u l=1.35u ng=1 m=1
+xlp7p vdda lp7 vdda vdda sg13_hv_pmos w=15.4u l=1.2u  ng=1 m=1
+xlp7n vss  lp7 vss  vss  sg13_hv_nmos w=7.7u l=1.35u ng=1 m=1
 cw_q7  q7  vss 23f
 cw_qb7 qb7 vss 23f
 cw_an7 an7 vss 16f
@@ -181,10 +181,10 @@ xbn8a   q8  q8  an8 vss  vdda vdda vss vdb
 xbn8b   an8 an8 ln8 vss  vdda vdda vss vdb
 xbp8a   qb8 qb8 ap8 vss  vdda vdda vss vdb
 xbp8b   ap8 ap8 lp8 vss  vdda vdda vss vdb
-xln8p vdda ln8 vdda vdda sg13_hv_pmos w=16u l=1.2u  ng=1 m=1
-xln8n vss  ln8 vss  vss  sg13_hv_nmos w=8u l=1.35u ng=1 m=1
-xlp8p vdda lp8 vdda vdda sg13_hv_pmos w=16u l=1.2u  ng=1 m=1
-xlp8n vss  lp8 vss  vss  sg13_hv_nmos w=8u l=1.35u ng=1 m=1
+xln8p vdda ln8 vdda vdda sg13_hv_pmos w=15.4u l=1.2u  ng=1 m=1
+xln8n vss  ln8 vss  vss  sg13_hv_nmos w=7.7u l=1.35u ng=1 m=1
+xlp8p vdda lp8 vdda vdda sg13_hv_pmos w=15.4u l=1.2u  ng=1 m=1
+xlp8n vss  lp8 vss  vss  sg13_hv_nmos w=7.7u l=1.35u ng=1 m=1
 cw_q8  q8  vss 23f
 cw_qb8 qb8 vss 23f
 cw_an8 an8 vss 16f
@@ -236,10 +236,10 @@ xbn9a   q9  q9  an9 vss  vdda vdda vss vdb
 xbn9b   an9 an9 ln9 vss  vdda vdda vss vdb
 xbp9a   qb9 qb9 ap9 vss  vdda vdda vss vdb
 xbp9b   ap9 ap9 lp9 vss  vdda vdda vss vdb
-xln9p vdda ln9 vdda vdda sg13_hv_pmos w=16u l=1.2u  ng=1 m=1
-xln9n vss  ln9 vss  vss  sg13_hv_nmos w=8u l=1.35u ng=1 m=1
-xlp9p vdda lp9 vdda vdda sg13_hv_pmos w=16u l=1.2u  ng=1 m=1
-xlp9n vss  lp9 vss  vss  sg13_hv_nmos w=8u l=1.35u ng=1 m=1
+xln9p vdda ln9 vdda vdda sg13_hv_pmos w=15.4u l=1.2u  ng=1 m=1
+xln9n vss  ln9 vss  vss  sg13_hv_nmos w=7.7u l=1.35u ng=1 m=1
+xlp9p vdda lp9 vdda vdda sg13_hv_pmos w=15.4u l=1.2u  ng=1 m=1
+xlp9n vss  lp9 vss  vss  sg13_hv_nmos w=7.7u l=1.35u ng=1 m=1
 cw_q9  q9  vss 23f
 cw_qb9 qb9 vss 23f
 cw_an9 an9 vss 16f
