@@ -873,3 +873,40 @@ left by their width, and the new nets take the outer tracks and late risers
 with a free column on each side, so the old nets keep their places and
 loads within 1 fF.
 
+
+2.54 Lead profile after the reset
+---------------------------------
+
+With the reset and the weak paths drawn, the slice switched 50 to 85 ps
+later against bits 6 to 9 than before (whole-DAC glitch at tt 0.92 pV·s),
+and its own skew row gave 0.93 pV·s at ss_hot and ss_cold against 0.8. The
+slice is 7 um wider, its clock lines carry about 20% more wire, and q and qb
+carry the ties and the reset device. Trials at ss_hot on the extracted
+slice with wire capacitance edited showed q and qb wiring and the clock
+lines as the levers, and s1 and r1 as the weakest. The lead profile was set
+again on the extracted slice with the dummy inputs of 2.33. Bit 5's stage
+lines went from 12.4/6.2 to 11/5.5 um (0.7 dummy input less) and each stage
+line of bits 6 to 9 from six to 7.7 dummy inputs. The table gives the
+slice's own skew row before the reset, after the redraw and after the new
+profile, in pV·s.
+
+=======  ============  ===========  ===============
+Corner   Before reset  Redraw       New profile
+=======  ============  ===========  ===============
+tt       0.008         0.254        0.057
+ss_hot   0.503         0.934        0.492
+ss_cold  0.678         0.932        0.590
+ff_cold  0.537         0.342        0.564
+=======  ============  ===========  ===============
+
+The skews of bits 0 to 5 against bit 9 at tt in the whole-DAC glitch run
+are 745, 121, -61, -64, -23 and -5 ps, within 7 ps of the 753, 122, -65,
+-70, -26 and -2 ps before the reset. The net glitch at tt is 0.83 pV·s
+instead of 0.003, with lobes of +0.85 and -1.68 pV·s instead of +0.98 and
+-0.97, and 2.12 pV·s at ss_cold against the stretch row's 2 (1.30 before).
+Taking the 12 pull-up holders out of that netlist gave 0.827 pV·s, and the
+spare pairs' isolation gates back on vdda gave 0.833, so neither moves it.
+The net area now rests on the latch outputs' edges, which the flip-flop's
+ties and reset device load, rather than on the half-transfer times. The
+reduced gate swing, which redraws the drivers and sets the profile again,
+takes it up.
