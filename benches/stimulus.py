@@ -33,7 +33,9 @@ FULL     = 2 ** BITS - 1
 # full-scale step of the glitch benches is held one period and read over
 # the 1 ns before HELD_ONE, after it has settled (latency 7.2 to 9.3 ns at
 # the corners) and before the next code moves the output. The last event of
-# a bench is followed by nothing, so its window closes at LAST.
+# a bench is followed by nothing, so its window closes at LAST. The settling
+# bench keeps SETTLED for its last step, since the source gate line needs the
+# longer wait to come back within the bias-drift check.
 
 # The carry is followed by the step back to 511, where the source-node row
 # looks as well.
@@ -76,7 +78,7 @@ def settling_events():
     return {"up_edge":   edge(WARM_UP),
             "up_end":    edge(WARM_UP) + SETTLED,
             "down_edge": edge(WARM_UP + 2),
-            "down_end":  edge(WARM_UP + 2) + LAST}
+            "down_end":  edge(WARM_UP + 2) + SETTLED}
 
 
 def levels_events(codes):

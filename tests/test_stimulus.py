@@ -132,7 +132,7 @@ def test_delay_falls_while_the_carry_code_is_held(folder):
 
 
 @pytest.mark.parametrize("name, stop", [("glitch", 114e-9), ("glitch_delay", 134e-9),
-                                        ("settling", 84e-9), ("power", 86e-9)])
+                                        ("settling", 90e-9), ("power", 86e-9)])
 def test_stop_time_is_one_nanosecond_after_the_last_window(folder, name, stop):
     text = (folder / f"{name}.inc").read_text()
     found = seconds(re.search(r"^\.param stop_time = (\S+)$", text, re.M).group(1))
