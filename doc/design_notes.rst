@@ -910,3 +910,19 @@ The net area now rests on the latch outputs' edges, which the flip-flop's
 ties and reset device load, rather than on the half-transfer times. The
 reduced gate swing, which redraws the drivers and sets the profile again,
 takes it up.
+
+2.55 Model moves that copy the carry
+------------------------------------
+
+After the lead profile of 2.54 the agreement row read 40.4% at tt, the
+model giving -4.13 pV·s against -2.94 on the transistors. The same figure
+came with the model decks of before 2.49, so the split of the decks was not
+the cause. Each model move switched all ten bits the same way, and bit 9's
+rise then came 5.2 ps after the fall of bits 6 to 8, while at the carry,
+where they move against each other on the same lines, the whole DAC puts
+them 0.28 ps apart. Bits 6 to 8 carry 448 units, so that gap alone gave
+-1.2 pV·s. Each model move now copies the carry, bits 0 to 8 one way and
+bit 9 the other, from a start word of 511, and bit 9's rise is read at the
+move where the others fall. In the same run the model gives -2.98 against
+-2.94 pV·s, an error of 1.4% (`signoff sim` of the agreement bench at tt,
+model and extracted slice).

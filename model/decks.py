@@ -245,26 +245,45 @@ def resistor_noise(log):
 # half a nanosecond after a rising clock edge, as the control logic's would,
 # and that edge is the time origin of each move. Every output is held at
 # mid-scale, so its ammeter carries the bits' current and feedthrough.
-# The plain moves and the delayed fall run as two decks side by side, each
-# from reset, so that the longest run of the bench holds two moves, not four.
-# The rise comes at the first clock edge after reset, and its delays lie
-# within 0.1 ps of those of a rise that follows a fall at tt.
+# Each move copies the major carry, bits 0 to 8 one way and bit 9 the other,
+# so that the lines that all bits share carry the carry's balanced load. The
+# start word 511 is registered at the first edge after reset and is not
+# measured. The plain moves and the delayed fall run as two decks side by
+# side, each from reset.
 
-TRANSIENTS = {"plain":   (("rise", 5e-9), ("fall", 15e-9)),
-              "delayed": (("rise", 5e-9), ("fall_delay", 15e-9))}
+TRANSIENTS = {"plain":   (("start", 5e-9), ("fall", 15e-9), ("rise", 25e-9)),
+              "delayed": (("start", 5e-9), ("fall_delay", 15e-9))}
+TOP_BIT    = 9
 MOVE_START = 2.5e-9
 MOVE_STOP  = 12e-9
+
+# kinds of move after which each line is high
+LOW_HIGH   = {"start", "rise"}
+TOP_HIGH   = {"fall", "fall_delay"}
+DELAY_HIGH = {"fall_delay"}
 
 
 def stop_time(moves):
     return moves[-1][1] + MOVE_STOP
 
 
-def word_source(name, moves, delayed=False):
-    """PWL of a 1.2 V line: the word's bits after each move, or the bypass for delayed moves."""
-    points, level = ["0 0"], 0
+def measured(moves):
+    """The moves whose delays and currents the model takes."""
+    return [(kind, edge) for kind, edge in moves if kind != "start"]
+
+
+def own_kind(kind, k):
+    """The move in which bit k makes a move of this kind, since bit 9 moves against the rest."""
+    if k == TOP_BIT and kind in ("rise", "fall"):
+        return {"rise": "fall", "fall": "rise"}[kind]
+    return kind
+
+
+def word_source(name, moves, high):
+    """PWL of a 1.2 V line, high after each move whose kind is in high."""
+    points, level = ["0 0"], False
     for kind, edge in moves:
-        new = (kind == "fall_delay") if delayed else (kind == "rise")
+        new = kind in high
         if new != level:
             start = edge + 0.5e-9
             points += [f"{start:.4e} {{vddd*{int(level)}}}", f"{start + 100e-12:.4e} {{vddd*{int(new)}}}"]
@@ -275,7 +294,7 @@ def word_source(name, moves, delayed=False):
 def crossing_lines(bits, probe, moves, record):
     """A .meas of each bit's half transfer after each move's edge, and its echo."""
     lines, redirect = [], ">"
-    for kind, edge in moves:
+    for kind, edge in measured(moves):
         for k in bits:
             xp, xn = probe(k)
             name = f"{kind}_{k}_{round(edge * 1e9)}"
@@ -333,9 +352,11 @@ def transient_body(bench, level, tag, moves):
         "Rrst rst_source rst_n {source_ohm}",
         f"Vrange range_source vss {{vddd*{level}}}",
         "Rrange range_source range {source_ohm}",
-        word_source("code", moves), word_source("dly", moves, delayed=True),
+        word_source("code", moves, LOW_HIGH), word_source("top", moves, TOP_HIGH),
+        word_source("dly", moves, DELAY_HIGH),
         slice_part(),
-        *[f"xls{k} code d{k} db{k} vddd vdda vss level_shifter\ncw_d{k} d{k} vss 10f" for k in UPPER_BITS],
+        *[f"xls{k} {'top' if k == TOP_BIT else 'code'} d{k} db{k} vddd vdda vss level_shifter\ncw_d{k} d{k} vss 10f"
+          for k in UPPER_BITS],
         *sources,
         upper_chain(),
         "Vop outp vss {middle}", "Von outn vss {middle}",

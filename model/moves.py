@@ -15,7 +15,7 @@ current, outp less outn, which the common dip of both outputs leaves alone.
 import numpy as np
 
 from measure.record import MeasureError, level_before, read_events, segment, trapezoid
-from model.decks import MOVE_START, MOVE_STOP, SMALL_BITS, UPPER_BITS
+from model.decks import MOVE_START, MOVE_STOP, SMALL_BITS, UPPER_BITS, measured, own_kind
 from model.ratiosteer_model import BITS, Moves, edge_width
 
 
@@ -26,9 +26,9 @@ from model.ratiosteer_model import BITS, Moves, edge_width
 def delays(path, bits, moves):
     """Delay of each bit for each move, in s, by kind of move."""
     events = read_events(path, [f"delay_{kind}_{k}_{round(edge * 1e9)}"
-                                for kind, edge in moves for k in bits])
+                                for kind, edge in measured(moves) for k in bits])
     found = {}
-    for kind, edge in moves:
+    for kind, edge in measured(moves):
         found[kind] = np.array([events[f"delay_{kind}_{k}_{round(edge * 1e9)}"] for k in bits])
         if not np.all((found[kind] > MOVE_START) & (found[kind] < MOVE_STOP)):
             raise MeasureError(f"{path}: a {kind} delay outside the move window")
@@ -85,7 +85,9 @@ def bit_moves(transients):
 
     Each transient gives its slice delays and record, its upper delays and
     record and its list of moves, and each kind of move is taken from the
-    first transient that makes it. Bits 6 to 9 have their own outputs in
+    first transient that makes it. Bit 9 moves against bits 0 to 8, so its
+    rise is read at the move that they make as a fall, and its fall at
+    their rise. Bits 6 to 9 have their own outputs in
     the deck. Bits 0 to 5 share the slice's outputs, so they take bit 6's
     edge, which their drivers and loads copy, and share the slice's
     feedthrough charge by their units. Bits 6 to 9 have no delay buffer, so
@@ -94,23 +96,25 @@ def bit_moves(transients):
     units = 2.0 ** np.arange(SMALL_BITS)
     source = {}
     for transient in transients:
-        for kind, edge in dict(transient[4]).items():
+        for kind, edge in measured(transient[4]):
             source.setdefault(kind, (edge, *transient[:4]))
     if missing := {"rise", "fall", "fall_delay"} - source.keys():
         raise MeasureError(f"no transient makes the move {', '.join(sorted(missing))}")
     found = {}
     for kind in ("rise", "fall"):
-        edge, _, _, upper_delays, upper_record = source[kind]
-        width, charge_p, charge_n, step = [], [], [], []
+        width, charge_p, charge_n, step, delay = [], [], [], [], []
         for column, k in enumerate(UPPER_BITS):
-            switch = edge + upper_delays[kind][column]
+            own = own_kind(kind, k)
+            edge, _, _, upper_delays, upper_record = source[own]
+            delay.append(upper_delays[own][column])
+            switch = edge + delay[-1]
             outp, outn = upper_record.column(f"i(vop{k})"), upper_record.column(f"i(von{k})")
             width.append(edge_width(transfer_time(upper_record.time, outp - outn, edge)))
             charge_p.append(charge(upper_record.time, outp, edge, switch))
             charge_n.append(charge(upper_record.time, outn, edge, switch))
             _, _, before, after = window(upper_record.time, outp, edge)
             step.append(abs(after - before))
-        found[kind] = [np.array(each) for each in (width, charge_p, charge_n, step)] + [upper_delays[kind]]
+        found[kind] = [np.array(each) for each in (width, charge_p, charge_n, step, delay)]
     bits = {}
     for kind in ("rise", "fall", "fall_delay"):
         upper_kind = "fall" if kind == "fall_delay" else kind
