@@ -248,11 +248,10 @@ def resistor_noise(log):
 # Each move copies the major carry, bits 0 to 8 one way and bit 9 the other,
 # so that the lines that all bits share carry the carry's balanced load. The
 # start word 511 is registered at the first edge after reset and is not
-# measured. The plain moves and the delayed fall run as two decks side by
-# side, each from reset.
+# measured. The moves run in one deck, not in decks side by side, since CI
+# runs the model bench at every corner and its cores are better spent so.
 
-TRANSIENTS = {"plain":   (("start", 5e-9), ("fall", 15e-9), ("rise", 25e-9)),
-              "delayed": (("start", 5e-9), ("fall_delay", 15e-9))}
+TRANSIENTS = {"moves": (("start", 5e-9), ("fall", 15e-9), ("rise", 25e-9), ("fall_delay", 35e-9))}
 TOP_BIT    = 9
 MOVE_START = 2.5e-9
 MOVE_STOP  = 12e-9

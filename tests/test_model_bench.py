@@ -175,7 +175,7 @@ def test_a_move_that_no_transient_makes_fails():
 
 
 def test_moves_copy_the_carry_with_bit_9_against_the_rest():
-    plain = decks.TRANSIENTS["plain"]
+    plain = decks.TRANSIENTS["moves"]
     code = decks.word_source("code", plain, decks.LOW_HIGH)
     top = decks.word_source("top", plain, decks.TOP_HIGH)
     # 511 after the start, 512 after the fall, 511 after the rise
@@ -183,4 +183,4 @@ def test_moves_copy_the_carry_with_bit_9_against_the_rest():
     assert "5.6000e-09" not in top and "1.5600e-08 {vddd*1}" in top and "2.5600e-08 {vddd*0}" in top
     assert decks.own_kind("rise", 9) == "fall" and decks.own_kind("fall", 9) == "rise"
     assert decks.own_kind("rise", 8) == "rise" and decks.own_kind("fall_delay", 9) == "fall_delay"
-    assert [kind for kind, _ in decks.measured(plain)] == ["fall", "rise"]
+    assert [kind for kind, _ in decks.measured(plain)] == ["fall", "rise", "fall_delay"]
