@@ -8,6 +8,7 @@ set -u -o pipefail
 kind=$1 corner=$2 temp=$3 range=$4 delay=$5 seeds=$6
 config=${DESIGN_CONFIG:-signoff/ratiosteer.toml}
 results=${DESIGN_RESULTS:-build/results}
+runs=${DESIGN_RUNS:-build/signoff}
 
 fail() { echo "error: $*" >&2; exit 2; }
 
@@ -51,17 +52,32 @@ esac
 # A failed run leaves its log in build/results/failed and no figure file.
 # Each run prints a line as it starts and one with its figure as it ends,
 # and LOG=1 prints its whole log after that.
+# The end line gives the bench's first row as signoff judged it, or for a
+# bench that no row names its figure from the run's logs, since signoff's
+# own line of figures is cut short. A run with neither has failed.
+figure_of() {
+  local log=$1 out=$2 bench=$3 figure=$4 row
+  row=$(grep -m 1 -E "^row " "$log" | sed 's/^row //')
+  if [ -n "$row" ]; then
+    echo "$row"
+  else
+    # Benches with no post step echo their figures in run.log.
+    { cat "$out"/spec/"$bench"/*/post.log "$out"/spec/"$bench"/*/run.log 2> /dev/null || true; } \
+      | grep -m 1 -o -E "^$figure = \S+"
+  fi
+}
+
 run() {
   local bench=$1 tag=$2 figure=$3; shift 3
-  local log=$results/$bench.$tag.txt start=$SECONDS
+  local log=$results/$bench.$tag.txt out=$runs/design.$bench.$tag start=$SECONDS summary=""
   mkdir -p $results/failed
   rm -f "$log"
   echo "$(date +%T) start $bench $tag: signoff sim $config $bench $*"
-  if signoff sim $config "$bench" --out build/signoff/design.$bench.$tag "$@" > "$log.tmp" 2>&1 \
-     && ! grep -q -E "not measured|gave no value|ERROR" "$log.tmp"; then
+  if signoff sim $config "$bench" --out $out "$@" > "$log.tmp" 2>&1 \
+     && ! grep -q -E "not measured|gave no value|ERROR" "$log.tmp" \
+     && summary=$(figure_of "$log.tmp" $out "$bench" "$figure") && [ -n "$summary" ]; then
     mv "$log.tmp" "$log"
-    echo "$(date +%T) end   $bench $tag after $((SECONDS - start)) s:" \
-         "$(grep -o -E "\b$figure=[^,]*" "$log" | head -n 1)"
+    echo "$(date +%T) end   $bench $tag after $((SECONDS - start)) s: $summary"
     [ "${LOG:-0}" = 1 ] && cat "$log"
     return 0
   else
