@@ -926,3 +926,28 @@ bit 9 the other, from a start word of 511, and bit 9's rise is read at the
 move where the others fall. In the same run the model gives -2.98 against
 -2.94 pV·s, an error of 1.4% (`signoff sim` of the agreement bench at tt,
 model and extracted slice).
+
+2.56 Glitch with vctrl 10% off its value
+----------------------------------------
+
+The glitch bench at tt on the extracted slice was run with vctrl at 1.8 V
+and 2.2 V in place of 2.0 V, each by `signoff sim` of the glitch bench with
+no mismatch sample on a copy whose operating-point file held the other
+value. Both found their operating point and reached the transient. The
+table gives the signed net area at the major carry, its two lobes and the
+half transfer of bits 0 to 2 against bit 9, which sits at 7.863 ns after
+the edge in each run. The 2.0 V row is the CI run at tt.
+
+=====  =============  ==================  =================
+vctrl  Net (pV·s)     Lobes (pV·s)        Bits 0, 1, 2 (ps)
+=====  =============  ==================  =================
+1.8 V  +0.46          +1.39 / -0.93       +1076, +309, +41
+2.0 V  -0.83          +0.85 / -1.68       +745, +121, -61
+2.2 V  -1.71          +0.60 / -2.31       +520, -18, -129
+=====  =============  ==================  =================
+
+A higher vctrl shortens every buffer's delay, so the small bits fall
+earlier against bit 9's rise and the net area goes negative by about 0.45
+pV·s for each 0.1 V. Both runs meet the glitch row and stay inside the 2
+pV·s stretch. The skew of bits 6 to 8 moved by less than 0.1 ps and the
+source-node rise by less than 1 mV.

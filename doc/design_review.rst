@@ -253,7 +253,93 @@ the test or run that covers it.
      - The settling bench prints the time that bit 9's off-going gate
        passes 1.35 V beside the settling time and the kick, 146 to 152 ps at tt in CI.
 
-4. Checked and sound
+4. Review of the drawn slice
+============================
+
+The second build, with the drive path that makes before it breaks and the
+slice drawn and extracted, was read in the same way, and the glitch deck's
+operating point was solved again with its lines in another order. Findings
+22 to 26 came from that reading. The repairs of findings 22 and 23 changed
+the plan, which was read once more and gave findings 27 to 31. The table
+below gives the findings that the release repairs or records, findings 27 to
+29 being those of the reduced gate swing, which stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 22
+     - The whole DAC found its DC point only in the committed order of each
+       deck's lines. With four source lines of the glitch deck moved above
+       the stimulus, gmin and source stepping failed at tt. The second
+       mismatch sample, 7 of 27 crossings and the glitch at vctrl 2.2 V
+       stopped at the operating point in the same way.
+     - high
+     - Every node of the project's own cells has a weak path of at least
+       1 nS at -40 °C, and every re-timing flip-flop is reset by rst_n
+       through two PMOS on its master and slave, so that the DC point has
+       one solution with rst_n low at time zero. The decks set no nodeset.
+     - ``make op-check`` solves the operating point alone of every whole-DAC
+       deck over corners, crossings, words, line orders and mismatch
+       samples. It gave 168 cases and no failure on commit d10ecbe, each by
+       dynamic gmin (ratiosteer crossings, section 8.3).
+   * - 23
+     - Each output alone dips by 27 to 44 mV at the major carry, 13 to 18
+       pV·s a lobe, since every switch gate swings 3.3 V and the turn-on gate
+       leads by about 0.4 ns.
+     - medium
+     - Open. The reduced gate swing on replica rails of finding 28.
+     - The glitch bench prints both lobes of each output alone at every
+       corner.
+   * - 24
+     - CI took 26 of its 30 minutes before the model and logic benches were
+       added, and 36 minutes with them.
+     - medium
+     - The glitch-delay deck takes both carries in one transient, the
+       model bench takes its four moves in one deck, and the two
+       configurations run side by side, each asking for one and a half
+       times the machine's cores.
+     - CI wall time printed by ``.ci/run``, @CITIME@ on a clean clone.
+   * - 25
+     - Power rose to 16.81 mW at tt against 18 mW, and no corner but tt was
+       measured.
+     - low
+     - The weak paths and the reset carry no current at DC. Power is given
+       at every corner.
+     - ``power`` row at tt in CI, 17.20 mW. The power bench gives 14.56,
+       14.60 and 20.22 mW at ss_hot, ss_cold and ff_cold from ``signoff
+       sim`` on commit 1fdfa5e.
+   * - 26
+     - The net glitch at tt is a balance of bits 0 and 1 switching late
+       against bits 2 to 4 switching early.
+     - low
+     - None. The model takes each bit's skew at each corner.
+     - Skews printed at every corner and the model's agreement row.
+   * - 30
+     - The flip-flops' slave and keeper stack nodes are held only by starved
+       pass devices in the start state, the same class of node as the
+       driver's pull-up middle node.
+     - medium
+     - A 0.15/1 um device on each stack node, gated as the complement of the
+       device that ties the node to the other rail, 21 to 78 uS at -40 °C.
+     - ``make op-check`` solves the operating point alone of every whole-DAC
+       deck over corners, crossings, words, line orders and mismatch
+       samples. It gave 168 cases and no failure on commit d10ecbe, each by
+       dynamic gmin (ratiosteer crossings, section 8.3).
+   * - 31
+     - A keeper on a driver node sourced from vdda would feed a reduced top
+       rail.
+     - medium
+     - The weak path on the pull-up middle node takes its source from the
+       driver's own supply pin.
+     - The driver's netlist, and the power row at tt.
+
+5. Checked and sound
 ====================
 
 The reviewers found these parts sound: the look-ahead and its dly_en window,
