@@ -750,10 +750,9 @@ the log. The bench fails when that share reads zero.
 2.49 CI wall time with every row built
 --------------------------------------
 
-Three changes were tried on the wall time of `.ci/run` on a clean clone,
-against the 30 minutes that the verification plan allows. The table lists
-the clean-clone runs that followed them on 8 cores, the last one repeating
-the second with no change to the benches.
+The wall time of `.ci/run` on a clean clone was taken against the 30 minutes
+that the verification plan allows, after each change below. The table lists
+the clean-clone runs on 8 cores.
 
 =================================================  ==========  ==========
 Change                                             Commit      Wall time
@@ -761,16 +760,28 @@ Change                                             Commit      Wall time
 Glitch-delay deck in one transient (2.40)          b7b353f     46 min
 Model decks and configurations side by side        7d2f023     38 min
 Repeat of the run above                            6f81e78     36 min
+Stimulus windows shortened, each configuration     3222896     33 min
+asking for 1.5 times the cores
+Settling stimulus mended (2.57)                    4af6ac0     27 min
+Model moves in one deck of four moves (2.55)       e13789f     @CI7@ min
 =================================================  ==========  ==========
 
 In the first run the sign-off rows took 29 minutes, since their runs hold
 about 200 core-minutes, and the three planted faults 15 more, because each
 fault's run gets two cores and the model fault runs the model bench at four
 corners. Running the model's decks side by side took the model bench from
-7.4 to 3.2 minutes a corner and the faults to 7 minutes. The glitch runs at
-four corners and four mismatch samples, the function runs in both ranges
-and the settling runs still hold most of the core-minutes, so CI stays over
-its time until those decks are shortened.
+7.4 to 3.2 minutes a corner and the faults to 7 minutes. With each
+configuration asking for one and a half times the cores, the machine stays
+full while the last runs of each configuration end. The run at 4af6ac0
+used 184 processor-minutes in 27 minutes of wall time, so CI is bound by
+its total work rather than by its longest run. The model bench then held
+about 7 processor-minutes a corner and ran at eight corners with the
+model fault, and taking its four moves in one deck of 47 ns, not two of
+37 and 27 ns, brought that to about 4.5.
+
+The glitch decks take steps of at most 20 ps. A maximum step of 50 ps gave
+0.815 pV·s and one of 100 ps gave 0.673 pV·s at tt, against 0.833 pV·s
+with 20 ps, so the glitch decks keep their step.
 
 2.50 Weak paths on the nodes that only leakage held
 ---------------------------------------------------
@@ -951,3 +962,14 @@ earlier against bit 9's rise and the net area goes negative by about 0.45
 pV·s for each 0.1 V. Both runs meet the glitch row and stay inside the 2
 pV·s stretch. The skew of bits 6 to 8 moved by less than 0.1 ps and the
 source-node rise by less than 1 mV.
+
+2.57 Settling bench's last window
+---------------------------------
+
+When the last window of every bench was cut to 18 ns to shorten CI, the
+settling bench at ff_cold in the high range stopped at its bias-drift check
+with 22 µV against 20 µV. The source gate line is still moving back from
+the falling full-scale step 18 ns after it. The falling step now keeps the
+24 ns window of a held code, which costs 6 ns of simulated time in each of
+the eight settling runs, and the same run gives 16 µV (`signoff sim` of the
+settling bench at ff_cold).

@@ -89,7 +89,7 @@ belongs to a later stage of the work.
        residual, where 25% is a few picoseconds of timing.
      - high
      - Agreement is judged on the delay-off glitch at the major carry.
-     - ``model_agreement`` row. Not run yet, the model comes later.
+     - ``model_agreement`` row, taken on the delay-off carry at tt in CI.
    * - 8
      - The source gate line takes microseconds to settle. A bench that starts
        from a poor operating point reports a glitch on a moving bias.
@@ -311,9 +311,11 @@ below gives the findings that the release repairs or records, findings 27 to
      - low
      - The weak paths and the reset carry no current at DC. Power is given
        at every corner.
-     - ``power`` row at tt in CI, 17.20 mW. The power bench gives 14.56,
-       14.60 and 20.22 mW at ss_hot, ss_cold and ff_cold from ``signoff
-       sim`` on commit 1fdfa5e.
+     - ``power`` row at tt in CI, 17.20 mW. The power bench gives 14.60
+       and 20.22 mW at ss_cold and ff_cold from ``signoff sim`` on commit
+       1fdfa5e. At ss_hot it printed 14.56 mW and then stopped at its
+       bias-drift check, 52 µV against 20 µV, so that corner has no signed
+       figure.
    * - 26
      - The net glitch at tt is a balance of bits 0 and 1 switching late
        against bits 2 to 4 switching early.
