@@ -304,7 +304,8 @@ below gives the findings that the release repairs or records, findings 27 to
        model bench takes its four moves in one deck, and the two
        configurations run side by side, each asking for one and a half
        times the machine's cores.
-     - CI wall time printed by ``.ci/run``, @CITIME@ on a clean clone.
+     - CI wall time printed by ``.ci/run``, 24 minutes on a clean clone at
+       commit e13789f.
    * - 25
      - Power rose to 16.81 mW at tt against 18 mW, and no corner but tt was
        measured.

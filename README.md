@@ -38,38 +38,45 @@ currents into the outputs.
 The table below gives each row of the specification with its figure at the
 typical corner (3.3 V, 1.2 V, 27 °C) and its range over the four CI corners.
 Every figure comes from the clean-clone run of `.ci/run` at commit
-7d2f023, whose `signoff run signoff/ratiosteer.toml` ended open with every
-failing item in the pending list. The whole-DAC benches simulate the
-extracted timing slice (capacitance only) with bits 6 to 9, the bias, the
-array and the level shifters as schematic transistors and the control logic
-as kit standard cells, so those figures are marked extracted slice. The DC
-benches (DNL, range) hold no slice and come from the schematic. The model
-rows come from the Python model, which takes its parameters from block runs
-of the extracted slice and the schematic at the same corner.
+e13789f, whose `signoff run signoff/ratiosteer.toml` ended with SIGNOFF
+PASS. The whole-DAC benches simulate the extracted timing slice
+(capacitance only) with bits 6 to 9, the bias, the array and the level
+shifters as schematic transistors and the control logic as kit standard
+cells, so those figures are marked extracted slice. The DC benches (DNL,
+range) hold no slice and come from the schematic. The model rows come from
+the Python model, which takes its parameters from block runs of the
+extracted slice and the schematic at the same corner.
 
 | Row | Limit | Figure at tt | Corners | Source |
 |---|---|---|---|---|
 | Worst DNL, high range, 16 seeds | at most 1.0 LSB | 0.41 LSB | tt | schematic, CI |
-| Glitch at the major carry, delay on | at most 5 pV·s | 0.003 pV·s | 0.94 to 1.30 pV·s | extracted slice, CI |
-| Glitch, delay on over delay off | at most 0.5 | 0.0013 (0.0026 over 2.06 pV·s) | tt | extracted slice, CI |
-| Full-scale step settling to 0.5 LSB | at most 5 ns | 3.87 ns low, 2.81 ns high | 2.44 to 4.63 ns | extracted slice, CI |
-| SFDR near 10 MHz, high range, worst of 4 seeds | at least 52 dB | 73.6 dB | 68.7 to 75.2 dB | model, CI |
-| SFDR near 10 MHz, low range, worst of 4 seeds | at least 48 dB | 66.7 dB | 59.9 to 72.6 dB | model, CI |
+| Glitch at the major carry, delay on | at most 5 pV·s | 0.83 pV·s | 0.22 to 2.13 pV·s | extracted slice, CI |
+| Glitch, delay on over delay off | at most 0.5 | 0.28 | tt | extracted slice, CI |
+| Full-scale step settling to 0.5 LSB | at most 5 ns | 3.79 ns low, 2.46 ns high | 2.46 to 4.60 ns | extracted slice, CI |
+| SFDR near 10 MHz, high range, worst of 4 seeds | at least 52 dB | 71.6 dB | 67.3 to 76.4 dB | model, CI |
+| SFDR near 10 MHz, low range, worst of 4 seeds | at least 48 dB | 64.7 dB | 58.6 to 67.0 dB | model, CI |
 | Low over high full scale | 0.245 to 0.255 | 0.25005 | 0.25004 to 0.25008 | schematic, CI |
-| Supply power, every bit toggling | at most 18 mW | 16.81 mW | tt | extracted slice, CI |
-| Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.036 LSB | tt | extracted slice, CI |
-| Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.029 LSB high, 0.018 LSB low | 0.012 to 0.043 LSB | extracted slice, CI |
-| Model against transistors, glitch with the buffers bypassed | at most 25% | 15.8% (-2.38 against -2.06 pV·s) | tt | model and extracted slice, CI |
+| Supply power, every bit toggling | at most 18 mW | 17.20 mW | 14.56 ss_hot, 14.60 ss_cold, 20.22 ff_cold mW (`signoff sim`) | extracted slice, CI at tt |
+| Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.041 LSB | tt | extracted slice, CI |
+| Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.033 LSB high, 0.018 LSB low | 0.013 to 0.050 LSB | extracted slice, CI |
+| Model against transistors, glitch with the buffers bypassed | at most 25% | 1.4% (-2.98 against -2.94 pV·s) | tt | model and extracted slice, CI |
 | Logic bench, failed checks | 0 | 0 of 8176 cycles, RTL and gates | tt | Icarus, CI |
 | Logic reset test, unknown outputs | 0 | 0 | tt | Icarus, CI |
 | Logic flow, routing violations | 0 | 0 | slow and fast | OpenROAD, CI |
 | Logic flow, worst setup and hold slack, 5% derate | at least 0 ns | 2.12 ns setup, 0.32 ns hold | slow and fast | OpenROAD, CI |
 
-The three stretch rows are met in the same run. The worst glitch is 1.30
-pV·s at ss_cold against 2 pV·s, and the worst model SFDR is 68.7 dB in the
-high range and 59.9 dB in the low range against 58 dB, both at ff_cold. The
-SFDR rows are taken on the differential output. One output alone gives 64.9
-to 71.0 dB in the high range and 42.1 to 59.7 dB in the low range, the
+The power limit holds at tt alone. The power at the other corners comes from
+`signoff sim` of the power bench on commit 1fdfa5e, whose circuit is that of
+the CI run. At ss_hot that bench printed 14.56 mW and then stopped at its
+check on the source gate line, which moved 52 µV over the window against
+the 20 µV it allows, so that figure is printed but not signed.
+
+Two of the three stretch rows are met in the same run. The model SFDR is
+67.3 dB in the high range and 58.6 dB in the low range at worst, against 58
+dB, both at ff_cold. The glitch stretch of 2 pV·s is missed at ss_cold
+(2.12 pV·s) and ff_cold (2.13 pV·s), and stands in the pending list. The
+SFDR rows are taken on the differential output. One output alone gives 63.8
+to 67.2 dB in the high range and 41.8 to 58.5 dB in the low range, the
 lowest at ss_hot, which a user who takes one output single-ended must allow
 for. The model's noise figure is an estimate from .noise (14.0 µV rms high
 and 12.8 µV rms low at tt), since devices are silent in a transient.
@@ -78,21 +85,19 @@ The project's own rows are given in the next table, from the same run.
 
 | Own row | Limit | Figure | Source |
 |---|---|---|---|
-| Skew of bits 6, 7 and 8 against bit 9 at the carry | within 5 ps | 0.6 ps at most | extracted slice, CI |
-| Largest switch source-node rise of bits 0, 5 and 9 | at most 0.2 V | 0.041 V at most | extracted slice, CI |
-| Glitch over four mismatch seeds at tt | at most 5 pV·s | -0.61, no value, -0.10 and -0.19 pV·s | extracted slice, CI |
-| Unit-weighted skew area of bits 0 to 4 against bit 5, slice alone | at most 0.8 pV·s | 0.008 at tt, 0.68 at most pV·s | extracted slice, CI `signoff run signoff/timing_slice.toml` |
+| Skew of bits 6, 7 and 8 against bit 9 at the carry | within 5 ps | -0.21 ps at tt, -1.08 to 0.71 ps | extracted slice, CI |
+| Largest switch source-node rise of bits 0, 5 and 9 | at most 0.2 V | 0.039 V at tt, 0.040 V at most | extracted slice, CI |
+| Glitch over four mismatch seeds at tt | at most 5 pV·s | -0.58, -4.49, -0.69 and +2.46 pV·s | extracted slice, CI |
+| Unit-weighted skew area of bits 0 to 4 against bit 5, slice alone | at most 0.8 pV·s | 0.057 at tt, 0.59 at most pV·s | extracted slice, CI `signoff run signoff/timing_slice.toml` |
 
-The second mismatch sample of the glitch row gives no value, because its
-operating point does not converge (design notes), so that row stands in the
-pending list. With the buffers in, the glitch at tt has lobes of +0.98 and
--0.97 pV·s on the differential output. Each output alone carries a doublet
-of 13 to 18 pV·s a lobe at tt and at the slow corners, and 8 to 10 pV·s at
-ff_cold, which the glitch bench prints beside the differential lobes. Its
-size fits the gate charge of the switches, coupled into both outputs by
-gates that move about 0.4 ns apart because the turn-on gate leads, which
-the differential output cancels. The low range settles within the limit at
-every corner, but with 0.37 ns to spare at its worst corner, less than the
+With the buffers in, the glitch at tt has lobes of +0.85 and -1.68 pV·s on
+the differential output. Each output alone carries a doublet of 13 to 19
+pV·s a lobe at tt and at the slow corners, and 8 to 10 pV·s at ff_cold,
+which the glitch bench prints beside the differential lobes. Its size fits
+the gate charge of the switches, coupled into both outputs by gates that
+move about 0.4 ns apart because the turn-on gate leads, which the
+differential output cancels. The low range settles within the limit at
+every corner, but with 0.40 ns to spare at its worst corner, less than the
 0.5 ns that the review of the first build asks for after extraction, so
 that margin stays in the pending list.
 
@@ -109,21 +114,25 @@ the major-carry glitch at tt on the extracted slice. The datasheet
 
 `make crossings` runs the glitch bench, the function bench in both ranges
 and the shortest bench of every other block at nine crossings of process,
-supplies, temperature and passives that CI does not reach. With the first
-drive path every row met there. With the drive path of this release on the
-extracted slice, the glitch and function benches stop at the operating
-point in 7 of 27 runs (glitch at ss_3v6_hot and sf_3v6_cold). The runs that
-reached their transient meet every row, the worst glitch being +1.99 pV·s
-at sf_3v6_hot and the worst function error 0.046 LSB. The crossings
-document gives each run.
+supplies, temperature and passives that CI does not reach. Its whole run on
+commit 666d0f0 met every row at every crossing. The worst glitch is 2.13
+pV·s at ss_fast_passives, the worst skew of bits 6 to 8 is -1.08 ps at
+ff_slow_passives and the worst function error is 0.052 LSB at fs_3v6_cold.
+The crossings document gives each run.
+
+`make op-check` solved the operating point alone of every whole-DAC deck in
+168 cases, at the four CI corners, the nine crossings and every combination
+of the specification's words, and at tt with the deck's lines in three other
+orders and over the four mismatch samples. Every case converged by dynamic
+gmin stepping, with no failure (crossings document, section 8.3).
 
 vctrl is 2.0 V at every corner. The glitch bench at tt on the extracted
-slice with vctrl at 1.8 V gave 1.29 pV·s. At 2.2 V its operating point did
-not converge with the solver that was tried then (design notes).
+slice gave +0.46 pV·s with vctrl at 1.8 V and -1.71 pV·s at 2.2 V (design
+notes).
 
-The whole of `.ci/run` on a clean clone took 38 minutes on 8 cores, over
-the 30 minutes that the verification plan allows. The sign-off rows take
-30 minutes of it and the planted faults 7 (design notes).
+The whole of `.ci/run` on a clean clone at commit e13789f took 24 minutes
+on 8 cores, within the 30 minutes that the verification plan allows. The
+sign-off rows took 21 minutes of it and the planted faults 3.
 
 ## 3. Set-up and commands
 
