@@ -516,6 +516,8 @@ first set for vctrl 3.0 V, about 320 dummy inputs in all, the power bench at
 tt gave 20.5 mW against 18 mW, together with a bleed of a quarter unit
 (2.35). The lines now carry about 100 dummy inputs, and the power bench gives
 16.81 mW at tt on the extracted slice in the clean-clone CI run at 7d2f023.
+After the weak paths, the flip-flops' reset and the lead profile of 2.54,
+the power bench gives 17.20 mW at tt in the clean-clone CI run at e13789f.
 
 2.34 Delay buffers on the extracted slice and the choice of vctrl
 -----------------------------------------------------------------
