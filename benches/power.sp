@@ -20,10 +20,13 @@ Rrange range_source range  {source_ohm}
 save outp outn xdac.vbp vvdda#branch vvddd#branch
 * Steps of up to 100 ps keep the run short, and the levels need no finer grid.
 tran 20p $&stop_time 0 100p
-meas tran vbp_start find v(xdac.vbp) at=$&window_start
-meas tran vbp_stop find v(xdac.vbp) at=$&drift_stop
-meas tran vdda_amps avg i(Vvdda) from=$&window_start to=$&window_stop
-meas tran vddd_amps avg i(Vvddd) from=$&window_start to=$&window_stop
+* Every period switches here, so the source gate line is averaged over the
+* first and last periods of the window, since two instants would read its
+* ripple of up to 0.5 mV and not its drift.
+meas tran vbp_first avg v(xdac.vbp) from=$&power_start to=$&power_first_end
+meas tran vbp_last avg v(xdac.vbp) from=$&power_last_start to=$&power_stop
+meas tran vdda_amps avg i(Vvdda) from=$&power_start to=$&power_stop
+meas tran vddd_amps avg i(Vvddd) from=$&power_start to=$&power_stop
 
 * output toggling
 * Codes 341 and 682 lie 136 mV apart in the high range and 34 mV in the
@@ -44,7 +47,7 @@ let power_mw = -(vdda_amps * $&supply_vdda + vddd_amps * $&supply_vddd) * 1e3
 echo "power_mw = $&power_mw"
 
 * bias drift
-let drift_uv = abs(vbp_stop - vbp_start) * 1e6
+let drift_uv = abs(vbp_last - vbp_first) * 1e6
 if drift_uv > 20
   echo "error: source gate line drifted $&drift_uv uV over the measured window"
   quit 1

@@ -46,6 +46,9 @@ CARRY_ON_OFF = CARRY + [511, 512]
 STEPS    = [FULL, FULL, 0]
 FUNCTION = [0, FULL, 511, 512, 85, 938, 0]
 RAMP     = list(range(0, FULL + 1, 33)) + [0]
+# Power is averaged over four whole periods from the second toggling edge,
+# since the first toggling period holds only part of the switching and read
+# 4 mW low at tt.
 TOGGLE   = [341, 682] * 3
 
 
@@ -88,8 +91,10 @@ def levels_events(codes):
 
 
 def power_events():
-    return {"window_start": edge(WARM_UP),
-            "window_stop":  edge(WARM_UP) + 4 * PERIOD}
+    return {"power_start":      edge(WARM_UP) + PERIOD,
+            "power_first_end":  edge(WARM_UP) + 2 * PERIOD,
+            "power_last_start": edge(WARM_UP) + 4 * PERIOD,
+            "power_stop":       edge(WARM_UP) + 5 * PERIOD}
 
 
 SEGMENT  = 128

@@ -975,3 +975,39 @@ the falling full-scale step 18 ns after it. The falling step now keeps the
 24 ns window of a held code, which costs 6 ns of simulated time in each of
 the eight settling runs, and the same run gives 16 µV (`signoff sim` of the
 settling bench at ff_cold).
+
+2.58 Power window of the power bench
+------------------------------------
+
+The power bench averaged both supplies from the first toggling edge at 45 ns
+over four periods. A run of the power bench at tt with six more periods of
+toggling, its supply currents written out (`signoff sim` of the power bench
+on a copy, extracted slice), gave the average of each period in the table
+below.
+
+====================  ==========
+Period                Power
+====================  ==========
+35 to 45 ns, code 0   9.58 mW
+45 to 55 ns           14.06 mW
+55 to 65 ns           18.29 mW
+65 to 75 ns           18.25 mW
+each later period     18.29 and 18.25 mW in turn
+====================  ==========
+
+The first toggling period holds only part of the switching, since the word
+registered at 45 ns reaches the switches about 8 ns later, so the four
+periods read 17.20 mW instead of the 18.27 mW of steady toggling. The bench
+now averages the four whole periods from 55 to 95 ns and gives 18.24 mW at
+tt against the specification's 18 mW, so the power row stands in the
+pending list. The same bench gives 15.43 mW at ss_hot, 15.42 mW at ss_cold
+and 21.53 mW at ff_cold (`signoff sim` of the power bench at the four
+corners).
+
+The bench's check on the source gate line stopped the run at ss_hot with
+52 µV against 20 µV. Every period of this bench switches, and the line
+carries a ripple from -0.42 to +0.19 mV in each period at ss_hot, while its
+average over a period moves by about 13 µV in 250 ns. The check sampled two
+instants at different phases of that ripple. It now compares the line's
+averages over the first and last periods of the window, which gives 5, 2,
+0 and 15 µV at tt, ss_hot, ss_cold and ff_cold.

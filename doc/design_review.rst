@@ -311,12 +311,13 @@ below gives the findings that the release repairs or records, findings 27 to
        measured.
      - low
      - The weak paths and the reset carry no current at DC. Power is given
-       at every corner.
-     - ``power`` row at tt in CI, 17.20 mW. The power bench gives 14.60
-       and 20.22 mW at ss_cold and ff_cold from ``signoff sim`` on commit
-       1fdfa5e. At ss_hot it printed 14.56 mW and then stopped at its
-       bias-drift check, 52 µV against 20 µV, so that corner has no signed
-       figure.
+       at every corner. The power bench's window was then found to take in
+       the first toggling period, which holds only part of the switching,
+       and now spans four whole periods of steady toggling. At 18.24 mW the
+       row is missed and stands in the pending list.
+     - ``power`` row at tt in CI. The power bench gives 18.24, 15.43, 15.42
+       and 21.53 mW at tt, ss_hot, ss_cold and ff_cold from ``signoff sim``
+       (ratiosteer design notes, section 2.58).
    * - 26
      - The net glitch at tt is a balance of bits 0 and 1 switching late
        against bits 2 to 4 switching early.

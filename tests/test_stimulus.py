@@ -132,9 +132,20 @@ def test_delay_falls_while_the_carry_code_is_held(folder):
 
 
 @pytest.mark.parametrize("name, stop", [("glitch", 114e-9), ("glitch_delay", 134e-9),
-                                        ("settling", 90e-9), ("power", 86e-9)])
+                                        ("settling", 90e-9), ("power", 96e-9)])
 def test_stop_time_is_one_nanosecond_after_the_last_window(folder, name, stop):
     text = (folder / f"{name}.inc").read_text()
     found = seconds(re.search(r"^\.param stop_time = (\S+)$", text, re.M).group(1))
     assert found == pytest.approx(stop, abs=1e-15)
     assert found == pytest.approx(max(events_of(folder, name).values()) + 1e-9, abs=1e-15)
+
+
+def test_power_window_is_four_whole_periods_of_steady_toggling():
+    codes, events = stimulus.BENCHES["power"][0], stimulus.BENCHES["power"][1]()
+    first = stimulus.edge(stimulus.WARM_UP)
+    assert events["power_start"] == pytest.approx(first + stimulus.PERIOD)
+    assert events["power_stop"] - events["power_start"] == pytest.approx(4 * stimulus.PERIOD)
+    # every code registered up to the window's end toggles
+    last = round((events["power_stop"] - stimulus.PERIOD / 2) / stimulus.PERIOD)
+    toggling = codes[stimulus.WARM_UP:last + 1]
+    assert all(a ^ b == 1023 for a, b in zip(toggling, toggling[1:]))
