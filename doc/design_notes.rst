@@ -766,6 +766,7 @@ Stimulus windows shortened, each configuration     3222896     33 min
 asking for 1.5 times the cores
 Settling stimulus mended (2.57)                    4af6ac0     27 min
 Model moves in one deck of four moves (2.55)       e13789f     24 min
+Power window of whole periods (2.58)               585f861     23 min
 =================================================  ==========  ==========
 
 In the first run the sign-off rows took 29 minutes, since their runs hold

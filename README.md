@@ -38,8 +38,9 @@ currents into the outputs.
 The table below gives each row of the specification with its figure at the
 typical corner (3.3 V, 1.2 V, 27 °C) and its range over the four CI corners.
 Every figure comes from the clean-clone run of `.ci/run` at commit
-e13789f, whose `signoff run signoff/ratiosteer.toml` ended with SIGNOFF
-PASS. The whole-DAC benches simulate the extracted timing slice
+585f861, whose `signoff run signoff/ratiosteer.toml` ended with SIGNOFF
+OPEN, every failing item being on the pending list. The power row is
+missed there and is the one row that the pending list holds. The whole-DAC benches simulate the extracted timing slice
 (capacitance only) with bits 6 to 9, the bias, the array and the level
 shifters as schematic transistors and the control logic as kit standard
 cells, so those figures are marked extracted slice. The DC benches (DNL,
@@ -56,7 +57,7 @@ extracted slice and the schematic at the same corner.
 | SFDR near 10 MHz, high range, worst of 4 seeds | at least 52 dB | 71.6 dB | 67.3 to 76.4 dB | model, CI |
 | SFDR near 10 MHz, low range, worst of 4 seeds | at least 48 dB | 64.7 dB | 58.6 to 67.0 dB | model, CI |
 | Low over high full scale | 0.245 to 0.255 | 0.25005 | 0.25004 to 0.25008 | schematic, CI |
-| Supply power, every bit toggling | at most 18 mW | 17.20 mW | 14.56 ss_hot, 14.60 ss_cold, 20.22 ff_cold mW (`signoff sim`) | extracted slice, CI at tt |
+| Supply power, every bit toggling | at most 18 mW | 18.24 mW, missed | 15.43 ss_hot, 15.42 ss_cold, 21.53 ff_cold mW (`signoff sim`) | extracted slice, CI at tt |
 | Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.041 LSB | tt | extracted slice, CI |
 | Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.033 LSB high, 0.018 LSB low | 0.013 to 0.050 LSB | extracted slice, CI |
 | Model against transistors, glitch with the buffers bypassed | at most 25% | 1.4% (-2.98 against -2.94 pV·s) | tt | model and extracted slice, CI |
@@ -65,11 +66,13 @@ extracted slice and the schematic at the same corner.
 | Logic flow, routing violations | 0 | 0 | slow and fast | OpenROAD, CI |
 | Logic flow, worst setup and hold slack, 5% derate | at least 0 ns | 2.12 ns setup, 0.32 ns hold | slow and fast | OpenROAD, CI |
 
-The power limit holds at tt alone. The power at the other corners comes from
-`signoff sim` of the power bench on commit 1fdfa5e, whose circuit is that of
-the CI run. At ss_hot that bench printed 14.56 mW and then stopped at its
-check on the source gate line, which moved 52 µV over the window against
-the 20 µV it allows, so that figure is printed but not signed.
+The power limit holds at tt alone, where the DAC takes 18.24 mW with every
+bit toggling, 0.24 mW over the limit. The power bench averages four whole
+periods of steady toggling. Its earlier window began at the first toggling
+edge and read 17.20 mW, because that period holds only part of the
+switching (design notes). The power at the other corners comes from
+`signoff sim` of the power bench on commit 585f861, whose circuit is that
+of the CI run.
 
 Two of the three stretch rows are met in the same run. The model SFDR is
 67.3 dB in the high range and 58.6 dB in the low range at worst, against 58
@@ -130,9 +133,9 @@ vctrl is 2.0 V at every corner. The glitch bench at tt on the extracted
 slice gave +0.46 pV·s with vctrl at 1.8 V and -1.71 pV·s at 2.2 V (design
 notes).
 
-The whole of `.ci/run` on a clean clone at commit e13789f took 24 minutes
+The whole of `.ci/run` on a clean clone at commit 585f861 took 23 minutes
 on 8 cores, within the 30 minutes that the verification plan allows. The
-sign-off rows took 21 minutes of it and the planted faults 3.
+sign-off rows took 20 minutes of it and the planted faults 3.
 
 ## 3. Set-up and commands
 
