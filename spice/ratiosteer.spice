@@ -55,11 +55,10 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb rstn_h en enb vctrl
 * Bits 6 to 9
 * ----------------------------------------------------------------------------
 * Drivers and switches of bits 7 to 9 are 2, 4 and 8 copies of bit 6's in each
-* phase. Each phase line carries eight drivers, and a spare pair of drivers
-* loads its outputs with a switch pair whose every other pin sits on vdda, so
-* that every line and every driver sees one load. The spare pair's isolation
-* gates sit on vss, so that its switch nodes stay tied to vdda behind an off
-* switch instead of floating.
+* phase. Each phase line carries eight drivers, so that every line sees one
+* load. A spare driver drives no switch, since its output load reaches the
+* line only through its first stage's overlap, and 17 spare gates of 64
+* units would each draw about 40 uW at full toggling.
 *
 * Each stage line also carries dummy inputs of 7.7 driver inputs' worth, so
 * that bit 0, whose line has no dummies, leads bit 9 by about its delay
@@ -88,39 +87,18 @@ cw_gp6_0 gp6_0 vss 35f
 cw_gn6_0 gn6_0 vss 35f
 xdp6_1 lp6 spp6_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_1 ln6 spn6_1 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd6_1  spp6_1 spn6_1 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp6_1 spp6_1 vss 35f
-cw_spn6_1 spn6_1 vss 35f
 xdp6_2 lp6 spp6_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_2 ln6 spn6_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd6_2  spp6_2 spn6_2 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp6_2 spp6_2 vss 35f
-cw_spn6_2 spn6_2 vss 35f
 xdp6_3 lp6 spp6_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_3 ln6 spn6_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd6_3  spp6_3 spn6_3 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp6_3 spp6_3 vss 35f
-cw_spn6_3 spn6_3 vss 35f
 xdp6_4 lp6 spp6_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_4 ln6 spn6_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd6_4  spp6_4 spn6_4 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp6_4 spp6_4 vss 35f
-cw_spn6_4 spn6_4 vss 35f
 xdp6_5 lp6 spp6_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_5 ln6 spn6_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd6_5  spp6_5 spn6_5 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp6_5 spp6_5 vss 35f
-cw_spn6_5 spn6_5 vss 35f
 xdp6_6 lp6 spp6_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_6 ln6 spn6_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd6_6  spp6_6 spn6_6 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp6_6 spp6_6 vss 35f
-cw_spn6_6 spn6_6 vss 35f
 xdp6_7 lp6 spp6_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn6_7 ln6 spn6_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd6_7  spp6_7 spn6_7 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp6_7 spp6_7 vss 35f
-cw_spn6_7 spn6_7 vss 35f
 xff7    d7 clkhv clkhvb rstn_h q7 qb7 vdda vss retime_ff
 xbn7a   q7  q7  an7 vss  vdda vdda vss vdb
 xbn7b   an7 an7 ln7 vss  vdda vdda vss vdb
@@ -148,34 +126,16 @@ cw_gp7_1 gp7_1 vss 35f
 cw_gn7_1 gn7_1 vss 35f
 xdp7_2 lp7 spp7_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_2 ln7 spn7_2 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd7_2  spp7_2 spn7_2 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp7_2 spp7_2 vss 35f
-cw_spn7_2 spn7_2 vss 35f
 xdp7_3 lp7 spp7_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_3 ln7 spn7_3 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd7_3  spp7_3 spn7_3 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp7_3 spp7_3 vss 35f
-cw_spn7_3 spn7_3 vss 35f
 xdp7_4 lp7 spp7_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_4 ln7 spn7_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd7_4  spp7_4 spn7_4 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp7_4 spp7_4 vss 35f
-cw_spn7_4 spn7_4 vss 35f
 xdp7_5 lp7 spp7_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_5 ln7 spn7_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd7_5  spp7_5 spn7_5 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp7_5 spp7_5 vss 35f
-cw_spn7_5 spn7_5 vss 35f
 xdp7_6 lp7 spp7_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_6 ln7 spn7_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd7_6  spp7_6 spn7_6 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp7_6 spp7_6 vss 35f
-cw_spn7_6 spn7_6 vss 35f
 xdp7_7 lp7 spp7_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn7_7 ln7 spn7_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd7_7  spp7_7 spn7_7 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp7_7 spp7_7 vss 35f
-cw_spn7_7 spn7_7 vss 35f
 xff8    d8 clkhv clkhvb rstn_h q8 qb8 vdda vss retime_ff
 xbn8a   q8  q8  an8 vss  vdda vdda vss vdb
 xbn8b   an8 an8 ln8 vss  vdda vdda vss vdb
@@ -213,24 +173,12 @@ cw_gp8_3 gp8_3 vss 35f
 cw_gn8_3 gn8_3 vss 35f
 xdp8_4 lp8 spp8_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_4 ln8 spn8_4 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd8_4  spp8_4 spn8_4 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp8_4 spp8_4 vss 35f
-cw_spn8_4 spn8_4 vss 35f
 xdp8_5 lp8 spp8_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_5 ln8 spn8_5 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd8_5  spp8_5 spn8_5 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp8_5 spp8_5 vss 35f
-cw_spn8_5 spn8_5 vss 35f
 xdp8_6 lp8 spp8_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_6 ln8 spn8_6 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd8_6  spp8_6 spn8_6 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp8_6 spp8_6 vss 35f
-cw_spn8_6 spn8_6 vss 35f
 xdp8_7 lp8 spp8_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
 xdn8_7 ln8 spn8_7 vdda vss driver wp=2u wn=1u lpmos=1.2u lnmos=1.35u wo=2u wr=0.6u ws=2u lslow=1u
-xsd8_7  spp8_7 spn8_7 vdda vdda vdda vdda vss  vdda switch_pair units=64
-cw_spp8_7 spp8_7 vss 35f
-cw_spn8_7 spn8_7 vss 35f
 xff9    d9 clkhv clkhvb rstn_h q9 qb9 vdda vss retime_ff
 xbn9a   q9  q9  an9 vss  vdda vdda vss vdb
 xbn9b   an9 an9 ln9 vss  vdda vdda vss vdb
