@@ -107,13 +107,14 @@ extracted layout. Each section names the command that made its figures.
 The configuration now simulates the extracted slice, and the level
 shifters, the clock path, the bias, the array and the switches' DC
 behaviour are the same circuits as when their sections ran, apart from the
-switch nodes of the spare switch pairs, which only the whole-DAC benches
-reach. The whole-DAC sections, function and glitch, ran first with the drive
+switch pairs that the spare drivers of bits 6 to 8 once drove, which only
+the whole-DAC benches reached. The whole-DAC sections, function and glitch, ran first with the drive
 path of the first build and again with the drive path that makes before it
 breaks on the extracted slice (sections 5.2 and 6.1).
 
 The whole set ran in one command, ``make crossings CORES=8`` on commit
-666d0f0, with the weak paths and the reset of the re-timing flip-flops.
+4372556, with the weak paths, the reset of the re-timing flip-flops and the
+spare drivers of bits 6 to 8 driving no switch pair.
 Every one of its 104 ngspice runs reached its figure, and signoff judged
 every row met at every crossing. Its worst figure of each row is given in
 the table below. Sections 5.2, 6.1 and 7 give that run in full, and the
@@ -130,11 +131,11 @@ figures of sections 3 and 4 from the earlier runs lie within 0.02 ns and
      - Crossing
    * - Glitch at the major carry
      - 5 pV·s
-     - 2.13 pV·s
+     - 2.16 pV·s
      - ss_fast_passives
    * - Skew of bits 6, 7 and 8 against bit 9
      - 5 ps
-     - -1.08 ps
+     - -1.26 ps
      - ff_slow_passives
    * - Switch source-node rise
      - 0.2 V
@@ -441,8 +442,8 @@ at ff_slow_passives.
 
 The table below gives the largest level error in each range with the drive
 path that makes before it breaks and the extracted slice, from the whole
-run of ``make crossings CORES=8`` on commit 666d0f0 (18 minutes on eight cores). Every run found its operating
-point and reached its transient. On commit 10ec83c, before the weak paths
+run of ``make crossings CORES=8`` on commit 4372556 (13 minutes on eight
+cores). Every run found its operating point and reached its transient. On commit 10ec83c, before the weak paths
 and the reset of the re-timing flip-flops, five of these eighteen runs had
 stopped at the operating point.
 
@@ -454,32 +455,32 @@ stopped at the operating point.
      - High range (LSB)
      - Low range (LSB)
    * - ss_3v6_cold
-     - 0.050
+     - 0.049
      - 0.022
    * - ss_3v6_hot
      - 0.027
      - 0.037
    * - sf_3v6_cold
      - 0.048
-     - 0.018
+     - 0.020
    * - sf_3v6_hot
-     - 0.024
+     - 0.025
      - 0.028
    * - fs_3v6_cold
      - 0.052
-     - 0.022
+     - 0.023
    * - fs_3v6_hot
      - 0.027
      - 0.034
    * - ff_3v0_hot
-     - 0.018
+     - 0.019
      - 0.025
    * - ff_slow_passives
      - 0.047
-     - 0.018
+     - 0.019
    * - ss_fast_passives
      - 0.039
-     - 0.017
+     - 0.018
 
 Every crossing meets the row in both ranges, the worst being 0.052 LSB in
 the high range at fs_3v6_cold.
@@ -596,8 +597,8 @@ breaks on the extracted slice, from the same run as section 5.2. Glitch is
 the signed net area of the differential output with its two lobes, then the
 two lobes of each output alone. Source rise is the largest rise of the
 switch source nodes of bits 0, 5 and 9 at the major carry and at 512 to 511.
-Skew is that of bits 6, 7 and 8 against bit 9, which agree within 0.02 ps,
-and bit 0's lag behind bit 9 is listed last.
+Skew is that of bit 6 against bit 9, the largest of bits 6, 7 and 8, which
+agree within 0.1 ps, and bit 0's lag behind bit 9 is listed last.
 
 .. list-table::
    :header-rows: 1
@@ -610,64 +611,64 @@ and bit 0's lag behind bit 9 is listed last.
      - Skew 6, 7, 8 (ps)
      - Bit 0 (ps)
    * - ss_3v6_cold
-     - -1.21 (+0.64/-1.85)
-     - 15.7/17.1, 15.3/15.5
+     - -1.24 (+0.63/-1.87)
+     - 15.7/17.2, 15.3/15.5
      - 0.043
-     - -0.2
+     - -0.40
      - 674
    * - ss_3v6_hot
-     - +1.52 (+2.09/-0.57)
+     - +1.49 (+2.08/-0.59)
      - 18.3/18.4, 16.3/17.9
      - 0.039
-     - 0.6
+     - 0.57
      - 1270
    * - sf_3v6_cold
-     - -1.93 (+0.43/-2.35)
+     - -1.96 (+0.42/-2.38)
      - 8.2/10.1, 8.1/8.0
      - 0.040
-     - -1.0
+     - -1.24
      - 700
    * - sf_3v6_hot
-     - +1.11 (+1.98/-0.87)
-     - 11.8/12.1, 9.9/11.3
+     - +1.07 (+1.96/-0.89)
+     - 11.7/12.1, 9.9/11.3
      - 0.040
-     - 0.3
+     - 0.21
      - 1263
    * - fs_3v6_cold
-     - -1.49 (+0.53/-2.02)
-     - 13.8/15.3, 13.5/13.6
+     - -1.52 (+0.52/-2.04)
+     - 13.8/15.3, 13.5/13.5
      - 0.043
-     - -0.3
+     - -0.46
      - 577
    * - fs_3v6_hot
-     - +0.67 (+1.62/-0.95)
+     - +0.65 (+1.62/-0.97)
      - 16.2/16.7, 14.6/15.8
      - 0.039
-     - 0.2
+     - 0.19
      - 1073
    * - ff_3v0_hot
-     - -0.79 (+0.97/-1.76)
+     - -0.82 (+0.97/-1.79)
      - 12.9/14.0, 12.0/12.3
      - 0.033
-     - 0.3
+     - 0.28
      - 759
    * - ff_slow_passives
-     - -2.12 (+0.33/-2.46)
+     - -2.16 (+0.33/-2.48)
      - 8.1/10.0, 8.1/7.9
      - 0.040
-     - -1.1
+     - -1.26
      - 586
    * - ss_fast_passives
-     - -2.13 (+0.42/-2.55)
-     - 17.2/18.9, 17.2/16.8
+     - -2.16 (+0.42/-2.58)
+     - 17.2/19.0, 17.2/16.8
      - 0.037
-     - -0.1
+     - -0.17
      - 424
 
 Every crossing meets the glitch row, the skew rows and the source-node row.
-The worst net area is -2.13 pV·s at ss_fast_passives, and -2.12 at
+The worst net area is -2.16 pV·s at ss_fast_passives and at
 ff_slow_passives, where the small bits fall early against bit 9 as at the
-CI corners ss_cold and ff_cold. The worst skew of bits 6 to 8 is -1.08 ps
+CI corners ss_cold and ff_cold. The worst skew of bits 6 to 8 is -1.26 ps
 at ff_slow_passives, and the source nodes rise 0.043 V at most. Each output
 alone carries lobes of 8 to 19 pV·s, as at the sign-off corners, which the
 reduced gate swing takes up.
@@ -675,8 +676,9 @@ reduced gate swing takes up.
 7. Run time
 ===========
 
-``make crossings CORES=8`` on commit 666d0f0 ran whole in one command in 18 minutes on eight cores of an otherwise
-idle machine (1080 s wall, 7473 s of processor time). The table below gives
+``make crossings CORES=8`` on commit 4372556 ran whole in one command in 13
+minutes on eight cores of an otherwise idle machine (780 s wall, 5612 s of
+processor time). The table below gives
 its ngspice runs by bench.
 
 .. list-table::
@@ -777,11 +779,11 @@ review of the drawn slice reports.
 8.3 Results
 -----------
 
-The table below gives the counts of each part from ``make op-check CORES=4``
-on commit d10ecbe on the extracted slice, whose circuit and decks are those
-of this release. It ran in 21 minutes beside other runs. Every case
-converged by dynamic gmin stepping, so true gmin and source stepping were
-not needed, and no case failed.
+The table below gives the counts of each part from ``make op-check CORES=8``
+on commit 4372556 on the extracted slice, whose circuit and decks are those
+of this release. It ran in 11 minutes on an otherwise idle machine. Every
+case converged by dynamic gmin stepping, so true gmin and source stepping
+were not needed, and no case failed.
 
 .. list-table::
    :header-rows: 1
@@ -796,25 +798,25 @@ not needed, and no case failed.
      - 60
      - 0
      - dynamic gmin
-     - 34.1
+     - 28.5
    * - Nine crossings
      - 72
      - 0
      - dynamic gmin
-     - 43.1
+     - 28.1
    * - Glitch deck at every combination of the specification's words
      - 36
      - 0
      - dynamic gmin
-     - 34.6
+     - 22.9
    * - Total
      - 168
      - 0
      - dynamic gmin
-     - 43.1
+     - 28.5
 
 At tt the four orders of each of the eight deck and parameter sets and the
-four mismatch samples of the glitch row all converged, in 12 to 34 s. The
+four mismatch samples of the glitch row all converged, in 10 to 29 s. The
 words part maps slow to ss_hot or ss_cold by temperature and fast to
 ff_cold, each at -40, 27 and 105 °C in both ranges with the buffers in and
 bypassed.

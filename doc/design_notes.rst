@@ -1012,3 +1012,47 @@ average over a period moves by about 13 µV in 250 ns. The check sampled two
 instants at different phases of that ripple. It now compares the line's
 averages over the first and last periods of the window, which gives 5, 2,
 0 and 15 µV at tt, ss_hot, ss_cold and ff_cold.
+
+2.59 Spare switch pairs left out
+--------------------------------
+
+Each stage line of bits 6 to 8 carried its spare drivers, and each spare
+driver drove a switch pair of 64 units whose other pins sat on vdda, 17
+spare pairs in each phase. Their 34 gates of about 80 fF with wire swing
+3.3 V at every toggle, about 1.3 mW at tt. The spare pairs went in when an
+unloaded spare of the first driver skewed bits 6 to 8 by 12 to 19 ps (2.9).
+With today's driver the spare's output load hardly reaches its line, as the
+table shows, so the spare drivers stay on their lines and drive no switch. The table gives the power bench
+and the glitch bench before and after, from `signoff sim` of each bench at
+each corner on the extracted slice, with no mismatch sample except at tt.
+
+=======  ===============  ===============  ===================  ===================
+Corner   Power before     Power after      Glitch before/after  Bits 6, 7, 8 after
+=======  ===============  ===============  ===================  ===================
+tt       18.24 mW         16.95 mW         0.83 / 0.86 pV·s     -0.27, -0.25, -0.23 ps
+ss_hot   15.43 mW         14.41 mW         0.22 / 0.19 pV·s     +0.74, +0.74, +0.73 ps
+ss_cold  15.42 mW         14.36 mW         2.12 / 2.16 pV·s     -0.17, -0.15, -0.11 ps
+ff_cold  21.53 mW         19.95 mW         2.13 / 2.16 pV·s     -1.26, -1.23, -1.18 ps
+=======  ===============  ===============  ===================  ===================
+
+The power at tt is 16.95 mW against the 18 mW limit, inside the 17.1 mW
+that keeps the review's 5% margin. The half transfer of bits 0 to 5 against
+bit 9 at tt is 745, 121, -61, -64, -23 and -5 ps before and after, within
+0.01 ps. Bits 6 to 8 moved 0.04 to 0.06 ps earlier against bit 9 at tt.
+The 34 switch nodes behind the spare pairs' off switches, which only a tie
+to vdda held at DC (2.50), are gone with them.
+
+2.60 Mismatch draws follow the netlist order
+--------------------------------------------
+
+The glitch row's four mismatch samples at tt read -0.58, -4.49, -0.69 and
++2.46 pV·s with the spare pairs and 0.12, -0.50, 0.31 and -1.66 pV·s
+without them. A copy that kept the spare pairs but listed them last in the
+top level gave 0.15, -0.47, 0.34 and -1.63 pV·s, and the same 0.833 pV·s
+with no sample (`signoff sim` of the glitch bench at tt on each netlist).
+The kit draws each instance's mismatch in the order of the netlist, so the
+spare pairs moved the draws of every instance after them, and the change of
+the four figures is a change of draws, not of the circuit. The four seeds
+thus sample the spread, which reached 4.49 pV·s against the 5 pV·s limit
+in one draw, and a user's deck that orders the DAC's parts otherwise draws
+other samples.

@@ -286,7 +286,7 @@ below gives the findings that the release repairs or records, findings 27 to
        one solution with rst_n low at time zero. The decks set no nodeset.
      - ``make op-check`` solves the operating point alone of every whole-DAC
        deck over corners, crossings, words, line orders and mismatch
-       samples. It gave 168 cases and no failure on commit d10ecbe, each by
+       samples. It gave 168 cases and no failure on commit 4372556, each by
        dynamic gmin (ratiosteer crossings, section 8.3).
    * - 23
      - Each output alone dips by 27 to 44 mV at the major carry, 13 to 18
@@ -313,11 +313,13 @@ below gives the findings that the release repairs or records, findings 27 to
      - The weak paths and the reset carry no current at DC. Power is given
        at every corner. The power bench's window was then found to take in
        the first toggling period, which holds only part of the switching,
-       and now spans four whole periods of steady toggling. At 18.24 mW the
-       row is missed and stands in the pending list.
-     - ``power`` row at tt in CI. The power bench gives 18.24, 15.43, 15.42
-       and 21.53 mW at tt, ss_hot, ss_cold and ff_cold from ``signoff sim``
-       (ratiosteer design notes, section 2.58).
+       and now spans four whole periods of steady toggling, which gave
+       18.24 mW. The spare drivers of bits 6 to 8 then lost the 17 spare
+       switch pairs that they drove in each phase, with every skew of the
+       carry within 0.06 ps at tt.
+     - ``power`` row at tt in CI. The power bench gives 16.95, 14.41, 14.36
+       and 19.95 mW at tt, ss_hot, ss_cold and ff_cold from ``signoff sim``
+       (ratiosteer design notes, sections 2.58 and 2.59).
    * - 26
      - The net glitch at tt is a balance of bits 0 and 1 switching late
        against bits 2 to 4 switching early.
@@ -333,7 +335,7 @@ below gives the findings that the release repairs or records, findings 27 to
        device that ties the node to the other rail, 21 to 78 uS at -40 °C.
      - ``make op-check`` solves the operating point alone of every whole-DAC
        deck over corners, crossings, words, line orders and mismatch
-       samples. It gave 168 cases and no failure on commit d10ecbe, each by
+       samples. It gave 168 cases and no failure on commit 4372556, each by
        dynamic gmin (ratiosteer crossings, section 8.3).
    * - 31
      - A keeper on a driver node sourced from vdda would feed a reduced top

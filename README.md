@@ -118,8 +118,8 @@ the major-carry glitch at tt on the extracted slice. The datasheet
 `make crossings` runs the glitch bench, the function bench in both ranges
 and the shortest bench of every other block at nine crossings of process,
 supplies, temperature and passives that CI does not reach. Its whole run on
-commit 666d0f0 met every row at every crossing. The worst glitch is 2.13
-pV·s at ss_fast_passives, the worst skew of bits 6 to 8 is -1.08 ps at
+commit 4372556 met every row at every crossing. The worst glitch is 2.16
+pV·s at ss_fast_passives, the worst skew of bits 6 to 8 is -1.26 ps at
 ff_slow_passives and the worst function error is 0.052 LSB at fs_3v6_cold.
 The crossings document gives each run.
 
