@@ -38,9 +38,8 @@ currents into the outputs.
 The table below gives each row of the specification with its figure at the
 typical corner (3.3 V, 1.2 V, 27 °C) and its range over the four CI corners.
 Every figure comes from the clean-clone run of `.ci/run` at commit
-585f861, whose `signoff run signoff/ratiosteer.toml` ended with SIGNOFF
-OPEN, every failing item being on the pending list. The power row is
-missed there and is the one row that the pending list holds. The whole-DAC benches simulate the extracted timing slice
+5cc3c07, whose `signoff run signoff/ratiosteer.toml` ended with SIGNOFF
+PASS, every row of the specification being met. The whole-DAC benches simulate the extracted timing slice
 (capacitance only) with bits 6 to 9, the bias, the array and the level
 shifters as schematic transistors and the control logic as kit standard
 cells, so those figures are marked extracted slice. The DC benches (DNL,
@@ -51,33 +50,33 @@ extracted slice and the schematic at the same corner.
 | Row | Limit | Figure at tt | Corners | Source |
 |---|---|---|---|---|
 | Worst DNL, high range, 16 seeds | at most 1.0 LSB | 0.41 LSB | tt | schematic, CI |
-| Glitch at the major carry, delay on | at most 5 pV·s | 0.83 pV·s | 0.22 to 2.13 pV·s | extracted slice, CI |
-| Glitch, delay on over delay off | at most 0.5 | 0.28 | tt | extracted slice, CI |
+| Glitch at the major carry, delay on | at most 5 pV·s | 0.86 pV·s | 0.19 to 2.16 pV·s | extracted slice, CI |
+| Glitch, delay on over delay off | at most 0.5 | 0.29 | tt | extracted slice, CI |
 | Full-scale step settling to 0.5 LSB | at most 5 ns | 3.79 ns low, 2.46 ns high | 2.46 to 4.60 ns | extracted slice, CI |
-| SFDR near 10 MHz, high range, worst of 4 seeds | at least 52 dB | 71.6 dB | 67.3 to 76.4 dB | model, CI |
-| SFDR near 10 MHz, low range, worst of 4 seeds | at least 48 dB | 64.7 dB | 58.6 to 67.0 dB | model, CI |
+| SFDR near 10 MHz, high range, worst of 4 seeds | at least 52 dB | 71.5 dB | 67.4 to 76.3 dB | model, CI |
+| SFDR near 10 MHz, low range, worst of 4 seeds | at least 48 dB | 64.8 dB | 58.6 to 67.1 dB | model, CI |
 | Low over high full scale | 0.245 to 0.255 | 0.25005 | 0.25004 to 0.25008 | schematic, CI |
-| Supply power, every bit toggling | at most 18 mW | 18.24 mW, missed | 15.43 ss_hot, 15.42 ss_cold, 21.53 ff_cold mW (`signoff sim`) | extracted slice, CI at tt |
+| Supply power, every bit toggling | at most 18 mW | 16.95 mW | 14.41 ss_hot, 14.36 ss_cold, 19.95 ff_cold mW (`signoff sim`) | extracted slice, CI at tt |
 | Coarse ramp, 33 codes (function_typical) | at most 0.5 LSB | 0.041 LSB | tt | extracted slice, CI |
 | Sequence with the major carry (function_corners) | at most 0.5 LSB | 0.033 LSB high, 0.018 LSB low | 0.013 to 0.050 LSB | extracted slice, CI |
-| Model against transistors, glitch with the buffers bypassed | at most 25% | 1.4% (-2.98 against -2.94 pV·s) | tt | model and extracted slice, CI |
+| Model against transistors, glitch with the buffers bypassed | at most 25% | 1.4% (-3.01 against -2.97 pV·s) | tt | model and extracted slice, CI |
 | Logic bench, failed checks | 0 | 0 of 8176 cycles, RTL and gates | tt | Icarus, CI |
 | Logic reset test, unknown outputs | 0 | 0 | tt | Icarus, CI |
 | Logic flow, routing violations | 0 | 0 | slow and fast | OpenROAD, CI |
 | Logic flow, worst setup and hold slack, 5% derate | at least 0 ns | 2.12 ns setup, 0.32 ns hold | slow and fast | OpenROAD, CI |
 
-The power limit holds at tt alone, where the DAC takes 18.24 mW with every
-bit toggling, 0.24 mW over the limit. The power bench averages four whole
-periods of steady toggling. Its earlier window began at the first toggling
-edge and read 17.20 mW, because that period holds only part of the
-switching (design notes). The power at the other corners comes from
-`signoff sim` of the power bench on commit 585f861, whose circuit is that
-of the CI run.
+The power limit holds at tt alone, where the DAC takes 16.95 mW with every
+bit toggling, inside the 17.1 mW that keeps a 5% margin. The power bench
+averages four whole periods of steady toggling. The spare drivers of bits 6
+to 8 keep every stage line's load but drive no switch pair, which took 1.29
+mW off at tt (design notes). The power at the other corners comes from
+`signoff sim` of the power bench on commit 4372556, whose circuit is that of
+the CI run.
 
 Two of the three stretch rows are met in the same run. The model SFDR is
-67.3 dB in the high range and 58.6 dB in the low range at worst, against 58
+67.4 dB in the high range and 58.6 dB in the low range at worst, against 58
 dB, both at ff_cold. The glitch stretch of 2 pV·s is missed at ss_cold
-(2.12 pV·s) and ff_cold (2.13 pV·s), and stands in the pending list. The
+and ff_cold (2.16 pV·s each), and stands in the pending list. The
 SFDR rows are taken on the differential output. One output alone gives 63.8
 to 67.2 dB in the high range and 41.8 to 58.5 dB in the low range, the
 lowest at ss_hot, which a user who takes one output single-ended must allow
@@ -88,12 +87,12 @@ The project's own rows are given in the next table, from the same run.
 
 | Own row | Limit | Figure | Source |
 |---|---|---|---|
-| Skew of bits 6, 7 and 8 against bit 9 at the carry | within 5 ps | -0.21 ps at tt, -1.08 to 0.71 ps | extracted slice, CI |
+| Skew of bits 6, 7 and 8 against bit 9 at the carry | within 5 ps | -0.27 ps at tt, -1.26 to 0.74 ps | extracted slice, CI |
 | Largest switch source-node rise of bits 0, 5 and 9 | at most 0.2 V | 0.039 V at tt, 0.040 V at most | extracted slice, CI |
-| Glitch over four mismatch seeds at tt | at most 5 pV·s | -0.58, -4.49, -0.69 and +2.46 pV·s | extracted slice, CI |
+| Glitch over four mismatch seeds at tt | at most 5 pV·s | +0.12, -0.50, +0.31 and -1.66 pV·s | extracted slice, CI |
 | Unit-weighted skew area of bits 0 to 4 against bit 5, slice alone | at most 0.8 pV·s | 0.057 at tt, 0.59 at most pV·s | extracted slice, CI `signoff run signoff/timing_slice.toml` |
 
-With the buffers in, the glitch at tt has lobes of +0.85 and -1.68 pV·s on
+With the buffers in, the glitch at tt has lobes of +0.84 and -1.70 pV·s on
 the differential output. Each output alone carries a doublet of 13 to 19
 pV·s a lobe at tt and at the slow corners, and 8 to 10 pV·s at ff_cold,
 which the glitch bench prints beside the differential lobes. Its size fits
@@ -133,9 +132,9 @@ vctrl is 2.0 V at every corner. The glitch bench at tt on the extracted
 slice gave +0.46 pV·s with vctrl at 1.8 V and -1.71 pV·s at 2.2 V (design
 notes).
 
-The whole of `.ci/run` on a clean clone at commit 585f861 took 23 minutes
+The whole of `.ci/run` on a clean clone at commit 5cc3c07 took 18 minutes
 on 8 cores, within the 30 minutes that the verification plan allows. The
-sign-off rows took 20 minutes of it and the planted faults 3.
+sign-off rows took 16 minutes of it and the planted faults 2.5.
 
 ## 3. Set-up and commands
 
