@@ -13,6 +13,7 @@ Rrange range_source range  {source_ohm}
 
 
 .csparam half_vdd = {vdd/2}
+.csparam expected_swing_mv = {2*341*iref_amps/32*(1+3*range_hi)*load_ohm*1e3}
 .csparam supply_vdda = {vdd}
 .csparam supply_vddd = {vddd}
 
@@ -29,8 +30,9 @@ meas tran vdda_amps avg i(Vvdda) from=$&power_start to=$&power_stop
 meas tran vddd_amps avg i(Vvddd) from=$&power_start to=$&power_stop
 
 * output toggling
-* Codes 341 and 682 lie 136 mV apart in the high range and 34 mV in the
-* low, so a swing under 15 mV means the bits did not switch.
+* Codes 341 and 682 lie 341 LSB apart, 136.4 mV of differential output in
+* the high range. A swing more than 2% off means that some bit of weight 8
+* or more did not toggle, and the power would then read low.
 let toggle_first = window_start + 15e-9
 let toggle_second = window_start + 25e-9
 meas tran outp_first find v(outp) at=$&toggle_first
@@ -38,8 +40,9 @@ meas tran outn_first find v(outn) at=$&toggle_first
 meas tran outp_second find v(outp) at=$&toggle_second
 meas tran outn_second find v(outn) at=$&toggle_second
 let swing_mv = abs((outp_second - outn_second) - (outp_first - outn_first)) * 1e3
-if swing_mv < 15
-  echo "error: the output swung $&swing_mv mV, so the bits did not toggle"
+let swing_error = abs(swing_mv / expected_swing_mv - 1)
+if swing_error > 0.02
+  echo "error: the output swung $&swing_mv mV against $&expected_swing_mv mV, so not every bit toggled"
   quit 1
 end
 echo "output_swing_mv = $&swing_mv"

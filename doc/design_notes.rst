@@ -1019,13 +1019,15 @@ averages over the first and last periods of the window, which gives 5, 2,
 
 Each stage line of bits 6 to 8 carried its spare drivers, and each spare
 driver drove a switch pair of 64 units whose other pins sat on vdda, 17
-spare pairs in each phase. Their 34 gates of about 80 fF with wire swing
-3.3 V at every toggle, about 1.3 mW at tt. The spare pairs went in when an
-unloaded spare of the first driver skewed bits 6 to 8 by 12 to 19 ps (2.9).
-With today's driver the spare's output load hardly reaches its line, as the
-table shows, so the spare drivers stay on their lines and drive no switch. The table gives the power bench
-and the glitch bench before and after, from `signoff sim` of each bench at
-each corner on the extracted slice, with no mismatch sample except at tt.
+spare pairs in each phase. Their 34 gates swing the whole 3.3 V at every
+toggle. The spare pairs went in when an unloaded spare of the first driver
+skewed bits 6 to 8 by 12 to 19 ps (2.9). With today's driver the spare's
+output load hardly reaches its line, so the spare drivers stay on their
+lines and drive no switch. The table gives the power bench and the glitch
+bench on the extracted slice before and after. The figures before are
+those of 2.58 and of the CI run at 585f861. The figures after come from
+`signoff sim` of each bench at each corner on commit 4372556, and the CI
+run at 5cc3c07 gave the same glitch at every corner and power at tt.
 
 =======  ===============  ===============  ===================  ===================
 Corner   Power before     Power after      Glitch before/after  Bits 6, 7, 8 after
@@ -1039,7 +1041,8 @@ ff_cold  21.53 mW         19.95 mW         2.13 / 2.16 pV·s     -1.26, -1.23, -
 The power at tt is 16.95 mW against the 18 mW limit, inside the 17.1 mW
 that keeps the review's 5% margin. The half transfer of bits 0 to 5 against
 bit 9 at tt is 745, 121, -61, -64, -23 and -5 ps before and after, within
-0.01 ps. Bits 6 to 8 moved 0.04 to 0.06 ps earlier against bit 9 at tt.
+0.01 ps. Bits 6 to 8 moved 0.04 to 0.06 ps earlier against bit 9 at tt and
+0.18 ps at most at the other corners, at ff_cold.
 The 34 switch nodes behind the spare pairs' off switches, which only a tie
 to vdda held at DC (2.50), are gone with them.
 
@@ -1057,3 +1060,16 @@ the four figures is a change of draws, not of the circuit. The four seeds
 thus sample the spread, which reached 4.49 pV·s against the 5 pV·s limit
 in one draw, and a user's deck that orders the DAC's parts otherwise draws
 other samples.
+
+2.61 Toggle check of the power bench
+------------------------------------
+
+The power bench stopped only when its output swung less than 15 mV between
+codes 341 and 682, so a DAC with some bits stuck would have passed the
+check and read a lower power. The bench now asks for the 341 LSB of
+differential swing that the reference current and loads give, 136.4 mV in
+the high range, within 2%, which any bit of weight 8 or more that does not
+toggle breaks. At tt it reads 136.57 mV. A copy of the power stimulus with
+bit 3 held low stopped with 133.37 mV (`signoff sim` of the power bench at
+tt on each, extracted slice). Bits 0 to 2 lie inside the 2%, which the
+array's gain error at the corners needs.

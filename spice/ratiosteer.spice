@@ -56,9 +56,9 @@ xslice d0 d1 d2 d3 d4 d5 clkhv clkhvb rstn_h en enb vctrl
 * ----------------------------------------------------------------------------
 * Drivers and switches of bits 7 to 9 are 2, 4 and 8 copies of bit 6's in each
 * phase. Each phase line carries eight drivers, so that every line sees one
-* load. A spare driver drives no switch, since its output load reaches the
-* line only through its first stage's overlap, and 17 spare gates of 64
-* units would each draw about 40 uW at full toggling.
+* load. A spare driver drives no switch, since its output load moves its line
+* by 0.2 ps at most, while the 34 spare gates of 64 units drew 1.3 mW with
+* every bit toggling.
 *
 * Each stage line also carries dummy inputs of 7.7 driver inputs' worth, so
 * that bit 0, whose line has no dummies, leads bit 9 by about its delay

@@ -39,7 +39,7 @@ The table below gives each row of the specification with its figure at the
 typical corner (3.3 V, 1.2 V, 27 °C) and its range over the four CI corners.
 Every figure comes from the clean-clone run of `.ci/run` at commit
 5cc3c07, whose `signoff run signoff/ratiosteer.toml` ended with SIGNOFF
-PASS, every row of the specification being met. The whole-DAC benches simulate the extracted timing slice
+PASS, every limit of the specification being met and one stretch row missed. The whole-DAC benches simulate the extracted timing slice
 (capacitance only) with bits 6 to 9, the bias, the array and the level
 shifters as schematic transistors and the control logic as kit standard
 cells, so those figures are marked extracted slice. The DC benches (DNL,
@@ -91,6 +91,11 @@ The project's own rows are given in the next table, from the same run.
 | Largest switch source-node rise of bits 0, 5 and 9 | at most 0.2 V | 0.039 V at tt, 0.040 V at most | extracted slice, CI |
 | Glitch over four mismatch seeds at tt | at most 5 pV·s | +0.12, -0.50, +0.31 and -1.66 pV·s | extracted slice, CI |
 | Unit-weighted skew area of bits 0 to 4 against bit 5, slice alone | at most 0.8 pV·s | 0.057 at tt, 0.59 at most pV·s | extracted slice, CI `signoff run signoff/timing_slice.toml` |
+
+The four mismatch samples depend on the order of the netlist, since the kit
+draws each instance's mismatch in turn. The netlist before the spare switch
+pairs were left out gave -0.58, -4.49, -0.69 and +2.46 pV·s, so one draw
+came within 0.51 pV·s of the limit (design notes).
 
 With the buffers in, the glitch at tt has lobes of +0.84 and -1.70 pV·s on
 the differential output. Each output alone carries a doublet of 13 to 19
