@@ -1071,5 +1071,6 @@ differential swing that the reference current and loads give, 136.4 mV in
 the high range, within 2%, which any bit of weight 8 or more that does not
 toggle breaks. At tt it reads 136.57 mV. A copy of the power stimulus with
 bit 3 held low stopped with 133.37 mV (`signoff sim` of the power bench at
-tt on each, extracted slice). Bits 0 to 2 lie inside the 2%, which the
-array's gain error at the corners needs.
+tt on each, extracted slice). Bits 0 to 2 lie inside the 2%, which leaves
+room for the array's gain error. The four CI corners read 0.10 to 0.15%
+over the nominal swing (2.59).
