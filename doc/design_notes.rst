@@ -768,6 +768,7 @@ Settling stimulus mended (2.57)                    4af6ac0     27 min
 Model moves in one deck of four moves (2.55)       e13789f     24 min
 Power window of whole periods (2.58)               585f861     23 min
 Spare switch pairs left out (2.59)                 5cc3c07     18 min
+Toggle check of the power bench (2.61)             9ba6e58     21 min
 =================================================  ==========  ==========
 
 In the first run the sign-off rows took 29 minutes, since their runs hold

@@ -139,7 +139,9 @@ notes).
 
 The whole of `.ci/run` on a clean clone at commit 5cc3c07 took 18 minutes
 on 8 cores, within the 30 minutes that the verification plan allows. The
-sign-off rows took 16 minutes of it and the planted faults 2.5.
+sign-off rows took 16 minutes of it and the planted faults 2.5. The run at
+9ba6e58, with the power bench's tighter toggle check, took 21 minutes and
+gave the same figures.
 
 ## 3. Set-up and commands
 
