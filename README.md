@@ -76,12 +76,21 @@ the CI run.
 Two of the three stretch rows are met in the same run. The model SFDR is
 67.4 dB in the high range and 58.6 dB in the low range at worst, against 58
 dB, both at ff_cold. The glitch stretch of 2 pV·s is missed at ss_cold
-and ff_cold (2.16 pV·s each), and stands in the pending list. The
-SFDR rows are taken on the differential output. One output alone gives 63.8
-to 67.2 dB in the high range and 41.8 to 58.5 dB in the low range, the
-lowest at ss_hot, which a user who takes one output single-ended must allow
-for. The model's noise figure is an estimate from .noise (14.0 µV rms high
-and 12.8 µV rms low at tt), since devices are silent in a transient.
+and ff_cold (2.16 pV·s each), and stands in the pending list. Every SFDR
+figure here comes from the model, which leaves out much of the dynamic error
+at each word, so the figures stand above what the circuit gives in a
+whole-DAC transistor transient. The project has run no transistor-level
+spectrum.
+
+The glitch rows, the settling row and the SFDR rows are taken on the
+differential output, outp − outn. One output alone settles more slowly in
+the low range, beyond the 5 ns limit at tt, ss_hot and ss_cold, because a
+common-mode tail follows each step and the difference cancels it. In the
+model, one output alone gives 63.8 to 67.2 dB in the high range and 41.8 to
+58.5 dB in the low range, the lowest at ss_hot, which a user who takes one
+output single-ended must allow for. The model's noise figure is an estimate
+from .noise (14.0 µV rms high and 12.8 µV rms low at tt), since devices are
+silent in a transient.
 
 The project's own rows are given in the next table, from the same run.
 
@@ -178,10 +187,10 @@ also for the four mismatch samples of the glitch row and with the deck's
 lines in three other orders, and ends with its counts of cases and
 failures.
 
-A testbench of the whole DAC holds rst_n low at time zero. The reset clears
-the control logic and pulls the master and slave of every re-timing
-flip-flop to code 0, so the DC point has one solution with clk at either
-level, and no nodeset is needed. The benches of this project set none.
+A testbench of the whole DAC holds rst_n and clk low at time zero. The reset
+then clears the control logic and every re-timing flip-flop to code 0, so
+the DC point has one solution and no nodeset is needed. The benches of this
+project set none.
 
 The timing slice is drawn by `make layout`, which `make all` includes.
 `make extract` is there for the extracted slice. It checks the slice's DRC
